@@ -1,0 +1,86 @@
+# teal-shift: build the level shifter's views and sign them off
+
+PYTHON ?= python3
+SPEC ?= spec/level_shifter.toml
+SIZES ?= design/level_shifter.sizes.toml
+CELL := level_shifter
+export PDK := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+# xschem needs a writable ~/.xschem, which an empty HOME lacks
+XSCHEM = HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem"
+BENCHES := convert collapse
+
+.PHONY: all check build views draw signoff test clean currents crossing
+
+all: signoff
+
+check:
+	$(PYTHON) -m teal_shift check $(SPEC) $(SIZES)
+
+# generated views, rebuilt under build/ and copied to their committed places by 'make views'
+build: build/netlist/$(CELL).spice $(BENCHES:%=build/benches/%.spice) build/gds/$(CELL).gds build/lef/$(CELL).lef
+
+draw: check
+	$(PYTHON) -m teal_shift draw $(SIZES) --out xschem
+
+# xschem's own output goes to build/xschem, and the copy without absolute paths to its place
+build/netlist/$(CELL).spice: draw
+	@mkdir -p build/home/.xschem build/xschem build/netlist
+	$(XSCHEM) -o $(CURDIR)/build/xschem --netlist_filename $(CELL).spice xschem/$(CELL).sch
+	$(PYTHON) -m teal_shift netlist --subckt build/xschem/$(CELL).spice xschem/$(CELL).sch > $@
+
+build/benches/%.spice: xschem/tb_%.sch draw
+	@mkdir -p build/home/.xschem build/xschem build/benches
+	$(XSCHEM) -o $(CURDIR)/build/xschem --netlist_filename tb_$*.spice $<
+	$(PYTHON) -m teal_shift netlist build/xschem/tb_$*.spice $< > $@
+
+build/gds/$(CELL).gds: check layout/$(CELL).py $(SIZES)
+	@mkdir -p build/gds
+	klayout -zz -r layout/$(CELL).py -rd sizes=$(SIZES) -rd gds=$@
+
+build/lef/$(CELL).lef: build/gds/$(CELL).gds layout/lef.py
+	@mkdir -p build/lef
+	$(PYTHON) layout/lef.py $< $@
+
+views: build
+	cp build/netlist/$(CELL).spice netlist/
+	cp $(BENCHES:%=build/benches/%.spice) benches/
+	cp build/lef/$(CELL).lef lef/
+
+# The run times go to build/signoff_times.md; reports/signoff_times.md keeps those of one named run.
+signoff: build
+	@start=$$(date +%s); signoff run signoff/$(CELL).toml; status=$$?; seconds=$$(( $$(date +%s) - start )); \
+	$(PYTHON) -m teal_shift times build/signoff/$(CELL) --run "signoff run signoff/$(CELL).toml" \
+	  --seconds $$seconds --cores $$(nproc) > build/signoff_times.md && cat build/signoff_times.md; exit $$status
+
+test: build
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build
+
+# drain currents behind the first cut's hand calculation
+CURRENT_CORNERS := tt:27 ss:27 ff:27 ss:-40 ff:85
+currents: check
+	@mkdir -p build/currents
+	@for point in $(CURRENT_CORNERS); do \
+	  corner=$${point%%:*}; temp=$${point##*:}; \
+	  for deck in currents leakage; do \
+	    folder=build/currents/$$deck-$$corner$$temp; mkdir -p $$folder; \
+	    cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit $$folder/; \
+	    { echo "* $$corner $$temp C"; echo ".lib cornerMOSlv.lib mos_$$corner"; echo ".temp $$temp"; tail -n +2 design/$$deck.spice; } > $$folder/deck.spice; \
+	    (cd $$folder && ngspice -b deck.spice > run.out 2>&1) || { echo "ngspice failed in $$folder" >&2; exit 1; }; \
+	  done; \
+	done
+	$(PYTHON) -m teal_shift currents build/currents $(CURRENT_CORNERS) > reports/device_currents.md
+	@cat reports/device_currents.md
+
+# crossing study on the extracted block, outside CI
+JOBS ?= 2
+crossing: build
+	signoff extract signoff/$(CELL).toml $(CELL)
+	$(PYTHON) -m teal_shift crossing build/extracted/$(CELL).spice --jobs $(JOBS) > reports/crossing.md
+	@cat reports/crossing.md

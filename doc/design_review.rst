@@ -1,0 +1,64 @@
+Design review findings
+======================
+
+The plan of the block went through one review before any design work, which hunted three kinds of failure: ordinary operation, limits and mode changes, and budgets. A second review read the plan and the specification for further cases. This table holds each finding, how the design answers it, and the test or run that covers it. A state of *planned* means that the covering test does not exist yet, and the item stands in ``signoff/pending`` or in a later issue.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Shrinking the input pair to W/8 slows only the amplifier part, so conversion at 0.35 V still fits in half a period and the fault is caught only by chance.
+     - serious
+     - The sizer sizes the pair so that the predicted delay at ss and VDDL 0.4 V, with the mismatch derate, is half the budget, keeps the input and reset paths under a third of the amplifier delay, and predicts the W/8 conversion time. The fault targets the three-run row ``converts_0v35``.
+     - Planned: a sizer test on the W/8 prediction and the ``[[fault]]`` entry, with the sizer. The first cut comes from hand calculation and does not claim the catch.
+   * - R2
+     - With VDDL collapsed and the output held low, the mirrored leakage of MN1 charges VR past the threshold of MN8 and flips the output.
+     - serious
+     - The reset devices out-leak the mirrored input devices at every corner and at 85 C (MN3 against MN1, MN6 against MN4). Narrow devices leak far more per um, so the rule is applied to currents, not widths. A collapse bench with binding rows at every corner and 40 samples.
+     - The rows ``collapse_spurious`` and ``collapse_spurious_mc`` of every sign-off run. The rule itself gets a sizer test with the sizer (planned).
+   * - R3
+     - Device cards without gate capacitance, and a delay model without the large-signal start of XR and A1, make the amplifier look 1.5 to 5.6 times faster than it is.
+     - serious
+     - Cards carry gate capacitance per area at bias, and the delay model integrates the swing of XR and A1 from leakage bias.
+     - Planned: the delay comparison in pytest within 1.33, with its two scaling patches.
+   * - R4
+     - One subthreshold exponential, used above threshold and at zero gate voltage, is off by a factor of 2 to 2.6 in leakage and meaningless at 1.2 V.
+     - serious
+     - An all-region current model per card, with DIBL, whose weak-inversion limit is equation 3.1 of the thesis.
+     - Planned: card tests against ngspice at Vgs of 0, 0.35 V and 1.2 V, at both Vds.
+   * - R5
+     - The delay is set by the input edge, INB and the resets, which the sizer does not size, and at ss and -40 C conversion at 0.35 V does not fit in half a period.
+     - serious
+     - Input edge and reset path become model terms, MNI/MPI and MN3/MN6 sizer variables, VDDL-driven currents carry a mismatch derate, and the crossing study runs ss at -40 C.
+     - Planned: the delay test with the driver. The crossing study (``reports/crossing.md``) shows the first cut missing at ss and -40 C with two of four half-periods wrong at 0.35 V, which stands in ``signoff/pending``.
+   * - R6
+     - A factor-of-2 patch applied one way need not leave a band of 1.5, and voltage predictions barely move under it.
+     - serious
+     - Two patches per prediction (2 and 0.5), each kind held within 1.33, and voltages compared through the current or time they imply.
+     - Planned: the patches under ``tests/faults/`` with the equations.
+   * - R7
+     - Faults that re-run the 120-run mismatch row, and a fixed transient step, break the CI budget.
+     - serious
+     - The MN8-open fault fails the three-run ``converts_1v2``, the W/8 fault the three-run ``converts_0v35``, and every transient step follows ``{period}``.
+     - ``reports/signoff_times.md``, with the time of each bench run and of the whole sign-off.
+   * - R8
+     - Benches judged over the whole held state count the intended output edge, and crossing-based measurements fail to trigger on a good block.
+     - serious
+     - Figures come from MAX, MIN, FIND ... AT and parameter measures over fixed windows, and a held state is judged over its settled tail.
+     - ``tests/test_convert_bench.py`` and ``tests/test_collapse_bench.py``, on a stand-in that holds and ones that miss by just past 10 % or half the swing. Ripple and bounce benches are planned.
+   * - R9
+     - Energy is judged at the leakiest corner, while contention makes ss the worst, and the cold crossing can miss 1 pJ.
+     - minor at 27 C
+     - Energy is evaluated at every corner through the worst-case helpers, and MN3/MN6 are sized for energy as well as delay.
+     - Planned: the energy comparison at ss, and the crossing study.
+   * - C1
+     - Second review: the collapse rule can hold on currents at Vds of 1.2 V while MN3, holding VR near 0 V, sinks far less through DIBL, so VR settles high at 85 C.
+     - serious
+     - The rule compares the reset at Vds of 0.2 V with the mirrored input current at full Vds. The first cut holds it by four times or more at tt, ss and ff from -40 C to 85 C (``reports/device_currents.md``), and the collapse bench was run at ff, sf and fs at 85 C.
+     - The collapse rows at 27 C in CI, and ``reports/crossing.md`` (``make crossing``) at 85 C. The crossing study as a whole is planned.

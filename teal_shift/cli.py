@@ -1,0 +1,62 @@
+"""The teal-shift command."""
+
+import argparse
+import sys
+
+from . import crossing, currents, draw, kit, times
+from .errors import InputError
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="teal-shift", description="Sizes and draws ultra-low-voltage level shifters on IHP SG13G2.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    check = commands.add_parser("check", help="check the kit, the tools and the input files before a build")
+    check.add_argument("spec", help="design specification, such as spec/level_shifter.toml")
+    check.add_argument("sizes", help="sizes file, such as design/level_shifter.sizes.toml")
+    check.add_argument("--tools", nargs="*", default=list(kit.TOOLS), help="commands that the build needs")
+
+    drawing = commands.add_parser("draw", help="write the xschem schematic and symbol from a sizes file")
+    drawing.add_argument("sizes")
+    drawing.add_argument("--out", default="xschem")
+
+    netlist = commands.add_parser("netlist", help="print an xschem netlist with a generator line in place of its absolute paths")
+    netlist.add_argument("raw")
+    netlist.add_argument("schematic")
+    netlist.add_argument("--subckt", action="store_true", help="make the top level a subcircuit, for a block")
+
+    currents_parser = commands.add_parser("currents", help="print the table of device currents from the runs of make currents")
+    currents_parser.add_argument("folder")
+    currents_parser.add_argument("points", nargs="+", help="corner:temperature, such as ss:-40")
+
+    crossing_parser = commands.add_parser("crossing", help="run the crossing study on a netlist and print its table")
+    crossing_parser.add_argument("netlist", help="the block's netlist, normally the extracted one")
+    crossing_parser.add_argument("--benches", default="build/benches")
+    crossing_parser.add_argument("--folder", default="build/crossing")
+    crossing_parser.add_argument("--jobs", type=int, default=2)
+    crossing_parser.add_argument("--config", default="signoff/level_shifter.toml", help="sign-off configuration, for its simulator options")
+
+    times_parser = commands.add_parser("times", help="print the run times of a sign-off from its folder")
+    times_parser.add_argument("folder", help="signoff's folder, such as build/signoff/level_shifter")
+    times_parser.add_argument("--run", required=True, help="words that name the run, for the report")
+    times_parser.add_argument("--seconds", type=float, required=True, help="wall time of the whole run")
+    times_parser.add_argument("--cores", type=int, required=True)
+
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command == "check":
+            kit.check(arguments.spec, arguments.sizes, arguments.tools)
+        elif arguments.command == "draw":
+            print(draw.draw(arguments.sizes, arguments.out))
+        elif arguments.command == "currents":
+            print(currents.report(arguments.folder, arguments.points), end="")
+        elif arguments.command == "crossing":
+            print(crossing.study(arguments.benches, arguments.netlist, arguments.folder, kit.kit_path("ihp-sg13g2"), arguments.config, arguments.jobs), end="")
+        elif arguments.command == "times":
+            print(times.report(arguments.folder, arguments.run, arguments.seconds, arguments.cores), end="")
+        elif arguments.command == "netlist":
+            print(draw.netlist(arguments.raw, arguments.schematic, arguments.subckt), end="")
+    except InputError as error:
+        print(f"teal-shift: error: {error}", file=sys.stderr)
+        return 2
+    return 0

@@ -1,0 +1,61 @@
+"""Finds the process kit and the tools that a build needs, and reads the design inputs before anything runs."""
+
+import os
+import shutil
+from pathlib import Path
+
+from . import sizes
+from .errors import InputError
+
+# the kit this tool sizes for, and where its parts lie under PDK_ROOT
+KITS = {
+    "ihp-sg13g2": [
+        "libs.tech/ngspice/.spiceinit",
+        "libs.tech/ngspice/models/cornerMOSlv.lib",
+        "libs.tech/xschem/xschemrc",
+        "libs.tech/klayout/tech/sg13g2.lyt",
+        "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+    ],
+}
+TOOLS = ["ngspice", "xschem", "klayout", "signoff"]
+
+
+def root():
+    value = os.environ.get("PDK_ROOT", "")
+    if not value:
+        raise InputError("PDK_ROOT is not set; it must name the folder that holds the process kits")
+    if not Path(value).is_dir():
+        raise InputError(f"PDK_ROOT {value} is not a folder")
+    return Path(value)
+
+
+def kit_path(name):
+    if name not in KITS:
+        raise InputError(f"kit {name!r} is not supported; teal-shift sizes for {', '.join(KITS)}")
+    folder = root() / name
+    if not folder.is_dir():
+        raise InputError(f"kit {name} is not installed: {folder} does not exist")
+    for part in KITS[name]:
+        if not (folder / part).is_file():
+            raise InputError(f"kit {name} is incomplete: {folder / part} is missing")
+    return folder
+
+
+def read_spec(path):
+    data = sizes.read_toml(path, "specification")
+    kit = data.get("kit")
+    if not isinstance(kit, str):
+        raise InputError(f"specification {path}: kit is missing")
+    return data
+
+
+def check(spec_path, sizes_path, tools=TOOLS):
+    spec = read_spec(spec_path)
+    kit_path(spec["kit"])
+    sized = sizes.load(sizes_path)
+    if sized.kit != spec["kit"]:
+        raise InputError(f"sizes file {sizes_path} is for kit {sized.kit}, the specification for {spec['kit']}")
+    for tool in tools:
+        if shutil.which(tool) is None:
+            raise InputError(f"the tool {tool} is not on PATH")
+    return spec, sized

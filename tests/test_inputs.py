@@ -1,0 +1,114 @@
+"""A build stops at once, naming the cause, when the kit, a tool or an input file is wrong."""
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from teal_shift import kit, sizes
+from teal_shift.errors import InputError
+
+from conftest import ROOT
+
+
+def make_check(folder, **environment):
+    done = subprocess.run(["make", "--no-print-directory", "check"], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | environment, timeout=120)
+    return done.returncode, done.stdout + done.stderr
+
+
+def test_good_inputs_pass(project_copy):
+    code, text = make_check(project_copy)
+    assert code == 0, text
+
+
+def test_make_checks_before_building():
+    done = subprocess.run(["make", "-n", "--no-print-directory", "all"], cwd=ROOT, capture_output=True, text=True, check=True)
+    assert "teal_shift check" in done.stdout.splitlines()[0]
+
+
+def test_pdk_root_unset(project_copy):
+    environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    done = subprocess.run(["make", "check"], cwd=project_copy, capture_output=True, text=True, env=environment, timeout=120)
+    assert done.returncode != 0
+    assert "PDK_ROOT is not set" in done.stderr
+
+
+def test_kit_not_installed(project_copy, tmp_path):
+    code, text = make_check(project_copy, PDK_ROOT=str(tmp_path))
+    assert code != 0
+    assert "kit ihp-sg13g2 is not installed" in text
+
+
+def test_unknown_kit_name(project_copy):
+    spec = project_copy / "spec/level_shifter.toml"
+    spec.write_text(spec.read_text().replace('kit = "ihp-sg13g2"', 'kit = "nokit"'))
+    code, text = make_check(project_copy)
+    assert code != 0
+    assert "kit 'nokit' is not supported" in text
+
+
+def test_missing_tool(project_copy, tmp_path):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    for tool in ["make", "python3", "ngspice", "klayout", "signoff"]:
+        (tools / tool).symlink_to(shutil.which(tool))
+    code, text = make_check(project_copy, PATH=str(tools))
+    assert code != 0
+    assert "the tool xschem is not on PATH" in text
+
+
+def test_garbled_sizes(project_copy):
+    (project_copy / "design/level_shifter.sizes.toml").write_text("[device.MN1\nw = 0.15\n")
+    code, text = make_check(project_copy)
+    assert code != 0
+    assert "sizes file design/level_shifter.sizes.toml can't be read" in text
+
+
+def test_missing_sizes(project_copy):
+    (project_copy / "design/level_shifter.sizes.toml").unlink()
+    code, text = make_check(project_copy)
+    assert code != 0
+    assert "sizes file design/level_shifter.sizes.toml does not exist" in text
+
+
+def test_garbled_spec(project_copy):
+    (project_copy / "spec/level_shifter.toml").write_bytes(b"kit = \"ihp-sg13g2\n\xff")
+    code, text = make_check(project_copy)
+    assert code != 0
+    assert "specification spec/level_shifter.toml can't be read" in text
+
+
+def test_device_without_size(project_copy):
+    path = project_copy / "design/level_shifter.sizes.toml"
+    path.write_text(path.read_text().replace("[device.MN8]\nw = 0.3\nl = 0.13\n", ""))
+    with pytest.raises(InputError, match="no size for MN8"):
+        sizes.load(path)
+
+
+def test_finger_below_minimum_width(project_copy):
+    path = project_copy / "design/level_shifter.sizes.toml"
+    path.write_text(path.read_text().replace("[device.MN9]\nw = 0.15", "[device.MN9]\nw = 0.14"))
+    with pytest.raises(InputError, match="MN9 is below"):
+        sizes.load(path)
+
+
+def test_length_below_minimum(project_copy):
+    path = project_copy / "design/level_shifter.sizes.toml"
+    path.write_text(path.read_text().replace("[device.MN9]\nw = 0.15\nl = 0.13", "[device.MN9]\nw = 0.15\nl = 0.12"))
+    with pytest.raises(InputError, match="MN9 is below"):
+        sizes.load(path)
+
+
+def test_minimum_width_and_length_are_accepted(project_copy):
+    loaded = sizes.load(project_copy / "design/level_shifter.sizes.toml")
+    assert (loaded.devices["MN9"].w, loaded.devices["MN9"].l) == (0.15, 0.13)
+
+
+def test_sizes_for_another_kit(project_copy):
+    path = project_copy / "design/level_shifter.sizes.toml"
+    path.write_text(path.read_text().replace('kit = "ihp-sg13g2"', 'kit = "nokit"'))
+    with pytest.raises(InputError, match="is for kit nokit"):
+        kit.check(project_copy / "spec/level_shifter.toml", path, tools=[])

@@ -1,0 +1,34 @@
+# teal-shift
+
+teal-shift sizes ultra-low-voltage level shifters on IHP SG13G2 and proves each sizing on a laid-out, signed-off block. The block `level_shifter` moves logic from a VDDL domain of 0.35 V to 1.2 V, fed by a harvester or a converter, up to a 1.2 V VDDH domain. It is built from the kit's 1.2 V devices sg13_lv_nmos and sg13_lv_pmos only, and follows the amplifier-plus-latch level shifter of "Study on Low-Voltage CMOS Integrated Circuit Technology for IoT Edge Node Devices", chapter 3.
+
+The design is described in `doc/design.md`. The specification is `signoff/level_shifter.limits.toml`, which is locked and never edited here.
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make` | The main job on the default specification `spec/level_shifter.toml`: checks the kit, the tools and the inputs, draws the schematic, builds the netlists, the layout and the LEF, and signs the block off |
+| `make test` | Builds the same views, runs the tests with pytest, and then runs the sign-off |
+| `make views` | Copies the rebuilt netlists, benches and LEF over their committed copies after a change of design |
+| `make currents` | Writes `reports/device_currents.md`, the device currents that the first cut was sized from |
+| `make crossing` | Runs the crossing study on the extracted block at the corners that CI leaves out, and writes `reports/crossing.md` |
+
+`.ci/run` installs what the tests need and calls `make test`.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | The project's sign-off: DRC, LVS, extraction, LEF, the specification's rows over corners and mismatch, and the planted faults |
+| ngspice 45 | Benches and device sweeps, with the kit's `.spiceinit` copied beside each deck |
+| xschem | Schematics and testbenches, netlisted in batch with the kit's xschemrc |
+| KLayout | The layout script, with the kit's SG13_dev PCells |
+| Magic, Netgen | Extraction and LVS, called by `signoff` |
+| Python 3.11 or later, pytest | The `teal_shift` package and its tests |
+
+The kit is ihp-sg13g2 under `$PDK_ROOT`. The Makefile sets `PDK=ihp-sg13g2` itself.
+
+## Sign-off
+
+Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. While `signoff/pending` holds rows, the run ends in `SIGNOFF OPEN` at best, and every row there names what is still open and why.

@@ -1,0 +1,83 @@
+# level_shifter: design of the first cut
+
+## The block
+
+`level_shifter` moves a logic signal from the VDDL domain (0.35 V to 1.2 V) up to the 1.2 V VDDH domain. It follows the amplifier-plus-latch level shifter of "Study on Low-Voltage CMOS Integrated Circuit Technology for IoT Edge Node Devices", sections 3.3.1 to 3.3.3, built from sg13_lv_nmos and sg13_lv_pmos only.
+
+| Pin | Direction | Domain | Description |
+|---|---|---|---|
+| IN | input | VDDL | Logic input from the VDDL domain |
+| OUT | output | VDDH | Level-shifted output, same polarity as IN |
+| VDDL | supply | | Low supply, 0.35 V to 1.2 V |
+| VDDH | supply | | High supply, 1.2 V |
+| VSS | ground | | Common ground and substrate |
+
+The device table with nets and roles is `teal_shift/topology.py`, and the sizes are `design/level_shifter.sizes.toml`. Both the schematic (`teal-shift draw`) and the layout (`layout/level_shifter.py`) are built from these two files.
+
+## Operation
+
+An inverter on VDDL (MNI, MPI) makes INB. Two pre-amplifiers turn the weak VDDL edges into full VDDH pulses VR and VF. In the rise amplifier the input device MN1 (gate IN) pulls current through the enable MN2 out of the mirror MP1/MP2, and MP2 charges VR. MN3 (gate INB) resets VR. The fall amplifier is the same with MN4, MN5, MP3/MP4 and MN6, driven from INB.
+
+On a rising edge VR turns on MN8 and turns off MP8, so QB falls without a fight. MN6 discharges VF at the same time, which releases MN7 and turns on MP6, and Q rises through MP5 and MP6. The enables ENR and ENF are Q and QB inverted (MNR/MPR, MNF/MPF), so each amplifier only draws current while IN and OUT disagree. The keepers MN9 and MN10 hold the latch statically, so no latch node rests on the floating amplifier outputs. The output inverter MNO/MPO drives OUT from QB.
+
+## First-cut sizes
+
+The first cut was sized with hand calculation from the drain currents in `reports/device_currents.md` (`make currents`), and then run on the schematic through the convert and collapse benches. The sizer of a later issue replaces it.
+
+| Devices | W/L (um) | Reason |
+|---|---|---|
+| MN1, MN4 (input pair) | 0.6/0.13 | Low leakage for the collapse rule; at ss and 0.35 V they still give about 29 nA each |
+| MN2, MN5 (enables) | 0.3/0.13 | Gate at VDDH, so small and short is enough |
+| MP1 to MP4 (mirrors) | 0.15/0.5 | Ratio 1, long for less DIBL between the diode side and the output side |
+| MN3, MN6 (resets) | 0.6/0.5 | Must out-leak the mirrored input pair when VDDL is off |
+| MNI | 0.15/0.5 | The L 0.5 um nMOS is 28 times stronger than the L 0.13 um one at ss and 0.35 V |
+| MPI | 1.0/0.13 | The pMOS at VDDL is the weak side of the input inverter, so it is widened |
+| MP5 to MP8, MN7, MN8 (latch) | 0.3/0.13 | Full VDDH drive, sized for a quick latch |
+| MN9, MN10 (keepers) | 0.15/0.13 | Only hold the latch between edges |
+| MNR, MPR, MNF, MPF (enable inverters) | 0.15/0.13 | Light loads on Q and QB |
+| MNO/MPO (output inverter) | 0.3/0.13 and 0.45/0.13 | The rated load of one sg13g2_inv_1 and 10 fF |
+
+### The collapse rule decides the input pair and the resets
+
+When VDDL collapses with OUT held low, ENR stays high and the off-current of MN1 is mirrored into VR. MN3, whose gate INB has fallen to 0 V, must sink more than that, or VR charges up and MN8 flips QB. MN3 holds VR near 0 V, so its current is taken at a Vds of 0.2 V, against MN1 at the full 1.2 V. We want a ratio of three or more at every corner and up to 85 C.
+
+The rule has to be applied to currents and not to widths, because narrow devices leak much more per um. At ff and 27 C a 0.15/0.5 nMOS leaks 568 pA and a 0.6/0.5 one only 793 pA, so four times the width buys 1.4 times the current. Our first trial had a 0.15/0.5 input pair against a 0.6/0.5 reset for that reason, and would have failed.
+
+The input pair was therefore moved to L 0.13 um, which leaks about ten times less than L 0.5 um at the same width. With MN1 at 0.6/0.13 and MN3 at 0.6/0.5 the ratios from `reports/device_currents.md` are as follows.
+
+| Corner | MN3 at Vds 0.2 V (pA) | MN1 at Vds 1.2 V (pA) | Ratio |
+|---|---|---|---|
+| tt, 27 C | 63.2 | 13 | 4.9 |
+| ss, 27 C | 8.23 | 0.569 | 14 |
+| ff, 27 C | 380 | 94.2 | 4.0 |
+| ss, -40 C | 0.0617 | 0.00308 | 20 |
+| ff, 85 C | 3910 | 980 | 4.0 |
+
+The same holds for MN6 against MN4. The mirror adds a little through the DIBL of MP2, which is why we keep a ratio of four rather than three, and the collapse bench is the judge.
+
+### Speed
+
+At ss and 0.35 V, MN1 gives about 0.6 um times 48 nA/um, or 29 nA. VR carries the gates of MN8 and MP8 and the drains of MP2 and MN3, about 3 fF, and must rise by about 0.6 V, which takes 3 fF times 0.6 V over 29 nA, or 62 ns. The start of the mirror from its leakage bias and the input edges from the rated driver come on top. The half-period at 100 kHz is 5 us, so the first cut converts with a wide margin. A weaker pair would make the W/8 fault of the input pair bite, and that is the sizer's job.
+
+### Static current
+
+In a held state every path from VDDH or VDDL to VSS holds an off device. Summing the off-currents of the first cut at ff and 27 C gives about 1.5 nA, led by MNI at VDDL and the output inverter's off pMOS, against the 10 nA row. The static bench is not built yet.
+
+## Results on the schematic
+
+These runs are on the schematic netlist (`signoff sim signoff/level_shifter.toml BENCH --schematic`). The sign-off itself runs on the extracted netlist.
+
+| Bench | Conditions | Result |
+|---|---|---|
+| convert | tt, ss, ff at VDDL 0.35 V, 40 mismatch samples at each | no wrong edge |
+| convert | tt, ss, ff at VDDL 1.2 V | no wrong edge |
+| convert | tt, ss, ff at VDDL 0.15 V, 1 kHz (stretch) | no wrong edge |
+| collapse | tt, ss, ff, and 40 mismatch samples at tt | no spurious output |
+
+## Crossing study
+
+`make crossing` runs the collapse bench at ff, sf and fs at 85 C, and the convert bench at VDDL 0.35 V at -40 C for ss, sf and fs and at 85 C for ff, sf and fs, once each on the extracted block. The table is `reports/crossing.md`. The collapse holds at every hot corner. Conversion at 0.35 V holds everywhere but at ss and -40 C, where two of the four half-periods end on the wrong rail, as the review expected (finding R5). There the first rising edge takes longer than its 5 us. The rated driver, MPI and the input pair are all L 0.13 um devices, whose current at 0.35 V falls about twelve times from 27 C to -40 C at ss (`reports/device_currents.md`). The miss stands in `signoff/pending` until the sizer takes the input edge into account.
+
+## Layout
+
+The nMOS devices sit inside a closed p+ guard ring tied to VSS. The VDDH pMOS devices share one N-well tied to VDDH, and MPI has its own N-well tied to VDDL, because its body must be at VDDL. Pins and the inner nets ENR, ENF, Q, QB, VR and VF are labelled on metal in the top cell. The LEF in `lef/` is written from the layout and held equal to the rebuilt one at every sign-off.

@@ -1,0 +1,44 @@
+# Layout of level_shifter
+
+`level_shifter.py` draws the block in KLayout from the kit's SG13_dev `nmos` and `pmos` PCells, with the sizes taken from `design/level_shifter.sizes.toml` and the nets from the device table in `teal_shift/topology.py`. `lef.py` writes the LEF abstract from the GDS. Neither file holds a size or a coordinate of a device, so a new sizing reaches the layout when the Makefile rebuilds it.
+
+## Building
+
+```
+make build/gds/level_shifter.gds
+make build/lef/level_shifter.lef
+signoff run signoff/level_shifter.toml --only drc,lvs,pex,lef
+```
+
+The first target runs `klayout -zz -r layout/level_shifter.py -rd sizes=... -rd gds=...` with `KLAYOUT_PATH` on the kit's KLayout folder, so that the PCells load. The script prints the size of the cell. When it can't draw the cell, it prints what stopped it and exits non-zero, and so does `lef.py` for a GDS that is missing or can't be read.
+
+## Floorplan
+
+The nMOS devices lie in one row inside a closed p+ guard ring, which carries Metal1 all round and is VSS. The VDDH pMOS devices lie in one row above it, in one N-well with an ntap rail along its top edge. MPI sits at the top left in its own N-well, tied to VDDL by a tap beside it, 1.8 um (NW.b1) from the VDDH well. Both rows are built from chains, and two neighbours in a chain share their common strip only where their contact regions are equal, because a narrow gate beside a taller region breaks Gat.d. Where they can't share, the two strips are joined in Metal1.
+
+Between the pMOS row and the ring, and between the ring and the nMOS row, lie two routing channels. Gates reach their channel in poly, and signal strips reach it in Metal2. In the channel, Metal1 trunks run along the row. A net that has devices in both rows crosses the ring in one Metal2 column, either over one of its own strips or over a VSS or VDDH strip, which carries no column. The script tries the cheapest crossings first, assigns the trunks to tracks, and then changes one crossing at a time while that saves tracks or wire. Only Metal1 and Metal2 are used.
+
+The search counts wire on the high-impedance nets VR, VF, XR and XF four times over, since it adds to the delay of the amplifiers, so these nets stay next to the devices they join.
+
+## Ports and labels
+
+| Name | Metal | Where |
+|---|---|---|
+| IN | Metal2 | the column where IN crosses the ring |
+| OUT | Metal2 | the column where OUT crosses the ring |
+| VDDL | Metal1 | the tap beside MPI |
+| VDDH | Metal1 | the ntap rail at the top |
+| VSS | Metal1 | the bottom side of the guard ring |
+
+Each port has a shape on the pin layer of its metal and a text on the text layer, in the top cell. ENR, ENF, Q, QB, VR and VF are labelled on Metal2 text where their columns cross the top side of the ring.
+
+The LEF has one PIN for each port, holding all the metal that the vias join to its label, and one OBS for the rest of the metal. Its first line names the GDS it came from, and it carries no date, so a rebuild from the same GDS gives the same file.
+
+## Planted faults
+
+| Patch | What it does | Caught by |
+|---|---|---|
+| `tests/faults/mn8_open.patch` | Takes MN8, the QB pull-down, out of the device table, the sizes file and the nMOS row, so both views lose it and LVS still matches | `spec:converts_1v2` |
+| `tests/faults/metal_spacing.patch` | Moves the Metal1 over the P5 strip 0.1 um towards the Q strip of MP6 | DRC, rule M1.b |
+
+The script redraws the Metal1 of every strip itself, so no net depends on a PCell's own Metal1, and leaving one device out of a row leaves the other nets whole.

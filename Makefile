@@ -36,9 +36,11 @@ build/benches/%.spice: xschem/tb_%.sch draw
 	$(XSCHEM) -o $(CURDIR)/build/xschem --netlist_filename tb_$*.spice $<
 	$(PYTHON) -m teal_shift netlist build/xschem/tb_$*.spice $< > $@
 
+# The kit's PCell library writes a fixed file name in the temporary folder while it loads, so two
+# KLayout runs at once (sign-off builds its faults side by side) need temporary folders of their own.
 build/gds/$(CELL).gds: check layout/$(CELL).py $(SIZES)
-	@mkdir -p build/gds
-	klayout -zz -r layout/$(CELL).py -rd sizes=$(SIZES) -rd gds=$@
+	@mkdir -p build/gds build/tmp
+	TMPDIR=$(CURDIR)/build/tmp klayout -zz -r layout/$(CELL).py -rd sizes=$(SIZES) -rd gds=$@
 
 build/lef/$(CELL).lef: build/gds/$(CELL).gds layout/lef.py
 	@mkdir -p build/lef
@@ -50,14 +52,19 @@ views: build
 	cp build/lef/$(CELL).lef lef/
 
 # The run times go to build/signoff_times.md; reports/signoff_times.md keeps those of one named run.
+define run_signoff
+@start=$$(date +%s); signoff run signoff/$(CELL).toml; status=$$?; seconds=$$(( $$(date +%s) - start )); \
+$(PYTHON) -m teal_shift times build/signoff/$(CELL) --run "signoff run signoff/$(CELL).toml" \
+  --seconds $$seconds --cores $$(nproc) > build/signoff_times.md; timed=$$?; \
+cat build/signoff_times.md; [ $$status -ne 0 ] && exit $$status; exit $$timed
+endef
+
 signoff: build
-	@start=$$(date +%s); signoff run signoff/$(CELL).toml; status=$$?; seconds=$$(( $$(date +%s) - start )); \
-	$(PYTHON) -m teal_shift times build/signoff/$(CELL) --run "signoff run signoff/$(CELL).toml" \
-	  --seconds $$seconds --cores $$(nproc) > build/signoff_times.md && cat build/signoff_times.md; exit $$status
+	$(run_signoff)
 
 test: build
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) --no-print-directory signoff
+	$(run_signoff)
 
 clean:
 	rm -rf build

@@ -672,7 +672,7 @@ def build():
             draw("Metal1", pya.Box(strip.box.left, strip.box.bottom, vddl.tap.right, strip.box.top))
 
     # Redraw every strip, wide enough for M1.d, so that no net leans on the Metal1 of a PCell.
-    # The MN8 fault takes one PCell away and must leave the other nets whole.
+    # The MN8 fault takes one device out of a row and must leave the other nets whole.
     for row in rows:
         for strip in row.strips:
             height = strip.region.height()

@@ -63,16 +63,21 @@ At ss and 0.35 V, MN1 gives about 0.6 um times 48 nA/um, or 29 nA. VR carries th
 
 In a held state every path from VDDH or VDDL to VSS holds an off device. Summing the off-currents of the first cut at ff and 27 C gives about 1.5 nA, led by MNI at VDDL and the output inverter's off pMOS, against the 10 nA row. The static bench is not built yet.
 
-## Results on the schematic
+## Results after extraction
 
-These runs are on the schematic netlist (`signoff sim signoff/level_shifter.toml BENCH --schematic`). The sign-off itself runs on the extracted netlist.
+These figures come from the sign-off run of `.ci/run` on a clean clone, on the extracted netlist with its resistors and capacitors. `reports/signoff_times.md` holds the times of the same run.
 
-| Bench | Conditions | Result |
-|---|---|---|
-| convert | tt, ss, ff at VDDL 0.35 V, 40 mismatch samples at each | no wrong edge |
-| convert | tt, ss, ff at VDDL 1.2 V | no wrong edge |
-| convert | tt, ss, ff at VDDL 0.15 V, 1 kHz (stretch) | no wrong edge |
-| collapse | tt, ss, ff, and 40 mismatch samples at tt | no spurious output |
+| Row | Runs | Result | Specification |
+|---|---|---|---|
+| converts_0v35 | tt, ss, ff at VDDL 0.35 V | no wrong edge | 0 wrong edges |
+| converts_0v35_mc | 40 mismatch samples at each of tt, ss, ff | no wrong edge | 0 wrong edges |
+| converts_1v2 | tt, ss, ff at VDDL 1.2 V | no wrong edge | 0 wrong edges |
+| collapse_spurious | tt, ss, ff | no spurious output | 0 |
+| collapse_spurious_mc | 40 mismatch samples at tt | no spurious output | 0 |
+| area | bounding box | 93.7 um2 | 250 um2 |
+| converts_0v15 (stretch) | tt, ss, ff at VDDL 0.15 V, 1 kHz | no wrong edge | 0 wrong edges |
+
+The benches integrate with gear and tight tolerances (`[spice]` in `signoff/level_shifter.toml`). With ngspice's defaults a few mismatch runs in every hundred stopped on a step too small at INB or VR, where pA currents meet extracted resistors of a few ohms.
 
 ## Crossing study
 

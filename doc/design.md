@@ -65,7 +65,7 @@ In a held state every path from VDDH or VDDL to VSS holds an off device. Summing
 
 ## Results after extraction
 
-These figures come from the sign-off run of `.ci/run` on a clean clone, on the extracted netlist with its resistors and capacitors. `reports/signoff_times.md` holds the times of the same run.
+These figures come from the sign-off run of `.ci/run` on a clean clone of commit 50dbc34, on the extracted netlist with its resistors and capacitors. `reports/signoff_times.md` holds the times of the same run.
 
 | Row | Runs | Result | Specification |
 |---|---|---|---|
@@ -74,7 +74,7 @@ These figures come from the sign-off run of `.ci/run` on a clean clone, on the e
 | converts_1v2 | tt, ss, ff at VDDL 1.2 V | no wrong edge | 0 wrong edges |
 | collapse_spurious | tt, ss, ff | no spurious output | 0 |
 | collapse_spurious_mc | 40 mismatch samples at tt | no spurious output | 0 |
-| area | bounding box | 93.7 um2 | 250 um2 |
+| area | bounding box | 93.7 um2 | at most 250 um2 |
 | converts_0v15 (stretch) | tt, ss, ff at VDDL 0.15 V, 1 kHz | no wrong edge | 0 wrong edges |
 
 The benches integrate with gear and tight tolerances (`[spice]` in `signoff/level_shifter.toml`). With ngspice's defaults a few mismatch runs in every hundred stopped on a step too small at INB or VR, where pA currents meet extracted resistors of a few ohms.

@@ -52,9 +52,15 @@ def options(config):
     return value
 
 
+def without_block(bench_text):
+    """The bench deck less the copy of level_shifter that xschem puts in, and less its .end."""
+    text = re.sub(r"(?ims)^\.subckt level_shifter\b.*?^\.ends\b[^\n]*\n", "", bench_text)
+    return re.sub(r"(?m)^\.end\s*$", "", text)
+
+
 def deck(bench_text, netlist, point, simulator_options=""):
     """The bench deck at the point, simulating the netlist in place of the schematic copy that xschem put in."""
-    text = re.sub(r"(?ims)^\.subckt level_shifter\b.*?^\.ends\b[^\n]*\n", "", bench_text)
+    text = without_block(bench_text)
     text, found = re.subn(r"(?m)^\.lib cornerMOSlv\.lib mos_\w+$", f".lib cornerMOSlv.lib mos_{point.process}", text)
     if found != 1:
         raise InputError(f"bench {point.bench} has no line '.lib cornerMOSlv.lib mos_CORNER' to set the corner in")
@@ -62,7 +68,6 @@ def deck(bench_text, netlist, point, simulator_options=""):
     if simulator_options:
         settings.append(f".option {simulator_options}")
     settings += [f".param {key}={value}" for key, value in point.params.items()]
-    text = re.sub(r"(?m)^\.end\s*$", "", text)
     return text + "\n".join(settings) + "\n.end\n"
 
 

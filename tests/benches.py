@@ -2,14 +2,14 @@
 
 import re
 
-from conftest import ROOT
+from teal_shift.crossing import without_block
+
+from conftest import ROOT, built
 
 
 def deck_with_standin(bench, period="1u", **standin):
     """The built bench deck with each level_shifter replaced by the stand-in of tests/cases, and a shorter period."""
-    text = (ROOT / "build/benches" / f"{bench}.spice").read_text()
-    text = re.sub(r"(?ims)^\.subckt level_shifter\b.*?^\.ends\b[^\n]*\n", "", text)
-    text = re.sub(r"(?m)^\.end\s*$", "", text)
+    text = without_block(built(f"build/benches/{bench}.spice").read_text())
     settings = " ".join(f"{name}={value}" for name, value in standin.items())
     text = re.sub(r"(?m)^(x\w+ .* level_shifter)$", rf"\1 {settings}", text)
     text = re.sub(r"(?m)^(\.param .*)\bperiod=\S+", rf"\1period={period}", text)

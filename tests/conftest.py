@@ -10,6 +10,15 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT = "ihp-sg13g2"
 
 
+def built(path):
+    """A file that `make build` writes; the tests that read one run after it, as `make test` does."""
+    found = ROOT / path
+    if not found.is_file():
+        pytest.fail(f"{path} is not built; run make build before pytest")
+    return found
+
+
+
 def kit_root():
     return Path(os.environ["PDK_ROOT"]) / KIT
 

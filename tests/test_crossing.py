@@ -6,14 +6,14 @@ from teal_shift import crossing, kit
 from teal_shift.crossing import Point
 from teal_shift.errors import InputError
 
-from conftest import ROOT
+from conftest import ROOT, built
 
 POINT = Point("convert", "wrong_edges", "fs", 85, {"vddl": 0.35})
 CONFIG = ROOT / "signoff/level_shifter.toml"
 
 
 def bench_text():
-    return (ROOT / "build/benches/convert.spice").read_text()
+    return built("build/benches/convert.spice").read_text()
 
 
 def test_deck_takes_the_netlist_corner_and_conditions(tmp_path):
@@ -58,6 +58,6 @@ def test_missing_netlist(tmp_path):
 
 
 def test_one_point_on_the_schematic(tmp_path):
-    netlist = ROOT / "build/netlist/level_shifter.spice"
+    netlist = built("build/netlist/level_shifter.spice")
     text = crossing.study(ROOT / "build/benches", netlist, tmp_path, kit.kit_path("ihp-sg13g2"), CONFIG, points=[POINT])
     assert "| convert | fs | 85 | vddl 0.35 | wrong_edges | 0 | at most 0 | yes |" in text

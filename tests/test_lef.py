@@ -3,7 +3,7 @@
 import subprocess
 import sys
 
-from conftest import ROOT
+from conftest import ROOT, built
 
 WRITER = ROOT / "layout/lef.py"
 
@@ -13,7 +13,7 @@ def write(gds, lef):
 
 
 def test_same_layout_same_abstract(tmp_path):
-    gds = ROOT / "build/gds/level_shifter.gds"
+    gds = built("build/gds/level_shifter.gds")
     assert write(gds, tmp_path / "first.lef").returncode == 0
     assert write(gds, tmp_path / "second.lef").returncode == 0
     first = (tmp_path / "first.lef").read_text()

@@ -7,13 +7,12 @@ prints no figure is an error, never a pass. The results go to a table with the s
 
 import os
 import re
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import sizes
+from . import kit, sizes
 from .errors import InputError
 
 FIGURE = re.compile(r"(?m)^(\w+)\s+=\s+([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\b")
@@ -86,7 +85,7 @@ def run(point, benches, netlist, folder, kit_root, simulator_options=""):
         raise InputError(f"no bench deck {bench}; run make build first")
     place = Path(folder) / point.name
     place.mkdir(parents=True, exist_ok=True)
-    shutil.copy(Path(kit_root) / "libs.tech/ngspice/.spiceinit", place)
+    kit.spiceinit(place, kit_root)
     (place / "deck.spice").write_text(deck(bench.read_text(), netlist, point, simulator_options))
     done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=place, capture_output=True, text=True,
                           env=os.environ | {"PDK": "ihp-sg13g2"})

@@ -41,6 +41,13 @@ def kit_path(name):
     return folder
 
 
+def spiceinit(folder, kit_folder):
+    """Copy the kit's .spiceinit beside a deck. ngspice evaluates devices on every core by default, which
+    stalls when several runs share the machine, so each run is held to one thread."""
+    text = (Path(kit_folder) / "libs.tech/ngspice/.spiceinit").read_text()
+    (Path(folder) / ".spiceinit").write_text(text + "\nset num_threads=1\n")
+
+
 def read_spec(path):
     data = sizes.read_toml(path, "specification")
     kit = data.get("kit")

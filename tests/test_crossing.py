@@ -61,3 +61,9 @@ def test_one_point_on_the_schematic(tmp_path):
     netlist = built("build/netlist/level_shifter.spice")
     text = crossing.study(ROOT / "build/benches", netlist, tmp_path, kit.kit_path("ihp-sg13g2"), CONFIG, points=[POINT])
     assert "| convert | fs | 85 | vddl 0.35 | wrong_edges | 0 | at most 0 | yes |" in text
+
+
+def test_runs_hold_ngspice_to_one_thread(tmp_path):
+    kit.spiceinit(tmp_path, kit.kit_path("ihp-sg13g2"))
+    lines = (tmp_path / ".spiceinit").read_text().splitlines()
+    assert any(line.startswith("osdi") for line in lines) and lines[-1] == "set num_threads=1"

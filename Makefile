@@ -12,7 +12,7 @@ XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM = HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem"
 BENCHES := convert collapse
 
-.PHONY: all check build views draw signoff test clean currents crossing
+.PHONY: all check build views draw signoff test clean currents crossing montecarlo
 
 all: signoff
 
@@ -46,6 +46,10 @@ build/lef/$(CELL).lef: build/gds/$(CELL).gds layout/lef.py
 	@mkdir -p build/lef
 	$(PYTHON) layout/lef.py $< $@
 
+# signoff's own extraction, for the tests and studies that simulate the laid-out block outside sign-off
+build/extracted/$(CELL).spice: build/gds/$(CELL).gds build/netlist/$(CELL).spice
+	signoff extract signoff/$(CELL).toml $(CELL)
+
 views: build
 	cp build/netlist/$(CELL).spice netlist/
 	cp $(BENCHES:%=build/benches/%.spice) benches/
@@ -62,7 +66,7 @@ endef
 signoff: build
 	$(run_signoff)
 
-test: build
+test: build build/extracted/$(CELL).spice
 	$(PYTHON) -m pytest -q tests
 	$(run_signoff)
 
@@ -77,7 +81,7 @@ currents: check
 	  corner=$${point%%:*}; temp=$${point##*:}; \
 	  for deck in currents leakage; do \
 	    folder=build/currents/$$deck-$$corner$$temp; mkdir -p $$folder; \
-	    cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit $$folder/; \
+	    { cat $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit; echo "set num_threads=1"; } > $$folder/.spiceinit; \
 	    { echo "* $$corner $$temp C"; echo ".lib cornerMOSlv.lib mos_$$corner"; echo ".temp $$temp"; tail -n +2 design/$$deck.spice; } > $$folder/deck.spice; \
 	    (cd $$folder && ngspice -b deck.spice > run.out 2>&1) || { echo "ngspice failed in $$folder" >&2; exit 1; }; \
 	  done; \
@@ -87,7 +91,19 @@ currents: check
 
 # crossing study on the extracted block, outside CI
 JOBS ?= 2
-crossing: build
-	signoff extract signoff/$(CELL).toml $(CELL)
+crossing: build build/extracted/$(CELL).spice
 	$(PYTHON) -m teal_shift crossing build/extracted/$(CELL).spice --jobs $(JOBS) > reports/crossing.md
 	@cat reports/crossing.md
+
+# A mismatch draw of the sampled rows on the extracted block, outside CI, such as
+# make montecarlo SAMPLES=1000 SEED=424242 CORNERS=ss. signoff sim prints each row's verdict and names
+# every sample that gave no figure, and exits non-zero on either.
+SAMPLES ?= 40
+SEED ?= 1
+CORNERS ?= tt,ss,ff
+comma := ,
+DRAW = build/montecarlo/$(subst $(comma),-,$(CORNERS))-$(SEED)
+montecarlo: build
+	@mkdir -p build/montecarlo
+	@signoff sim signoff/$(CELL).toml $(BENCHES) --corner $(CORNERS) --samples $(SAMPLES) --seed $(SEED) \
+	  -j $(JOBS) --out $(DRAW) > $(DRAW).txt; status=$$?; cat $(DRAW).txt; exit $$status

@@ -13,6 +13,7 @@ The design is described in `doc/design.md`. The specification is `signoff/level_
 | `make views` | Copies the rebuilt netlists, benches and LEF over their committed copies after a change of design |
 | `make currents` | Writes `reports/device_currents.md`, the device currents that the first cut was sized from |
 | `make crossing` | Runs the crossing study on the extracted block at the corners that CI leaves out, and writes `reports/crossing.md` |
+| `make montecarlo SAMPLES=N SEED=S` | Runs a mismatch draw of N samples with seed S on the extracted block, outside CI, at `CORNERS` (tt,ss,ff unless given) on `JOBS` cores, and fails if a sample misses a row or gives no figure |
 
 `.ci/run` installs what the tests need and calls `make test`.
 

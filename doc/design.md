@@ -77,7 +77,7 @@ These figures come from the sign-off run of `.ci/run` on a clean clone of commit
 | area | bounding box | 93.7 um2 | at most 250 um2 |
 | converts_0v15 (stretch) | tt, ss, ff at VDDL 0.15 V, 1 kHz | no wrong edge | 0 wrong edges |
 
-The benches integrate with gear and tight tolerances (`[spice]` in `signoff/level_shifter.toml`). With ngspice's defaults a few mismatch runs in every hundred stopped on a step too small at INB or VR, where pA currents meet extracted resistors of a few ohms.
+The benches integrate with gear at reltol 1e-6 and abstol 1e-15 (`[spice]` in `signoff/level_shifter.toml`). With ngspice's defaults a few mismatch runs in every hundred stopped on a step too small at INB or VR, and at reltol 1e-5 and abstol 1e-14 about 4 in 1000 still did, at VR as the latch flips on a falling edge. Draws of 1000 samples at tt, ss and ff ran every sample at the tighter tolerances, which `reports/mismatch_draws.md` records with the options that only moved the abort to other samples.
 
 ## Crossing study
 

@@ -29,6 +29,7 @@ MEASURES = """
 .meas tran fall_energy PARAM='-1e15*(vdd*fall_high+vddl*fall_low)'
 """
 FIGURES = ("rise_delay", "fall_delay", "rise_energy", "fall_energy")
+EXAMPLE = {"rise_delay": 1.2e-7, "fall_delay": 1.9e-7, "rise_energy": 85.5, "fall_energy": 55.9}
 
 
 def measured_deck(simulator_options, step=None):
@@ -62,18 +63,15 @@ def test_sign_off_options_hold_delay_and_energy(tmp_path):
 
 @pytest.mark.parametrize("scale, off", [(1.0099, []), (1.0101, list(FIGURES)), (0.9899, list(FIGURES))])
 def test_agreement_just_inside_and_past_one_percent(scale, off):
-    reference = {"rise_delay": 1.2e-7, "fall_delay": 1.9e-7, "rise_energy": 85.5, "fall_energy": 55.9}
-    assert disagreements({name: value * scale for name, value in reference.items()}, reference) == off
+    assert disagreements({name: value * scale for name, value in EXAMPLE.items()}, EXAMPLE) == off
 
 
 def test_one_figure_off_in_either_run():
-    reference = {"rise_delay": 1.2e-7, "fall_delay": 1.9e-7, "rise_energy": 85.5, "fall_energy": 55.9}
-    assert disagreements(reference | {"fall_energy": 57.0}, reference) == ["fall_energy"]
-    assert disagreements(reference, reference | {"fall_energy": 57.0}) == ["fall_energy"]
+    assert disagreements(EXAMPLE | {"fall_energy": 57.0}, EXAMPLE) == ["fall_energy"]
+    assert disagreements(EXAMPLE, EXAMPLE | {"fall_energy": 57.0}) == ["fall_energy"]
 
 
 def test_a_missing_figure_disagrees():
-    reference = {"rise_delay": 1.2e-7, "fall_delay": 1.9e-7, "rise_energy": 85.5, "fall_energy": 55.9}
-    partial = {name: value for name, value in reference.items() if name != "rise_delay"}
-    assert disagreements(partial, reference) == ["rise_delay"]
-    assert disagreements(reference, partial) == ["rise_delay"]
+    partial = {name: value for name, value in EXAMPLE.items() if name != "rise_delay"}
+    assert disagreements(partial, EXAMPLE) == ["rise_delay"]
+    assert disagreements(EXAMPLE, partial) == ["rise_delay"]

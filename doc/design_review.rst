@@ -46,7 +46,7 @@ The plan of the block went through one review before any design work, which hunt
      - Faults that re-run the 120-run mismatch row, and a fixed transient step, break the CI budget.
      - serious
      - The MN8-open fault fails the three-run ``converts_1v2``, the W/8 fault the three-run ``converts_0v35``, and every transient step follows ``{period}``.
-     - ``reports/signoff_times.md``, with the time of each bench run and of the whole sign-off. On two cores the sign-off took 579 s, its two faults 22 s of it, and the whole of ``.ci/run`` 10 min 13 s (commit 50dbc34).
+     - ``reports/signoff_times.md``, with the time of each bench run and of the whole sign-off. On two cores the sign-off took 383 s, its two faults 15 s of it, and the whole of ``.ci/run`` 7 min 15 s (commit 6e6d325).
    * - R8
      - Benches judged over the whole held state count the intended output edge, and crossing-based measurements fail to trigger on a good block.
      - serious

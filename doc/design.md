@@ -65,7 +65,7 @@ In a held state every path from VDDH or VDDL to VSS holds an off device. Summing
 
 ## Results after extraction
 
-These figures come from the sign-off run of `.ci/run` on a clean clone of commit 50dbc34, on the extracted netlist with its resistors and capacitors. `reports/signoff_times.md` holds the times of the same run.
+These figures come from the sign-off run of `.ci/run` on a clean clone of commit 6e6d325, on the extracted netlist with its resistors and capacitors. `reports/signoff_times.md` holds the times of the same run.
 
 | Row | Runs | Result | Specification |
 |---|---|---|---|

@@ -1,4 +1,4 @@
-"""The sign-off's simulator options against tighter tolerances and a finer step, on the extracted block."""
+"""The sign-off's simulator options against a run at reltol 1e-6, abstol 1e-15 and a 0.5 ns step, on the extracted block."""
 
 import re
 from concurrent.futures import ThreadPoolExecutor

@@ -10,7 +10,7 @@ With the simulator options of commit f7bba6c (gear, maxord 2, reltol 1e-5, absto
 
 Samples 242420052, 242420756, 242420774 and 242420973 of `converts_0v35_mc` ended with "Timestep too small" about 1.05 us after a falling input edge. At that moment Q has fallen to about 0.7 V, QB starts to rise through MP7 and MP8, and VR sits within a millivolt of 0 V, held only by MN3 at a gate drive of VDDL. At that time point the step was cut from about 1.5 ns to 6.25e-21 s without a solution. The node named in the message, whose voltage failed Newton's convergence test, is the first node of the extracted block, VR at the drain of MP2. A deck that the run folder holds aborts the same way when it is run again, so the event is repeatable and not a matter of the machine.
 
-The abort is sensitive to anything that changes the sequence of time points. Every change in the table let sample 242420052 finish, and the first five then aborted on other samples of the same draw. Some draws were stopped once they had shown an abort or had run long enough to compare.
+The abort is sensitive to anything that changes the sequence of time points. Every change in the table below the first row let sample 242420052 finish, and the next four rows then aborted on other samples of the same draw. Some draws were stopped once they had shown an abort or had run long enough to compare.
 
 | Options changed from those of commit f7bba6c | Samples run | Samples that aborted |
 |---|---|---|
@@ -40,7 +40,7 @@ The configuration now holds `method=gear maxord=2 reltol=1e-6 abstol=1e-15 trtol
 | ss | 737373 | convert | 1000 | 1000 | `converts_0v35_mc` | `make montecarlo SAMPLES=1000 SEED=737373 CORNERS=ss` |
 | ss | 737373 | collapse | 1000 | 1000 | `collapse_spurious_mc` | the same run |
 
-At the old options, and at the five other options that moved the abort, the aborts came at ss at 2 to 4 in 1000. Had the tighter tolerances left a rate of 3 in 1000, two clean draws of 1000 at ss would come about once in 400 times.
+At the old options, and at the four other options that moved the abort, the aborts came at ss at 1.5 to 4 in 1000. Had the tighter tolerances left a rate of 3 in 1000, two clean draws of 1000 at ss would come about once in 400 times.
 
 ## Figures against a finer run
 

@@ -11,8 +11,10 @@ XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 # xschem needs a writable ~/.xschem, which an empty HOME lacks
 XSCHEM = HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem"
 BENCHES := convert collapse
+CORNER_CARDS := tt27 ss27 ss-40 ff27 ff85
+CARDS := $(CORNER_CARDS:%=build/devices/%.json)
 
-.PHONY: all check build views draw signoff test clean currents crossing montecarlo
+.PHONY: all check build views draw signoff test clean characterise currents crossing montecarlo
 
 all: signoff
 
@@ -20,7 +22,14 @@ check:
 	$(PYTHON) -m teal_shift check $(SPEC) $(SIZES)
 
 # generated views, rebuilt under build/ and copied to their committed places by 'make views'
-build: build/netlist/$(CELL).spice $(BENCHES:%=build/benches/%.spice) build/gds/$(CELL).gds build/lef/$(CELL).lef
+build: $(CARDS) build/netlist/$(CELL).spice $(BENCHES:%=build/benches/%.spice) build/gds/$(CELL).gds build/lef/$(CELL).lef
+
+# device cards, one per process corner and temperature, from one ngspice process per process corner
+$(CARDS) &: teal_shift/characterise.py teal_shift/cards.py
+	@mkdir -p build/devices
+	$(PYTHON) -m teal_shift characterise --out build/devices --folder build/characterise
+
+characterise: $(CARDS)
 
 draw: check
 	$(PYTHON) -m teal_shift draw $(SIZES) --out xschem
@@ -51,6 +60,8 @@ build/extracted/$(CELL).spice: build/gds/$(CELL).gds build/netlist/$(CELL).spice
 	signoff extract signoff/$(CELL).toml $(CELL)
 
 views: build
+	@mkdir -p data/devices
+	cp $(CARDS) data/devices/
 	cp build/netlist/$(CELL).spice netlist/
 	cp $(BENCHES:%=build/benches/%.spice) benches/
 	cp build/lef/$(CELL).lef lef/

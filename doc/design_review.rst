@@ -26,12 +26,12 @@ The plan of the block went through one review before any design work, which hunt
      - Device cards without gate capacitance, and a delay model without the large-signal start of XR and A1, make the amplifier look 1.5 to 5.6 times faster than it is.
      - serious
      - Cards carry gate capacitance per area at bias, and the delay model integrates the swing of XR and A1 from leakage bias.
-     - Planned: the delay comparison in pytest within 1.33, with its two scaling patches.
+     - The cards' half (``data/devices``, ``doc/devices.md``): gate capacitance per area at bias, held against the kit's oxide thickness in ``tests/test_devices.py``. Planned: the delay comparison in pytest within 1.33, with its two scaling patches, with the equations.
    * - R4
      - One subthreshold exponential, used above threshold and at zero gate voltage, is off by a factor of 2 to 2.6 in leakage and meaningless at 1.2 V.
      - serious
      - An all-region current model per card, with DIBL, whose weak-inversion limit is equation 3.1 of the thesis.
-     - Planned: card tests against ngspice at Vgs of 0, 0.35 V and 1.2 V, at both Vds.
+     - ``tests/test_devices.py``: every card of tt and ss at 27 C against ngspice at Vgs of 0, 0.35 V and 1.2 V and Vds of 50 mV and 1.2 V, at every length and finger width, within 1.33 (worst 1.16), with scaled currents that must fail. ``tests/test_cards.py`` holds the model's weak-inversion limit, DIBL and strong inversion against hand calculation.
    * - R5
      - The delay is set by the input edge, INB and the resets, which the sizer does not size, and at ss and -40 C conversion at 0.35 V does not fit in half a period.
      - serious
@@ -62,3 +62,8 @@ The plan of the block went through one review before any design work, which hunt
      - serious
      - The rule compares the reset at Vds of 0.2 V with the mirrored input current at full Vds. The first cut holds it by four times or more at tt, ss and ff from -40 C to 85 C (``reports/device_currents.md``), and the collapse bench was run at ff, sf and fs at 85 C.
      - The collapse rows at 27 C in CI, and ``reports/crossing.md`` (``make crossing``) at 85 C. The crossing study as a whole is planned.
+   * - B7
+     - Second review: cards without a width term. At ss and 0.35 V one 1.2/0.13 um finger carries 63.5 nA and eight 0.15/0.13 um fingers 27.2 nA, and at ff and 85 C the eight leak 4.0 nA against 2.2 nA, so a card fitted at 0.6 um misjudges the collapse ratio of a narrow pair by more than two.
+     - serious
+     - Each length is characterised at finger widths of 0.15, 0.3, 0.6 and 1.2 um, every term of the card is per finger width, and a card refuses a finger width it was not fitted for.
+     - ``tests/test_devices.py``: the card tests at every finger width, and kit instances of 1, 2, 4 and 8 fingers against the card at ss (61.5, 42.2, 27.3 and 27.0 nA against 63.5, 43.3, 27.8 and 27.2 nA). ``tests/test_cards.py`` refuses finger widths of 0.45 and 0.075 um.

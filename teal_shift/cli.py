@@ -1,9 +1,10 @@
 """The teal-shift command."""
 
 import argparse
+import os
 import sys
 
-from . import crossing, currents, draw, kit, times
+from . import characterise, crossing, currents, draw, kit, times
 from .errors import InputError
 
 
@@ -24,6 +25,13 @@ def main(argv=None):
     netlist.add_argument("raw")
     netlist.add_argument("schematic")
     netlist.add_argument("--subckt", action="store_true", help="make the top level a subcircuit, for a block")
+
+    characterise_parser = commands.add_parser("characterise", help="sweep the devices at every process corner and write their cards")
+    characterise_parser.add_argument("--out", default="data/devices", help="folder of the cards")
+    characterise_parser.add_argument("--folder", default="build/characterise", help="folder of the ngspice runs, one per process corner")
+    characterise_parser.add_argument("--kit", default="ihp-sg13g2")
+    characterise_parser.add_argument("--jobs", type=int, default=min(len(characterise.PROCESSES), os.cpu_count() or 1),
+                                     help="process corners run at once, one per core unless given")
 
     currents_parser = commands.add_parser("currents", help="print the table of device currents from the runs of make currents")
     currents_parser.add_argument("folder")
@@ -48,6 +56,9 @@ def main(argv=None):
             kit.check(arguments.spec, arguments.sizes, arguments.tools)
         elif arguments.command == "draw":
             print(draw.draw(arguments.sizes, arguments.out))
+        elif arguments.command == "characterise":
+            for path, factor, where in characterise.characterise(arguments.out, arguments.folder, kit.kit_path(arguments.kit), arguments.jobs):
+                print(f"{path}: within a factor of {factor:.3f} of its sweeps from Vgs 0 V up, worst at {where}")
         elif arguments.command == "currents":
             print(currents.report(arguments.folder, arguments.points), end="")
         elif arguments.command == "crossing":

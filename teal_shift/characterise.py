@@ -1,0 +1,440 @@
+"""Device characterisation: one ngspice process per process corner, and cards fitted to its sweeps.
+
+Each process corner's deck holds one single-finger device of each type, length and finger width. The
+deck sweeps Vgs at a low Vds and at VDDH, at every temperature of that corner, by changing the drain
+sources and the temperature in its control block, so the kit's models are read once per corner. The
+sweeps are written as tables and fitted here into the cards that `teal_shift.cards` evaluates.
+"""
+
+import json
+import math
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import cards, kit
+from .errors import InputError
+
+TYPES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+LENGTHS = (0.13, 0.3, 0.5, 1.0)
+FINGERS = (0.15, 0.3, 0.6, 1.2)
+PROCESSES = {"tt": (27,), "ss": (27, -40), "ff": (27, 85)}
+VDS_LOW = 0.05
+VDDH = 1.2
+# The sweep starts below 0 V because a long nMOS at ff and 85 C reaches Vth near 40 mV, and its
+# weak-inversion slope has to be read below that
+START = -0.3
+STEP = 0.01
+SEED = 1
+GENERATOR = "teal-shift characterise (make characterise)"
+
+# Drain-current density that defines Vth, per square of drawn W/L, at every corner
+THRESHOLD_CURRENT = 100e-9
+# Gate voltages at which the capacitances are kept in the cards
+CAPACITANCE_BIAS = (0.0, 0.2, 0.35, 0.4, 0.6, 0.8, 1.0, 1.2)
+OPVARS = ("cgg", "cgdol", "cjd")
+
+
+def label(kind, length, finger):
+    return f"{kind}_{round(length * 1000)}_{round(finger * 1000)}"
+
+
+def devices():
+    return [(kind, length, finger) for kind in TYPES for length in LENGTHS for finger in FINGERS]
+
+
+def vectors():
+    names = []
+    for kind, length, finger in devices():
+        name = label(kind, length, finger)
+        names.append(f"i(vm{name})")
+        names += [f"@n.x{name}.n{TYPES[kind]}[{var}]" for var in OPVARS]
+    return names
+
+
+def deck(process, temperatures):
+    """The characterisation deck of one process corner. pMOS devices sit with source and body at 0 V and
+    take the negated gate and drain voltages, so both types share one gate sweep."""
+    lines = [f"* {GENERATOR}, process {process}", f".lib cornerMOSlv.lib mos_{process}",
+             ".option reltol=1e-6 abstol=1e-15",
+             "Vg g 0 0", "Egp gp 0 g 0 -1",
+             f"Vdn dn 0 {VDDH}", f"Vdp dp 0 {-VDDH}"]
+    for kind, length, finger in devices():
+        name = label(kind, length, finger)
+        drain, gate = ("dn", "g") if kind == "nmos" else ("dp", "gp")
+        lines.append(f"Vm{name} {drain} d{name} 0")
+        lines.append(f"x{name} d{name} {gate} 0 0 {TYPES[kind]} w={finger}u l={length}u ng=1")
+    lines += [".control", f"set rndseed={SEED}", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+              "save " + " ".join(vectors())]
+    for temperature in temperatures:
+        lines.append(f"option temp={temperature}")
+        for vds in (VDDH, VDS_LOW):
+            lines += [f"alter vdn dc={vds}", f"alter vdp dc={-vds}",
+                      f"dc vg {START} {VDDH} {STEP}",
+                      f"wrdata {sweep_name(temperature, vds)} " + " ".join(vectors())]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def step(vgs):
+    """Index of a gate voltage in the sweep."""
+    return round((vgs - START) / STEP)
+
+
+def sweep_name(temperature, vds):
+    return f"sweep_{temperature:g}_{vds:g}.txt"
+
+
+# runs
+
+def processes_in_kit(kit_folder):
+    text = (Path(kit_folder) / "libs.tech/ngspice/models/cornerMOSlv.lib").read_text()
+    return set(re.findall(r"(?im)^\.lib\s+mos_(\w+)\s*$", text))
+
+
+def run(process, temperatures, folder, kit_folder):
+    """Run one process corner's deck in its own folder; return the folder."""
+    if process not in processes_in_kit(kit_folder):
+        raise InputError(f"process corner {process!r} is not in the kit's cornerMOSlv.lib")
+    place = Path(folder) / process
+    place.mkdir(parents=True, exist_ok=True)
+    for old in place.glob("sweep_*.txt"):
+        old.unlink()
+    kit.spiceinit(place, kit_folder)
+    (place / "deck.spice").write_text(deck(process, temperatures))
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=place, capture_output=True, text=True,
+                              env=os.environ | {"PDK": "ihp-sg13g2"}, timeout=600)
+    except FileNotFoundError:
+        raise InputError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise InputError(f"ngspice did not finish process {process} within 600 s; see {place}") from None
+    text = done.stdout + done.stderr
+    (place / "run.out").write_text(text)
+    trouble = re.search(r"(?im)^.*\b(error|fatal|aborted|timestep too small)\b.*$", text)
+    if done.returncode or trouble:
+        reason = trouble[0].strip() if trouble else f"exit status {done.returncode}"
+        raise InputError(f"ngspice failed on process {process}: {reason}; see {place}/run.out")
+    return place
+
+
+def read_sweep(path):
+    """The columns of a wrdata table by name. Every device's vectors and every gate step must be there."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"sweep {path} does not exist")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise InputError(f"sweep {path} is empty")
+    head = lines[0]
+    wanted = ["v-sweep", *vectors()]
+    if head != wanted:
+        raise InputError(f"sweep {path} does not have the deck's columns")
+    steps = round((VDDH - START) / STEP) + 1
+    if len(lines) != steps + 1:
+        raise InputError(f"sweep {path} has {len(lines) - 1} rows where the deck sweeps {steps}")
+    try:
+        rows = [[float(value) for value in line] for line in lines[1:]]
+    except ValueError as error:
+        raise InputError(f"sweep {path} has a line that is not numbers: {error}") from None
+    if any(len(row) != len(head) for row in rows):
+        raise InputError(f"sweep {path} has a short line")
+    columns = {name: [row[i] for row in rows] for i, name in enumerate(head)}
+    expected = [round(START + i * STEP, 6) for i in range(steps)]
+    if [round(value, 6) for value in columns["v-sweep"]] != expected:
+        raise InputError(f"sweep {path} does not step the gate from {START} to {VDDH} V by {STEP} V")
+    return columns
+
+
+def device_columns(columns, kind, length, finger):
+    """Drain current (positive for either type) and the saved capacitances of one device."""
+    name = label(kind, length, finger)
+    sign = 1 if kind == "nmos" else -1
+    current = [sign * value for value in columns[f"i(vm{name})"]]
+    if min(current) <= 0:
+        raise InputError(f"{kind} L {length} finger {finger}: the drain current is not positive over the whole sweep")
+    capacitances = {var: columns[f"@n.x{name}.n{TYPES[kind]}[{var}]"] for var in OPVARS}
+    return current, capacitances
+
+
+# fits
+
+def nelder_mead(cost, start, step, iterations):
+    """Minimise cost over a short parameter list by the simplex method, for a fixed count of iterations."""
+    points = [list(start)] + [[value + (step if i == j else 0) for j, value in enumerate(start)] for i in range(len(start))]
+    values = [cost(point) for point in points]
+    size = len(start)
+    for _ in range(iterations):
+        order = sorted(range(size + 1), key=values.__getitem__)
+        points = [points[i] for i in order]
+        values = [values[i] for i in order]
+        centre = [sum(point[j] for point in points[:-1]) / size for j in range(size)]
+        worst = points[-1]
+        reflected = [2 * centre[j] - worst[j] for j in range(size)]
+        value = cost(reflected)
+        if value < values[0]:
+            expanded = [3 * centre[j] - 2 * worst[j] for j in range(size)]
+            expanded_value = cost(expanded)
+            points[-1], values[-1] = (expanded, expanded_value) if expanded_value < value else (reflected, value)
+        elif value < values[-2]:
+            points[-1], values[-1] = reflected, value
+        else:
+            contracted = [(centre[j] + worst[j]) / 2 for j in range(size)]
+            contracted_value = cost(contracted)
+            if contracted_value < values[-1]:
+                points[-1], values[-1] = contracted, contracted_value
+            else:
+                for i in range(1, size + 1):
+                    points[i] = [(points[0][j] + points[i][j]) / 2 for j in range(size)]
+                    values[i] = cost(points[i])
+    best = min(range(size + 1), key=values.__getitem__)
+    return points[best], values[best]
+
+
+def crossing(gate, density, level):
+    """Gate voltage at which a rising current density first reaches `level`, interpolated in log current."""
+    for i in range(1, len(gate)):
+        if density[i] >= level > density[i - 1]:
+            share = (math.log(level) - math.log(density[i - 1])) / (math.log(density[i]) - math.log(density[i - 1]))
+            return gate[i - 1] + share * (gate[i] - gate[i - 1])
+    raise InputError(f"the current never reaches {level:g} A per square in the sweep")
+
+
+def weak_window(gate, density, vt, end):
+    """Indices of the gate steps below `end` where the local slope factor is within 10 % of its least value,
+    taken around that least value. Near Vgs = 0 a floor of drain leakage bends the curve, and near Vth
+    moderate inversion does, so the window stops at either."""
+    local = {}
+    for i in range(1, end):
+        slope = (math.log(density[i + 1]) - math.log(density[i - 1])) / (gate[i + 1] - gate[i - 1])
+        if slope > 0:
+            local[i] = 1 / (vt * slope)
+    if not local:
+        raise InputError("the sweep has no rising current below Vth")
+    best = min(local, key=local.get)
+    first = last = best
+    while first - 1 in local and local[first - 1] <= 1.1 * local[best]:
+        first -= 1
+    while last + 1 in local and local[last + 1] <= 1.1 * local[best]:
+        last += 1
+    if last - first < 4:
+        raise InputError(f"the weak-inversion window holds only {last - first + 1} gate steps")
+    return first, last
+
+
+def line(gate, density, first, last):
+    xs = gate[first:last + 1]
+    ys = [math.log(value) for value in density[first:last + 1]]
+    mean_x = sum(xs) / len(xs)
+    mean_y = sum(ys) / len(ys)
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sum((x - mean_x) ** 2 for x in xs)
+    return slope, mean_y - slope * mean_x
+
+
+def fit_current(gate, high, low, squares, width, temperature):
+    """The current terms of one card entry from the drain current at VDDH (`high`) and at VDS_LOW (`low`).
+
+    Vth comes by the constant-current method at VDDH. A straight line through ln Id in weak inversion at
+    each Vds gives n (at VDDH), I0 (the line at Vth) and DIBL (the shift between the two lines). The floor
+    is what the drain carries at Vgs = 0 above the channel's share. The specific current and the two
+    strong-inversion terms are then fitted in log current from 0.1 V below Vth to VDDH."""
+    vt = cards.thermal_voltage(temperature)
+    density_high = [value / squares for value in high]
+    density_low = [value / squares for value in low]
+    vth = crossing(gate, density_high, THRESHOLD_CURRENT)
+    end = next(i for i, value in enumerate(gate) if value >= vth)
+    first, last = weak_window(gate, density_high, vt, end)
+    slope_high, intercept_high = line(gate, density_high, first, last)
+    slope_low, intercept_low = line(gate, density_low, first, last)
+    n = 1 / (vt * slope_high)
+    i0 = math.exp(intercept_high + slope_high * vth)
+    shift = (intercept_low + slope_low * vth) - (intercept_high + slope_high * vth) - math.log(1 - math.exp(-VDS_LOW / vt))
+    dibl = n * vt * shift / (VDS_LOW - VDDH)
+    entry = {"vth": vth, "n": n, "i0": i0, "dibl": dibl, "ispec": i0, "mobility": 0.0, "saturation": 0.0,
+             "floor_low": 0.0, "floor_high": 0.0}
+    points = [i for i in range(0, len(gate), 5) if gate[i] >= vth - 0.1]
+
+    def trial(x):
+        return entry | {"ispec": i0 * math.exp(x[0]), "mobility": abs(x[1]), "saturation": abs(x[2])}
+
+    def cost(x):
+        candidate = trial(x)
+        total = 0.0
+        for i in points:
+            for vds, density in ((VDDH, density_high), (VDS_LOW, density_low)):
+                model = cards.channel_current(candidate, gate[i], vds, temperature, VDDH)
+                total += (math.log(model) - math.log(density[i])) ** 2
+        return total
+
+    x, _ = nelder_mead(cost, [1.0, 0.5, 0.5], 0.5, 300)
+    x, _ = nelder_mead(cost, x, 0.2, 300)
+    entry = trial(x)
+    for side, vds, current in (("floor_high", VDDH, high), ("floor_low", VDS_LOW, low)):
+        channel = squares * cards.channel_current(entry, 0.0, vds, temperature, VDDH)
+        entry[side] = max(current[step(0.0)] - channel, 0.0) / width
+    return entry
+
+
+def table(gate, capacitance_high, capacitance_low, scale):
+    rows = {"vgs": list(CAPACITANCE_BIAS), "low": [], "high": []}
+    for bias in CAPACITANCE_BIAS:
+        i = step(bias)
+        rows["low"].append(capacitance_low[i] / scale)
+        rows["high"].append(capacitance_high[i] / scale)
+    return rows
+
+
+def fit_junction(fits):
+    """Junction capacitance per area and per perimeter from (finger, capacitance) pairs of one bias. The
+    drain of one finger is z1 long, so its area and perimeter both rise with the width; a line through
+    capacitance against width gives the two terms."""
+    xs = [finger * 1e-6 for finger, _ in fits]
+    ys = [value for _, value in fits]
+    mean_x = sum(xs) / len(xs)
+    mean_y = sum(ys) / len(ys)
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sum((x - mean_x) ** 2 for x in xs)
+    intercept = mean_y - slope * mean_x
+    perimeter = intercept / (2 * cards.DIFFUSION_LENGTH)
+    area = (slope - 2 * perimeter) / cards.DIFFUSION_LENGTH
+    return area, perimeter
+
+
+def fit_corner(folder, process, temperature):
+    """The card of one process corner at one temperature, from the sweeps in its run folder."""
+    high = read_sweep(Path(folder) / sweep_name(temperature, VDDH))
+    low = read_sweep(Path(folder) / sweep_name(temperature, VDS_LOW))
+    gate = high["v-sweep"]
+    devices = {}
+    for kind in TYPES:
+        lengths = {}
+        junction = {VDDH: [], VDS_LOW: []}
+        for length in LENGTHS:
+            fingers = {}
+            for finger in FINGERS:
+                current_high, capacitance_high = device_columns(high, kind, length, finger)
+                current_low, capacitance_low = device_columns(low, kind, length, finger)
+                entry = fit_current(gate, current_high, current_low, finger / length, finger * 1e-6, temperature)
+                entry["gate"] = table(gate, capacitance_high["cgg"], capacitance_low["cgg"], finger * length * 1e-12)
+                entry["overlap"] = table(gate, capacitance_high["cgdol"], capacitance_low["cgdol"], finger * 1e-6)
+                fingers[cards.key(finger)] = entry
+                junction[VDDH].append((finger, capacitance_high["cjd"][step(0.0)]))
+                junction[VDS_LOW].append((finger, capacitance_low["cjd"][step(0.0)]))
+            lengths[cards.key(length)] = fingers
+        low_area, low_perimeter = fit_junction(junction[VDS_LOW])
+        high_area, high_perimeter = fit_junction(junction[VDDH])
+        devices[kind] = {"model": TYPES[kind], "lengths": lengths,
+                         "junction": {"area": [low_area, high_area], "perimeter": [low_perimeter, high_perimeter]}}
+    return {"process": process, "temperature": temperature, "vds_low": VDS_LOW, "vddh": VDDH,
+            "threshold_current": THRESHOLD_CURRENT, "devices": devices}
+
+
+# cards
+
+def rounded(value):
+    if isinstance(value, float):
+        return float(f"{value:.5g}")
+    if isinstance(value, list):
+        return [rounded(item) for item in value]
+    if isinstance(value, dict):
+        return {name: rounded(item) for name, item in value.items()}
+    return value
+
+
+def text(card):
+    """The card as JSON whose first line names its generator; one line per device entry, so a diff reads."""
+    card = rounded(card)
+    out = [f'{{"generator": "{GENERATOR}; do not edit",']
+    for name in ("process", "temperature", "vds_low", "vddh", "threshold_current"):
+        out.append(f' "{name}": {json.dumps(card[name])},')
+    out.append(' "devices": {')
+    kinds = list(card["devices"])
+    for k, kind in enumerate(kinds):
+        device = card["devices"][kind]
+        out.append(f'  "{kind}": {{"model": "{device["model"]}", "junction": {json.dumps(device["junction"])}, "lengths": {{')
+        lengths = list(device["lengths"])
+        for m, length in enumerate(lengths):
+            out.append(f'   "{length}": {{')
+            fingers = list(device["lengths"][length])
+            for f, finger in enumerate(fingers):
+                comma = "," if f < len(fingers) - 1 else ""
+                out.append(f'    "{finger}": {json.dumps(device["lengths"][length][finger])}{comma}')
+            out.append("   }" + ("," if m < len(lengths) - 1 else ""))
+        out.append("  }}" + ("," if k < len(kinds) - 1 else ""))
+    out.append(" }")
+    out.append("}")
+    return "\n".join(out) + "\n"
+
+
+def simulate(folder, kit_folder, jobs=3, processes=None):
+    """Run every process corner's deck, one ngspice process each and `jobs` at once; return their folders."""
+    processes = dict(PROCESSES if processes is None else processes)
+    available = processes_in_kit(kit_folder)
+    for process in processes:
+        if process not in available:
+            raise InputError(f"process corner {process!r} is not in the kit's cornerMOSlv.lib")
+    with ThreadPoolExecutor(max(1, jobs)) as pool:
+        return dict(zip(processes, pool.map(lambda process: run(process, processes[process], folder, kit_folder), processes)))
+
+
+def quality(card, folder):
+    """The largest factor between a card and its own sweeps over Vgs of 0 to VDDH at both Vds, with the point."""
+    pairs, points = [], []
+    for vds in (VDDH, VDS_LOW):
+        columns = read_sweep(Path(folder) / sweep_name(card.temperature, vds))
+        for kind, length, finger in devices():
+            current, _ = device_columns(columns, kind, length, finger)
+            for i in range(step(0.0), len(current)):
+                pairs.append((card.current(kind, length, finger, columns["v-sweep"][i], vds), current[i]))
+                points.append(f"{kind} {length:g}/{finger:g} um at Vgs {columns['v-sweep'][i]:.2f} V, Vds {vds:g} V")
+    factor, index = cards.worst_ratio(pairs)
+    return factor, points[index]
+
+
+def characterise(out, folder, kit_folder, jobs=3, processes=None):
+    """Run every process corner and write one card per corner and temperature. Returns (path, worst factor
+    against the sweeps, where) for each card."""
+    processes = dict(PROCESSES if processes is None else processes)
+    places = simulate(folder, kit_folder, jobs, processes)
+    Path(out).mkdir(parents=True, exist_ok=True)
+    written = []
+    for process, temperatures in processes.items():
+        for temperature in temperatures:
+            card = fit_corner(places[process], process, temperature)
+            path = Path(out) / f"{cards.corner_name(process, temperature)}.json"
+            path.write_text(text(card))
+            written.append((path, *quality(cards.load(path), places[process])))
+    return written
+
+
+# report
+
+REPORT_LENGTHS = (0.13, 1.0)
+REPORT_FINGER = 1.2
+
+
+def significant(value):
+    return f"{value:.3g}" if value < 100 else f"{value:.0f}"
+
+
+def report(folder):
+    """Tables of the cards in a folder, per device type: one row per corner, temperature and length, for the
+    1.2 um finger."""
+    corners = [cards.corner_name(process, temperature) for process, temperatures in PROCESSES.items() for temperature in temperatures]
+    loaded = cards.load_all(folder, corners)
+    out = []
+    for kind in TYPES:
+        out += [f"| {kind} | L (um) | Vth (mV) | n | I0 (nA) | DIBL (mV/V) | Ispec (nA) | Off (pA/um) | Cgate (fF/um2) | Overlap (fF/um) |",
+                "|---|---|---|---|---|---|---|---|---|---|"]
+        for corner in corners:
+            card = loaded[corner]
+            for length in REPORT_LENGTHS:
+                entry = card.entry(kind, length, REPORT_FINGER)
+                off = card.current(kind, length, REPORT_FINGER, 0.0, VDDH) / (REPORT_FINGER * 1e-6)
+                gate = card.gate_capacitance(kind, length, REPORT_FINGER, VDDH, VDS_LOW) / (REPORT_FINGER * length * 1e-12)
+                overlap = card.overlap_capacitance(kind, length, REPORT_FINGER, 0.0, VDDH) / (REPORT_FINGER * 1e-6)
+                out.append(f"| {corner} | {length:g} | {entry['vth'] * 1e3:.0f} | {entry['n']:.3f} | {entry['i0'] * 1e9:.0f} | "
+                           f"{entry['dibl'] * 1e3:.0f} | {entry['ispec'] * 1e9:.0f} | {significant(off * 1e6)} | {gate * 1e3:.2f} | {overlap * 1e9:.2f} |")
+        out.append("")
+    return "\n".join(out)

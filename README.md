@@ -8,9 +8,10 @@ The design is described in `doc/design.md`. The specification is `signoff/level_
 
 | Command | What it does |
 |---|---|
-| `make` | The main job on the default specification `spec/level_shifter.toml`: checks the kit, the tools and the inputs, draws the schematic, builds the netlists, the layout and the LEF, and signs the block off |
+| `make` | The main job on the default specification `spec/level_shifter.toml`: checks the kit, the tools and the inputs, characterises the devices, draws the schematic, builds the netlists, the layout and the LEF, and signs the block off |
 | `make test` | Builds the same views, runs the tests with pytest, and then runs the sign-off |
-| `make views` | Copies the rebuilt netlists, benches and LEF over their committed copies after a change of design |
+| `make characterise` | Sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice at every process corner and writes the device cards under `build/devices`, which `doc/devices.md` describes |
+| `make views` | Copies the rebuilt device cards, netlists, benches and LEF over their committed copies after a change of design |
 | `make currents` | Writes `reports/device_currents.md`, the device currents that the first cut was sized from |
 | `make crossing` | Runs the crossing study on the extracted block at the corners that CI leaves out, and writes `reports/crossing.md` |
 | `make montecarlo SAMPLES=N SEED=S` | Runs a mismatch draw of N samples with seed S on the extracted block, outside CI, at `CORNERS` (tt,ss,ff unless given) on `JOBS` cores, and fails if a sample misses a row or gives no figure |
@@ -27,6 +28,7 @@ The design is described in `doc/design.md`. The specification is `signoff/level_
 | KLayout | The layout script, with the kit's SG13_dev PCells |
 | Magic, Netgen | Extraction and LVS, called by `signoff` |
 | Python 3.11 or later, pytest | The `teal_shift` package and its tests |
+| strace | The test that counts how often the characterisation reads the kit's models |
 
 The kit is ihp-sg13g2 under `$PDK_ROOT`. The Makefile sets `PDK=ihp-sg13g2` itself.
 

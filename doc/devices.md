@@ -1,0 +1,94 @@
+# Device cards
+
+Every prediction of teal-shift stands on device cards for sg13_lv_nmos and sg13_lv_pmos. A card holds one process corner at one temperature: tt, ss and ff at 27 C, ss at -40 C and ff at 85 C. For each device type it holds the four channel lengths the sizer may use (0.13, 0.3, 0.5 and 1 um), each at the four finger widths it may draw (0.15, 0.3, 0.6 and 1.2 um). The cards are `data/devices/CORNER.json`, such as `ss-40.json`. `make characterise` writes them under `build/devices`, CI rebuilds them on every run, and sign-off holds the rebuilt cards equal to the committed ones. `make views` copies them over the committed ones after a change.
+
+## How the cards are made
+
+`teal-shift characterise` runs one ngspice process per process corner, three at once. Each runs in its own folder under `build/characterise` with a copy of the kit's `.spiceinit`, `PDK=ihp-sg13g2`, one thread and `rndseed=1`. The deck holds one single-finger device of every type, length and finger width, 32 in all, with the nMOS devices on a gate sweep and the pMOS devices on its negative. Its control block sweeps Vgs from -0.3 V to 1.2 V in 10 mV steps at Vds of 50 mV and of 1.2 V, and at each temperature of the corner, by `alter` on the drain sources and `option temp`. The kit's corner library is therefore read once per process corner, which a test counts. PSP's own small-signal capacitances (cgg, cgdol and cjd) are saved in the same sweeps.
+
+The sweep starts below 0 V because a long nMOS at ff and 85 C has its threshold between 40 mV and 85 mV, and its weak-inversion slope must be read below that.
+
+## The current model
+
+The card's drain current is the charge-based EKV form with DIBL, two strong-inversion terms and a floor:
+
+| Quantity | Expression |
+|---|---|
+| Drain current | Id = (W/L) Ispec (qf² + qf − qr² − qr) / D + W Ifloor(Vds) |
+| Forward charge qf | 2 qf + ln qf = (Vgs − VT0 + DIBL (Vds − VDDH)) / (n VT) |
+| Reverse charge qr | the same with Vds subtracted from the numerator |
+| EKV threshold | VT0 = Vth + n VT ln(Ispec / I0) |
+| Strong-inversion terms | D = 1 + 2 VT (θ (qf + qr) + λ (qf − qr)) |
+
+All voltages are magnitudes, so the same form serves the pMOS. Far below threshold qf is small and equal to exp of the right-hand side, so at Vds of VDDH the current tends to Id = I0 (W/L) exp((Vgs − Vth)/(n VT)), which is equation 3.1 of "Study on Low-Voltage CMOS Integrated Circuit Technology for IoT Edge Node Devices", section 3.3.4. I0 and Vth are the card's pair, and Ispec, θ and λ only shape moderate and strong inversion.
+
+The terms are fitted in this order from the two sweeps of each device:
+
+1. Vth is the gate voltage at which the current reaches 100 nA per square at Vds of 1.2 V. The same density serves every corner.
+2. A straight line through ln Id is taken over the weak-inversion window, where the local slope factor stays within 10 % of its least value. Its slope gives n, and its value at Vth gives I0. The shift between the lines at the two Vds gives DIBL.
+3. The floor at each Vds is what the drain carries at Vgs of 0 V above the channel's share. It is leakage that does not follow the gate, and it is the larger part of the off-current at ss and -40 C.
+4. Ispec, θ and λ are fitted by the simplex method on ln Id from 0.1 V below Vth up to 1.2 V at both Vds, for a fixed 600 iterations.
+
+We first tried the older interpolation ln²(1 + exp(x/2)) on the same sweeps. It kept the transition from weak to strong inversion too soft for the 0.13 um devices, which came out up to 1.41 times low near 0.4 V. The charge-based form holds them within 1.16.
+
+## Capacitances
+
+The gate table holds PSP's intrinsic gate capacitance cgg per drawn area, at Vgs of 0, 0.2, 0.35, 0.4, 0.6, 0.8, 1.0 and 1.2 V and at both Vds, and the card interpolates between them. The overlap table holds the drain-side overlap cgdol per width at the same points. The junction terms are per device type. The drain of one finger is 0.34 um long, so a line through cjd against finger width at Vgs of 0 V gives a capacitance per area and per perimeter at each Vds. A multi-finger device shares its inner diffusions, and the equations take its area and perimeter from the kit's formulas.
+
+## Extracted values
+
+The table is written by `teal-shift` from the committed cards (`characterise.report`), and a test holds it equal to them. Each row is the 1.2 um finger. I0 and Ispec are per square of W/L, and Off is the drain current at Vgs of 0 V and Vds of 1.2 V. Cgate is at Vgs of 1.2 V and Vds of 50 mV, and Overlap at Vgs of 0 V and Vds of 1.2 V.
+
+| nmos | L (um) | Vth (mV) | n | I0 (nA) | DIBL (mV/V) | Ispec (nA) | Off (pA/um) | Cgate (fF/um2) | Overlap (fF/um) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt27 | 0.13 | 375 | 1.406 | 105 | 54 | 579 | 27.8 | 5.43 | 0.53 |
+| tt27 | 1 | 188 | 1.235 | 104 | 25 | 872 | 289 | 11.74 | 0.53 |
+| ss27 | 0.13 | 441 | 1.277 | 108 | 49 | 519 | 1.6 | 5.25 | 0.52 |
+| ss27 | 1 | 237 | 1.221 | 104 | 26 | 821 | 56.5 | 11.32 | 0.52 |
+| ss-40 | 0.13 | 490 | 1.307 | 118 | 41 | 322 | 0.151 | 5.34 | 0.52 |
+| ss-40 | 1 | 297 | 1.227 | 105 | 21 | 721 | 0.748 | 11.45 | 0.52 |
+| ff27 | 0.13 | 315 | 1.448 | 104 | 54 | 659 | 180 | 5.66 | 0.53 |
+| ff27 | 1 | 142 | 1.242 | 103 | 24 | 935 | 1253 | 12.19 | 0.53 |
+| ff85 | 0.13 | 264 | 1.415 | 102 | 59 | 871 | 1843 | 5.59 | 0.53 |
+| ff85 | 1 | 85 | 1.245 | 103 | 27 | 966 | 11383 | 12.08 | 0.53 |
+
+| pmos | L (um) | Vth (mV) | n | I0 (nA) | DIBL (mV/V) | Ispec (nA) | Off (pA/um) | Cgate (fF/um2) | Overlap (fF/um) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt27 | 0.13 | 381 | 1.496 | 107 | 40 | 415 | 44.7 | 4.50 | 0.39 |
+| tt27 | 1 | 350 | 1.238 | 126 | 1 | 262 | 3.22 | 11.30 | 0.39 |
+| ss27 | 0.13 | 457 | 1.390 | 110 | 39 | 346 | 2.99 | 4.38 | 0.38 |
+| ss27 | 1 | 399 | 1.230 | 128 | 1 | 248 | 0.816 | 11.01 | 0.38 |
+| ss-40 | 0.13 | 503 | 1.428 | 110 | 38 | 256 | 0.182 | 4.47 | 0.38 |
+| ss-40 | 1 | 437 | 1.213 | 138 | 0 | 185 | 0.162 | 11.14 | 0.38 |
+| ff27 | 0.13 | 310 | 1.589 | 106 | 41 | 486 | 431 | 4.61 | 0.39 |
+| ff27 | 1 | 299 | 1.250 | 122 | 1 | 284 | 14.6 | 11.59 | 0.39 |
+| ff85 | 0.13 | 257 | 1.556 | 104 | 42 | 622 | 3811 | 4.54 | 0.39 |
+| ff85 | 1 | 255 | 1.273 | 116 | 1 | 360 | 181 | 11.49 | 0.39 |
+
+Narrow fingers and length matter as much as the corner. At ss and 0.35 V one 1.2/0.13 um finger carries 61.5 nA by the card, where eight 0.15/0.13 um fingers carry 27.0 nA. At ss and 0.35 V a 0.5 um nMOS carries 25 times the current of a 0.13 um one of the same width, and a 1 um one 24 times, because their thresholds are 170 mV and 200 mV lower.
+
+## Checks
+
+| Check | Test | Result |
+|---|---|---|
+| Card against ngspice at Vgs of 0, 0.35 and 1.2 V, both Vds, every length and finger width, tt and ss at 27 C (an operating-point deck of its own, with the pMOS source at VDDH) | `tests/test_devices.py` | within 1.161 everywhere against a band of 1.33 |
+| The same with the simulated currents scaled by 1.34 and by 1/1.34 | same | fails, as it must |
+| A kit instance of 1, 2, 4 and 8 fingers against fingers times the card, ss, Vgs 0.35 V and 0 V (review finding B7) | same | on-currents 61.5, 42.2, 27.3 and 27.0 nA against 63.5, 43.3, 27.8 and 27.2 nA, off-currents within 1 % |
+| n against 1/(VT max gm/Id) from PSP's own gm, 1.2/1 um, tt | same, within 3 % | nMOS 1.235 against 1.223, pMOS 1.238 against 1.225 |
+| VT0 against linear extrapolation at the gm maximum at Vds 50 mV, 1.2/1 um, tt | same, within 20 mV | nMOS 0.285 V against 0.291 V, pMOS 0.374 V against 0.364 V |
+| Current density at the card's Vth, 1.2/0.13 um, tt | same, within 3 % | 100 nA per square |
+| n and VT0 at Vds of 1.2 V against the published long-channel sEKV values, 1.2/1 um, tt | same, within 5 % and 25 mV | nMOS 1.235 and 0.256 V against 1.22 and 0.246 V, pMOS 1.238 and 0.374 V against 1.23 and 0.365 V |
+| Gate capacitance per area at Vgs 1.2 V against εox/tox from the kit's toxo, 1.2/1 um, tt | same, between 0.6 and 0.95 | nMOS 11.74 against 15.41 fF/um² (0.76), pMOS 11.30 against 17.52 fF/um² (0.65) |
+| Overlap per width at Vgs 1.2 V against εox LOV/TOXOV plus CFRW from the kit, 1.2/0.13 um, tt | same, within 10 % | nMOS 0.645 against 0.653 fF/um, pMOS 0.528 against 0.543 fF/um |
+| Junction per area at 50 mV against the kit's CJORBOT at that bias, and per perimeter between its STI and gate-edge values | same, within 10 % | nMOS 0.989 against 0.956 fF/um², pMOS 0.850 against 0.844 fF/um², perimeters inside |
+| Junction of a 0.45 um finger, a width not fitted, against PSP's cjd at Vds 1.2 V, tt | same, within 5 % | 0.143 fF for both |
+| A made-up device drawn from the model and fitted back | same | currents within 2 %, n and DIBL within 2 % |
+| Weak-inversion limit, DIBL and strong inversion of the model against hand calculation | `tests/test_cards.py` | within 0.3 % |
+
+The tolerances against the published sEKV values allow for what differs between the two. Across our four finger widths at L of 1 um the cards spread by 3 % in n and 14 mV in VT0, and the published devices are wide, so we allow 5 % and 25 mV. All four values agree at Vds of 1.2 V, where the sEKV method reads them. At Vds of 50 mV the nMOS VT0 is 0.285 V, 39 mV above the published 0.246 V, so the two do not agree there. The long nMOS has a DIBL of 25 mV/V that the sEKV values leave out. The gate capacitance sits below εox/tox because the inversion-layer centroid and the gate depletion add to the oxide. The pMOS gate is doped more lightly in the kit (npo 1.3e26 against 4.6e26 per m³ for the nMOS), so its ratio is lower.
+
+Over the whole sweep from Vgs of 0 V up, `make characterise` prints the largest factor between each card and its own sweeps. On commit COMMIT it printed 1.301 at tt, 1.280 at ss, 1.319 at ff and 1.267 at ff and 85 C, each for the 1.2/0.13 um pMOS between 0.5 and 0.65 V at Vds of 50 mV. At ss and -40 C it printed 1.793, for the 0.15/0.13 um pMOS at Vgs of 50 mV, where the leakage floor dips before the channel takes over. The card there sits near the floor that it holds at 0 V, and that point lies outside the checks of the specification's corners.
+
+## Run time
+
+`make characterise` took 35 s of wall time on commit COMMIT, on a machine of 8 cores. The three ngspice runs take about half a second each, and the rest is the fit in Python, one card after another.

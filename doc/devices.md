@@ -87,8 +87,8 @@ Narrow fingers and length matter as much as the corner. At ss and 0.35 V one 1.2
 
 The tolerances against the published sEKV values allow for what differs between the two. Across our four finger widths at L of 1 um the cards spread by 3 % in n and 14 mV in VT0, and the published devices are wide, so we allow 5 % and 25 mV. All four values agree at Vds of 1.2 V, where the sEKV method reads them. At Vds of 50 mV the nMOS VT0 is 0.285 V, 39 mV above the published 0.246 V, so the two do not agree there. The long nMOS has a DIBL of 25 mV/V that the sEKV values leave out. The gate capacitance sits below εox/tox because the inversion-layer centroid and the gate depletion add to the oxide. The pMOS gate is doped more lightly in the kit (npo 1.3e26 against 4.6e26 per m³ for the nMOS), so its ratio is lower.
 
-Over the whole sweep from Vgs of 0 V up, `make characterise` prints the largest factor between each card and its own sweeps. On commit COMMIT it printed 1.301 at tt, 1.280 at ss, 1.319 at ff and 1.267 at ff and 85 C, each for the 1.2/0.13 um pMOS between 0.5 and 0.65 V at Vds of 50 mV. At ss and -40 C it printed 1.793, for the 0.15/0.13 um pMOS at Vgs of 50 mV, where the leakage floor dips before the channel takes over. The card there sits near the floor that it holds at 0 V, and that point lies outside the checks of the specification's corners.
+Over the whole sweep from Vgs of 0 V up, `make characterise` prints the largest factor between each card and its own sweeps. On commit 78b4ecc it printed 1.301 at tt, 1.280 at ss, 1.319 at ff and 1.267 at ff and 85 C, each for the 1.2/0.13 um pMOS between 0.5 and 0.65 V at Vds of 50 mV. At ss and -40 C it printed 1.793, for the 0.15/0.13 um pMOS at Vgs of 50 mV, where the leakage floor dips before the channel takes over. The card there sits near the floor that it holds at 0 V, and that point lies outside the checks of the specification's corners.
 
 ## Run time
 
-`make characterise` took 35 s of wall time on commit COMMIT, on a machine of 8 cores. The three ngspice runs take about half a second each, and the rest is the fit in Python, one card after another.
+`make characterise` took 35 s of wall time on commit 78b4ecc, on a machine of 8 cores. The three ngspice runs take about half a second each, and the rest is the fit in Python, one card after another.

@@ -22,7 +22,7 @@ check:
 	$(PYTHON) -m teal_shift check $(SPEC) $(SIZES)
 
 # generated views, rebuilt under build/ and copied to their committed places by 'make views'
-build: $(CARDS) build/netlist/$(CELL).spice $(BENCHES:%=build/benches/%.spice) build/gds/$(CELL).gds build/lef/$(CELL).lef
+build: check $(CARDS) build/netlist/$(CELL).spice $(BENCHES:%=build/benches/%.spice) build/gds/$(CELL).gds build/lef/$(CELL).lef
 
 # device cards, one per process corner and temperature, from one ngspice process per process corner
 $(CARDS) &: teal_shift/characterise.py teal_shift/cards.py

@@ -51,9 +51,14 @@ def channel_current(entry, vgs, vds, temperature, vddh):
     return entry["ispec"] * inversion / degradation
 
 
+def drain_share(vds, vds_low, vddh):
+    """Where Vds lies between the two sweeps, from 0 at the low Vds to 1 at VDDH, for linear interpolation."""
+    return min(max((vds - vds_low) / (vddh - vds_low), 0.0), 1.0)
+
+
 def floor(entry, vds, vds_low, vddh):
     """Off-state floor per metre of width, interpolated in Vds between the two sweeps."""
-    share = min(max((vds - vds_low) / (vddh - vds_low), 0.0), 1.0)
+    share = drain_share(vds, vds_low, vddh)
     return entry["floor_low"] + share * (entry["floor_high"] - entry["floor_low"])
 
 
@@ -64,8 +69,7 @@ def interpolate(table, vgs, vds, vds_low, vddh):
     index = max(i for i in range(len(points) - 1) if points[i] <= vgs) if vgs < points[-1] else len(points) - 2
     share = (vgs - points[index]) / (points[index + 1] - points[index])
     low, high = (table[side][index] + share * (table[side][index + 1] - table[side][index]) for side in ("low", "high"))
-    weight = min(max((vds - vds_low) / (vddh - vds_low), 0.0), 1.0)
-    return low + weight * (high - low)
+    return low + drain_share(vds, vds_low, vddh) * (high - low)
 
 
 @dataclass(frozen=True)
@@ -115,16 +119,10 @@ class Card:
         if kind not in self.devices:
             raise InputError(f"card {self.corner} has no device type {kind!r}")
         junction = self.devices[kind]["junction"]
-        weight = min(max((vds - self.vds_low) / (self.vddh - self.vds_low), 0.0), 1.0)
+        weight = drain_share(vds, self.vds_low, self.vddh)
         per_area = junction["area"][0] + weight * (junction["area"][1] - junction["area"][0])
         per_perimeter = junction["perimeter"][0] + weight * (junction["perimeter"][1] - junction["perimeter"][0])
         return per_area * area + per_perimeter * perimeter
-
-    def threshold(self, kind, length, finger, vds=None):
-        """Constant-current Vth in V at |Vds|, VDDH unless given."""
-        entry = self.entry(kind, length, finger)
-        vds = self.vddh if vds is None else vds
-        return entry["vth"] - entry["dibl"] * (vds - self.vddh)
 
 
 def key(value):

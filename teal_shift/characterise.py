@@ -8,9 +8,7 @@ sweeps are written as tables and fitted here into the cards that `teal_shift.car
 
 import json
 import math
-import os
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -102,21 +100,7 @@ def run(process, temperatures, folder, kit_folder):
     place.mkdir(parents=True, exist_ok=True)
     for old in place.glob("sweep_*.txt"):
         old.unlink()
-    kit.spiceinit(place, kit_folder)
-    (place / "deck.spice").write_text(deck(process, temperatures))
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=place, capture_output=True, text=True,
-                              env=os.environ | {"PDK": "ihp-sg13g2"}, timeout=600)
-    except FileNotFoundError:
-        raise InputError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise InputError(f"ngspice did not finish process {process} within 600 s; see {place}") from None
-    text = done.stdout + done.stderr
-    (place / "run.out").write_text(text)
-    trouble = re.search(r"(?im)^.*\b(error|fatal|aborted|timestep too small)\b.*$", text)
-    if done.returncode or trouble:
-        reason = trouble[0].strip() if trouble else f"exit status {done.returncode}"
-        raise InputError(f"ngspice failed on process {process}: {reason}; see {place}/run.out")
+    kit.simulate(place, deck(process, temperatures), kit_folder, f"process {process}")
     return place
 
 

@@ -5,9 +5,7 @@ kit's .spiceinit, with the deck's corner, temperature and parameters replaced. A
 prints no figure is an error, never a pass. The results go to a table with the specification's limit.
 """
 
-import os
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -16,7 +14,7 @@ from . import kit, sizes
 from .errors import InputError
 
 FIGURE = re.compile(r"(?m)^(\w+)\s+=\s+([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\b")
-TROUBLE = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|^\s*(\w+)\s+=\s+failed")
+TROUBLE = kit.TROUBLE
 
 
 @dataclass(frozen=True)
@@ -83,16 +81,8 @@ def run(point, benches, netlist, folder, kit_root, simulator_options=""):
     bench = Path(benches) / f"{point.bench}.spice"
     if not bench.is_file():
         raise InputError(f"no bench deck {bench}; run make build first")
-    place = Path(folder) / point.name
-    place.mkdir(parents=True, exist_ok=True)
-    kit.spiceinit(place, kit_root)
-    (place / "deck.spice").write_text(deck(bench.read_text(), netlist, point, simulator_options))
-    done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=place, capture_output=True, text=True,
-                          env=os.environ | {"PDK": "ihp-sg13g2"})
-    (place / "run.out").write_text(done.stdout + done.stderr)
-    if done.returncode:
-        raise InputError(f"{point.name}: ngspice exited with {done.returncode}; see {place}/run.out")
-    return figures(done.stdout + done.stderr, point)[point.figure]
+    text = kit.simulate(Path(folder) / point.name, deck(bench.read_text(), netlist, point, simulator_options), kit_root, point.name)
+    return figures(text, point)[point.figure]
 
 
 def table(results, netlist):

@@ -1,7 +1,9 @@
 """Finds the process kit and the tools that a build needs, and reads the design inputs before anything runs."""
 
 import os
+import re
 import shutil
+import subprocess
 from pathlib import Path
 
 from . import sizes
@@ -18,6 +20,8 @@ KITS = {
     ],
 }
 TOOLS = ["ngspice", "xschem", "klayout", "signoff"]
+# lines of ngspice output that mean a run gave no valid result
+TROUBLE = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|^\s*(\w+)\s+=\s+failed")
 
 
 def root():
@@ -46,6 +50,28 @@ def spiceinit(folder, kit_folder):
     stalls when several runs share the machine, so each run is held to one thread."""
     text = (Path(kit_folder) / "libs.tech/ngspice/.spiceinit").read_text()
     (Path(folder) / ".spiceinit").write_text(text + "\nset num_threads=1\n")
+
+
+def simulate(folder, deck_text, kit_folder, name):
+    """Run a deck with ngspice in its own folder beside a copy of the kit's .spiceinit, keep its output in
+    run.out, and return that output. A missing ngspice, an exit status or a line of TROUBLE fails."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder, kit_folder)
+    (folder / "deck.spice").write_text(deck_text)
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True,
+                              env=os.environ | {"PDK": "ihp-sg13g2"})
+    except FileNotFoundError:
+        raise InputError("ngspice is not on PATH") from None
+    text = done.stdout + done.stderr
+    (folder / "run.out").write_text(text)
+    if trouble := TROUBLE.search(text):
+        line = text[text.rfind("\n", 0, trouble.start()) + 1:].split("\n", 1)[0]
+        raise InputError(f"{name}: ngspice failed: {line.strip()}; see {folder}/run.out")
+    if done.returncode:
+        raise InputError(f"{name}: ngspice exited with {done.returncode}; see {folder}/run.out")
+    return text
 
 
 def read_spec(path):

@@ -1,12 +1,11 @@
 import os
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from teal_shift import kit
-from teal_shift.crossing import FIGURE, TROUBLE
+from teal_shift.crossing import FIGURE
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = "ihp-sg13g2"
@@ -26,15 +25,7 @@ def kit_root():
 
 def ngspice(deck_text, folder):
     """Run a deck in its own folder beside a copy of the kit's .spiceinit; return {name: value} of its printed figures."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    kit.spiceinit(folder, kit_root())
-    (folder / "deck.spice").write_text(deck_text)
-    done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"PDK": KIT}, timeout=600)
-    text = done.stdout + done.stderr
-    if done.returncode or TROUBLE.search(text):
-        raise RuntimeError(f"ngspice failed in {folder}:\n{text[-2000:]}")
+    text = kit.simulate(folder, deck_text, kit_root(), str(folder))
     return {name.lower(): float(value) for name, value in FIGURE.findall(text)}
 
 

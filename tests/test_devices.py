@@ -203,8 +203,8 @@ echo "density = $&i(vd)"
 
 # Published long-channel sEKV values for this process. The cards' widest finger at L = 1 um is compared at
 # VDDH, since the sEKV method reads VT0 and n in saturation. Across our four finger widths at L = 1 um the
-# cards spread by 3 % in n and 14 mV in VT0, and a wide published device is not one of them, so we allow
-# 5 % and 25 mV. A factor of 2 in either is far outside.
+# cards spread by 3 % in n and 14 mV in VT0, and the published values stand for a long device of a width we
+# do not know, so we allow 5 % and 25 mV. A factor of 2 in either is far outside.
 PUBLISHED = {"nmos": (1.22, 0.246), "pmos": (1.23, 0.365)}
 
 
@@ -291,7 +291,7 @@ def test_ngspice_error_fails(tmp_path):
     done = subprocess.run([sys.executable, "-c", code, str(tmp_path / "runs")], cwd=ROOT,
                           env=os.environ | {"PATH": f"{fake.parent}:{os.environ['PATH']}"}, capture_output=True, text=True)
     assert done.returncode != 0
-    assert "ngspice failed on process tt: Error: unknown subckt" in done.stderr
+    assert "process tt: ngspice failed: Error: unknown subckt" in done.stderr
 
 
 def sweep_text():

@@ -26,14 +26,14 @@ The terms are fitted in this order from the two sweeps of each device:
 
 1. Vth is the gate voltage at which the current reaches 100 nA per square at Vds of 1.2 V. The same density serves every corner.
 2. A straight line through ln Id is taken over the weak-inversion window, where the local slope factor stays within 10 % of its least value. Its slope gives n, and its value at Vth gives I0. The shift between the lines at the two Vds gives DIBL.
-3. The floor at each Vds is what the drain carries at Vgs of 0 V above the channel's share. It is leakage that does not follow the gate, and it is the larger part of the off-current at ss and -40 C.
+3. The floor at each Vds is what the drain carries at Vgs of 0 V above the channel's share. It is leakage that does not follow the gate, and it is the larger part of the off-current of the 0.13 um devices at ss and -40 C.
 4. Ispec, θ and λ are fitted by the simplex method on ln Id from 0.1 V below Vth up to 1.2 V at both Vds, for a fixed 600 iterations.
 
-We first tried the older interpolation ln²(1 + exp(x/2)) on the same sweeps. It kept the transition from weak to strong inversion too soft for the 0.13 um devices, which came out up to 1.41 times low near 0.4 V. The charge-based form holds them within 1.16.
+We first tried the older interpolation ln²(1 + exp(x/2)) on the same sweeps. It kept the transition from weak to strong inversion too soft for the 0.13 um devices, which came out up to 1.41 times off at the check points of tt and ss below. The charge-based form holds them within 1.16.
 
 ## Capacitances
 
-The gate table holds PSP's intrinsic gate capacitance cgg per drawn area, at Vgs of 0, 0.2, 0.35, 0.4, 0.6, 0.8, 1.0 and 1.2 V and at both Vds, and the card interpolates between them. The overlap table holds the drain-side overlap cgdol per width at the same points. The junction terms are per device type. The drain of one finger is 0.34 um long, so a line through cjd against finger width at Vgs of 0 V gives a capacitance per area and per perimeter at each Vds. A multi-finger device shares its inner diffusions, and the equations take its area and perimeter from the kit's formulas.
+The gate table holds PSP's intrinsic gate capacitance cgg per drawn area, at Vgs of 0, 0.2, 0.35, 0.4, 0.6, 0.8, 1.0 and 1.2 V and at both Vds, and the card interpolates between them. The overlap table holds the drain-side overlap cgdol per width at the same points. The junction terms are per device type. The drain of one finger is 0.34 um long, so a line through cjd against finger width at Vgs of 0 V gives a capacitance per area and per perimeter at each Vds. A multi-finger device shares its inner diffusions, so its area and perimeter come from the kit's formulas for that finger count, not from a multiple of one finger.
 
 ## Extracted values
 
@@ -85,7 +85,7 @@ Narrow fingers and length matter as much as the corner. At ss and 0.35 V one 1.2
 | A made-up device drawn from the model and fitted back | same | currents within 2 %, n and DIBL within 2 % |
 | Weak-inversion limit, DIBL and strong inversion of the model against hand calculation | `tests/test_cards.py` | within 0.3 % |
 
-The tolerances against the published sEKV values allow for what differs between the two. Across our four finger widths at L of 1 um the cards spread by 3 % in n and 14 mV in VT0, and the published devices are wide, so we allow 5 % and 25 mV. All four values agree at Vds of 1.2 V, where the sEKV method reads them. At Vds of 50 mV the nMOS VT0 is 0.285 V, 39 mV above the published 0.246 V, so the two do not agree there. The long nMOS has a DIBL of 25 mV/V that the sEKV values leave out. The gate capacitance sits below εox/tox because the inversion-layer centroid and the gate depletion add to the oxide. The pMOS gate is doped more lightly in the kit (npo 1.3e26 against 4.6e26 per m³ for the nMOS), so its ratio is lower.
+The tolerances against the published sEKV values allow for what differs between the two. Across our four finger widths at L of 1 um the cards spread by 3 % in n and 14 mV in VT0, and the published values stand for a long device of a width we do not know, so we allow 5 % and 25 mV. All four values agree at Vds of 1.2 V, where the sEKV method reads them. At Vds of 50 mV the nMOS VT0 is 0.285 V, 39 mV above the published 0.246 V, so the two do not agree there. The long nMOS has a DIBL of 25 mV/V that the sEKV values leave out. The gate capacitance sits below εox/tox because the inversion-layer centroid and the gate depletion add to the oxide. The pMOS gate is doped more lightly in the kit (npo 1.3e26 against 4.6e26 per m³ for the nMOS), which fits its lower ratio.
 
 Over the whole sweep from Vgs of 0 V up, `make characterise` prints the largest factor between each card and its own sweeps. On commit 78b4ecc it printed 1.301 at tt, 1.280 at ss, 1.319 at ff and 1.267 at ff and 85 C, each for the 1.2/0.13 um pMOS between 0.5 and 0.65 V at Vds of 50 mV. At ss and -40 C it printed 1.793, for the 0.15/0.13 um pMOS at Vgs of 50 mV, where the leakage floor dips before the channel takes over. The card there sits near the floor that it holds at 0 V, and that point lies outside the checks of the specification's corners.
 

@@ -255,9 +255,10 @@ def fit_current(gate, high, low, squares, width, temperature):
     x, _ = nelder_mead(cost, [1.0, 0.5, 0.5], 0.5, 300)
     x, _ = nelder_mead(cost, x, 0.2, 300)
     entry = trial(x)
+    zero = min(range(len(gate)), key=lambda i: abs(gate[i]))
     for side, vds, current in (("floor_high", VDDH, high), ("floor_low", VDS_LOW, low)):
-        channel = squares * cards.channel_current(entry, 0.0, vds, temperature, VDDH)
-        entry[side] = max(current[step(0.0)] - channel, 0.0) / width
+        channel = squares * cards.channel_current(entry, gate[zero], vds, temperature, VDDH)
+        entry[side] = max(current[zero] - channel, 0.0) / width
     return entry
 
 

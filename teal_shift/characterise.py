@@ -208,13 +208,17 @@ def weak_window(gate, density, vt, end):
     return first, last
 
 
-def line(gate, density, first, last):
-    xs = gate[first:last + 1]
-    ys = [math.log(value) for value in density[first:last + 1]]
+def straight_line(xs, ys):
+    """Slope and intercept of the least-squares line through the points."""
     mean_x = sum(xs) / len(xs)
     mean_y = sum(ys) / len(ys)
     slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sum((x - mean_x) ** 2 for x in xs)
     return slope, mean_y - slope * mean_x
+
+
+def line(gate, density, first, last):
+    """The straight line through ln density over gate steps first to last."""
+    return straight_line(gate[first:last + 1], [math.log(value) for value in density[first:last + 1]])
 
 
 def fit_current(gate, high, low, squares, width, temperature):
@@ -262,7 +266,7 @@ def fit_current(gate, high, low, squares, width, temperature):
     return entry
 
 
-def table(gate, capacitance_high, capacitance_low, scale):
+def table(capacitance_high, capacitance_low, scale):
     rows = {"vgs": list(CAPACITANCE_BIAS), "low": [], "high": []}
     for bias in CAPACITANCE_BIAS:
         i = step(bias)
@@ -275,12 +279,7 @@ def fit_junction(fits):
     """Junction capacitance per area and per perimeter from (finger, capacitance) pairs of one bias. The
     drain of one finger is z1 long, so its area and perimeter both rise with the width; a line through
     capacitance against width gives the two terms."""
-    xs = [finger * 1e-6 for finger, _ in fits]
-    ys = [value for _, value in fits]
-    mean_x = sum(xs) / len(xs)
-    mean_y = sum(ys) / len(ys)
-    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sum((x - mean_x) ** 2 for x in xs)
-    intercept = mean_y - slope * mean_x
+    slope, intercept = straight_line([finger * 1e-6 for finger, _ in fits], [value for _, value in fits])
     perimeter = intercept / (2 * cards.DIFFUSION_LENGTH)
     area = (slope - 2 * perimeter) / cards.DIFFUSION_LENGTH
     return area, perimeter
@@ -301,8 +300,8 @@ def fit_corner(folder, process, temperature):
                 current_high, capacitance_high = device_columns(high, kind, length, finger)
                 current_low, capacitance_low = device_columns(low, kind, length, finger)
                 entry = fit_current(gate, current_high, current_low, finger / length, finger * 1e-6, temperature)
-                entry["gate"] = table(gate, capacitance_high["cgg"], capacitance_low["cgg"], finger * length * 1e-12)
-                entry["overlap"] = table(gate, capacitance_high["cgdol"], capacitance_low["cgdol"], finger * 1e-6)
+                entry["gate"] = table(capacitance_high["cgg"], capacitance_low["cgg"], finger * length * 1e-12)
+                entry["overlap"] = table(capacitance_high["cgdol"], capacitance_low["cgdol"], finger * 1e-6)
                 fingers[cards.key(finger)] = entry
                 junction[VDDH].append((finger, capacitance_high["cjd"][step(0.0)]))
                 junction[VDS_LOW].append((finger, capacitance_low["cjd"][step(0.0)]))

@@ -6,7 +6,6 @@ import re
 import stat
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
@@ -183,7 +182,7 @@ def test_threshold_against_linear_extrapolation(second, kind):
 
 
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
-def test_threshold_is_the_constant_current_point(simulated, kind, tmp_path):
+def test_threshold_is_the_constant_current_point(kind, tmp_path):
     """At the card's Vth and VDDH, ngspice carries the threshold current density within 3 %."""
     entry = card("tt27").entry(kind, 0.13, 1.2)
     deck = f"""* constant current

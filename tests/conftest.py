@@ -1,5 +1,8 @@
+import json
 import os
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -35,3 +38,26 @@ def project_copy(tmp_path):
     copy = tmp_path / "project"
     shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".git", "__pycache__", "*.egg-info"))
     return copy
+
+
+def patched_package(patch, folder):
+    """A copy of the teal_shift package under `folder` with one planted bug of tests/faults applied."""
+    copy = Path(folder) / Path(patch).stem
+    shutil.copytree(ROOT / "teal_shift", copy / "teal_shift", ignore=shutil.ignore_patterns("__pycache__"))
+    done = subprocess.run(["patch", "-p1", "--forward", "--batch", "-i", str(ROOT / "tests/faults" / patch)],
+                          cwd=copy, capture_output=True, text=True)
+    if done.returncode:
+        pytest.fail(f"{patch} does not apply to teal_shift: {done.stdout}{done.stderr}")
+    return copy
+
+
+def run_patched(patch, folder, code):
+    """Run Python `code`, which prints one JSON value, against the patched copy of the package; return the value.
+    The code runs in the copy's folder, where Python finds the patched package first, so it names files by
+    absolute paths."""
+    copy = patched_package(patch, folder)
+    done = subprocess.run([sys.executable, "-c", code], cwd=copy, capture_output=True, text=True,
+                          env=os.environ | {"PYTHONPATH": str(copy)})
+    if done.returncode:
+        pytest.fail(f"the prediction with {patch} failed: {done.stderr}")
+    return json.loads(done.stdout)

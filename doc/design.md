@@ -31,11 +31,13 @@ The first cut was sized with hand calculation from the drain currents in `report
 | MP1 to MP4 (mirrors) | 0.15/0.5 | Ratio 1, long for less DIBL between the diode side and the output side |
 | MN3, MN6 (resets) | 0.6/0.5 | Must out-leak the mirrored input pair when VDDL is off |
 | MNI | 0.15/0.5 | The L 0.5 um nMOS is 28 times stronger than the L 0.13 um one at ss and 0.35 V |
-| MPI | 1.0/0.13 | The pMOS at VDDL is the weak side of the input inverter, so it is widened |
+| MPI | 1.2/0.13 | The pMOS at VDDL is the weak side of the input inverter, so it is widened |
 | MP5 to MP8, MN7, MN8 (latch) | 0.3/0.13 | Full VDDH drive, sized for a quick latch |
 | MN9, MN10 (keepers) | 0.15/0.13 | Only hold the latch between edges |
 | MNR, MPR, MNF, MPF (enable inverters) | 0.15/0.13 | Light loads on Q and QB |
-| MNO/MPO (output inverter) | 0.3/0.13 and 0.45/0.13 | The rated load of one sg13g2_inv_1 and 10 fF |
+| MNO/MPO (output inverter) | 0.3/0.13 and 0.6/0.13 | The rated load of one sg13g2_inv_1 and 10 fF |
+
+MPI and MPO were first drawn 1.0 and 0.45 um wide. They were moved to 1.2 and 0.6 um, finger widths that the device cards cover, so that the equations can evaluate every device of the block as drawn.
 
 ### The collapse rule decides the input pair and the resets
 

@@ -1,7 +1,8 @@
 """Device characterisation: one ngspice process per process corner, and cards fitted to its sweeps.
 
-Each process corner's deck holds one single-finger device of each type, length and finger width. The
-deck sweeps Vgs at a low Vds and at VDDH, at every temperature of that corner, by changing the drain
+Each process corner's deck holds one single-finger device of each type, length and finger width, and
+the two devices of the kit's inverter that drives and loads the block at the rated conditions. The deck
+sweeps Vgs at a low Vds and at VDDH, at every temperature of that corner, by changing the drain
 sources and the temperature in its control block, so the kit's models are read once per corner. The
 sweeps are written as tables and fitted here into the cards that `teal_shift.cards` evaluates.
 """
@@ -34,44 +35,98 @@ THRESHOLD_CURRENT = 100e-9
 CAPACITANCE_BIAS = (0.0, 0.2, 0.35, 0.4, 0.6, 0.8, 1.0, 1.2)
 OPVARS = ("cgg", "cgdol", "cjd")
 
+# the cell that drives IN on VDDL and loads OUT on VDDH at the rated conditions
+RATED_CELL = "sg13g2_inv_1"
+CELL_LIBRARY = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
 
 def label(kind, length, finger):
     return f"{kind}_{round(length * 1000)}_{round(finger * 1000)}"
 
 
-def devices():
+def grid():
+    """The lengths and finger widths the sizer may draw, as (kind, length, finger) in um."""
     return [(kind, length, finger) for kind in TYPES for length in LENGTHS for finger in FINGERS]
 
 
-def vectors():
+def spice_number(text, name):
+    found = re.fullmatch(r"([0-9]*\.?[0-9]+(?:e[+-]?[0-9]+)?)(meg|[fpnumkgt]?)", text.strip().lower())
+    if not found:
+        raise InputError(f"{name} = {text!r} is not a number")
+    return float(found[1]) * SCALES[found[2]]
+
+
+def rated_devices(kit_folder):
+    """The nMOS and pMOS of the kit's sg13g2_inv_1 as (kind, length, finger) in um, read from the cell
+    library's netlist. The card entry is per finger, so a device of more than one finger is refused."""
+    path = Path(kit_folder) / CELL_LIBRARY
+    if not path.is_file():
+        raise InputError(f"the kit's cell netlist {path} does not exist")
+    text = re.sub(r"\n\+", " ", path.read_text())
+    body = re.search(rf"(?ims)^\.subckt\s+{RATED_CELL}\s.*?^\.ends\b", text)
+    if not body:
+        raise InputError(f"{path} has no subcircuit {RATED_CELL}")
+    found = {}
+    for line in body[0].splitlines()[1:-1]:
+        words = re.sub(r"\s*=\s*", "=", line.lower()).split()
+        kinds = [kind for kind, model in TYPES.items() if model in words]
+        if not kinds:
+            continue
+        kind = kinds[0]
+        where = f"{RATED_CELL} {kind} in {path}"
+        if kind in found:
+            raise InputError(f"{where}: the cell holds more than one")
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        if "w" not in values or "l" not in values:
+            raise InputError(f"{where}: w or l is missing")
+        width = spice_number(values["w"], f"{where}: w") * 1e6
+        length = spice_number(values["l"], f"{where}: l") * 1e6
+        fingers = spice_number(values.get("ng", "1"), f"{where}: ng") * spice_number(values.get("m", "1"), f"{where}: m")
+        if fingers != 1:
+            raise InputError(f"{where} has {fingers:g} fingers where the cards hold one")
+        found[kind] = (kind, round(length, 6), round(width, 6))
+    for kind in TYPES:
+        if kind not in found:
+            raise InputError(f"{RATED_CELL} in {path} has no {TYPES[kind]}")
+    return [found[kind] for kind in TYPES]
+
+
+def devices(kit_folder):
+    """Every device that the cards hold: the grid, then the rated cell's devices that are not on it."""
+    regular = grid()
+    return regular + [device for device in rated_devices(kit_folder) if device not in regular]
+
+
+def vectors(kit_folder):
     names = []
-    for kind, length, finger in devices():
+    for kind, length, finger in devices(kit_folder):
         name = label(kind, length, finger)
         names.append(f"i(vm{name})")
         names += [f"@n.x{name}.n{TYPES[kind]}[{var}]" for var in OPVARS]
     return names
 
 
-def deck(process, temperatures):
+def deck(process, temperatures, kit_folder):
     """The characterisation deck of one process corner. pMOS devices sit with source and body at 0 V and
     take the negated gate and drain voltages, so both types share one gate sweep."""
     lines = [f"* {GENERATOR}, process {process}", f".lib cornerMOSlv.lib mos_{process}",
              ".option reltol=1e-6 abstol=1e-15",
              "Vg g 0 0", "Egp gp 0 g 0 -1",
              f"Vdn dn 0 {VDDH}", f"Vdp dp 0 {-VDDH}"]
-    for kind, length, finger in devices():
+    for kind, length, finger in devices(kit_folder):
         name = label(kind, length, finger)
         drain, gate = ("dn", "g") if kind == "nmos" else ("dp", "gp")
         lines.append(f"Vm{name} {drain} d{name} 0")
         lines.append(f"x{name} d{name} {gate} 0 0 {TYPES[kind]} w={finger}u l={length}u ng=1")
     lines += [".control", f"set rndseed={SEED}", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
-              "save " + " ".join(vectors())]
+              "save " + " ".join(vectors(kit_folder))]
     for temperature in temperatures:
         lines.append(f"option temp={temperature}")
         for vds in (VDDH, VDS_LOW):
             lines += [f"alter vdn dc={vds}", f"alter vdp dc={-vds}",
                       f"dc vg {START} {VDDH} {STEP}",
-                      f"wrdata {sweep_name(temperature, vds)} " + " ".join(vectors())]
+                      f"wrdata {sweep_name(temperature, vds)} " + " ".join(vectors(kit_folder))]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -100,11 +155,11 @@ def run(process, temperatures, folder, kit_folder):
     place.mkdir(parents=True, exist_ok=True)
     for old in place.glob("sweep_*.txt"):
         old.unlink()
-    kit.simulate(place, deck(process, temperatures), kit_folder, f"process {process}")
+    kit.simulate(place, deck(process, temperatures, kit_folder), kit_folder, f"process {process}")
     return place
 
 
-def read_sweep(path):
+def read_sweep(path, kit_folder):
     """The columns of a wrdata table by name. Every device's vectors and every gate step must be there."""
     path = Path(path)
     if not path.is_file():
@@ -113,7 +168,7 @@ def read_sweep(path):
     if not lines:
         raise InputError(f"sweep {path} is empty")
     head = lines[0]
-    wanted = ["v-sweep", *vectors()]
+    wanted = ["v-sweep", *vectors(kit_folder)]
     if head != wanted:
         raise InputError(f"sweep {path} does not have the deck's columns")
     steps = round((VDDH - START) / STEP) + 1
@@ -285,33 +340,34 @@ def fit_junction(fits):
     return area, perimeter
 
 
-def fit_corner(folder, process, temperature):
+def fit_corner(folder, process, temperature, kit_folder):
     """The card of one process corner at one temperature, from the sweeps in its run folder."""
-    high = read_sweep(Path(folder) / sweep_name(temperature, VDDH))
-    low = read_sweep(Path(folder) / sweep_name(temperature, VDS_LOW))
+    high = read_sweep(Path(folder) / sweep_name(temperature, VDDH), kit_folder)
+    low = read_sweep(Path(folder) / sweep_name(temperature, VDS_LOW), kit_folder)
     gate = high["v-sweep"]
-    devices = {}
+    regular = grid()
+    measured = {}
     for kind in TYPES:
         lengths = {}
         junction = {VDDH: [], VDS_LOW: []}
-        for length in LENGTHS:
-            fingers = {}
-            for finger in FINGERS:
-                current_high, capacitance_high = device_columns(high, kind, length, finger)
-                current_low, capacitance_low = device_columns(low, kind, length, finger)
-                entry = fit_current(gate, current_high, current_low, finger / length, finger * 1e-6, temperature)
-                entry["gate"] = table(capacitance_high["cgg"], capacitance_low["cgg"], finger * length * 1e-12)
-                entry["overlap"] = table(capacitance_high["cgdol"], capacitance_low["cgdol"], finger * 1e-6)
-                fingers[cards.key(finger)] = entry
+        # Entries go in order of length and finger width, so the rated cell's lines fall between the
+        # grid's and a diff of the cards shows them as added lines only.
+        for _, length, finger in sorted(device for device in devices(kit_folder) if device[0] == kind):
+            current_high, capacitance_high = device_columns(high, kind, length, finger)
+            current_low, capacitance_low = device_columns(low, kind, length, finger)
+            entry = fit_current(gate, current_high, current_low, finger / length, finger * 1e-6, temperature)
+            entry["gate"] = table(capacitance_high["cgg"], capacitance_low["cgg"], finger * length * 1e-12)
+            entry["overlap"] = table(capacitance_high["cgdol"], capacitance_low["cgdol"], finger * 1e-6)
+            lengths.setdefault(cards.key(length), {})[cards.key(finger)] = entry
+            if (kind, length, finger) in regular:
                 junction[VDDH].append((finger, capacitance_high["cjd"][step(0.0)]))
                 junction[VDS_LOW].append((finger, capacitance_low["cjd"][step(0.0)]))
-            lengths[cards.key(length)] = fingers
         low_area, low_perimeter = fit_junction(junction[VDS_LOW])
         high_area, high_perimeter = fit_junction(junction[VDDH])
-        devices[kind] = {"model": TYPES[kind], "lengths": lengths,
-                         "junction": {"area": [low_area, high_area], "perimeter": [low_perimeter, high_perimeter]}}
+        measured[kind] = {"model": TYPES[kind], "lengths": lengths,
+                          "junction": {"area": [low_area, high_area], "perimeter": [low_perimeter, high_perimeter]}}
     return {"process": process, "temperature": temperature, "vds_low": VDS_LOW, "vddh": VDDH,
-            "threshold_current": THRESHOLD_CURRENT, "devices": devices}
+            "threshold_current": THRESHOLD_CURRENT, "devices": measured}
 
 
 # cards
@@ -358,16 +414,17 @@ def simulate(folder, kit_folder, jobs=3, processes=None):
     for process in processes:
         if process not in available:
             raise InputError(f"process corner {process!r} is not in the kit's cornerMOSlv.lib")
+    rated_devices(kit_folder)
     with ThreadPoolExecutor(max(1, jobs)) as pool:
         return dict(zip(processes, pool.map(lambda process: run(process, processes[process], folder, kit_folder), processes)))
 
 
-def quality(card, folder):
+def quality(card, folder, kit_folder):
     """The largest factor between a card and its own sweeps over Vgs of 0 to VDDH at both Vds, with the point."""
     pairs, points = [], []
     for vds in (VDDH, VDS_LOW):
-        columns = read_sweep(Path(folder) / sweep_name(card.temperature, vds))
-        for kind, length, finger in devices():
+        columns = read_sweep(Path(folder) / sweep_name(card.temperature, vds), kit_folder)
+        for kind, length, finger in devices(kit_folder):
             current, _ = device_columns(columns, kind, length, finger)
             for i in range(step(0.0), len(current)):
                 pairs.append((card.current(kind, length, finger, columns["v-sweep"][i], vds), current[i]))
@@ -385,10 +442,10 @@ def characterise(out, folder, kit_folder, jobs=3, processes=None):
     written = []
     for process, temperatures in processes.items():
         for temperature in temperatures:
-            card = fit_corner(places[process], process, temperature)
+            card = fit_corner(places[process], process, temperature, kit_folder)
             path = Path(out) / f"{cards.corner_name(process, temperature)}.json"
             path.write_text(text(card))
-            written.append((path, *quality(cards.load(path), places[process])))
+            written.append((path, *quality(cards.load(path), places[process], kit_folder)))
     return written
 
 

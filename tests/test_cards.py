@@ -5,10 +5,10 @@ import math
 
 import pytest
 
-from teal_shift import cards
+from teal_shift import cards, characterise
 from teal_shift.errors import InputError
 
-from conftest import ROOT
+from conftest import ROOT, kit_root
 
 DEVICES = ROOT / "data/devices"
 
@@ -74,6 +74,31 @@ def test_floor_adds_per_width():
 def test_uncharacterised_sizes_fail(length, finger, message):
     with pytest.raises(InputError, match=message):
         card("tt27").current("nmos", length, finger, 0.35, 1.2)
+
+
+@pytest.mark.parametrize("corner", ["tt27", "ss27", "ff27", "ss-40", "ff85"])
+def test_cards_hold_the_rated_cell(corner):
+    """Each card holds the kit inverter's two devices beside the grid, each width for its own type only."""
+    model = card(corner)
+    for kind, length, finger in characterise.rated_devices(kit_root()):
+        assert (kind, length, finger) not in characterise.grid()
+        assert model.current(kind, length, finger, 0.35, 1.2) > 0
+    with pytest.raises(InputError, match="finger width of 1.12 um"):
+        model.entry("nmos", 0.13, 1.12)
+    with pytest.raises(InputError, match="finger width of 0.74 um"):
+        model.entry("pmos", 0.13, 0.74)
+
+
+@pytest.mark.parametrize("corner", ["tt27", "ss27", "ff27", "ss-40", "ff85"])
+def test_rated_cell_lies_between_its_neighbours(corner):
+    """At Vgs 0.35 V the rated finger's current per width lies between those of the grid's fingers on either
+    side of it, which a card entry filed under the wrong width would not."""
+    model = card(corner)
+    for kind, length, finger in characterise.rated_devices(kit_root()):
+        below = max(value for value in characterise.FINGERS if value < finger)
+        above = min(value for value in characterise.FINGERS if value > finger)
+        per_width = [model.current(kind, length, value, 0.35, 1.2) / value for value in (below, finger, above)]
+        assert per_width[0] < per_width[1] < per_width[2], (kind, per_width)
 
 
 def test_unknown_type_fails():

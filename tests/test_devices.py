@@ -38,7 +38,7 @@ def operating_points(process):
     lines = [f"* card check, process {process}", f".lib cornerMOSlv.lib mos_{process}", ".option reltol=1e-6 abstol=1e-15",
              "Vhigh vh 0 1.2"]
     probes = []
-    for kind, length, finger in characterise.devices():
+    for kind, length, finger in characterise.devices(kit_root()):
         tag = f"{kind}_{round(length * 1000)}_{round(finger * 1000)}"
         if kind == "nmos":
             lines += [f"Vg{tag} g{tag} 0 0", f"Vd{tag} d{tag} 0 1.2", f"X{tag} d{tag} g{tag} 0 0 {KINDS[kind]} w={finger}u l={length}u ng=1"]
@@ -66,21 +66,26 @@ def simulated(tmp_path_factory):
 @pytest.mark.parametrize("process", ["tt", "ss"])
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
 def test_card_holds_ngspice(simulated, process, kind):
-    """Every length and finger width, at Vgs of 0, 0.35 V and 1.2 V and both Vds, within the agreement."""
+    """Every length and finger width and the rated cell's device, at Vgs of 0, 0.35 V and 1.2 V and both
+    Vds, within the agreement."""
     model = card(f"{process}27")
+    rated = [device for device in characterise.rated_devices(kit_root()) if device[0] == kind]
     pairs, points = [], []
-    for _, length, finger in (device for device in characterise.devices() if device[0] == kind):
+    for _, length, finger in (device for device in characterise.devices(kit_root()) if device[0] == kind):
         for vds in DRAINS:
             for vgs in GATES:
                 value = abs(simulated[process][name(kind, length, finger, vgs, vds)])
                 pairs.append((model.current(kind, length, finger, vgs, vds), value))
                 points.append((f"{process}27", kind, length, finger, vgs, vds))
-    assert len(pairs) == 4 * 4 * 3 * 2
+    assert len(pairs) == (4 * 4 + len(rated)) * 3 * 2
     outside = [point for (card_value, value), point in zip(pairs, points)
                if cards.worst_ratio([(card_value, value)])[0] > cards.AGREEMENT]
     assert set(outside) <= MISSES, f"outside {cards.AGREEMENT}: {outside}"
     factor, index = cards.worst_ratio(pairs)
     print(f"{process} {kind}: worst factor {factor:.3f} at {points[index]}")
+    own = [i for i, point in enumerate(points) if (kind, *point[2:4]) in rated]
+    factor, index = cards.worst_ratio([pairs[i] for i in own])
+    print(f"{process} {kind} rated cell: worst factor {factor:.3f} at {points[own[index]]}")
 
 
 def test_card_does_not_hold_a_scaled_simulation(simulated):
@@ -248,7 +253,7 @@ def test_one_model_load_per_process_corner(tmp_path):
     wrapper.chmod(wrapper.stat().st_mode | stat.S_IEXEC)
     env = os.environ | {"PATH": f"{wrapper.parent}:{os.environ['PATH']}"}
     code = ("import sys; from teal_shift import characterise, kit; "
-            "characterise.simulate(sys.argv[1], kit.kit_path('ihp-sg13g2'), 3)")
+            "characterise.simulate(sys.argv[1], kit.kit_path('ihp-sg13g2'), 2)")
     done = subprocess.run([sys.executable, "-c", code, str(tmp_path / "runs")], cwd=ROOT, env=env, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     traces = sorted(tmp_path.glob("trace.*"))
@@ -294,10 +299,11 @@ def test_ngspice_error_fails(tmp_path):
 
 
 def sweep_text():
-    rows = [" ".join(["v-sweep", *characterise.vectors()])]
+    names = characterise.vectors(kit_root())
+    rows = [" ".join(["v-sweep", *names])]
     steps = round((characterise.VDDH - characterise.START) / characterise.STEP) + 1
     for i in range(steps):
-        rows.append(" ".join([f"{characterise.START + i * characterise.STEP:.6e}"] + ["1e-9"] * len(characterise.vectors())))
+        rows.append(" ".join([f"{characterise.START + i * characterise.STEP:.6e}"] + ["1e-9"] * len(names)))
     return "\n".join(rows) + "\n"
 
 
@@ -312,18 +318,67 @@ def test_garbled_sweep_fails(tmp_path, change, message):
     path = tmp_path / "sweep.txt"
     path.write_text(change(sweep_text()))
     with pytest.raises(InputError, match=message):
-        characterise.read_sweep(path)
+        characterise.read_sweep(path, kit_root())
 
 
 def test_good_stand_in_sweep_reads(tmp_path):
     path = tmp_path / "sweep.txt"
     path.write_text(sweep_text())
-    assert len(characterise.read_sweep(path)["v-sweep"]) == 151
+    assert len(characterise.read_sweep(path, kit_root())["v-sweep"]) == 151
 
 
 def test_missing_sweep(tmp_path):
     with pytest.raises(InputError, match="does not exist"):
-        characterise.read_sweep(tmp_path / "sweep.txt")
+        characterise.read_sweep(tmp_path / "sweep.txt", kit_root())
+
+
+# the rated cell's devices, read from the kit's cell netlist
+
+def cell_library(folder, change):
+    """A stand-in kit folder that holds only the cell netlist, with `change` applied to the sg13g2_inv_1
+    subcircuit and the other cells left as they are."""
+    text = (kit_root() / characterise.CELL_LIBRARY).read_text()
+    cell = re.search(rf"(?ms)^\.subckt {characterise.RATED_CELL} .*?^\.ends$", text)
+    assert cell, f"the kit's cell netlist has no {characterise.RATED_CELL}"
+    path = folder / characterise.CELL_LIBRARY
+    path.parent.mkdir(parents=True)
+    path.write_text(text.replace(cell[0], change(cell[0])))
+    return folder
+
+
+def test_rated_devices_are_the_kit_inverter():
+    assert characterise.rated_devices(kit_root()) == [("nmos", 0.13, 0.74), ("pmos", 0.13, 1.12)]
+
+
+def test_rated_width_follows_the_kit_file(tmp_path):
+    """A copy of the cell netlist with the nMOS at 0.5 um gives that width, and the deck draws it."""
+    def narrower(cell):
+        assert "w=740.00n" in cell
+        return cell.replace("w=740.00n", "w=500.00n")
+    folder = cell_library(tmp_path, narrower)
+    assert characterise.rated_devices(folder) == [("nmos", 0.13, 0.5), ("pmos", 0.13, 1.12)]
+    assert "xnmos_130_500 dnmos_130_500 g 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1" in characterise.deck("tt", (27,), folder)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda cell: cell.replace("sg13g2_inv_1 ", "sg13g2_inv_x ", 1), "has no subcircuit sg13g2_inv_1"),
+    (lambda cell: re.sub(r"(?m)^XP0 .*\n", "", cell), "has no sg13_lv_pmos"),
+    (lambda cell: cell.replace("w=740.00n", "w=7x40n"), "is not a number"),
+    (lambda cell: cell.replace("w=740.00n", "wide=740.00n"), "w or l is missing"),
+    (lambda cell: cell.replace("ng=1", "ng=2", 1), "2 fingers where the cards hold one"),
+    (lambda cell: cell.replace("XP0 ", "XP0 Y A VDD VDD sg13_lv_pmos w=1u l=130n\nXP1 ", 1), "more than one"),
+])
+def test_rated_cell_that_cannot_be_read_fails(tmp_path, change, message):
+    folder = cell_library(tmp_path, change)
+    with pytest.raises(InputError, match=message):
+        characterise.rated_devices(folder)
+    with pytest.raises(InputError, match=message):
+        characterise.deck("tt", (27,), folder)
+
+
+def test_cell_netlist_missing(tmp_path):
+    with pytest.raises(InputError, match="cell netlist .* does not exist"):
+        characterise.rated_devices(tmp_path)
 
 
 # report

@@ -1,10 +1,10 @@
 # Device cards
 
-Every prediction of teal-shift stands on device cards for sg13_lv_nmos and sg13_lv_pmos. A card holds one process corner at one temperature: tt, ss and ff at 27 C, ss at -40 C and ff at 85 C. For each device type it holds the four channel lengths the sizer may use (0.13, 0.3, 0.5 and 1 um), each at the four finger widths it may draw (0.15, 0.3, 0.6 and 1.2 um). The cards are `data/devices/CORNER.json`, such as `ss-40.json`. `make characterise` writes them under `build/devices`, CI rebuilds them on every run, and sign-off holds the rebuilt cards equal to the committed ones. `make views` copies them over the committed ones after a change.
+Every prediction of teal-shift stands on device cards for sg13_lv_nmos and sg13_lv_pmos. A card holds one process corner at one temperature: tt, ss and ff at 27 C, ss at -40 C and ff at 85 C. For each device type it holds the four channel lengths the sizer may use (0.13, 0.3, 0.5 and 1 um), each at the four finger widths it may draw (0.15, 0.3, 0.6 and 1.2 um). Each card also holds the two devices of the kit's sg13g2_inv_1, which drives IN on VDDL and loads OUT on VDDH at the rated conditions, so that the equations can take the driver's and the load's currents and capacitances from the same cards. The cards are `data/devices/CORNER.json`, such as `ss-40.json`. `make characterise` writes them under `build/devices`, CI rebuilds them on every run, and sign-off holds the rebuilt cards equal to the committed ones. `make views` copies them over the committed ones after a change.
 
 ## How the cards are made
 
-`teal-shift characterise` runs one ngspice process per process corner, three at once. Each runs in its own folder under `build/characterise` with a copy of the kit's `.spiceinit`, `PDK=ihp-sg13g2`, one thread and `rndseed=1`. The deck holds one single-finger device of every type, length and finger width, 32 in all, with the nMOS devices on a gate sweep and the pMOS devices on its negative. Its control block sweeps Vgs from -0.3 V to 1.2 V in 10 mV steps at Vds of 50 mV and of 1.2 V, and at each temperature of the corner, by `alter` on the drain sources and `option temp`. The kit's corner library is therefore read once per process corner, which a test counts. PSP's own small-signal capacitances (cgg, cgdol and cjd) are saved in the same sweeps.
+`teal-shift characterise` runs one ngspice process per process corner, three at once. Each runs in its own folder under `build/characterise` with a copy of the kit's `.spiceinit`, `PDK=ihp-sg13g2`, one thread and `rndseed=1`. The deck holds one single-finger device of every type, length and finger width, 32 in all, and the inverter's two devices, with the nMOS devices on a gate sweep and the pMOS devices on its negative. Its control block sweeps Vgs from -0.3 V to 1.2 V in 10 mV steps at Vds of 50 mV and of 1.2 V, and at each temperature of the corner, by `alter` on the drain sources and `option temp`. The kit's corner library is therefore read once per process corner, which a test counts. PSP's own small-signal capacitances (cgg, cgdol and cjd) are saved in the same sweeps.
 
 The sweep starts below 0 V because a long nMOS at ff and 85 C has its threshold between 40 mV and 85 mV, and its weak-inversion slope must be read below that.
 
@@ -34,6 +34,19 @@ We first tried the older interpolation ln²(1 + exp(x/2)) on the same sweeps. It
 ## Capacitances
 
 The gate table holds PSP's intrinsic gate capacitance cgg per drawn area, at Vgs of 0, 0.2, 0.35, 0.4, 0.6, 0.8, 1.0 and 1.2 V and at both Vds, and the card interpolates between them. The overlap table holds the drain-side overlap cgdol per width at the same points. The junction terms are per device type. The drain of one finger is 0.34 um long, so a line through cjd against finger width at Vgs of 0 V gives a capacitance per area and per perimeter at each Vds. A multi-finger device shares its inner diffusions, so its area and perimeter come from the kit's formulas for that finger count, not from a multiple of one finger.
+
+## The rated cell's devices
+
+The kit draws sg13g2_inv_1 with devices that are not on our grid of finger widths. `characterise.rated_devices(kit_folder)` reads them from the cell's subcircuit in the kit's `sg13g2_stdcell.spice` and returns (kind, length, finger) triples in um, which the equations pass to `card.current` and the capacitance calls like any other size. With the kit on this machine they are
+
+| Device | Model | Length (um) | Finger (um) | Fingers |
+|---|---|---|---|---|
+| XN0 | sg13_lv_nmos | 0.13 | 0.74 | 1 |
+| XP0 | sg13_lv_pmos | 0.13 | 1.12 | 1 |
+
+Each width is held for its own type only, so `card.entry("pmos", 0.13, 0.74)` raises InputError like any size off the grid. A cell netlist that is missing, lacks the cell or one of its two devices, or gives a width or length that is not a number raises InputError, and so does a device of more than one finger, since a card entry stands for one finger. The inverter's devices are fitted like the others, but the junction fit above takes the grid's widths only, so the inverter leaves the junction terms as they were.
+
+Adding devices to the deck can still move the last digits of a grid entry. ngspice converges the whole deck together, so between the runs of commits 6140396 and 8777e62 the grid's sweeps at tt moved by up to 2e-7 of their value. The fit had driven the mobility or saturation term of eleven tt entries to noise below 1e-14, and those came out at other values of the same size. They move the card's currents by less than 1e-14 of their value, and ss and ff did not change at all. A diff of the cards after such a change is read with this in mind.
 
 ## Extracted values
 
@@ -71,7 +84,7 @@ Narrow fingers and length matter as much as the corner. At ss and 0.35 V one 1.2
 
 | Check | Test | Result |
 |---|---|---|
-| Card against ngspice at Vgs of 0, 0.35 and 1.2 V, both Vds, every length and finger width, tt and ss at 27 C (an operating-point deck of its own, with the pMOS source at VDDH) | `tests/test_devices.py` | within 1.161 everywhere against a band of 1.33 |
+| Card against ngspice at Vgs of 0, 0.35 and 1.2 V, both Vds, every length and finger width and the inverter's two devices, tt and ss at 27 C (an operating-point deck of its own, with the pMOS source at VDDH) | `tests/test_devices.py` | within 1.161 everywhere against a band of 1.33, the inverter's nMOS within 1.074 at tt and 1.061 at ss, its pMOS within 1.151 and 1.121 |
 | The same with the simulated currents scaled by 1.34 and by 1/1.34 | same | fails, as it must |
 | A kit instance of 1, 2, 4 and 8 fingers against fingers times the card, ss, Vgs 0.35 V and 0 V (review finding B7) | same | on-currents 61.5, 42.2, 27.3 and 27.0 nA against 63.5, 43.3, 27.8 and 27.2 nA, off-currents within 1 % |
 | n against 1/(VT max gm/Id) from PSP's own gm, 1.2/1 um, tt | same, within 3 % | nMOS 1.235 against 1.223, pMOS 1.238 against 1.225 |
@@ -83,12 +96,24 @@ Narrow fingers and length matter as much as the corner. At ss and 0.35 V one 1.2
 | Junction per area at 50 mV against the kit's CJORBOT at that bias, and per perimeter between its STI and gate-edge values | same, within 10 % | nMOS 0.989 against 0.956 fF/um², pMOS 0.850 against 0.844 fF/um², perimeters inside |
 | Junction of a 0.45 um finger, a width not fitted, against PSP's cjd at Vds 1.2 V, tt | same, within 5 % | 0.143 fF for both |
 | A made-up device drawn from the model and fitted back | same | currents within 2 %, n and DIBL within 2 % |
+| The inverter's sizes from a copy of the kit's cell netlist with the nMOS at 0.5 um, and from copies without the cell, without the pMOS, with a garbled width, with two fingers and with a second pMOS | same | 0.5 um read and drawn in the deck, the others fail |
 | Weak-inversion limit, DIBL and strong inversion of the model against hand calculation | `tests/test_cards.py` | within 0.3 % |
+| The inverter's entries at every corner, each for its own type, with a current per width at Vgs 0.35 V between those of the grid's fingers either side | same | present, and between them at all five corners |
 
 The tolerances against the published sEKV values allow for what differs between the two. Across our four finger widths at L of 1 um the cards spread by 3 % in n and 14 mV in VT0, and the published values stand for a long device of a width we do not know, so we allow 5 % and 25 mV. All four values agree at Vds of 1.2 V, where the sEKV method reads them. At Vds of 50 mV the nMOS VT0 is 0.285 V, 39 mV above the published 0.246 V, so the two do not agree there. The long nMOS has a DIBL of 25 mV/V that the sEKV values leave out. The gate capacitance sits below εox/tox because the inversion-layer centroid and the gate depletion add to the oxide. The pMOS gate is doped more lightly in the kit (npo 1.3e26 against 4.6e26 per m³ for the nMOS), which fits its lower ratio.
 
-Over the whole sweep from Vgs of 0 V up, `make characterise` prints the largest factor between each card and its own sweeps. On commit 78b4ecc it printed 1.301 at tt, 1.280 at ss, 1.319 at ff and 1.267 at ff and 85 C, each for the 1.2/0.13 um pMOS between 0.5 and 0.65 V at Vds of 50 mV. At ss and -40 C it printed 1.793, for the 0.15/0.13 um pMOS at Vgs of 50 mV, where the leakage floor dips before the channel takes over. The card there sits near the floor that it holds at 0 V, and that point lies outside the checks of the specification's corners.
+Over the whole sweep from Vgs of 0 V up, `make characterise` prints the largest factor between each card and its own sweeps. The table gives what it printed on commit 8777e62, with the inverter's own largest factors taken from the sweeps of the same run. Devices are named W/L in um.
+
+| Card | Largest factor | Where | Inverter nMOS | Inverter pMOS |
+|---|---|---|---|---|
+| tt27 | 1.301 | pMOS 1.2/0.13, Vgs 0.59 V, Vds 50 mV | 1.136 | 1.300 |
+| ss27 | 1.280 | pMOS 1.2/0.13, Vgs 0.64 V, Vds 50 mV | 1.188 | 1.279 |
+| ff27 | 1.319 | pMOS 1.2/0.13, Vgs 0.53 V, Vds 50 mV | 1.164 | 1.318 |
+| ff85 | 1.267 | pMOS 1.2/0.13, Vgs 0.51 V, Vds 50 mV | 1.125 | 1.267 |
+| ss-40 | 1.793 | pMOS 0.15/0.13, Vgs 50 mV, Vds 50 mV | 1.235 | 1.362 |
+
+The pMOS of 1.2 and 1.12 um share one weak spot, the knee into strong inversion at a low Vds, between 0.5 and 0.67 V. At ss and -40 C the inverter's pMOS reaches 1.362 there, at Vgs 0.67 V. The card's largest factor at that corner is the 0.15/0.13 um pMOS at Vgs of 50 mV, where the leakage floor dips before the channel takes over, and the card sits near the floor that it holds at 0 V. Both points lie outside the checks of the specification's corners.
 
 ## Run time
 
-`make characterise` took 35 s of wall time on commit 78b4ecc, on a machine of 8 cores. The three ngspice runs take about half a second each, and the rest is the fit in Python, one card after another.
+`make characterise` took 39 s of wall time on commit 8777e62, on a machine of 8 cores shared with other jobs. Run just before it on the same machine, its parent commit 6140396 took 35 s. The three ngspice runs take under a second each, and the rest is the fit in Python, one card after another, now of 34 devices where it was 32.

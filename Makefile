@@ -47,9 +47,11 @@ build/benches/%.spice: xschem/tb_%.sch draw
 
 # The kit's PCell library writes a fixed file name in the temporary folder while it loads, so two
 # KLayout runs at once (sign-off builds its faults side by side) need temporary folders of their own.
-build/gds/$(CELL).gds: check layout/$(CELL).py $(SIZES)
+# The wire lengths beside the GDS feed the wiring estimate.
+build/gds/$(CELL).gds build/gds/$(CELL).wires.json &: check layout/$(CELL).py $(SIZES)
 	@mkdir -p build/gds build/tmp
-	TMPDIR=$(CURDIR)/build/tmp klayout -zz -r layout/$(CELL).py -rd sizes=$(SIZES) -rd gds=$@
+	TMPDIR=$(CURDIR)/build/tmp klayout -zz -r layout/$(CELL).py -rd sizes=$(SIZES) -rd gds=build/gds/$(CELL).gds \
+	  -rd wires=build/gds/$(CELL).wires.json
 
 build/lef/$(CELL).lef: build/gds/$(CELL).gds layout/lef.py
 	@mkdir -p build/lef

@@ -7,6 +7,7 @@ A small search picks where each net crosses the ring and the track of each trunk
 needs no edit here.
 """
 
+import json
 import math
 import sys
 from pathlib import Path
@@ -22,6 +23,7 @@ from teal_shift.topology import CELLS, PINS, PROBED  # noqa: E402
 CELL = "level_shifter"
 sizes_path = Path(globals().get("sizes", "design/level_shifter.sizes.toml"))
 gds_path = Path(globals().get("gds", "build/gds/level_shifter.gds"))
+wires_path = Path(globals()["wires"]) if "wires" in globals() else None
 
 
 def nanometres(microns):
@@ -169,6 +171,13 @@ class Strip:
         self.users = []
         self.bridge = None
 
+    def metal(self):
+        """The Metal1 that build() redraws over the strip. build() repeats this box inline, because the
+        metal-spacing fault patches that line."""
+        height = self.region.height()
+        half = max(self.box.width(), 2 * GRID + math.ceil(METAL1_AREA * 1e6 / height)) // (2 * GRID) * GRID
+        return pya.Box(self.x - half, self.region.bottom, self.x + half, self.region.top)
+
     @property
     def x(self):
         return self.box.center().x
@@ -176,6 +185,74 @@ class Strip:
     @property
     def y(self):
         return self.box.center().y
+
+
+class Wires:
+    """Drawn wire of each signal net for the wiring estimate that stands in for an extraction: per layer
+    and kind, [length, width] pairs in um with the longer side first, the lengths that run beside another
+    net's wire, and counts of contacts and vias."""
+
+    def __init__(self):
+        self.nets = {}
+
+    def add(self, name, layer, kind, box):
+        if name in SUPPLIES or box.empty() or box.width() == 0 or box.height() == 0:
+            return
+        sides = sorted((box.width() / 1000, box.height() / 1000), reverse=True)
+        self.net(name)[layer].setdefault(kind, []).append(sides)
+
+    def count(self, name, what, number):
+        if name not in SUPPLIES:
+            self.net(name)[what] += number
+
+    def beside(self, layer, wires, across):
+        """For each wire of a signal net, the length over which it runs beside the nearest wire of another
+        net on either side, with the gap between them, as [length, gap] pairs. A nearer wire of the same
+        net hides what lies behind it. The wires run along x where `across` is "y" and along y where it
+        is "x"."""
+
+        def spans(box):
+            if across == "y":
+                return (box.left, box.right), (box.bottom, box.top)
+            return (box.bottom, box.top), (box.left, box.right)
+
+        for name, box in wires:
+            if name in SUPPLIES:
+                continue
+            along, (low, high) = spans(box)
+            found = {}
+            for direction in (-1, 1):
+                others = []
+                for other_name, other in wires:
+                    other_along, (other_low, other_high) = spans(other)
+                    gap = other_low - high if direction > 0 else low - other_high
+                    if gap > 0:
+                        others.append((gap, other_name == name, other_along))
+                remaining = [along]
+                for gap, own, (start, end) in sorted(others):
+                    left = []
+                    for first, last in remaining:
+                        shared = min(last, end) - max(first, start)
+                        if shared > 0:
+                            if not own:
+                                found[gap] = found.get(gap, 0) + shared
+                            left += [piece for piece in ((first, max(first, start)), (min(last, end), last))
+                                     if piece[1] > piece[0]]
+                        else:
+                            left.append((first, last))
+                    remaining = left
+            pairs = self.net(name).setdefault("beside", {}).setdefault(layer, [])
+            pairs += [[length / 1000, gap / 1000] for gap, length in sorted(found.items())]
+
+    def net(self, name):
+        return self.nets.setdefault(name, {"Metal1": {}, "Metal2": {}, "GatPoly": {}, "contacts": 0, "vias": 0})
+
+    def write(self, path):
+        entries = [f'  {json.dumps(name)}: {json.dumps(self.nets[name])}' for name in sorted(self.nets)]
+        text = (f'{{"generator": "layout/level_shifter.py from {sizes_path}; do not edit",\n'
+                f' "units": "um",\n "nets": {{\n' + ",\n".join(entries) + "\n }}\n")
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
 
 
 class Gate:
@@ -566,6 +643,7 @@ def build():
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
     top = layout.create_cell(CELL)
+    wires = Wires()
 
     def draw(name, box):
         top.shapes(layout.layer(*LAYERS[name])).insert(box)
@@ -682,6 +760,17 @@ def build():
             draw("Metal1", pya.Box(first.box.left, max(first.box.bottom, second.box.bottom),
                                    second.box.right, min(first.box.top, second.box.top)))
 
+    # strip and bridge wire
+    for row in rows:
+        for strip in row.strips:
+            wires.add(strip.net, "Metal1", "strips", strip.metal())
+            wires.count(strip.net, "contacts", len(strip.contacts))
+        for first, second in row.bridges:
+            if second.box.left > first.box.right:
+                gap = pya.Box(first.box.right, max(first.box.bottom, second.box.bottom),
+                              second.box.left, min(first.box.top, second.box.top))
+                wires.add(first.net, "Metal1", "bridges", gap)
+
     # trunks, gates and columns
     def via(net, x, y):
         # joined columns share one via
@@ -690,20 +779,37 @@ def build():
         net.vias.append((x, y))
         draw("Via1", pya.Box(x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2))
 
+    # the top side of the ring lies beside the outer track of both channels
+    parallel = {"Metal1": [("VSS", pya.Box(ring_outer.left, ring_inner.top, ring_outer.right, ring_outer.top))],
+                "Metal2": []}
     for net in nets.values():
         for side, (low, high) in net.trunks.items():
             y = track_y[side][net.depth[side]]
-            draw("Metal1", pya.Box(low, y - TRUNK // 2, high, y + TRUNK // 2))
+            trunk = pya.Box(low, y - TRUNK // 2, high, y + TRUNK // 2)
+            draw("Metal1", trunk)
+            wires.add(net.name, "Metal1", "trunks", trunk)
+            parallel["Metal1"].append((net.name, trunk))
             for gate in net.gates[side]:
                 poly = gate.box
+                # the run reaches from the channel to the trunk, and the end is the PCell's far endcap
+                channel = gate.device.placed(gate.device.channel)
                 if side == "p":
                     draw("GatPoly", pya.Box(poly.left, y, poly.right, poly.bottom))
+                    run = pya.Box(poly.left, y, poly.right, channel.bottom)
+                    end = pya.Box(poly.left, channel.top, poly.right, poly.top)
                 else:
                     draw("GatPoly", pya.Box(poly.left, poly.top, poly.right, y))
+                    run = pya.Box(poly.left, channel.top, poly.right, y)
+                    end = pya.Box(poly.left, poly.bottom, poly.right, channel.bottom)
                 half = max(POLY_PAD, poly.width()) // 2
-                draw("GatPoly", pya.Box(gate.x - half, y - POLY_PAD // 2, gate.x + half, y + POLY_PAD // 2))
+                pad = pya.Box(gate.x - half, y - POLY_PAD // 2, gate.x + half, y + POLY_PAD // 2)
+                draw("GatPoly", pad)
                 draw("Cont", pya.Box(gate.x - CONTACT // 2, y - CONTACT // 2,
                                      gate.x + CONTACT // 2, y + CONTACT // 2))
+                wires.add(net.name, "GatPoly", "runs", run)
+                wires.add(net.name, "GatPoly", "ends", end)
+                wires.add(net.name, "GatPoly", "pads", pad)
+                wires.count(net.name, "contacts", 1)
         for column in net.columns:
             stops = [track_y[side][net.depth[side]] for side in column.reach if side in net.trunks]
             if column.strip is not None:
@@ -716,6 +822,8 @@ def build():
             column.box = pya.Box(column.x - METAL2_WIDTH // 2, min(stops) - VIA_REACH,
                                  column.x + METAL2_WIDTH // 2, max(stops) + VIA_REACH)
             draw("Metal2", column.box)
+            wires.add(net.name, "Metal2", "columns", column.box)
+            parallel["Metal2"].append((net.name, column.box))
         # Join two columns of one net that meet at a trunk, since a slot between them would break M2.b.
         for first in net.columns:
             for second in net.columns:
@@ -724,14 +832,22 @@ def build():
                     high = min(first.box.top, second.box.top)
                     if high > low:
                         draw("Metal2", pya.Box(first.box.left, low, second.box.right, high))
+                        if second.box.left > first.box.right:
+                            wires.add(net.name, "Metal2", "joins", pya.Box(first.box.right, low, second.box.left, high))
                     elif low - high < METAL2_SPACE:
                         raise InputError(f"two columns of {net.name} at x = {first.x / 1000:.3f} um end too close")
         for side in "pn":
             for strip in net.strips[side]:
                 if any(column.strip is strip or column.x == strip.x and side in column.reach
                        for column in net.columns):
-                    draw("Metal1", pya.Box(strip.x - TRUNK // 2, strip.y - VIA_REACH,
-                                           strip.x + TRUNK // 2, strip.y + VIA_REACH))
+                    pad = pya.Box(strip.x - TRUNK // 2, strip.y - VIA_REACH,
+                                  strip.x + TRUNK // 2, strip.y + VIA_REACH)
+                    draw("Metal1", pad)
+                    wires.add(net.name, "Metal1", "pads", pad)
+        wires.count(net.name, "vias", len(net.vias))
+
+    wires.beside("Metal1", parallel["Metal1"], "y")
+    wires.beside("Metal2", parallel["Metal2"], "x")
 
     # pins and probe labels
     def crossing_column(name):
@@ -760,7 +876,7 @@ def build():
     top.transform(pya.Trans(-outline.left, -outline.bottom))
 
     check_metal2(layout, top)
-    return layout, top
+    return layout, top, wires
 
 
 def check_metal2(layout, top):
@@ -772,12 +888,14 @@ def check_metal2(layout, top):
 
 def main():
     try:
-        layout, top = build()
+        layout, top, wires = build()
     except InputError as error:
         print(f"layout/level_shifter.py: {error}", file=sys.stderr)
         raise SystemExit(1)
     gds_path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(gds_path))
+    if wires_path is not None:
+        wires.write(wires_path)
     box = top.dbbox()
     print(f"{CELL}: {box.width():.3f} x {box.height():.3f} um, {box.width() * box.height():.1f} um2, {gds_path}")
 

@@ -57,9 +57,11 @@ def drain_share(vds, vds_low, vddh):
 
 
 def floor(entry, vds, vds_low, vddh):
-    """Off-state floor per metre of width, interpolated in Vds between the two sweeps."""
+    """Off-state floor per metre of width, interpolated in Vds between the two sweeps. Below the low sweep
+    it falls in proportion to Vds, so that a device carries no current at Vds = 0 and the current stays
+    continuous where a node crosses its source."""
     share = drain_share(vds, vds_low, vddh)
-    return entry["floor_low"] + share * (entry["floor_high"] - entry["floor_low"])
+    return (entry["floor_low"] + share * (entry["floor_high"] - entry["floor_low"])) * min(max(vds, 0.0) / vds_low, 1.0)
 
 
 def interpolate(table, vgs, vds, vds_low, vddh):

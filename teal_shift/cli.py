@@ -4,7 +4,7 @@ import argparse
 import os
 import sys
 
-from . import characterise, crossing, currents, draw, kit, times
+from . import characterise, crossing, currents, draw, equations, kit, times
 from .errors import InputError
 
 
@@ -44,6 +44,14 @@ def main(argv=None):
     crossing_parser.add_argument("--jobs", type=int, default=2)
     crossing_parser.add_argument("--config", default="signoff/level_shifter.toml", help="sign-off configuration, for its simulator options")
 
+    predict_parser = commands.add_parser("predict", help="print the predicted figures of a sizing at every corner")
+    predict_parser.add_argument("sizes")
+    predict_parser.add_argument("--extracted", default="build/extracted/level_shifter.spice", help="the last extraction of the same layout")
+    predict_parser.add_argument("--spec", default="spec/level_shifter.toml")
+    predict_parser.add_argument("--cards", default="data/devices")
+    predict_parser.add_argument("--corners", default="tt27,ss27,ff27,ss-40,ff85")
+    predict_parser.add_argument("--vddl", type=float, default=0.4)
+
     times_parser = commands.add_parser("times", help="print the run times of a sign-off from its folder")
     times_parser.add_argument("folder", help="signoff's folder, such as build/signoff/level_shifter")
     times_parser.add_argument("--run", required=True, help="words that name the run, for the report")
@@ -63,6 +71,12 @@ def main(argv=None):
             print(currents.report(arguments.folder, arguments.points), end="")
         elif arguments.command == "crossing":
             print(crossing.study(arguments.benches, arguments.netlist, arguments.folder, kit.kit_path("ihp-sg13g2"), arguments.config, arguments.jobs), end="")
+        elif arguments.command == "predict":
+            spec = kit.read_spec(arguments.spec)
+            results, worst = equations.corners(arguments.sizes, arguments.cards, arguments.corners.split(","), arguments.extracted,
+                                               kit.kit_path(spec["kit"]), spec, arguments.vddl,
+                                               (0.1, float(spec["supply"]["vddl_max"])))
+            print(equations.table(results, worst), end="")
         elif arguments.command == "times":
             print(times.report(arguments.folder, arguments.run, arguments.seconds, arguments.cores), end="")
         elif arguments.command == "netlist":

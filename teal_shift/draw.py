@@ -74,7 +74,7 @@ def symbol(cell, source):
         "G {}",
         "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}",
         "V {}", "S {}", "E {}",
-        f"L 4 -60 -20 60 -20 {{}}", f"L 4 60 -20 60 {height - 20} {{}}",
+        "L 4 -60 -20 60 -20 {}", f"L 4 60 -20 60 {height - 20} {{}}",
         f"L 4 60 {height - 20} -60 {height - 20} {{}}", f"L 4 -60 {height - 20} -60 -20 {{}}",
     ]
     # pins in the order of the port list, which xschem keeps in the netlist
@@ -89,7 +89,7 @@ def symbol(cell, source):
             lines.append(f"L 7 -80 {y} -60 {y} {{}}")
             lines.append(f"B 5 -82.5 {y - 2.5} -77.5 {y + 2.5} {{name={pin} dir={pin_direction(cell, pin)}}}")
             lines.append(f"T {{{pin}}} -55 {y - 4} 0 0 0.2 0.2 {{}}")
-    lines.append(f"T {{@symname}} -40 -35 0 0 0.25 0.25 {{}}")
+    lines.append("T {@symname} -40 -35 0 0 0.25 0.25 {}")
     lines.append(f"T {{@name}} -40 {height - 15} 0 0 0.2 0.2 {{}}")
     return "\n".join(lines) + "\n"
 

@@ -61,3 +61,25 @@ def run_patched(patch, folder, code):
     if done.returncode:
         pytest.fail(f"the prediction with {patch} failed: {done.stderr}")
     return json.loads(done.stdout)
+
+
+# rows of reports/predictions.md, which the equation tests fill and the session writes to build/
+PREDICTIONS = []
+
+
+@pytest.fixture(scope="session")
+def predictions():
+    """Add a row (kind, point, predicted, simulated, unit, agreement) to the predictions report."""
+    def add(kind, point, predicted, simulated, unit, agreement):
+        PREDICTIONS.append((kind, point, predicted, simulated, unit, agreement))
+    return add
+
+
+def pytest_sessionfinish(session, exitstatus):
+    if not PREDICTIONS:
+        return
+    lines = ["| Prediction | Point | Predicted | Simulated | Agreement |", "|---|---|---|---|---|"]
+    for kind, point, predicted, simulated, unit, agreement in PREDICTIONS:
+        lines.append(f"| {kind} | {point} | {predicted:.4g} {unit} | {simulated:.4g} {unit} | {agreement} |")
+    (ROOT / "build").mkdir(exist_ok=True)
+    (ROOT / "build/predictions.md").write_text("\n".join(lines) + "\n")

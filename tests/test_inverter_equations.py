@@ -239,7 +239,7 @@ def test_curve_points_lie_in_the_steep_part(simulated):
 
 
 @pytest.mark.parametrize("name", INVERTERS)
-def test_inverter_holds_ngspice(name, simulated):
+def test_inverter_holds_ngspice(name, simulated, predictions):
     prediction = prediction_for(name, simulated)
     figures = simulated[name]
     pairs = {"switching point": (prediction["switching point"], figures["switching point"])}
@@ -249,6 +249,11 @@ def test_inverter_holds_ngspice(name, simulated):
     for figure, factor in factors(name, prediction, figures).items():
         print(f"{name} at {CORNER}, VDD {VDD} V, {figure}: predicted {pairs[figure][0]:.5g}, "
               f"simulated {pairs[figure][1]:.5g}, factor {factor:.3f}")
+        kind = "inverter transfer" if "point" in figure or "curve" in figure else "inverter gain"
+        unit = "" if kind == "inverter gain" else "V"
+        predictions(f"{kind}, {figure}", f"{name} {INVERTERS[name][0].w:g}/{INVERTERS[name][0].l:g} and "
+                    f"{INVERTERS[name][1].w:g}/{INVERTERS[name][1].l:g}, {CORNER}, VDD {VDD} V",
+                    pairs[figure][0], pairs[figure][1], unit, f"{factor:.3f}")
     assert outside(name, prediction, figures) <= MISSES
 
 

@@ -122,10 +122,12 @@ def outside(prediction, simulation, scale=1.0):
 
 # comparison with ngspice
 
-def test_spread_of_weak_inversion_current(simulated, prediction):
+def test_spread_of_weak_inversion_current(simulated, prediction, predictions):
     for corner in CORNERS:
         for name in DEVICES:
             ratio = simulated[corner][name] / prediction[corner][name]
+            predictions("mismatch, spread of ln Id", f"{name}, {corner}", prediction[corner][name], simulated[corner][name], "",
+                        f"{prediction[corner][name] / simulated[corner][name]:.3f}")
             print(f"{corner} {name} at {gate_bias(corner, name)} V: predicted {prediction[corner][name]:.4f}, "
                   f"simulated {simulated[corner][name]:.4f}, ratio {ratio:.3f}")
     missed = outside(prediction, simulated)

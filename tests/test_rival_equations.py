@@ -172,10 +172,12 @@ def outside(prediction, figures):
     return missed
 
 
-def test_rival_holds_ngspice(simulated):
+def test_rival_holds_ngspice(simulated, predictions):
     prediction = predicted(simulated["points"])
     for fraction, (vddl, node), ratio in zip(NODES, simulated["points"], prediction["ratios"]):
         balanced = rival.balance(card(), PULL_DOWN, PULL_UP, vddl, VDDH)
+        predictions("rival, balanced node", f"nMOS {PULL_DOWN.w:g}/{PULL_DOWN.l:g} against pMOS {PULL_UP.w:g}/{PULL_UP.l:g}, "
+                    f"tt, VDDL {vddl:.3f} V", balanced, node, "V", f"{cards.worst_ratio([(ratio, 1.0)])[0]:.3f} in current")
         print(f"VDDL {vddl:.3f} V: node {node:.3f} V simulated, {balanced:.3f} V predicted, implied ratio {ratio:.3f}, "
               f"factor {cards.worst_ratio([(ratio, 1.0)])[0]:.3f}")
     print(f"crossing VDDL {prediction['crossing']:.4f} V predicted, {simulated['crossing']:.4f} V simulated, "

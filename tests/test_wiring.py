@@ -156,9 +156,11 @@ def compared():
     return extracted, estimated, wiring.ratios(estimated, extracted)
 
 
-def test_estimate_holds_extraction(compared):
+def test_estimate_holds_extraction(compared, predictions):
     """Per net and in total over the signal nets, the estimate within the agreement of the extraction."""
     extracted, estimated, ratios = compared
+    predictions("wiring estimate, total", "first cut, against its extraction", sum(estimated.values()) / FEMTO,
+                sum(extracted[net] for net in estimated) / FEMTO, "fF", f"{ratios['total']:.3f}")
     assert set(estimated) == set(wiring.signals())
     print("estimate over extraction: " + ", ".join(
         f"{net} {estimated[net] / FEMTO:.2f}/{extracted[net] / FEMTO:.2f} = {ratios[net]:.2f}" for net in estimated)

@@ -1,0 +1,261 @@
+"""Delay of level_shifter on one edge, from IN at VDDL/2 to OUT at VDDH/2.
+
+The edge is followed stage by stage as the architecture lays it out. The rated driver ramps IN, MNI and
+MPI make INB, and the amplifier of the edge pulls its input current through the enable out of the mirror's
+diode. XR and A1 (XF and A2) first swing down from their leakage bias on that current, the large-signal
+start, and MP2 (MP4) then charges VR (VF) against its reset device, which is equations 3.1 to 3.7 of
+"Study on Low-Voltage CMOS Integrated Circuit Technology for IoT Edge Node Devices", section 3.3.4, with
+the node capacitances of the cards and the wiring. The reset device of the other amplifier discharges its
+output at the same time, the latch flips once both have gone far enough, and the output inverter drives
+the rated load.
+"""
+
+import math
+from dataclasses import dataclass
+
+from .waves import integrate
+
+# where a wave counts as settled on its rail, in V
+SETTLED = 0.002
+# the rated driver's input edge, centred on time 0
+DRIVE_EDGE = 1e-9
+
+
+@dataclass(frozen=True)
+class Path:
+    """The devices of one edge's amplifier. The input device's gate is `gate`, and the other amplifier's
+    output `other` is discharged by `other_reset`."""
+    input: str
+    enable: str
+    diode: str
+    mirror: str
+    reset: str
+    gate: str
+    output: str
+    tail: str
+    diode_net: str
+    other: str
+    other_reset: str
+    other_gate: str
+    other_mirror: str
+
+
+RISE = Path("MN1", "MN2", "MP1", "MP2", "MN3", "IN", "VR", "A1", "XR", "VF", "MN6", "IN", "MP4")
+FALL = Path("MN4", "MN5", "MP3", "MP4", "MN6", "INB", "VF", "A2", "XF", "VR", "MN3", "INB", "MP2")
+
+
+@dataclass
+class Edge:
+    """Times in s from IN at VDDL/2, and the waves they come from. The amplifier's time is its output at
+    VDDH/2, the reset's the other output at a tenth of VDDH, and `left` the level at which the edge leaves
+    its amplifier's output. `conversion` is the time from the drive edge until OUT is within a tenth of
+    VDDH of its new rail, or infinite."""
+    rising: bool
+    delay: float
+    inb: float
+    amplifier: float
+    reset: float
+    latch: float
+    left: float
+    conversion: float
+    waves: dict
+
+
+def series(first, second):
+    """Current of two devices in series, each taken at the whole Vds, as their harmonic combination. Both
+    carry the sign of that Vds."""
+    if first * second <= 0:
+        return 0.0
+    return first * second / (first + second)
+
+
+def input_wave(block, conditions, rising):
+    """IN from the rated driver, from the middle of the drive edge until IN has settled."""
+    vddl = conditions.vddl
+    capacitance = block.capacitance("IN", vddl) + block.rated_output(vddl)
+
+    def current(time, values):
+        level = values[0]
+        if rising:
+            return [block.rated_derate("pmos") * block.rated_current("pmos", vddl, vddl - level) - block.rated_current("nmos", 0.0, level)]
+        return [block.rated_current("pmos", 0.0, vddl - level) - block.rated_derate("nmos") * block.rated_current("nmos", vddl, level)]
+
+    start = 0.0 if rising else vddl
+    end = vddl - SETTLED if rising else SETTLED
+    return integrate([capacitance], current, 0.0, [start],
+                     lambda time, values: values[0] >= end if rising else values[0] <= end, until=conditions.period, name="IN")[0]
+
+
+def inverted_wave(block, conditions, in_wave, rising):
+    """INB from MNI and MPI, driven by IN."""
+    vddl = conditions.vddl
+    capacitance = block.capacitance("INB", vddl)
+
+    def current(time, values):
+        level, gate = values[0], in_wave.at(time)
+        up = block.current("MPI", vddl - gate, vddl - level)
+        down = block.current("MNI", gate, level)
+        return [(up if rising else block.derate("MPI") * up) - (block.derate("MNI") * down if rising else down)]
+
+    start = vddl if rising else 0.0
+    end_time = in_wave.times[-1]
+
+    def done(time, values):
+        return time >= end_time and (values[0] <= SETTLED if rising else values[0] >= vddl - SETTLED)
+
+    return integrate([capacitance], current, 0.0, [start], done, until=conditions.period, name="INB")[0]
+
+
+def leakage_bias(block, conditions, path):
+    """A and X of an idle amplifier: the input device off, so the diode carries its leakage only."""
+    vddh = conditions.vddh
+
+    def imbalance_tail(tail, diode):
+        return block.current(path.input, 0.0, tail) - block.current(path.enable, vddh - tail, diode - tail)
+
+    def imbalance_diode(diode):
+        tail = bisect_level(lambda level: imbalance_tail(level, diode), 0.0, diode)
+        return block.current(path.enable, vddh - tail, diode - tail) - block.current(path.diode, vddh - diode, vddh - diode), tail
+
+    diode = bisect_level(lambda level: imbalance_diode(level)[0], 0.0, vddh)
+    return imbalance_diode(diode)[1], diode
+
+
+def bisect_level(rising_function, low, high, steps=60):
+    """The root of a function that rises through zero between low and high."""
+    if rising_function(low) > 0:
+        return low
+    if rising_function(high) < 0:
+        return high
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if rising_function(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def amplifier_waves(block, conditions, path, gate_wave, reset_wave):
+    """A, X and the output of the edge's amplifier. The input device's current first discharges A and X
+    from their leakage bias, the diode then mirrors it, and the mirror device charges the output against
+    the reset device, whose gate falls at the same time."""
+    vddh = conditions.vddh
+    capacitances = [block.capacitance(path.tail, vddh), block.capacitance(path.diode_net, vddh),
+                    block.capacitance(path.output, vddh)]
+    tail, diode = leakage_bias(block, conditions, path)
+
+    def currents(time, values):
+        tail_level, diode_level, output = values
+        pulled = block.derate(path.input) * block.current(path.input, gate_wave.at(time), tail_level)
+        enabled = block.current(path.enable, vddh - tail_level, diode_level - tail_level)
+        mirrored = block.current(path.mirror, vddh - diode_level, vddh - output)
+        reset = block.current(path.reset, reset_wave.at(time), output)
+        return [enabled - pulled, block.current(path.diode, vddh - diode_level, vddh - diode_level) - enabled, mirrored - reset]
+
+    end = 0.8 * vddh
+    return integrate(capacitances, currents, 0.0, [tail, diode, 0.0], lambda time, values: values[2] >= end,
+                     until=conditions.period, name=f"{path.output} amplifier")
+
+
+def reset_wave(block, conditions, path, gate_wave, start):
+    """The other amplifier's output, discharged from its held level by its reset device."""
+    vddh = conditions.vddh
+    capacitance = block.capacitance(path.other, vddh)
+
+    def current(time, values):
+        return [-block.derate(path.other_reset) * block.current(path.other_reset, gate_wave.at(time), values[0])]
+
+    return integrate([capacitance], current, 0.0, [start], lambda time, values: values[0] <= 0.1 * vddh,
+                     until=conditions.period, name=f"{path.other} reset")[0]
+
+
+def latch_rise(block, conditions, vr):
+    """QB pulled down by MN8 as VR rises, against MP7 and MP8; Q is still low."""
+    vddh = conditions.vddh
+    capacitance = block.capacitance("QB", vddh)
+
+    def current(time, values):
+        level, gate = values[0], vr.at(time)
+        up = series(block.current("MP7", vddh, vddh - level), block.current("MP8", vddh - gate, vddh - level))
+        return [up - block.current("MN8", gate, level)]
+
+    return integrate([capacitance], current, 0.0, [vddh], lambda time, values: values[0] <= 0.1 * vddh,
+                     until=conditions.period, name="QB")[0]
+
+
+def latch_fall(block, conditions, vf, vr):
+    """Q pulled down by MN7 as VF rises, against MP5 and MP6, and then QB pulled up through MP7 and MP8
+    once both Q and VR are low."""
+    vddh = conditions.vddh
+
+    def q_current(time, values):
+        level, gate = values[0], vf.at(time)
+        up = series(block.current("MP5", vddh, vddh - level), block.current("MP6", vddh - gate, vddh - level))
+        return [up - block.current("MN7", gate, level)]
+
+    q = integrate([block.capacitance("Q", vddh)], q_current, 0.0, [vddh], lambda time, values: values[0] <= 0.1 * vddh,
+                  until=conditions.period, name="Q")[0]
+
+    def qb_current(time, values):
+        level, gate, other = values[0], vr.at(time), q.at(time)
+        up = series(block.current("MP7", vddh - other, vddh - level), block.current("MP8", vddh - gate, vddh - level))
+        return [up - block.current("MN8", gate, level) - block.current("MN10", other, level)]
+
+    return q, integrate([block.capacitance("QB", vddh)], qb_current, 0.0, [0.0],
+                        lambda time, values: values[0] >= 0.9 * vddh, until=conditions.period, name="QB")[0]
+
+
+def output_wave(block, conditions, qb, rising):
+    """OUT from the output inverter into the rated load: one sg13g2_inv_1 and the wire."""
+    vddh = conditions.vddh
+    capacitance = block.capacitance("OUT", vddh) + block.rated_input(vddh) + conditions.wire
+
+    def current(time, values):
+        level, gate = values[0], qb.at(time)
+        return [block.current("MPO", vddh - gate, vddh - level) - block.current("MNO", gate, level)]
+
+    start = 0.0 if rising else vddh
+    return integrate([capacitance], current, 0.0, [start],
+                     lambda time, values: values[0] >= 0.9 * vddh if rising else values[0] <= 0.1 * vddh,
+                     until=conditions.period, name="OUT")[0]
+
+
+def edge(block, conditions, rising, held=None):
+    """One edge of the block at one corner. Where the block carries the mismatch derate, each current that
+    VDDL drives in the edge's direction is derated. `held` is the level at which the other amplifier's
+    output floats before the edge, which its own edge left behind; 0.8 VDDH stands in when it isn't known."""
+    path = RISE if rising else FALL
+    vddl, vddh = conditions.vddl, conditions.vddh
+    in_wave = input_wave(block, conditions, rising)
+    start = in_wave.when(vddl / 2, rising)
+    inb_wave = inverted_wave(block, conditions, in_wave, rising)
+    gate_wave = in_wave if rising else inb_wave
+    own_reset_gate = inb_wave if rising else in_wave
+    tail, diode, output = amplifier_waves(block, conditions, path, gate_wave, own_reset_gate)
+    held = 0.8 * vddh if held is None else held
+    other = reset_wave(block, conditions, path, in_wave if rising else inb_wave, held)
+    if rising:
+        qb = latch_rise(block, conditions, output)
+        waves = {"IN": in_wave, "INB": inb_wave, path.tail: tail, path.diode_net: diode, "VR": output, "VF": other, "QB": qb}
+    else:
+        q, qb = latch_fall(block, conditions, output, other)
+        waves = {"IN": in_wave, "INB": inb_wave, path.tail: tail, path.diode_net: diode, "VF": output, "VR": other, "Q": q, "QB": qb}
+    out = output_wave(block, conditions, qb, rising)
+    waves["OUT"] = out
+    # a time that never comes within the period is None, and the block does not convert
+    times = {"delay": out.when(vddh / 2, rising), "inb": inb_wave.when(vddl / 2, not rising),
+             "amplifier": output.when(vddh / 2, True), "reset": other.when(0.1 * vddh, False),
+             "latch": qb.when(vddh / 2, not rising)}
+    full = out.values[-1] >= 0.9 * vddh if rising else out.values[-1] <= 0.1 * vddh
+    return Edge(rising=rising, waves=waves, left=output.values[-1] if times["delay"] is None else output.at(times["delay"]),
+                conversion=out.times[-1] if full else math.inf,
+                **{name: None if value is None else value - start for name, value in times.items()})
+
+
+def delays(block, conditions):
+    """(rise, fall) edges. Each edge leaves its amplifier's output where the enable cut it off, and the
+    other edge starts its reset from there, so the edges are taken twice."""
+    rise, fall = edge(block, conditions, True), edge(block, conditions, False)
+    return edge(block, conditions, True, fall.left), edge(block, conditions, False, rise.left)
+

@@ -295,4 +295,4 @@ def test_delay_terms_add_up():
     for edge in (rise, fall):
         assert 0 < edge.inb < edge.delay and edge.amplifier < edge.delay and edge.latch <= edge.delay
     for edge in energy.energies(shifter, conditions, (rise, fall)):
-        assert min(edge.amplifier, edge.switched, edge.contention, edge.through, edge.leakage, edge.low) >= 0
+        assert min(edge.amplifier, edge.latch, edge.switched, edge.through, edge.leakage, edge.low) >= 0

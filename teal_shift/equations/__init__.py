@@ -12,7 +12,7 @@ def load_block(sizes_path, card, extracted_path, kit_folder, mismatch=False):
     """A block from its sizes file and one card, with the wiring of its last extraction, and with the
     mismatch derate on its VDDL-driven currents if asked."""
     return block_module.Block(sizes.load(sizes_path), card, wiring.extracted(extracted_path),
-                              block_module.rated_cell(kit_folder), kit_folder, mismatch)
+                              block_module.rated_cell(kit_folder), kit_folder, mismatch, wiring.couplings(extracted_path))
 
 
 def figures(block, conditions):

@@ -8,9 +8,6 @@ from ..errors import InputError
 from ..topology import CELLS
 from . import mismatch
 
-SUPPLIES = {"VDDH", "VDDL", "VSS"}
-# nets that hold still while the amplifiers work, so the overlaps on them see no Miller doubling
-STILL = SUPPLIES | {"ENR", "ENF"}
 KINDS = {"n": "nmos", "p": "pmos"}
 
 
@@ -61,6 +58,7 @@ class Block:
     rated: dict
     kit_folder: object = None
     mismatch: bool = False
+    couplings: dict = field(default_factory=dict)
     devices: dict = field(init=False)
 
     def __post_init__(self):
@@ -121,15 +119,14 @@ class Block:
         area, perimeter = cards.single_finger_diffusion(finger)
         return self.card.junction_capacitance(kind, area * fingers, perimeter * fingers, vds)
 
-    def capacitance(self, net, swing, wiring=True):
-        """Capacitance of a net in F while it swings over `swing` V, at the middle of that swing.
-
-        Overlaps between two nets that both move count twice, as Miller capacitance, because in this block
-        a gate and its drain move in opposite directions whenever both move."""
-        if wiring and net not in self.wiring:
+    def capacitance(self, net, swing, moving=()):
+        """Capacitance of a net in F while it swings over `swing` V, at the middle of that swing. An overlap
+        to a net in `moving`, which moves the other way at the same time, counts twice as Miller
+        capacitance."""
+        if net not in self.wiring:
             raise InputError(f"no wiring capacitance for net {net}")
         middle = swing / 2
-        total = self.wiring[net] if wiring else 0.0
+        total = self.wiring[net]
         for device in self.devices.values():
             terminals = [side for side in ("drain", "gate", "source") if getattr(device, side) == net]
             if not terminals:
@@ -140,13 +137,32 @@ class Block:
                 for side in ("drain", "source"):
                     other = getattr(device, side)
                     if other != net:
-                        total += overlap * (2 if other not in STILL and net not in STILL else 1)
+                        total += overlap * (2 if other in moving else 1)
             for side in ("drain", "source"):
                 if side in terminals:
                     total += self.junction(device.kind, device.finger, device.fingers, middle)
                     if device.gate != net:
-                        total += overlap * (2 if device.gate not in STILL and net not in STILL else 1)
+                        total += overlap * (2 if device.gate in moving else 1)
         return total
+
+    def coupling(self, first, second, swing):
+        """Capacitance in F between two nets: the overlaps of the devices whose gate is on one and whose
+        drain or source is on the other, and the wiring between them."""
+        total = self.couplings.get(frozenset((first, second)), 0.0)
+        for device in self.devices.values():
+            for gate, other in ((first, second), (second, first)):
+                if device.gate == gate:
+                    sides = sum(1 for side in (device.drain, device.source) if side == other)
+                    if sides:
+                        _, overlap = self.gate(device.kind, device.length, device.finger, device.fingers, swing / 2,
+                                               self.card.vddh / 2)
+                        total += sides * overlap
+        return total
+
+    def matrix(self, nets, swing, moving=()):
+        """Nodal capacitance matrix in F of nets that are integrated together."""
+        return [[self.capacitance(net, swing, moving) if net == other else -self.coupling(net, other, swing)
+                 for other in nets] for net in nets]
 
     def rated_input(self, swing):
         """Gate capacitance of the rated cell's input, in F, with both overlaps of each device."""

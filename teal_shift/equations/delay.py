@@ -46,10 +46,10 @@ FALL = Path("MN4", "MN5", "MP3", "MP4", "MN6", "INB", "VF", "A2", "XF", "VR", "M
 
 @dataclass
 class Edge:
-    """Times in s from IN at VDDL/2, and the waves they come from. The amplifier's time is its output at
-    VDDH/2, the reset's the other output at a tenth of VDDH, and `left` the level at which the edge leaves
-    its amplifier's output. `conversion` is the time from the drive edge until OUT is within a tenth of
-    VDDH of its new rail, or infinite."""
+    """Times in s from IN at VDDL/2, and the waves they come from. The amplifier's time is its output at a
+    quarter of VDDH, below the latch's threshold, and the reset's the other output at a tenth of VDDH.
+    `left` is the level at which the edge leaves its amplifier's output. `conversion` is the time from the
+    drive edge until OUT is within a tenth of VDDH of its new rail, or infinite."""
     rising: bool
     delay: float
     inb: float
@@ -72,7 +72,7 @@ def series(first, second):
 def input_wave(block, conditions, rising):
     """IN from the rated driver, from the middle of the drive edge until IN has settled."""
     vddl = conditions.vddl
-    capacitance = block.capacitance("IN", vddl) + block.rated_output(vddl)
+    capacitance = block.capacitance("IN", vddl, {"INB", "A1", "VF"} if rising else {"INB"}) + block.rated_output(vddl)
 
     def current(time, values):
         level = values[0]
@@ -89,7 +89,7 @@ def input_wave(block, conditions, rising):
 def inverted_wave(block, conditions, in_wave, rising):
     """INB from MNI and MPI, driven by IN."""
     vddl = conditions.vddl
-    capacitance = block.capacitance("INB", vddl)
+    capacitance = block.capacitance("INB", vddl, {"IN"} if rising else {"IN", "A2", "VR"})
 
     def current(time, values):
         level, gate = values[0], in_wave.at(time)
@@ -136,32 +136,46 @@ def bisect_level(rising_function, low, high, steps=60):
     return (low + high) / 2
 
 
-def amplifier_waves(block, conditions, path, gate_wave, reset_wave):
-    """A, X and the output of the edge's amplifier. The input device's current first discharges A and X
-    from their leakage bias, the diode then mirrors it, and the mirror device charges the output against
-    the reset device, whose gate falls at the same time."""
+def amplifier_and_latch(block, conditions, path, gate_wave, reset_gate_wave, other_wave):
+    """A, X and the output of the edge's amplifier, and the latch nodes Q and QB, integrated together.
+
+    The input device's current first discharges A and X from their leakage bias, the diode then mirrors
+    it, and the mirror device charges the output against the reset device, whose gate falls at the same
+    time. The output drives one side of the latch, and the other amplifier's output, `other_wave`, the
+    other side. The latch is part of the same integration because near its threshold the falling latch
+    node pulls the amplifier output back through their coupling, which holds the output still while the
+    latch flips slowly against its pull-up."""
     vddh = conditions.vddh
-    capacitances = [block.capacitance(path.tail, vddh), block.capacitance(path.diode_net, vddh),
-                    block.capacitance(path.output, vddh)]
+    rising = path is RISE
+    nets = [path.tail, path.diode_net, path.output, "Q", "QB"]
+    capacitances = block.matrix(nets, vddh, {"OUT", "ENF"} if rising else {"OUT", "ENR"})
     tail, diode = leakage_bias(block, conditions, path)
 
     def currents(time, values):
-        tail_level, diode_level, output = values
+        tail_level, diode_level, output, q, qb = values
+        vr, vf = (output, other_wave.at(time)) if rising else (other_wave.at(time), output)
         pulled = block.derate(path.input) * block.current(path.input, gate_wave.at(time), tail_level)
         enabled = block.current(path.enable, vddh - tail_level, diode_level - tail_level)
         mirrored = block.current(path.mirror, vddh - diode_level, vddh - output)
-        reset = block.current(path.reset, reset_wave.at(time), output)
-        return [enabled - pulled, block.current(path.diode, vddh - diode_level, vddh - diode_level) - enabled, mirrored - reset]
+        reset = block.current(path.reset, reset_gate_wave.at(time), output)
+        q_up = series(block.current("MP5", vddh - qb, vddh - q), block.current("MP6", vddh - vf, vddh - q))
+        qb_up = series(block.current("MP7", vddh - q, vddh - qb), block.current("MP8", vddh - vr, vddh - qb))
+        return [enabled - pulled, block.current(path.diode, vddh - diode_level, vddh - diode_level) - enabled,
+                mirrored - reset,
+                q_up - block.current("MN7", vf, q) - block.current("MN9", qb, q),
+                qb_up - block.current("MN8", vr, qb) - block.current("MN10", q, qb)]
 
-    end = 0.8 * vddh
-    return integrate(capacitances, currents, 0.0, [tail, diode, 0.0], lambda time, values: values[2] >= end,
-                     until=conditions.period, name=f"{path.output} amplifier")
+    def done(time, values):
+        return values[4] <= 0.05 * vddh if rising else values[4] >= 0.95 * vddh
+
+    start = [tail, diode, 0.0, 0.0, vddh] if rising else [tail, diode, 0.0, vddh, 0.0]
+    return integrate(capacitances, currents, 0.0, start, done, until=conditions.period, name=f"{path.output} amplifier")
 
 
 def reset_wave(block, conditions, path, gate_wave, start):
     """The other amplifier's output, discharged from its held level by its reset device."""
     vddh = conditions.vddh
-    capacitance = block.capacitance(path.other, vddh)
+    capacitance = block.capacitance(path.other, vddh, {path.other_gate})
 
     def current(time, values):
         return [-block.derate(path.other_reset) * block.current(path.other_reset, gate_wave.at(time), values[0])]
@@ -170,46 +184,10 @@ def reset_wave(block, conditions, path, gate_wave, start):
                      until=conditions.period, name=f"{path.other} reset")[0]
 
 
-def latch_rise(block, conditions, vr):
-    """QB pulled down by MN8 as VR rises, against MP7 and MP8; Q is still low."""
-    vddh = conditions.vddh
-    capacitance = block.capacitance("QB", vddh)
-
-    def current(time, values):
-        level, gate = values[0], vr.at(time)
-        up = series(block.current("MP7", vddh, vddh - level), block.current("MP8", vddh - gate, vddh - level))
-        return [up - block.current("MN8", gate, level)]
-
-    return integrate([capacitance], current, 0.0, [vddh], lambda time, values: values[0] <= 0.1 * vddh,
-                     until=conditions.period, name="QB")[0]
-
-
-def latch_fall(block, conditions, vf, vr):
-    """Q pulled down by MN7 as VF rises, against MP5 and MP6, and then QB pulled up through MP7 and MP8
-    once both Q and VR are low."""
-    vddh = conditions.vddh
-
-    def q_current(time, values):
-        level, gate = values[0], vf.at(time)
-        up = series(block.current("MP5", vddh, vddh - level), block.current("MP6", vddh - gate, vddh - level))
-        return [up - block.current("MN7", gate, level)]
-
-    q = integrate([block.capacitance("Q", vddh)], q_current, 0.0, [vddh], lambda time, values: values[0] <= 0.1 * vddh,
-                  until=conditions.period, name="Q")[0]
-
-    def qb_current(time, values):
-        level, gate, other = values[0], vr.at(time), q.at(time)
-        up = series(block.current("MP7", vddh - other, vddh - level), block.current("MP8", vddh - gate, vddh - level))
-        return [up - block.current("MN8", gate, level) - block.current("MN10", other, level)]
-
-    return q, integrate([block.capacitance("QB", vddh)], qb_current, 0.0, [0.0],
-                        lambda time, values: values[0] >= 0.9 * vddh, until=conditions.period, name="QB")[0]
-
-
 def output_wave(block, conditions, qb, rising):
     """OUT from the output inverter into the rated load: one sg13g2_inv_1 and the wire."""
     vddh = conditions.vddh
-    capacitance = block.capacitance("OUT", vddh) + block.rated_input(vddh) + conditions.wire
+    capacitance = block.capacitance("OUT", vddh, {"QB"}) + block.rated_input(vddh) + conditions.wire
 
     def current(time, values):
         level, gate = values[0], qb.at(time)
@@ -232,20 +210,16 @@ def edge(block, conditions, rising, held=None):
     inb_wave = inverted_wave(block, conditions, in_wave, rising)
     gate_wave = in_wave if rising else inb_wave
     own_reset_gate = inb_wave if rising else in_wave
-    tail, diode, output = amplifier_waves(block, conditions, path, gate_wave, own_reset_gate)
     held = 0.8 * vddh if held is None else held
     other = reset_wave(block, conditions, path, in_wave if rising else inb_wave, held)
-    if rising:
-        qb = latch_rise(block, conditions, output)
-        waves = {"IN": in_wave, "INB": inb_wave, path.tail: tail, path.diode_net: diode, "VR": output, "VF": other, "QB": qb}
-    else:
-        q, qb = latch_fall(block, conditions, output, other)
-        waves = {"IN": in_wave, "INB": inb_wave, path.tail: tail, path.diode_net: diode, "VF": output, "VR": other, "Q": q, "QB": qb}
+    tail, diode, output, q, qb = amplifier_and_latch(block, conditions, path, gate_wave, own_reset_gate, other)
+    waves = {"IN": in_wave, "INB": inb_wave, path.tail: tail, path.diode_net: diode, path.output: output, path.other: other,
+             "Q": q, "QB": qb}
     out = output_wave(block, conditions, qb, rising)
     waves["OUT"] = out
     # a time that never comes within the period is None, and the block does not convert
     times = {"delay": out.when(vddh / 2, rising), "inb": inb_wave.when(vddl / 2, not rising),
-             "amplifier": output.when(vddh / 2, True), "reset": other.when(0.1 * vddh, False),
+             "amplifier": output.when(vddh / 4, True), "reset": other.when(0.1 * vddh, False),
              "latch": qb.when(vddh / 2, not rising)}
     full = out.values[-1] >= 0.9 * vddh if rising else out.values[-1] <= 0.1 * vddh
     return Edge(rising=rising, waves=waves, left=output.values[-1] if times["delay"] is None else output.at(times["delay"]),

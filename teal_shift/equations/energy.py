@@ -2,9 +2,10 @@
 over the half period that follows an input edge.
 
 The charge is summed term by term along the delay model's waves: the amplifier's diode and mirror
-currents until the latch has flipped, the nets that rise from each supply, the pull-up current that the
-latch's pull-down has to fight (MP7 and MP8 on a rise, MP5 and MP6 on a fall), the input, output and load
-inverters' through currents, and the settled leakage over the rest of the half period.
+currents until the latch has flipped, the latch's pull-up currents over the same time (which hold the
+charge of the latch node that rises and the contention while its other side is pulled down), the other
+nets that rise from each supply, the input, output and load inverters' through currents, and the
+settled leakage over the rest of the half period.
 """
 
 from dataclasses import dataclass
@@ -15,10 +16,12 @@ from .static import held
 
 @dataclass(frozen=True)
 class Energy:
-    """Charges in C drawn from each supply, by term, and the energy in J."""
+    """Charges in C drawn from each supply, by term, and the energy in J. The latch's term holds its
+    pull-up currents, so both the charge of the node that rises and the current that its pull-down has
+    to fight."""
     amplifier: float
+    latch: float
     switched: float
-    contention: float
     through: float
     leakage: float
     low: float
@@ -42,41 +45,42 @@ def edge_energy(block, conditions, edge):
     rising = edge.rising
     path, other = (RISE, FALL) if rising else (FALL, RISE)
     waves = edge.waves
-    diode, output, out = waves[path.diode_net], waves[path.output], waves["OUT"]
-    flipped = out.times[-1]
+    diode, output, out, q, qb = waves[path.diode_net], waves[path.output], waves["OUT"], waves["Q"], waves["QB"]
+    other_output = waves[path.other]
+    stage = diode.times
 
-    # amplifier, until the output edge has passed and the enable turns off
+    # amplifier and latch, over their joint integration, which ends once the latch has flipped
     def amplifier_current(time):
         level = diode.at(time)
         return (block.current(path.diode, vddh - level, vddh - level)
                 + block.current(path.mirror, vddh - level, vddh - output.at(time)))
-    amplifier = charge([time for time in diode.times if time <= flipped] + [flipped], amplifier_current)
 
-    # nets that rise from VDDH; the diode climbs back to its settled level, and the other amplifier's
-    # tail charges up to its leakage bias once its enable turns on
-    settled_tail, settled_diode = leakage_bias(block, conditions, other)
-    latch_high, enable_high = ("Q", "ENF") if rising else ("QB", "ENR")
-    switched = (block.capacitance(latch_high, vddh) * vddh + block.capacitance(enable_high, vddh) * vddh
-                + block.capacitance(path.diode_net, vddh) * max(settled_diode - diode.values[-1], 0.0)
-                + block.capacitance(other.tail, vddh) * settled_tail)
-    load = block.capacitance("OUT", vddh) + block.rated_input(vddh) + conditions.wire
+    def latch_current(time):
+        vr, vf = (output.at(time), other_output.at(time)) if rising else (other_output.at(time), output.at(time))
+        q_level, qb_level = q.at(time), qb.at(time)
+        return (series(block.current("MP5", vddh - qb_level, vddh - q_level), block.current("MP6", vddh - vf, vddh - q_level))
+                + series(block.current("MP7", vddh - q_level, vddh - qb_level), block.current("MP8", vddh - vr, vddh - qb_level)))
+
+    amplifier = charge(stage, amplifier_current)
+    latch = charge(stage, latch_current)
+    # the rising latch node finishes its swing after the integration stops
     if rising:
-        switched += load * vddh
+        latch += block.capacitance("Q", vddh) * max(vddh - q.values[-1], 0.0)
+    else:
+        latch += block.capacitance("QB", vddh) * max(vddh - qb.values[-1], 0.0)
+
+    # nets that rise from VDDH: the enable, the diode back to its settled level, the other amplifier's
+    # tail up to its leakage bias once its enable turns on, and OUT or the load inverter's output
+    settled_tail, settled_diode = leakage_bias(block, conditions, other)
+    enable = block.capacitance("ENF", vddh, {"QB"}) if rising else block.capacitance("ENR", vddh, {"Q"})
+    switched = (enable * vddh + block.capacitance(path.diode_net, vddh) * max(settled_diode - diode.values[-1], 0.0)
+                + block.capacitance(other.tail, vddh) * settled_tail)
+    if rising:
+        switched += (block.capacitance("OUT", vddh, {"QB"}) + block.rated_input(vddh) + conditions.wire) * vddh
     else:
         switched += block.rated_output(vddh) * vddh
 
-    # pull-up that the latch's pull-down fights
-    if rising:
-        qb, vr = waves["QB"], output
-        contention = charge(qb.times, lambda time: series(block.current("MP7", vddh, vddh - qb.at(time)),
-                                                          block.current("MP8", vddh - vr.at(time), vddh - qb.at(time))))
-    else:
-        q, vf = waves["Q"], output
-        contention = charge(q.times, lambda time: series(block.current("MP5", vddh, vddh - q.at(time)),
-                                                         block.current("MP6", vddh - vf.at(time), vddh - q.at(time))))
-
     # through currents of the output inverter and the load inverter
-    qb = waves["QB"]
     if rising:
         through = charge(out.times, lambda time: block.current("MNO", qb.at(time), out.at(time)))
     else:
@@ -89,16 +93,16 @@ def edge_energy(block, conditions, edge):
     if rising:
         low = charge(inb.times, lambda time: block.current("MPI", vddl - in_wave.at(time), vddl - inb.at(time)))
     else:
-        low = block.capacitance("INB", vddl) * vddl + charge(inb.times, lambda time: block.current("MNI", in_wave.at(time), inb.at(time)))
+        low = block.capacitance("INB", vddl, {"IN", "A2", "VR"}) * vddl + charge(inb.times, lambda time: block.current("MNI", in_wave.at(time), inb.at(time)))
 
     # leakage over the rest of the half period, in the state the edge leads to
     state = held(block, conditions, rising)
-    rest = max(conditions.period / 2 - flipped, 0.0)
+    rest = max(conditions.period / 2 - out.times[-1], 0.0)
     leakage = state.high * rest
     low += state.low * rest
 
-    total = vddh * (amplifier + switched + contention + through + leakage) + vddl * low
-    return Energy(amplifier, switched, contention, through, leakage, low, total)
+    total = vddh * (amplifier + latch + switched + through + leakage) + vddl * low
+    return Energy(amplifier, latch, switched, through, leakage, low, total)
 
 
 def energies(block, conditions, edges):

@@ -41,12 +41,15 @@ class Wave:
 
 
 def integrate(capacitances, currents, start_time, start_values, done, until=None, first_step=1e-12, name="stage"):
-    """Integrate C_k dV_k/dt = currents(t, V)[k] from (start_time, start_values) until done(t, V) holds,
-    or until the time `until` if one is given.
+    """Integrate C dV/dt = currents(t, V) from (start_time, start_values) until done(t, V) holds, or until
+    the time `until` if one is given. `capacitances` is the nodal capacitance matrix, or a list of the
+    capacitances of nodes that don't couple.
 
     Returns one Wave per node, up to and including the first point where `done` holds. A stage that needs
     more than MAX_STEPS steps, or whose Newton steps do not settle, fails."""
     size = len(capacitances)
+    if not isinstance(capacitances[0], (list, tuple)):
+        capacitances = [[capacitances[j] if j == k else 0.0 for k in range(size)] for j in range(size)]
     times, columns = [start_time], [[value] for value in start_values]
     time, values, step = start_time, list(start_values), first_step
     for _ in range(MAX_STEPS):
@@ -74,7 +77,8 @@ def newton(capacitances, currents, time, previous, step, name):
     values = list(previous)
     for _ in range(NEWTON_STEPS):
         flows = currents(time, values)
-        residual = [capacitances[k] * (values[k] - previous[k]) / step - flows[k] for k in range(size)]
+        residual = [sum(capacitances[j][k] * (values[k] - previous[k]) for k in range(size)) / step - flows[j]
+                    for j in range(size)]
         matrix = []
         for k in range(size):
             raised = list(values)
@@ -82,7 +86,7 @@ def newton(capacitances, currents, time, previous, step, name):
             changed = currents(time, raised)
             matrix.append([(changed[j] - flows[j]) / DELTA for j in range(size)])
         # rows of the Jacobian: d residual_j / d V_k
-        jacobian = [[(capacitances[j] / step if j == k else 0.0) - matrix[k][j] for k in range(size)] for j in range(size)]
+        jacobian = [[capacitances[j][k] / step - matrix[k][j] for k in range(size)] for j in range(size)]
         change = solve(jacobian, residual)
         values = [values[k] - max(min(change[k], 0.05), -0.05) for k in range(size)]
         if max(abs(value) for value in change) < 1e-9:

@@ -225,3 +225,14 @@ def ratios(estimation, extraction):
         result[net] = figure / extraction[net]
     result["total"] = sum(estimation.values()) / sum(extraction[net] for net in estimation)
     return result
+
+
+def couplings(path, cell=CELL):
+    """Capacitance in F between each pair of signal nets, {frozenset((net, net)): farads}, from the
+    extracted netlist at `path`."""
+    found = {}
+    for first, second, farads in capacitors(path, cell):
+        if first != second and first not in SUPPLIES and second not in SUPPLIES:
+            pair = frozenset((first, second))
+            found[pair] = found.get(pair, 0.0) + farads
+    return found

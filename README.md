@@ -13,6 +13,7 @@ The design is described in `doc/design.md`. The specification is `signoff/level_
 | `make characterise` | Sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice at every process corner and writes the device cards under `build/devices`, which `doc/devices.md` describes |
 | `make views` | Copies the rebuilt device cards, netlists, benches and LEF over their committed copies after a change of design |
 | `make currents` | Writes `reports/device_currents.md`, the device currents that the first cut was sized from |
+| `make predictions` | Runs the equation tests, which hold each prediction against ngspice, predicts the first cut at every corner, and writes both tables to `reports/predictions.md` |
 | `make crossing` | Runs the crossing study on the extracted block at the corners that CI leaves out, and writes `reports/crossing.md` |
 | `make montecarlo SAMPLES=N SEED=S` | Runs a mismatch draw of N samples with seed S on the extracted block, outside CI, at `CORNERS` (tt,ss,ff unless given) on `JOBS` cores, and fails if a sample misses a row or gives no figure |
 

@@ -1,9 +1,10 @@
 """Device cards: the all-region current model and the capacitances of sg13_lv_nmos and sg13_lv_pmos.
 
 A card holds one process corner at one temperature. For each device type, channel length and finger
-width it keeps the weak-inversion pair I0 and Vth, the slope factor n, DIBL, the specific current and two
-strong-inversion terms, an off-state floor, and capacitance tables at bias. The current model is the
-charge-based EKV form, whose weak-inversion limit is Id = I0 W/L exp((Vgs - Vth)/(n VT)) at Vds = VDDH.
+width it keeps the weak-inversion pair I0 and Vth, the slope factor n, DIBL with its knee, the body effect,
+the specific current and two strong-inversion terms, an off-state floor, and capacitance tables at bias. The
+current model is the charge-based EKV form, whose weak-inversion limit is Id = I0 W/L exp((Vgs - Vth)/(n VT))
+at Vds = VDDH with the body at the source.
 """
 
 import json
@@ -14,7 +15,10 @@ from pathlib import Path
 from .errors import InputError
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
-FIELDS = ("vth", "n", "i0", "dibl", "ispec", "mobility", "saturation", "floor_low", "floor_high")
+FIELDS = ("vth", "n", "n_low", "i0", "dibl", "knee", "dibl_body", "body", "surface", "depletion", "ispec", "mobility",
+          "saturation", "floor_low", "floor_high")
+# terms that only make sense above zero: a knee of 0 V divides by zero, and a card without body effect is wrong
+POSITIVE = ("n", "n_low", "i0", "ispec", "knee", "body", "surface", "depletion")
 TABLES = ("gate", "overlap")
 # factor within which a card holds ngspice at its comparison points (review findings R4 and B7)
 AGREEMENT = 1.33
@@ -38,12 +42,72 @@ def charge(x):
     raise ArithmeticError(f"inversion charge did not converge at x = {x}")
 
 
-def channel_current(entry, vgs, vds, temperature, vddh):
-    """Drain current per square of drawn W/L, without the floor. Vgs and Vds are magnitudes for either type."""
+def drain_shape(entry, vds, vds_low, vddh):
+    """How DIBL's effects scale with Vds: 1 at the low Vds, 0 at VDDH, following Vds / (Vds + knee) in
+    between. A knee far above VDDH gives a straight line."""
+    def share(value):
+        return value / (value + entry["knee"])
+    return (share(vddh) - share(vds)) / (share(vddh) - share(vds_low))
+
+
+def dibl_shift(entry, vds, vds_low, vddh, vsb=0.0):
+    """How far the threshold at `vds` lies above its value at VDDH. Between the low Vds and VDDH it moves by
+    the card's chord, dibl (VDDH - low Vds), which reverse body bias lengthens by dibl_body per volt."""
+    chord = entry["dibl"] * (vddh - vds_low) + entry["dibl_body"] * vsb
+    return chord * drain_shape(entry, vds, vds_low, vddh)
+
+
+def dibl_slope(entry, vds, vds_low, vddh, vsb=0.0):
+    """How fast the threshold falls with Vds at `vds`, in V/V: the local DIBL that acts as output conductance,
+    steeper at low Vds than the chord."""
+    knee = entry["knee"]
+    chord = entry["dibl"] * (vddh - vds_low) + entry["dibl_body"] * vsb
+    span = vddh / (vddh + knee) - vds_low / (vds_low + knee)
+    return chord * knee / (vds + knee) ** 2 / span
+
+
+def body_shift(entry, vsb):
+    """Threshold rise with the body reverse-biased by `vsb` below the source (above it for the pMOS):
+    body (sqrt(surface + Vsb) - sqrt(surface))."""
+    return entry["body"] * (math.sqrt(entry["surface"] + vsb) - math.sqrt(entry["surface"]))
+
+
+def depletion_drop(entry, vsb):
+    """How far the slope factor falls with reverse body bias as the depletion layer widens: its depletion
+    share is depletion / sqrt(surface + Vsb)."""
+    return entry["depletion"] * (1 / math.sqrt(entry["surface"]) - 1 / math.sqrt(entry["surface"] + vsb))
+
+
+def slope(entry, vds, vds_low, vddh, vsb=0.0):
+    """The weak-inversion slope factor. It moves from n at VDDH to n_low at the low Vds like the DIBL shift,
+    and falls with reverse body bias."""
+    drain = entry["n"] + (entry["n_low"] - entry["n"]) * drain_shape(entry, vds, vds_low, vddh)
+    return drain - depletion_drop(entry, vsb)
+
+
+def below(x, scale):
+    """A smooth min(x, 0) over a width of `scale`: x far below 0, 0 far above it."""
+    t = x / scale
+    return scale * (t - math.log1p(math.exp(t)) if t < 0 else -math.log1p(math.exp(-t)))
+
+
+def channel_current(entry, vgs, vds, temperature, vddh, vds_low, vsb=0.0):
+    """Drain current per square of drawn W/L, without the floor. Vgs, Vds and the source-to-body voltage
+    are magnitudes for either type.
+
+    The DIBL shift is scaled by the slope over n, so that at Vth it moves log current by the shift over n VT,
+    as it was measured. Body bias raises the threshold, and below it the gate drive is stretched by the
+    ratio of the slopes without and with the bias, which steepens weak inversion only. Above threshold the
+    inversion charge screens the depletion layer and the slope change has no part."""
     vt = thermal_voltage(temperature)
-    n = entry["n"]
-    threshold = entry["vth"] + n * vt * math.log(entry["ispec"] / entry["i0"]) - entry["dibl"] * (vds - vddh)
-    pinch = (vgs - threshold) / n
+    shape = drain_shape(entry, vds, vds_low, vddh)
+    n = entry["n"] + (entry["n_low"] - entry["n"]) * shape
+    chord = entry["dibl"] * (vddh - vds_low) + entry["dibl_body"] * vsb
+    drive = vgs - entry["vth"] - n / entry["n"] * chord * shape
+    if vsb:
+        drive -= body_shift(entry, vsb)
+        drive += (n / (n - depletion_drop(entry, vsb)) - 1) * below(drive, vt)
+    pinch = (drive - n * vt * math.log(entry["ispec"] / entry["i0"])) / n
     forward = charge(pinch / vt)
     reverse = charge((pinch - vds) / vt)
     inversion = forward * forward + forward - reverse * reverse - reverse
@@ -56,10 +120,31 @@ def drain_share(vds, vds_low, vddh):
     return min(max((vds - vds_low) / (vddh - vds_low), 0.0), 1.0)
 
 
-def floor(entry, vds, vds_low, vddh):
-    """Off-state floor per metre of width, interpolated in Vds between the two sweeps."""
-    share = drain_share(vds, vds_low, vddh)
-    return entry["floor_low"] + share * (entry["floor_high"] - entry["floor_low"])
+def between(points, values, x):
+    """A value at x from a rising list of points, held at the ends. Between two positive values the
+    interpolation is linear in log, since the gate and junction leakage behind the floor rise about
+    exponentially with voltage, and otherwise linear."""
+    if x <= points[0]:
+        return values[0]
+    for i in range(1, len(points)):
+        if x <= points[i]:
+            share = (x - points[i - 1]) / (points[i] - points[i - 1])
+            low, high = values[i - 1], values[i]
+            if low > 0 and high > 0:
+                return low * (high / low) ** share
+            return low + share * (high - low)
+    return values[-1]
+
+
+def floor(entry, vdg, vds, vsb, drains, biases):
+    """Off-state floor per metre of width. The floor is measured at Vgs = 0 in the sweeps at the drain
+    voltages `drains`, where Vdg is Vds, and we read it at Vdg because most of it is tunnelling through the
+    gate-drain overlap. Reverse body bias adds junction leakage, which follows the drain-to-body voltage; its
+    table runs over `drains` and on over VDDH plus each of `biases`."""
+    gate = between(drains, [entry["floor_low"], *entry["floor_middle"], entry["floor_high"]], vdg)
+    points = (*drains, *(drains[-1] + bias for bias in biases))
+    junction = between(points, entry["junction_leakage"], vds + vsb) - between(points, entry["junction_leakage"], vds)
+    return max(gate + junction, 0.0)
 
 
 def interpolate(table, vgs, vds, vds_low, vddh):
@@ -81,6 +166,8 @@ class Card:
     vddh: float
     devices: dict
     path: str = ""
+    vds_middle: tuple = ()
+    body_bias: tuple = ()
 
     def entry(self, kind, length, finger):
         if kind not in self.devices:
@@ -96,13 +183,16 @@ class Card:
                              f"{finger} um; finger widths are {', '.join(fingers)}")
         return fingers[key_finger]
 
-    def current(self, kind, length, finger, vgs, vds, fingers=1):
-        """Drain current in A of a device of `fingers` fingers, each `finger` um wide, at |Vgs| and |Vds| in V."""
+    def current(self, kind, length, finger, vgs, vds, fingers=1, vsb=0.0):
+        """Drain current in A of a device of `fingers` fingers, each `finger` um wide, at |Vgs| and |Vds| in V,
+        with the body reverse-biased by `vsb` V from the source."""
         entry = self.entry(kind, length, finger)
+        if isinstance(vsb, bool) or not isinstance(vsb, (int, float)) or not vsb >= 0 or not math.isfinite(vsb):
+            raise InputError(f"source-to-body voltage {vsb!r} must be a number from 0 V up, a reverse bias")
         squares = finger / length * fingers
         width = finger * 1e-6 * fingers
-        return (squares * channel_current(entry, vgs, vds, self.temperature, self.vddh)
-                + width * floor(entry, vds, self.vds_low, self.vddh))
+        return (squares * channel_current(entry, vgs, vds, self.temperature, self.vddh, self.vds_low, vsb)
+                + width * floor(entry, vds - vgs, vds, vsb, (self.vds_low, *self.vds_middle, self.vddh), self.body_bias))
 
     def gate_capacitance(self, kind, length, finger, vgs, vds, fingers=1):
         """Intrinsic gate capacitance in F at bias, without overlap."""
@@ -150,7 +240,14 @@ def load(path):
     try:
         card = Card(corner=corner_name(data["process"], data["temperature"]), process=data["process"],
                     temperature=float(data["temperature"]), vds_low=float(data["vds_low"]), vddh=float(data["vddh"]),
-                    devices=data["devices"], path=str(path))
+                    devices=data["devices"], path=str(path), vds_middle=tuple(float(value) for value in data["vds_middle"]),
+                    body_bias=tuple(float(value) for value in data["body_bias"]))
+        drains = (card.vds_low, *card.vds_middle, card.vddh)
+        if any(high <= low for low, high in zip(drains, drains[1:])) or card.vds_low <= 0:
+            raise ValueError(f"the drain voltages {drains} of the sweeps do not rise from above 0 V")
+        biases = (0.0, *card.body_bias)
+        if len(biases) < 2 or any(high <= low for low, high in zip(biases, biases[1:])):
+            raise ValueError(f"the body biases {card.body_bias} of the sweeps do not rise from above 0 V")
         for kind, device in card.devices.items():
             for pair in ("area", "perimeter"):
                 values = device["junction"][pair]
@@ -158,19 +255,30 @@ def load(path):
                     raise ValueError(f"{kind} junction {pair} is not a pair of numbers")
             for length, fingers in device["lengths"].items():
                 for finger, entry in fingers.items():
-                    check_entry(entry, f"{kind} L {length} finger {finger}")
+                    check_entry(entry, f"{kind} L {length} finger {finger}", card)
     except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise InputError(f"device card {path} is garbled: {error}") from None
     return card
 
 
-def check_entry(entry, name):
+def check_entry(entry, name, card):
     for field in FIELDS:
         value = entry[field]
         if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
             raise ValueError(f"{name}: {field} is not a number")
-    if entry["n"] <= 0 or entry["i0"] <= 0 or entry["ispec"] <= 0:
-        raise ValueError(f"{name}: n, i0 and ispec must be positive")
+    for field in POSITIVE:
+        if entry[field] <= 0:
+            raise ValueError(f"{name}: {field} must be positive")
+    lists = {"floor_middle": len(card.vds_middle), "junction_leakage": len(card.vds_middle) + 2 + len(card.body_bias)}
+    for field, count in lists.items():
+        values = entry[field]
+        if (len(values) != count or
+                not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value >= 0
+                        for value in values)):
+            raise ValueError(f"{name}: {field} is not a list of {count} numbers from 0 up")
+    if min(entry["n"], entry["n_low"]) - depletion_drop(entry, math.inf) <= 0:
+        raise ValueError(f"{name}: depletion {entry['depletion']} and surface {entry['surface']} take n below 0 "
+                         "at a large body bias")
     for table in TABLES:
         rows = entry[table]
         if not (len(rows["vgs"]) == len(rows["low"]) == len(rows["high"]) >= 2):

@@ -2,9 +2,10 @@
 
 Each process corner's deck holds one single-finger device of each type, length and finger width, and
 the two devices of the kit's inverter that drives and loads the block at the rated conditions. The deck
-sweeps Vgs at a low Vds and at VDDH, at every temperature of that corner, by changing the drain
-sources and the temperature in its control block, so the kit's models are read once per corner. The
-sweeps are written as tables and fitted here into the cards that `teal_shift.cards` evaluates.
+sweeps Vgs at four drain voltages and at two reverse body biases, at every temperature of that corner, by
+changing the drain and body sources and the temperature in its control block, so the kit's models are read
+once per corner. The sweeps are written as tables and fitted here into the cards that `teal_shift.cards`
+evaluates.
 """
 
 import json
@@ -22,6 +23,18 @@ FINGERS = (0.15, 0.3, 0.6, 1.2)
 PROCESSES = {"tt": (27,), "ss": (27, -40), "ff": (27, 85)}
 VDS_LOW = 0.05
 VDDH = 1.2
+# Two middle drain voltages for the DIBL knee: 0.2 V is the middle of the swing of the devices on VDDL,
+# and 0.65 V is where the input devices MN1 and MN4 sit while their amplifier runs.
+VDS_MIDDLE = (0.2, 0.65)
+# Reverse body biases at VDDH for the body term. The enables MN2 and MN5 see up to 0.95 V, so the fit
+# reaches VDDH and every bias in the block lies between its points.
+BODY_BIAS = (0.6, 1.2)
+# One body-biased sweep below VDDH gives the growth of DIBL with body bias. It is taken at the lower middle
+# Vds because at 50 mV and ss -40 C the gate current of a pMOS, which flows the other way once Vgs exceeds
+# Vds, outweighs the channel at Vgs of 0.07 to 0.16 V, and the drain current changes sign.
+DIBL_BODY = (VDS_MIDDLE[0], BODY_BIAS[0])
+# every sweep as (Vds, source-to-body voltage); the first two are the chord of DIBL
+SWEEPS = ((VDDH, 0.0), (VDS_LOW, 0.0), *((vds, 0.0) for vds in VDS_MIDDLE), *((VDDH, vsb) for vsb in BODY_BIAS), DIBL_BODY)
 # The sweep starts below 0 V because a long nMOS at ff and 85 C reaches Vth near 40 mV, and its
 # weak-inversion slope has to be read below that
 START = -0.3
@@ -31,9 +44,17 @@ GENERATOR = "teal-shift characterise (make characterise)"
 
 # Drain-current density that defines Vth, per square of drawn W/L, at every corner
 THRESHOLD_CURRENT = 100e-9
+# Search ranges of the knee and the surface potential in V. A knee of 1000 V is a straight line within
+# 0.1 %, and a surface potential of 20 V makes the square root nearly straight over 0 to 1.2 V.
+KNEE_RANGE = (0.05, 1000.0)
+SURFACE_RANGE = (0.2, 20.0)
+SEARCH_POINTS = 201
+SEARCH_STEPS = 60
 # Gate voltages at which the capacitances are kept in the cards
 CAPACITANCE_BIAS = (0.0, 0.2, 0.35, 0.4, 0.6, 0.8, 1.0, 1.2)
-OPVARS = ("cgg", "cgdol", "cjd")
+# PSP's own figures saved with each sweep: the channel current alone, which the drain current exceeds by
+# the leakage floor, the drain junction's current and the capacitances
+OPVARS = ("ids", "ijd", "cgg", "cgdol", "cjd")
 
 # the cell that drives IN on VDDL and loads OUT on VDDH at the rated conditions
 RATED_CELL = "sg13g2_inv_1"
@@ -108,25 +129,25 @@ def vectors(kit_folder):
 
 
 def deck(process, temperatures, kit_folder):
-    """The characterisation deck of one process corner. pMOS devices sit with source and body at 0 V and
-    take the negated gate and drain voltages, so both types share one gate sweep."""
+    """The characterisation deck of one process corner. pMOS devices sit with their source at 0 V and take
+    the negated gate, drain and body voltages, so both types share one gate sweep."""
     lines = [f"* {GENERATOR}, process {process}", f".lib cornerMOSlv.lib mos_{process}",
              ".option reltol=1e-6 abstol=1e-15",
              "Vg g 0 0", "Egp gp 0 g 0 -1",
-             f"Vdn dn 0 {VDDH}", f"Vdp dp 0 {-VDDH}"]
+             f"Vdn dn 0 {VDDH}", f"Vdp dp 0 {-VDDH}", "Vbn bn 0 0", "Vbp bp 0 0"]
     for kind, length, finger in devices(kit_folder):
         name = label(kind, length, finger)
-        drain, gate = ("dn", "g") if kind == "nmos" else ("dp", "gp")
+        drain, gate, body = ("dn", "g", "bn") if kind == "nmos" else ("dp", "gp", "bp")
         lines.append(f"Vm{name} {drain} d{name} 0")
-        lines.append(f"x{name} d{name} {gate} 0 0 {TYPES[kind]} w={finger}u l={length}u ng=1")
+        lines.append(f"x{name} d{name} {gate} 0 {body} {TYPES[kind]} w={finger}u l={length}u ng=1")
     lines += [".control", f"set rndseed={SEED}", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
               "save " + " ".join(vectors(kit_folder))]
     for temperature in temperatures:
         lines.append(f"option temp={temperature}")
-        for vds in (VDDH, VDS_LOW):
-            lines += [f"alter vdn dc={vds}", f"alter vdp dc={-vds}",
+        for vds, vsb in SWEEPS:
+            lines += [f"alter vdn dc={vds}", f"alter vdp dc={-vds}", f"alter vbn dc={-vsb}", f"alter vbp dc={vsb}",
                       f"dc vg {START} {VDDH} {STEP}",
-                      f"wrdata {sweep_name(temperature, vds)} " + " ".join(vectors(kit_folder))]
+                      f"wrdata {sweep_name(temperature, vds, vsb)} " + " ".join(vectors(kit_folder))]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -136,8 +157,9 @@ def step(vgs):
     return round((vgs - START) / STEP)
 
 
-def sweep_name(temperature, vds):
-    return f"sweep_{temperature:g}_{vds:g}.txt"
+def sweep_name(temperature, vds, vsb=0.0):
+    body = f"_body_{vsb:g}" if vsb else ""
+    return f"sweep_{temperature:g}_{vds:g}{body}.txt"
 
 
 # runs
@@ -188,14 +210,17 @@ def read_sweep(path, kit_folder):
 
 
 def device_columns(columns, kind, length, finger):
-    """Drain current (positive for either type) and the saved capacitances of one device."""
+    """Drain current (positive for either type) and PSP's saved figures of one device."""
     name = label(kind, length, finger)
     sign = 1 if kind == "nmos" else -1
     current = [sign * value for value in columns[f"i(vm{name})"]]
     if min(current) <= 0:
         raise InputError(f"{kind} L {length} finger {finger}: the drain current is not positive over the whole sweep")
-    capacitances = {var: columns[f"@n.x{name}.n{TYPES[kind]}[{var}]"] for var in OPVARS}
-    return current, capacitances
+    figures = {var: columns[f"@n.x{name}.n{TYPES[kind]}[{var}]"] for var in OPVARS}
+    # PSP gives ids as a magnitude for either type, and ijd with the sign of the type
+    for var in ("ids", "ijd"):
+        figures[var] = [abs(value) for value in figures[var]]
+    return current, figures
 
 
 # fits
@@ -276,27 +301,114 @@ def line(gate, density, first, last):
     return straight_line(gate[first:last + 1], [math.log(value) for value in density[first:last + 1]])
 
 
-def fit_current(gate, high, low, squares, width, temperature):
-    """The current terms of one card entry from the drain current at VDDH (`high`) and at VDS_LOW (`low`).
+def log_search(cost, low, high):
+    """The value in [low, high] where a cost of one positive variable is least: the best of a grid even in
+    log scale, then golden-section search between its neighbours, each for a fixed count of steps."""
+    points = [low * (high / low) ** (i / (SEARCH_POINTS - 1)) for i in range(SEARCH_POINTS)]
+    best = min(range(SEARCH_POINTS), key=lambda i: cost(points[i]))
+    left, right = math.log(points[max(best - 1, 0)]), math.log(points[min(best + 1, SEARCH_POINTS - 1)])
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(SEARCH_STEPS):
+        inner_left, inner_right = right - ratio * (right - left), left + ratio * (right - left)
+        if cost(math.exp(inner_left)) <= cost(math.exp(inner_right)):
+            right = inner_right
+        else:
+            left = inner_left
+    return math.exp((left + right) / 2)
 
-    Vth comes by the constant-current method at VDDH. A straight line through ln Id in weak inversion at
-    each Vds gives n (at VDDH), I0 (the line at Vth) and DIBL (the shift between the two lines). The floor
-    is what the drain carries at Vgs = 0 above the channel's share. The specific current and the two
-    strong-inversion terms are then fitted in log current from 0.1 V below Vth to VDDH."""
+
+def fit_knee(dibl, rises):
+    """The knee that puts the card's DIBL shift closest, in volts, to the threshold rises {Vds: V} read
+    from the middle sweeps."""
+    def cost(knee):
+        entry = {"dibl": dibl, "knee": knee, "dibl_body": 0.0}
+        return sum((cards.dibl_shift(entry, vds, VDS_LOW, VDDH) - rise) ** 2 for vds, rise in rises.items())
+    return log_search(cost, *KNEE_RANGE)
+
+
+def fit_body(rises):
+    """(body, surface) of the square-root body term from the constant-current threshold rises {Vsb: V}.
+    For each surface potential the best body factor follows by least squares."""
+    if any(rise <= 0 for rise in rises.values()):
+        raise InputError(f"the threshold does not rise with reverse body bias: {rises}")
+
+    def factor(surface):
+        roots = {vsb: math.sqrt(surface + vsb) - math.sqrt(surface) for vsb in rises}
+        return sum(roots[vsb] * rise for vsb, rise in rises.items()) / sum(root * root for root in roots.values()), roots
+
+    def cost(surface):
+        body, roots = factor(surface)
+        return sum((body * roots[vsb] - rise) ** 2 for vsb, rise in rises.items())
+
+    surface = log_search(cost, *SURFACE_RANGE)
+    return factor(surface)[0], surface
+
+
+def fit_depletion(n, slopes, surface):
+    """The depletion term from the slope factors {Vsb: n} read in weak inversion with the body reverse-biased,
+    by least squares on n(0) - n(Vsb) = depletion (1 / sqrt(surface) - 1 / sqrt(surface + Vsb))."""
+    spans = {vsb: 1 / math.sqrt(surface) - 1 / math.sqrt(surface + vsb) for vsb in slopes}
+    depletion = sum(spans[vsb] * (n - value) for vsb, value in slopes.items()) / sum(span * span for span in spans.values())
+    if depletion <= 0:
+        raise InputError(f"the slope factor does not fall with reverse body bias: {n:.4f} at 0 V, {slopes}")
+    return depletion
+
+
+def fit_current(gate, currents, figures, squares, width, temperature):
+    """The current terms of one card entry from the drain currents of every sweep, {(Vds, Vsb): [A]}, and
+    PSP's channel current ids and drain junction current ijd in the same sweeps, {(Vds, Vsb): {name: [A]}}.
+
+    Vth comes by the constant-current method at VDDH. Straight lines through ln Id in weak inversion give n
+    and n_low (their slopes at VDDH and the low Vds), I0 (the line at VDDH at Vth), DIBL (the shift between
+    the lines at the two Vds) and the knee (the shifts at the middle Vds). With the body reverse-biased, the
+    constant-current thresholds give the body term, the slopes at VDDH the depletion term, and the shift
+    between the lines at VDDH and the lower middle Vds the DIBL's growth. The specific current and the two strong-inversion
+    terms are then fitted in log current from 0.1 V below Vth to VDDH at the low Vds and VDDH without body
+    bias, so the middle and body-biased sweeps leave them as they were.
+
+    The floor is what the drain carries at Vgs = 0 above PSP's channel current, and the junction leakage
+    is ijd there. We don't take the floor above the card's own channel, because that difference holds the
+    channel's error too, which body bias would not scale down with the channel."""
     vt = cards.thermal_voltage(temperature)
-    density_high = [value / squares for value in high]
-    density_low = [value / squares for value in low]
+    density = {bias: [value / squares for value in current] for bias, current in currents.items()}
+    density_high = density[(VDDH, 0.0)]
+    density_low = density[(VDS_LOW, 0.0)]
     vth = crossing(gate, density_high, THRESHOLD_CURRENT)
     end = next(i for i, value in enumerate(gate) if value >= vth)
     first, last = weak_window(gate, density_high, vt, end)
     slope_high, intercept_high = line(gate, density_high, first, last)
-    slope_low, intercept_low = line(gate, density_low, first, last)
     n = 1 / (vt * slope_high)
+    n_low = 1 / (vt * line(gate, density_low, first, last)[0])
     i0 = math.exp(intercept_high + slope_high * vth)
-    shift = (intercept_low + slope_low * vth) - (intercept_high + slope_high * vth) - math.log(1 - math.exp(-VDS_LOW / vt))
-    dibl = n * vt * shift / (VDS_LOW - VDDH)
-    entry = {"vth": vth, "n": n, "i0": i0, "dibl": dibl, "ispec": i0, "mobility": 0.0, "saturation": 0.0,
-             "floor_low": 0.0, "floor_high": 0.0}
+
+    def rise(vds, vsb, threshold, window, factor):
+        """The shift in ln Id at `threshold` from VDDH to `vds`, as a threshold rise in V: the shift times
+        `factor` VT."""
+        slope, intercept = line(gate, density[(vds, vsb)], *window)
+        slope_reference, intercept_reference = line(gate, density[(VDDH, vsb)], *window)
+        shift = ((intercept + slope * threshold) - (intercept_reference + slope_reference * threshold)
+                 - math.log(1 - math.exp(-vds / vt)))
+        return -factor * vt * shift
+
+    dibl = rise(VDS_LOW, 0.0, vth, (first, last), n) / (VDDH - VDS_LOW)
+    knee = fit_knee(dibl, {vds: rise(vds, 0.0, vth, (first, last), n) for vds in VDS_MIDDLE})
+    thresholds, slopes, windows = {}, {}, {}
+    for vsb in BODY_BIAS:
+        biased = density[(VDDH, vsb)]
+        thresholds[vsb] = crossing(gate, biased, THRESHOLD_CURRENT)
+        windows[vsb] = weak_window(gate, biased, vt, next(i for i, value in enumerate(gate) if value >= thresholds[vsb]))
+        slopes[vsb] = 1 / (vt * line(gate, biased, *windows[vsb])[0])
+    body, surface = fit_body({vsb: threshold - vth for vsb, threshold in thresholds.items()})
+    depletion = fit_depletion(n, slopes, surface)
+    entry = {"vth": vth, "n": n, "n_low": n_low, "i0": i0, "dibl": dibl, "knee": knee, "dibl_body": 0.0,
+             "body": body, "surface": surface, "depletion": depletion, "ispec": i0, "mobility": 0.0, "saturation": 0.0}
+    # Below threshold the model stretches the gate drive by the slope ratio, so a shift of log current
+    # under body bias stands for a threshold shift smaller by that ratio.
+    vds, vsb = DIBL_BODY
+    shape = cards.drain_shape(entry, vds, VDS_LOW, VDDH)
+    unbiased = cards.slope(entry, vds, VDS_LOW, VDDH)
+    factor = n * cards.slope(entry, vds, VDS_LOW, VDDH, vsb) / unbiased
+    entry["dibl_body"] = (rise(vds, vsb, thresholds[vsb], windows[vsb], factor) / shape - dibl * (VDDH - VDS_LOW)) / vsb
     points = [i for i in range(0, len(gate), 5) if gate[i] >= vth - 0.1]
 
     def trial(x):
@@ -306,18 +418,22 @@ def fit_current(gate, high, low, squares, width, temperature):
         candidate = trial(x)
         total = 0.0
         for i in points:
-            for vds, density in ((VDDH, density_high), (VDS_LOW, density_low)):
-                model = cards.channel_current(candidate, gate[i], vds, temperature, VDDH)
-                total += (math.log(model) - math.log(density[i])) ** 2
+            for vds, measured in ((VDDH, density_high), (VDS_LOW, density_low)):
+                model = cards.channel_current(candidate, gate[i], vds, temperature, VDDH, VDS_LOW)
+                total += (math.log(model) - math.log(measured[i])) ** 2
         return total
 
     x, _ = nelder_mead(cost, [1.0, 0.5, 0.5], 0.5, 300)
     x, _ = nelder_mead(cost, x, 0.2, 300)
     entry = trial(x)
     zero = min(range(len(gate)), key=lambda i: abs(gate[i]))
-    for side, vds, current in (("floor_high", VDDH, high), ("floor_low", VDS_LOW, low)):
-        channel = squares * cards.channel_current(entry, gate[zero], vds, temperature, VDDH)
-        entry[side] = max(current[zero] - channel, 0.0) / width
+    floors = {vds: max(currents[(vds, 0.0)][zero] - figures[(vds, 0.0)]["ids"][zero], 0.0) / width
+              for vds in (VDS_LOW, *VDS_MIDDLE, VDDH)}
+    entry["floor_low"] = floors[VDS_LOW]
+    entry["floor_middle"] = [floors[vds] for vds in VDS_MIDDLE]
+    entry["floor_high"] = floors[VDDH]
+    junction = [(vds, 0.0) for vds in (VDS_LOW, *VDS_MIDDLE, VDDH)] + [(VDDH, vsb) for vsb in BODY_BIAS]
+    entry["junction_leakage"] = [figures[bias]["ijd"][zero] / width for bias in junction]
     return entry
 
 
@@ -342,9 +458,8 @@ def fit_junction(fits):
 
 def fit_corner(folder, process, temperature, kit_folder):
     """The card of one process corner at one temperature, from the sweeps in its run folder."""
-    high = read_sweep(Path(folder) / sweep_name(temperature, VDDH), kit_folder)
-    low = read_sweep(Path(folder) / sweep_name(temperature, VDS_LOW), kit_folder)
-    gate = high["v-sweep"]
+    sweeps = {bias: read_sweep(Path(folder) / sweep_name(temperature, *bias), kit_folder) for bias in SWEEPS}
+    gate = sweeps[(VDDH, 0.0)]["v-sweep"]
     regular = grid()
     measured = {}
     for kind in TYPES:
@@ -353,9 +468,12 @@ def fit_corner(folder, process, temperature, kit_folder):
         # Entries go in order of length and finger width, so the rated cell's lines fall between the
         # grid's and a diff of the cards shows them as added lines only.
         for _, length, finger in sorted(device for device in devices(kit_folder) if device[0] == kind):
-            current_high, capacitance_high = device_columns(high, kind, length, finger)
-            current_low, capacitance_low = device_columns(low, kind, length, finger)
-            entry = fit_current(gate, current_high, current_low, finger / length, finger * 1e-6, temperature)
+            columns = {bias: device_columns(sweep, kind, length, finger) for bias, sweep in sweeps.items()}
+            capacitance_high = columns[(VDDH, 0.0)][1]
+            capacitance_low = columns[(VDS_LOW, 0.0)][1]
+            currents = {bias: current for bias, (current, _) in columns.items()}
+            psp = {bias: saved for bias, (_, saved) in columns.items()}
+            entry = fit_current(gate, currents, psp, finger / length, finger * 1e-6, temperature)
             entry["gate"] = table(capacitance_high["cgg"], capacitance_low["cgg"], finger * length * 1e-12)
             entry["overlap"] = table(capacitance_high["cgdol"], capacitance_low["cgdol"], finger * 1e-6)
             lengths.setdefault(cards.key(length), {})[cards.key(finger)] = entry
@@ -367,7 +485,8 @@ def fit_corner(folder, process, temperature, kit_folder):
         measured[kind] = {"model": TYPES[kind], "lengths": lengths,
                           "junction": {"area": [low_area, high_area], "perimeter": [low_perimeter, high_perimeter]}}
     return {"process": process, "temperature": temperature, "vds_low": VDS_LOW, "vddh": VDDH,
-            "threshold_current": THRESHOLD_CURRENT, "devices": measured}
+            "vds_middle": list(VDS_MIDDLE), "body_bias": list(BODY_BIAS), "threshold_current": THRESHOLD_CURRENT,
+            "devices": measured}
 
 
 # cards
@@ -386,7 +505,7 @@ def text(card):
     """The card as JSON whose first line names its generator; one line per device entry, so a diff reads."""
     card = rounded(card)
     out = [f'{{"generator": "{GENERATOR}; do not edit",']
-    for name in ("process", "temperature", "vds_low", "vddh", "threshold_current"):
+    for name in ("process", "temperature", "vds_low", "vddh", "vds_middle", "body_bias", "threshold_current"):
         out.append(f' "{name}": {json.dumps(card[name])},')
     out.append(' "devices": {')
     kinds = list(card["devices"])
@@ -420,15 +539,16 @@ def simulate(folder, kit_folder, jobs=3, processes=None):
 
 
 def quality(card, folder, kit_folder):
-    """The largest factor between a card and its own sweeps over Vgs of 0 to VDDH at both Vds, with the point."""
+    """The largest factor between a card and its own sweeps over Vgs of 0 to VDDH in every sweep, with the point."""
     pairs, points = [], []
-    for vds in (VDDH, VDS_LOW):
-        columns = read_sweep(Path(folder) / sweep_name(card.temperature, vds), kit_folder)
+    for vds, vsb in SWEEPS:
+        columns = read_sweep(Path(folder) / sweep_name(card.temperature, vds, vsb), kit_folder)
         for kind, length, finger in devices(kit_folder):
             current, _ = device_columns(columns, kind, length, finger)
             for i in range(step(0.0), len(current)):
-                pairs.append((card.current(kind, length, finger, columns["v-sweep"][i], vds), current[i]))
-                points.append(f"{kind} {length:g}/{finger:g} um at Vgs {columns['v-sweep'][i]:.2f} V, Vds {vds:g} V")
+                pairs.append((card.current(kind, length, finger, columns["v-sweep"][i], vds, vsb=vsb), current[i]))
+                points.append(f"{kind} {finger:g}/{length:g} um at Vgs {columns['v-sweep'][i]:.2f} V, Vds {vds:g} V, "
+                              f"Vsb {vsb:g} V")
     factor, index = cards.worst_ratio(pairs)
     return factor, points[index]
 
@@ -453,6 +573,8 @@ def characterise(out, folder, kit_folder, jobs=3, processes=None):
 
 REPORT_LENGTHS = (0.13, 1.0)
 REPORT_FINGER = 1.2
+REPORT_DRAIN = 0.4
+REPORT_BODY = 0.95
 
 
 def significant(value):
@@ -477,5 +599,29 @@ def report(folder):
                 overlap = card.overlap_capacitance(kind, length, REPORT_FINGER, 0.0, VDDH) / (REPORT_FINGER * 1e-6)
                 out.append(f"| {corner} | {length:g} | {entry['vth'] * 1e3:.0f} | {entry['n']:.3f} | {entry['i0'] * 1e9:.0f} | "
                            f"{entry['dibl'] * 1e3:.0f} | {entry['ispec'] * 1e9:.0f} | {significant(off * 1e6)} | {gate * 1e3:.2f} | {overlap * 1e9:.2f} |")
+        out.append("")
+    return "\n".join(out)
+
+
+def report_bias(folder):
+    """Tables of the DIBL knee and the body terms in the same rows as `report`, with the threshold shifts they
+    give at a middle Vds of the block and at the enables' largest body bias, and the slope factor there."""
+    corners = [cards.corner_name(process, temperature) for process, temperatures in PROCESSES.items() for temperature in temperatures]
+    loaded = cards.load_all(folder, corners)
+    out = []
+    for kind in TYPES:
+        out += [f"| {kind} | L (um) | Knee (V) | Shift at {REPORT_DRAIN:g} V (mV) | Straight line (mV) | Chord growth (mV/V) | "
+                f"Body (V½) | Surface (V) | Shift at {REPORT_BODY:g} V (mV) | n at {REPORT_BODY:g} V |",
+                "|---|---|---|---|---|---|---|---|---|---|"]
+        for corner in corners:
+            card = loaded[corner]
+            for length in REPORT_LENGTHS:
+                entry = card.entry(kind, length, REPORT_FINGER)
+                drain = cards.dibl_shift(entry, REPORT_DRAIN, VDS_LOW, VDDH)
+                line = entry["dibl"] * (VDDH - REPORT_DRAIN)
+                body = cards.body_shift(entry, REPORT_BODY)
+                slope = cards.slope(entry, VDDH, VDS_LOW, VDDH, REPORT_BODY)
+                out.append(f"| {corner} | {length:g} | {entry['knee']:#.3g} | {drain * 1e3:.1f} | {line * 1e3:.1f} | "
+                           f"{entry['dibl_body'] * 1e3:.1f} | {entry['body']:.3f} | {entry['surface']:.2f} | {body * 1e3:.0f} | {slope:.3f} |")
         out.append("")
     return "\n".join(out)

@@ -17,12 +17,19 @@ def card(corner):
     return cards.load(DEVICES / f"{corner}.json")
 
 
+# A knee this far above VDDH makes DIBL a straight line within 1e-5 of the chord.
+STRAIGHT = 1e6
+
+
 def made_up(entry_fields, temperature=27.0):
-    """A card with one nMOS entry of the given fields and no capacitance, for hand calculations."""
-    entry = {"vth": 0.4, "n": 1.4, "i0": 1e-7, "dibl": 0.0, "ispec": 1e-6, "mobility": 0.0, "saturation": 0.0,
-             "floor_low": 0.0, "floor_high": 0.0} | entry_fields
+    """A card with one nMOS entry of the given fields and no capacitance, for hand calculations. Unless the
+    fields say otherwise, DIBL is a straight line and the slope factor the same at every Vds."""
+    entry = {"vth": 0.4, "n": 1.4, "n_low": 1.4, "i0": 1e-7, "dibl": 0.0, "knee": STRAIGHT, "dibl_body": 0.0, "body": 0.2,
+             "surface": 0.8, "depletion": 0.1, "ispec": 1e-6, "mobility": 0.0, "saturation": 0.0, "floor_low": 0.0,
+             "floor_middle": [0.0, 0.0], "floor_high": 0.0, "junction_leakage": [0.0] * 6} | entry_fields
     return cards.Card(corner="made-up", process="tt", temperature=temperature, vds_low=0.05, vddh=1.2,
-                      devices={"nmos": {"lengths": {"0.13": {"0.15": entry}}, "junction": {"area": [0, 0], "perimeter": [0, 0]}}})
+                      devices={"nmos": {"lengths": {"0.13": {"0.15": entry}}, "junction": {"area": [0, 0], "perimeter": [0, 0]}}},
+                      vds_middle=(0.2, 0.65), body_bias=(0.6, 1.2))
 
 
 # current model against hand calculation
@@ -58,10 +65,100 @@ def test_strong_inversion_is_square_law():
     assert 0.8 < current / square_law < 1.0
 
 
+def test_dibl_knee_keeps_the_chord():
+    """Whatever the knee, the threshold moves by dibl (VDDH - 50 mV) between the two Vds of the chord. Between
+    them a knee of 0.9 V gives (g(1.2) - g(Vds)) / (g(1.2) - g(0.05)) of the chord with g(v) = v / (v + 0.9).
+    At 0.4 V that is (0.5714 - 0.3077) / (0.5714 - 0.0526) = 0.5083, where the straight line gives 0.6957."""
+    for knee in (0.3, 0.9, STRAIGHT):
+        entry = {"dibl": 0.05, "knee": knee, "dibl_body": 0.0}
+        assert cards.dibl_shift(entry, 0.05, 0.05, 1.2) == pytest.approx(0.05 * 1.15, rel=1e-12)
+        assert cards.dibl_shift(entry, 1.2, 0.05, 1.2) == pytest.approx(0.0, abs=1e-15)
+    entry = {"dibl": 0.05, "knee": 0.9, "dibl_body": 0.0}
+    assert cards.dibl_shift(entry, 0.4, 0.05, 1.2) == pytest.approx(0.05 * 1.15 * 0.5083, rel=1e-3)
+    entry["knee"] = STRAIGHT
+    assert cards.dibl_shift(entry, 0.4, 0.05, 1.2) == pytest.approx(0.05 * 0.8, rel=1e-5)
+
+
+@pytest.mark.parametrize("knee, vds", [(0.9, 0.17), (0.9, 0.65), (STRAIGHT, 0.4)])
+def test_dibl_slope_is_the_derivative_of_the_shift(knee, vds):
+    entry = {"dibl": 0.05, "knee": knee, "dibl_body": 0.01}
+    step = 1e-5
+    derivative = (cards.dibl_shift(entry, vds - step, 0.05, 1.2, 0.6) - cards.dibl_shift(entry, vds + step, 0.05, 1.2, 0.6)) / (2 * step)
+    assert cards.dibl_slope(entry, vds, 0.05, 1.2, 0.6) == pytest.approx(derivative, rel=1e-6)
+
+
+def test_knee_moves_the_middle_current():
+    """In weak inversion at Vds 0.4 V, a knee of 0.9 V puts the threshold (0.6957 - 0.5083) 57.5 mV = 10.8 mV
+    lower than the straight line, and the current higher by exp(10.8 mV / (n VT))."""
+    vt = cards.thermal_voltage(27)
+    vgs = 0.4 - 10 * 1.4 * vt
+    straight = made_up({"dibl": 0.05}).current("nmos", 0.13, 0.15, vgs, 0.4)
+    bent = made_up({"dibl": 0.05, "knee": 0.9}).current("nmos", 0.13, 0.15, vgs, 0.4)
+    assert bent / straight == pytest.approx(math.exp(0.05 * 1.15 * (0.6957 - 0.5083) / (1.4 * vt)), rel=2e-3)
+
+
+def test_slope_moves_with_drain_voltage():
+    """n_low is the slope at 50 mV: 0.2 V further below threshold the current falls by exp(0.2 / (n_low VT))."""
+    vt = cards.thermal_voltage(27)
+    model = made_up({"n_low": 1.5})
+    ratio = model.current("nmos", 0.13, 0.15, 0.4 - 8 * vt, 0.05) / model.current("nmos", 0.13, 0.15, 0.2 - 8 * vt, 0.05)
+    assert ratio == pytest.approx(math.exp(0.2 / (1.5 * vt)), rel=2e-3)
+
+
+def test_body_bias_in_weak_inversion():
+    """10 slope factors of VT below the raised threshold, with the slope factor n - depletion (1/sqrt(0.8) -
+    1/sqrt(0.8 + Vsb)) of the bias, the current is again I0 W/L exp(-10). The threshold rises by
+    0.2 (sqrt(1.45) - sqrt(0.8)) = 61.9 mV at 0.65 V."""
+    vt = cards.thermal_voltage(27)
+    model = made_up({})
+    entry = model.entry("nmos", 0.13, 0.15)
+    shift = cards.body_shift(entry, 0.65)
+    assert shift == pytest.approx(0.2 * (math.sqrt(1.45) - math.sqrt(0.8)), rel=1e-12)
+    assert shift == pytest.approx(0.0619, abs=1e-4)
+    biased = 1.4 - 0.1 * (1 / math.sqrt(0.8) - 1 / math.sqrt(1.45))
+    vgs = 0.4 + shift - 10 * biased * vt
+    expected = 1e-7 * (0.15 / 0.13) * math.exp(-10)
+    assert model.current("nmos", 0.13, 0.15, vgs, 1.2, vsb=0.65) == pytest.approx(expected, rel=3e-3)
+
+
+def test_body_bias_in_strong_inversion_only_shifts():
+    """Far above threshold the body term only raises the threshold: the current at Vgs + shift with the bias
+    is the current at Vgs without it."""
+    model = made_up({"i0": 1e-6, "mobility": 0.3, "saturation": 0.2})
+    shift = cards.body_shift(model.entry("nmos", 0.13, 0.15), 0.65)
+    for vds in (0.2, 1.2):
+        assert (model.current("nmos", 0.13, 0.15, 1.1 + shift, vds, vsb=0.65)
+                == pytest.approx(model.current("nmos", 0.13, 0.15, 1.1, vds), rel=1e-6))
+
+
+def test_body_bias_lengthens_the_dibl_chord():
+    """With dibl_body 0.02 V/V, the weak-inversion current from Vds 0.2 V to 1.2 V rises by the chord at the
+    bias, (dibl 1.15 + 0.02 Vsb) of which 1 / 1.15 falls between 0.2 V and 1.2 V on a straight line, over the
+    slope factor of the bias."""
+    vt = cards.thermal_voltage(27)
+    model = made_up({"dibl": 0.05, "dibl_body": 0.02})
+    biased = 1.4 - 0.1 * (1 / math.sqrt(0.8) - 1 / math.sqrt(1.4))
+    vgs = 0.4 - 10 * 1.4 * vt
+    ratio = model.current("nmos", 0.13, 0.15, vgs, 1.2, vsb=0.6) / model.current("nmos", 0.13, 0.15, vgs, 0.2, vsb=0.6)
+    assert ratio == pytest.approx(math.exp((0.05 * 1.15 + 0.02 * 0.6) / 1.15 / (biased * vt)), rel=3e-3)
+
+
+@pytest.mark.parametrize("vsb", [-0.1, "0.3", float("nan"), True])
+def test_body_bias_must_be_a_reverse_bias(vsb):
+    with pytest.raises(InputError, match="source-to-body voltage"):
+        made_up({}).current("nmos", 0.13, 0.15, 0.35, 1.2, vsb=vsb)
+
+
 def test_floor_adds_per_width():
-    model = made_up({"floor_low": 2e-6, "floor_high": 4e-6, "vth": 2.0})
-    assert model.current("nmos", 0.13, 0.15, 0.0, 1.2, fingers=8) == pytest.approx(4e-6 * 1.2e-6, rel=1e-3)
-    assert model.current("nmos", 0.13, 0.15, 0.0, 0.625, fingers=8) == pytest.approx(3e-6 * 1.2e-6, rel=1e-3)
+    """The floor is read at Vdg, linear in log between the sweeps' drain voltages: halfway from 0.2 V to 0.65 V
+    it is the geometric mean of 2 and 8 uA/m. Body bias adds the junction leakage from Vds to Vds + Vsb."""
+    model = made_up({"floor_low": 1e-6, "floor_middle": [2e-6, 8e-6], "floor_high": 16e-6, "vth": 2.0,
+                     "junction_leakage": [1e-7, 2e-7, 4e-7, 1e-6, 3e-6, 5e-6]})
+    width = 1.2e-6
+    assert model.current("nmos", 0.13, 0.15, 0.0, 1.2, fingers=8) == pytest.approx(16e-6 * width, rel=1e-3)
+    assert model.current("nmos", 0.13, 0.15, 0.0, 0.425, fingers=8) == pytest.approx(4e-6 * width, rel=1e-3)
+    assert model.current("nmos", 0.13, 0.15, 0.225, 0.65, fingers=8) == pytest.approx(4e-6 * width, rel=1e-3)
+    assert model.current("nmos", 0.13, 0.15, 0.0, 1.2, fingers=8, vsb=0.6) == pytest.approx(18e-6 * width, rel=1e-3)
 
 
 # widths and lengths that were not characterised
@@ -124,6 +221,23 @@ def good_text():
     (lambda text: text.replace('"i0": ', '"i0": -1, "former_i0": ', 1), "garbled"),
     (lambda text: text.replace('"vgs": [0.0, ', '"vgs": [', 1), "garbled"),
     (lambda text: text.replace('"perimeter": [', '"perimeter": [1, ', 1), "garbled"),
+    (lambda text: text.replace('"knee": ', '"former_knee": ', 1), "garbled: 'knee'"),
+    (lambda text: text.replace('"knee": ', '"knee": "x", "former_knee": ', 1), "knee is not a number"),
+    (lambda text: text.replace('"knee": ', '"knee": 0, "former_knee": ', 1), "knee must be positive"),
+    (lambda text: text.replace('"knee": ', '"knee": -0.9, "former_knee": ', 1), "knee must be positive"),
+    (lambda text: text.replace('"n_low": ', '"n_low": 0, "former_n_low": ', 1), "n_low must be positive"),
+    (lambda text: text.replace('"dibl_body": ', '"former_dibl_body": ', 1), "garbled: 'dibl_body'"),
+    (lambda text: text.replace('"dibl_body": ', '"dibl_body": null, "former_dibl_body": ', 1), "dibl_body is not a number"),
+    (lambda text: text.replace('"body": ', '"former_body": ', 1), "garbled: 'body'"),
+    (lambda text: text.replace('"body": ', '"body": "x", "former_body": ', 1), "body is not a number"),
+    (lambda text: text.replace('"body": ', '"body": 0, "former_body": ', 1), "body must be positive"),
+    (lambda text: text.replace('"surface": ', '"surface": -0.8, "former_surface": ', 1), "surface must be positive"),
+    (lambda text: text.replace('"depletion": ', '"depletion": 0, "former_depletion": ', 1), "depletion must be positive"),
+    (lambda text: text.replace('"depletion": ', '"depletion": 5, "former_depletion": ', 1), "n below 0"),
+    (lambda text: text.replace('"floor_middle": [', '"floor_middle": [1e-9, ', 1), "floor_middle is not a list of 2"),
+    (lambda text: text.replace('"junction_leakage": [', '"junction_leakage": [-1e-9, ', 1), "junction_leakage is not a list of 6"),
+    (lambda text: text.replace('"vds_middle": [0.2, 0.65]', '"vds_middle": [0.65, 0.2]', 1), "do not rise"),
+    (lambda text: text.replace('"body_bias": [0.6, 1.2],', '', 1), "garbled: 'body_bias'"),
 ])
 def test_garbled_card_fails(tmp_path, change, message):
     path = tmp_path / "tt27.json"

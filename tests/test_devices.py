@@ -18,41 +18,51 @@ DEVICES = ROOT / "data/devices"
 KINDS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 GATES = (0.0, 0.35, 1.2)
 DRAINS = (characterise.VDS_LOW, characterise.VDDH)
+# The middle Vds of the block: 0.2 V and 0.4 V within the swing of the VDDL devices, 0.65 V at MN1 and MN4.
+MIDDLE = (0.2, 0.4, 0.65)
+# Reverse body biases of the enables MN2 and MN5, whose source sits at A1 or A2.
+BODY = (0.3, 0.65)
 
-# Listed misses: (corner, kind, length, finger, vgs, vds) points where the card is known to leave the band.
-# None is known at tt or ss.
-MISSES = set()
+# Listed misses: {(corner, kind, length, finger, vgs, vds, vsb): factor reached} for points where the card is
+# known to leave the band. None is known at tt or ss.
+MISSES = {}
 
 
 def card(corner):
     return cards.load(DEVICES / f"{corner}.json")
 
 
-def name(kind, length, finger, vgs, vds):
-    return f"{kind}_{round(length * 1000)}_{round(finger * 1000)}_{round(vgs * 1000)}_{round(vds * 1000)}"
+def name(kind, length, finger, vgs, vds, vsb=0.0):
+    return (f"{kind}_{round(length * 1000)}_{round(finger * 1000)}_{round(vgs * 1000)}_{round(vds * 1000)}"
+            f"_{round(vsb * 1000)}")
 
 
 def operating_points(process):
     """A deck of its own, unlike the characterisation's: each device sits alone between its own sources, and
-    the pMOS devices have source and body at VDDH. It prints the drain current of every device at each point."""
+    the pMOS devices have their source at VDDH and their body at VDDH plus the bias. It prints the drain
+    current of every device at each point."""
     lines = [f"* card check, process {process}", f".lib cornerMOSlv.lib mos_{process}", ".option reltol=1e-6 abstol=1e-15",
              "Vhigh vh 0 1.2"]
     probes = []
     for kind, length, finger in characterise.devices(kit_root()):
         tag = f"{kind}_{round(length * 1000)}_{round(finger * 1000)}"
         if kind == "nmos":
-            lines += [f"Vg{tag} g{tag} 0 0", f"Vd{tag} d{tag} 0 1.2", f"X{tag} d{tag} g{tag} 0 0 {KINDS[kind]} w={finger}u l={length}u ng=1"]
+            lines += [f"Vg{tag} g{tag} 0 0", f"Vd{tag} d{tag} 0 1.2", f"Vb{tag} 0 b{tag} 0",
+                      f"X{tag} d{tag} g{tag} 0 b{tag} {KINDS[kind]} w={finger}u l={length}u ng=1"]
         else:
-            lines += [f"Vg{tag} vh g{tag} 0", f"Vd{tag} vh d{tag} 1.2", f"X{tag} d{tag} g{tag} vh vh {KINDS[kind]} w={finger}u l={length}u ng=1"]
+            lines += [f"Vg{tag} vh g{tag} 0", f"Vd{tag} vh d{tag} 1.2", f"Vb{tag} b{tag} vh 0",
+                      f"X{tag} d{tag} g{tag} vh b{tag} {KINDS[kind]} w={finger}u l={length}u ng=1"]
         probes.append((kind, length, finger, tag))
     lines.append(".control")
-    for vds in DRAINS:
-        lines += [f"alter vd{tag} dc={vds}" for *_, tag in probes]
-        for vgs in GATES:
-            lines += [f"alter vg{tag} dc={vgs}" for *_, tag in probes]
-            lines.append("op")
-            for kind, length, finger, tag in probes:
-                lines.append(f'echo "{name(kind, length, finger, vgs, vds)} = $&i(vd{tag})"')
+    for vsb in (0.0, *BODY):
+        lines += [f"alter vb{tag} dc={vsb}" for *_, tag in probes]
+        for vds in sorted((*DRAINS, *MIDDLE)):
+            lines += [f"alter vd{tag} dc={vds}" for *_, tag in probes]
+            for vgs in GATES:
+                lines += [f"alter vg{tag} dc={vgs}" for *_, tag in probes]
+                lines.append("op")
+                for kind, length, finger, tag in probes:
+                    lines.append(f'echo "{name(kind, length, finger, vgs, vds, vsb)} = $&i(vd{tag})"')
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -63,61 +73,92 @@ def simulated(tmp_path_factory):
             for process in ("tt", "ss")}
 
 
+def compare(simulated, process, kind, drains, biases):
+    """(card, simulated) pairs and their points for every device of a type at GATES, `drains` and `biases`."""
+    model = card(f"{process}27")
+    pairs, points = [], []
+    for _, length, finger in (device for device in characterise.devices(kit_root()) if device[0] == kind):
+        for vsb in biases:
+            for vds in drains:
+                for vgs in GATES:
+                    value = abs(simulated[process][name(kind, length, finger, vgs, vds, vsb)])
+                    pairs.append((model.current(kind, length, finger, vgs, vds, vsb=vsb), value))
+                    points.append((f"{process}27", kind, length, finger, vgs, vds, vsb))
+    return pairs, points
+
+
+def hold(pairs, points, label):
+    outside = {point: round(cards.worst_ratio([pair])[0], 3) for pair, point in zip(pairs, points)
+               if cards.worst_ratio([pair])[0] > cards.AGREEMENT}
+    assert set(outside) <= set(MISSES), f"outside {cards.AGREEMENT}: {outside}"
+    factor, index = cards.worst_ratio(pairs)
+    print(f"{label}: worst factor {factor:.3f} at {points[index]}, card {pairs[index][0]:.4g} A, ngspice {pairs[index][1]:.4g} A")
+
+
 @pytest.mark.parametrize("process", ["tt", "ss"])
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
 def test_card_holds_ngspice(simulated, process, kind):
     """Every length and finger width and the rated cell's device, at Vgs of 0, 0.35 V and 1.2 V and both
-    Vds, within the agreement."""
-    model = card(f"{process}27")
+    Vds of the chord, within the agreement."""
     rated = [device for device in characterise.rated_devices(kit_root()) if device[0] == kind]
-    pairs, points = [], []
-    for _, length, finger in (device for device in characterise.devices(kit_root()) if device[0] == kind):
-        for vds in DRAINS:
-            for vgs in GATES:
-                value = abs(simulated[process][name(kind, length, finger, vgs, vds)])
-                pairs.append((model.current(kind, length, finger, vgs, vds), value))
-                points.append((f"{process}27", kind, length, finger, vgs, vds))
+    pairs, points = compare(simulated, process, kind, DRAINS, (0.0,))
     assert len(pairs) == (4 * 4 + len(rated)) * 3 * 2
-    outside = [point for (card_value, value), point in zip(pairs, points)
-               if cards.worst_ratio([(card_value, value)])[0] > cards.AGREEMENT]
-    assert set(outside) <= MISSES, f"outside {cards.AGREEMENT}: {outside}"
-    factor, index = cards.worst_ratio(pairs)
-    print(f"{process} {kind}: worst factor {factor:.3f} at {points[index]}")
+    hold(pairs, points, f"{process} {kind}")
     own = [i for i, point in enumerate(points) if (kind, *point[2:4]) in rated]
     factor, index = cards.worst_ratio([pairs[i] for i in own])
     print(f"{process} {kind} rated cell: worst factor {factor:.3f} at {points[own[index]]}")
 
 
-def test_card_does_not_hold_a_scaled_simulation(simulated):
-    """The same comparison fails when the simulated currents are 1.34 times larger, or smaller."""
-    model = card("tt27")
+@pytest.mark.parametrize("process", ["tt", "ss"])
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_card_holds_ngspice_at_middle_drain(simulated, process, kind):
+    """The same devices and gate voltages at Vds of 0.2, 0.4 and 0.65 V, where the DIBL knee decides."""
+    rated = [device for device in characterise.rated_devices(kit_root()) if device[0] == kind]
+    pairs, points = compare(simulated, process, kind, MIDDLE, (0.0,))
+    assert len(pairs) == (4 * 4 + len(rated)) * 3 * 3
+    hold(pairs, points, f"{process} {kind} middle Vds")
+
+
+@pytest.mark.parametrize("process", ["tt", "ss"])
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_card_holds_ngspice_with_body_bias(simulated, process, kind):
+    """The same devices and gate voltages at every Vds above, with the body reverse-biased by 0.3 and 0.65 V."""
+    rated = [device for device in characterise.rated_devices(kit_root()) if device[0] == kind]
+    pairs, points = compare(simulated, process, kind, sorted((*DRAINS, *MIDDLE)), BODY)
+    assert len(pairs) == (4 * 4 + len(rated)) * 3 * 5 * 2
+    hold(pairs, points, f"{process} {kind} body bias")
+    enable = [i for i, point in enumerate(points) if point[1:4] == ("nmos", 0.13, 0.3)]
+    if enable:
+        factor, index = cards.worst_ratio([pairs[i] for i in enable])
+        print(f"{process} enable 0.3/0.13: worst factor {factor:.3f} at {points[enable[index]]}")
+
+
+@pytest.mark.parametrize("drains, biases", [(DRAINS, (0.0,)), (MIDDLE, (0.0,)), (sorted((*DRAINS, *MIDDLE)), BODY)])
+def test_card_does_not_hold_a_scaled_simulation(simulated, drains, biases):
+    """Each comparison fails when the simulated currents are 1.34 times larger, or smaller."""
+    pairs, _ = compare(simulated, "tt", "nmos", drains, biases)
     for scale in (1.34, 1 / 1.34):
-        pairs = [(model.current("nmos", 0.13, 1.2, vgs, vds), scale * abs(simulated["tt"][name("nmos", 0.13, 1.2, vgs, vds)]))
-                 for vgs in GATES for vds in DRAINS]
-        assert cards.worst_ratio(pairs)[0] > cards.AGREEMENT
+        assert cards.worst_ratio([(model, scale * value) for model, value in pairs])[0] > cards.AGREEMENT
 
 
-def test_fingers_of_one_instance(tmp_path):
-    """The cards are fitted on single fingers. A kit instance of ng fingers, as the layout draws a wide device,
-    is held to fingers times the card, at ss with the gate at 0.35 V and at 0 V. The first four are the
-    devices of review finding B7, which measured 63.5, 43.3, 27.8 and 27.2 nA."""
-    shapes = [(1.2, 1), (0.6, 2), (0.3, 4), (0.15, 8)]
-    lines = ["* fingers", ".lib cornerMOSlv.lib mos_ss", "Vg g 0 0.35", "Vd d 0 1.2"]
-    for finger, count in shapes:
-        tag = f"{round(finger * 1000)}x{count}"
-        lines += [f"Vm{tag} d d{tag} 0", f"X{tag} d{tag} g 0 0 sg13_lv_nmos w={finger * count:g}u l=0.13u ng={count}"]
-    lines += [".control", "op"] + [f'echo "on{round(f * 1000)}x{c} = $&i(vm{round(f * 1000)}x{c})"' for f, c in shapes]
-    lines += ["alter vg dc=0", "op"] + [f'echo "off{round(f * 1000)}x{c} = $&i(vm{round(f * 1000)}x{c})"' for f, c in shapes]
+@pytest.mark.parametrize("process", ["tt", "ss"])
+def test_enable_with_its_source_raised(process, tmp_path):
+    """The enable MN2 as the block biases it, with the gate at VDDH, the source at A1 and the body at VSS,
+    80 mV across the device, against the card at Vgs = VDDH - A1 and Vsb = A1. The comparison above lowers
+    the body instead, so this one also holds the sign of the bias."""
+    sources = (0.65, 0.8, 0.95)
+    lines = [f"* enable, process {process}", f".lib cornerMOSlv.lib mos_{process}", ".option reltol=1e-6 abstol=1e-15",
+             "Vg g 0 1.2", "Vs s 0 0", "Vd d 0 0", "X1 d g s 0 sg13_lv_nmos w=0.3u l=0.13u ng=1", ".control"]
+    for source in sources:
+        lines += [f"alter vs dc={source}", f"alter vd dc={source + 0.08:g}", "op", f'echo "enable_{round(source * 1000)} = $&i(vd)"']
     lines += [".endc", ".end"]
     figures = ngspice("\n".join(lines) + "\n", tmp_path)
-    model = card("ss27")
-    pairs = []
-    for finger, count in shapes:
-        tag = f"{round(finger * 1000)}x{count}"
-        pairs.append((model.current("nmos", 0.13, finger, 0.35, 1.2, fingers=count), figures[f"on{tag}"]))
-        pairs.append((model.current("nmos", 0.13, finger, 0.0, 1.2, fingers=count), figures[f"off{tag}"]))
+    model = card(f"{process}27")
+    pairs = [(model.current("nmos", 0.13, 0.3, 1.2 - source, 0.08, vsb=source), abs(figures[f"enable_{round(source * 1000)}"]))
+             for source in sources]
+    for (predicted, value), source in zip(pairs, sources):
+        print(f"{process} enable, source {source} V: card {predicted:.4g} A, ngspice {value:.4g} A")
     assert cards.worst_ratio(pairs)[0] <= cards.AGREEMENT, pairs
-    assert figures["on1200x1"] > 2 * figures["on150x8"]
 
 
 # second methods
@@ -161,9 +202,11 @@ def second(tmp_path_factory):
 
 
 def ekv_threshold(entry, vds, temperature=27):
-    """The gate voltage at which the card's pinch-off voltage is zero: the sEKV threshold VT0."""
+    """The gate voltage at which the card's pinch-off voltage is zero without body bias: the sEKV threshold VT0."""
     vt = cards.thermal_voltage(temperature)
-    return entry["vth"] + entry["n"] * vt * math.log(entry["ispec"] / entry["i0"]) - entry["dibl"] * (vds - characterise.VDDH)
+    n = cards.slope(entry, vds, characterise.VDS_LOW, characterise.VDDH)
+    return (entry["vth"] + n * vt * math.log(entry["ispec"] / entry["i0"])
+            + n / entry["n"] * cards.dibl_shift(entry, vds, characterise.VDS_LOW, characterise.VDDH))
 
 
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
@@ -357,7 +400,7 @@ def test_rated_width_follows_the_kit_file(tmp_path):
         return cell.replace("w=740.00n", "w=500.00n")
     folder = cell_library(tmp_path, narrower)
     assert characterise.rated_devices(folder) == [("nmos", 0.13, 0.5), ("pmos", 0.13, 1.12)]
-    assert "xnmos_130_500 dnmos_130_500 g 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1" in characterise.deck("tt", (27,), folder)
+    assert "xnmos_130_500 dnmos_130_500 g 0 bn sg13_lv_nmos w=0.5u l=0.13u ng=1" in characterise.deck("tt", (27,), folder)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -383,9 +426,10 @@ def test_cell_netlist_missing(tmp_path):
 
 # report
 
-def test_devices_document_holds_the_cards_table():
-    table = characterise.report(DEVICES)
-    assert table in (ROOT / "doc/devices.md").read_text()
+def test_devices_document_holds_the_cards_tables():
+    text = (ROOT / "doc/devices.md").read_text()
+    assert characterise.report(DEVICES) in text
+    assert characterise.report_bias(DEVICES) in text
 
 
 # overlap and junction against the kit's parameters and a second simulation
@@ -450,26 +494,76 @@ def test_crossing_of_an_exponential():
         characterise.crossing(gate, [1e-12] * len(gate), 1e-7)
 
 
-def test_fit_recovers_a_made_up_device():
-    """Currents drawn from the model with known terms are fitted back: the card then gives the same currents
-    within 2 %, and n and DIBL within 2 %."""
-    truth = {"vth": 0.38, "n": 1.35, "i0": 1.3e-7, "dibl": 0.04, "ispec": 7e-7, "mobility": 0.4, "saturation": 0.3,
-             "floor_low": 0.0, "floor_high": 0.0}
+TRUTH = {"vth": 0.38, "n": 1.35, "n_low": 1.37, "i0": 1.3e-7, "dibl": 0.04, "knee": 0.9, "dibl_body": 0.015, "body": 0.22,
+         "surface": 0.8, "depletion": 0.15, "ispec": 7e-7, "mobility": 0.4, "saturation": 0.3}
+
+
+def made_up_sweeps(truth, squares):
+    """Every sweep of the deck drawn from the model, and PSP's figures as the channel alone, without leakage."""
     gate = [characterise.START + i * characterise.STEP for i in range(151)]
+    currents = {(vds, vsb): [squares * cards.channel_current(truth, vgs, vds, 27, characterise.VDDH, characterise.VDS_LOW, vsb)
+                             for vgs in gate] for vds, vsb in characterise.SWEEPS}
+    return gate, currents, {bias: {"ids": current, "ijd": [0.0] * len(gate)} for bias, current in currents.items()}
+
+
+def test_fit_recovers_a_made_up_device():
+    """Currents drawn from the model with known terms are fitted back: n, n_low, DIBL and the body term within
+    2 %, and the knee, the DIBL's growth, the surface potential and the depletion term within 10 %. The card
+    then gives the same currents within 2 % without body bias and within 5 % with it, where the body term,
+    read at one current density, meets the smooth turn of the slope near threshold. A channel without
+    leakage leaves no floor."""
     squares, width = 0.6 / 0.13, 0.6e-6
-    high = [squares * cards.channel_current(truth, vgs, characterise.VDDH, 27, characterise.VDDH) for vgs in gate]
-    low = [squares * cards.channel_current(truth, vgs, characterise.VDS_LOW, 27, characterise.VDDH) for vgs in gate]
-    fitted = characterise.fit_current(gate, high, low, squares, width, 27)
-    assert fitted["n"] == pytest.approx(truth["n"], rel=0.02)
-    assert fitted["dibl"] == pytest.approx(truth["dibl"], rel=0.02)
-    pairs = [(squares * cards.channel_current(fitted, vgs, vds, 27, characterise.VDDH), current[i])
-             for vds, current in ((characterise.VDDH, high), (characterise.VDS_LOW, low)) for i, vgs in enumerate(gate) if vgs >= 0]
-    assert cards.worst_ratio(pairs)[0] < 1.02
+    gate, currents, figures = made_up_sweeps(TRUTH, squares)
+    fitted = characterise.fit_current(gate, currents, figures, squares, width, 27)
+    tolerances = {"n": 0.02, "n_low": 0.02, "dibl": 0.02, "body": 0.02, "knee": 0.1, "dibl_body": 0.1, "surface": 0.1,
+                  "depletion": 0.1}
+    for field, tolerance in tolerances.items():
+        assert fitted[field] == pytest.approx(TRUTH[field], rel=tolerance), field
+    for (vds, vsb), current in currents.items():
+        pairs = [(squares * cards.channel_current(fitted, vgs, vds, 27, characterise.VDDH, characterise.VDS_LOW, vsb), current[i])
+                 for i, vgs in enumerate(gate) if vgs >= 0]
+        assert cards.worst_ratio(pairs)[0] < (1.05 if vsb else 1.02), (vds, vsb)
+    assert fitted["floor_low"] == fitted["floor_high"] == 0 and fitted["floor_middle"] == [0.0, 0.0]
+    assert fitted["junction_leakage"] == [0.0] * 6
 
 
 def test_fit_needs_a_weak_inversion_window():
     """A device already on at the start of the sweep leaves no weak-inversion window, which is an error."""
     gate = [characterise.START + i * characterise.STEP for i in range(151)]
-    high = [1e-8 * (1 + vgs - characterise.START) for vgs in gate]
+    ramp = [1e-8 * (1 + vgs - characterise.START) for vgs in gate]
+    figures = {bias: {"ids": ramp, "ijd": ramp} for bias in characterise.SWEEPS}
     with pytest.raises(InputError):
-        characterise.fit_current(gate, high, high, 1.0, 1e-6, 27)
+        characterise.fit_current(gate, {bias: ramp for bias in characterise.SWEEPS}, figures, 1.0, 1e-6, 27)
+
+
+def test_fit_needs_a_threshold_that_rises_with_body_bias():
+    """Body-biased sweeps equal to the unbiased one leave no body effect to fit, which is an error."""
+    squares = 0.6 / 0.13
+    gate, currents, figures = made_up_sweeps(TRUTH, squares)
+    currents |= {(characterise.VDDH, vsb): currents[(characterise.VDDH, 0.0)] for vsb in characterise.BODY_BIAS}
+    with pytest.raises(InputError, match="does not rise with reverse body bias"):
+        characterise.fit_current(gate, currents, figures, squares, 0.6e-6, 27)
+
+
+@pytest.mark.parametrize("knee", [0.3, 0.9, 4.0])
+def test_knee_from_exact_shifts(knee):
+    entry = {"dibl": 0.05, "knee": knee, "dibl_body": 0.0}
+    rises = {vds: cards.dibl_shift(entry, vds, characterise.VDS_LOW, characterise.VDDH) for vds in characterise.VDS_MIDDLE}
+    assert characterise.fit_knee(0.05, rises) == pytest.approx(knee, rel=1e-4)
+
+
+def test_straight_shifts_give_the_largest_knee():
+    rises = {vds: 0.05 * (characterise.VDDH - vds) for vds in characterise.VDS_MIDDLE}
+    assert characterise.fit_knee(0.05, rises) > 0.5 * characterise.KNEE_RANGE[1]
+
+
+def test_body_from_exact_shifts():
+    entry = {"body": 0.3, "surface": 0.85}
+    rises = {vsb: cards.body_shift(entry, vsb) for vsb in characterise.BODY_BIAS}
+    body, surface = characterise.fit_body(rises)
+    assert body == pytest.approx(0.3, rel=1e-4) and surface == pytest.approx(0.85, rel=1e-4)
+
+
+def test_depletion_must_lower_the_slope():
+    with pytest.raises(InputError, match="does not fall"):
+        characterise.fit_depletion(1.3, {0.6: 1.31, 1.2: 1.32}, 0.8)

@@ -81,12 +81,14 @@ class Block:
     def temperature(self):
         return self.card.temperature
 
-    def current(self, name, vgs, vds):
-        """Drain current in A of a device of the block at |Vgs| and |Vds|; reverse Vds gives the negative."""
+    def current(self, name, vgs, vds, vsb=0.0):
+        """Drain current in A of a device of the block at |Vgs| and |Vds|, with its source `vsb` V from its
+        body; a reverse Vds gives the negative, with drain and source exchanged."""
         device = self.devices[name]
         if vds < 0:
-            return -self.current(name, vgs - vds, -vds)
-        return self.card.current(device.kind, device.length, device.finger, max(vgs, -0.3), vds, device.fingers)
+            return -self.current(name, vgs - vds, -vds, max(vsb + vds, 0.0))
+        return self.card.current(device.kind, device.length, device.finger, max(vgs, -0.3), vds, device.fingers,
+                                 max(vsb, 0.0))
 
     def rated_current(self, kind, vgs, vds):
         if vds < 0:

@@ -111,14 +111,41 @@ def leakage_bias(block, conditions, path):
     vddh = conditions.vddh
 
     def imbalance_tail(tail, diode):
-        return block.current(path.input, 0.0, tail) - block.current(path.enable, vddh - tail, diode - tail)
+        return block.current(path.input, 0.0, tail) - block.current(path.enable, vddh - tail, diode - tail, tail)
 
     def imbalance_diode(diode):
         tail = bisect_level(lambda level: imbalance_tail(level, diode), 0.0, diode)
-        return block.current(path.enable, vddh - tail, diode - tail) - block.current(path.diode, vddh - diode, vddh - diode), tail
+        return (block.current(path.enable, vddh - tail, diode - tail, tail)
+                - block.current(path.diode, vddh - diode, vddh - diode)), tail
 
     diode = bisect_level(lambda level: imbalance_diode(level)[0], 0.0, vddh)
     return imbalance_diode(diode)[1], diode
+
+
+def resting_levels(block, conditions, path, diode_end):
+    """A and X of the edge's amplifier at its next edge, one period after the last one left X at
+    `diode_end`. For the first half period the enable is off and the diode climbs back towards VDDH on
+    its own current. Then the other edge turns the enable on, A charges from X, and both go on climbing.
+    The diode's current falls as it climbs, so after a period X sits well below its leakage bias."""
+    vddh = conditions.vddh
+    half = conditions.period / 2
+
+    def alone(time, values):
+        level = values[0]
+        return [block.current(path.diode, vddh - level, vddh - level) - block.current(path.enable, 0.0, level)]
+
+    climbed = integrate([block.capacitance(path.diode_net, vddh)], alone, 0.0, [diode_end], lambda time, values: False,
+                        until=half, first_step=1e-10, name=f"{path.diode_net} resting")[0].values[-1]
+
+    def joined(time, values):
+        tail, level = values
+        enabled = block.current(path.enable, vddh - tail, level - tail, tail)
+        return [enabled - block.current(path.input, 0.0, tail),
+                block.current(path.diode, vddh - level, vddh - level) - enabled]
+
+    waves = integrate(block.matrix([path.tail, path.diode_net], vddh), joined, 0.0, [0.0, climbed],
+                      lambda time, values: False, until=half, first_step=1e-12, name=f"{path.diode_net} resting")
+    return waves[0].values[-1], waves[1].values[-1]
 
 
 def bisect_level(rising_function, low, high, steps=60):
@@ -136,7 +163,7 @@ def bisect_level(rising_function, low, high, steps=60):
     return (low + high) / 2
 
 
-def amplifier_and_latch(block, conditions, path, gate_wave, reset_gate_wave, other_wave):
+def amplifier_and_latch(block, conditions, path, gate_wave, reset_gate_wave, other_wave, resting=None):
     """A, X and the output of the edge's amplifier, and the latch nodes Q and QB, integrated together.
 
     The input device's current first discharges A and X from their leakage bias, the diode then mirrors
@@ -149,13 +176,13 @@ def amplifier_and_latch(block, conditions, path, gate_wave, reset_gate_wave, oth
     rising = path is RISE
     nets = [path.tail, path.diode_net, path.output, "Q", "QB"]
     capacitances = block.matrix(nets, vddh, {"OUT", "ENF"} if rising else {"OUT", "ENR"})
-    tail, diode = leakage_bias(block, conditions, path)
+    tail, diode = leakage_bias(block, conditions, path) if resting is None else resting
 
     def currents(time, values):
         tail_level, diode_level, output, q, qb = values
         vr, vf = (output, other_wave.at(time)) if rising else (other_wave.at(time), output)
         pulled = block.derate(path.input) * block.current(path.input, gate_wave.at(time), tail_level)
-        enabled = block.current(path.enable, vddh - tail_level, diode_level - tail_level)
+        enabled = block.current(path.enable, vddh - tail_level, diode_level - tail_level, tail_level)
         mirrored = block.current(path.mirror, vddh - diode_level, vddh - output)
         reset = block.current(path.reset, reset_gate_wave.at(time), output)
         q_up = series(block.current("MP5", vddh - qb, vddh - q), block.current("MP6", vddh - vf, vddh - q))
@@ -199,10 +226,11 @@ def output_wave(block, conditions, qb, rising):
                      until=conditions.period, name="OUT")[0]
 
 
-def edge(block, conditions, rising, held=None):
+def edge(block, conditions, rising, held=None, resting=None):
     """One edge of the block at one corner. Where the block carries the mismatch derate, each current that
     VDDL drives in the edge's direction is derated. `held` is the level at which the other amplifier's
-    output floats before the edge, which its own edge left behind; 0.8 VDDH stands in when it isn't known."""
+    output floats before the edge, which its own edge left behind; 0.8 VDDH stands in when it isn't known.
+    `resting` is (A, X) of the edge's amplifier before the edge, its leakage bias when not given."""
     path = RISE if rising else FALL
     vddl, vddh = conditions.vddl, conditions.vddh
     in_wave = input_wave(block, conditions, rising)
@@ -212,7 +240,7 @@ def edge(block, conditions, rising, held=None):
     own_reset_gate = inb_wave if rising else in_wave
     held = 0.8 * vddh if held is None else held
     other = reset_wave(block, conditions, path, in_wave if rising else inb_wave, held)
-    tail, diode, output, q, qb = amplifier_and_latch(block, conditions, path, gate_wave, own_reset_gate, other)
+    tail, diode, output, q, qb = amplifier_and_latch(block, conditions, path, gate_wave, own_reset_gate, other, resting)
     waves = {"IN": in_wave, "INB": inb_wave, path.tail: tail, path.diode_net: diode, path.output: output, path.other: other,
              "Q": q, "QB": qb}
     out = output_wave(block, conditions, qb, rising)
@@ -228,8 +256,11 @@ def edge(block, conditions, rising, held=None):
 
 
 def delays(block, conditions):
-    """(rise, fall) edges. Each edge leaves its amplifier's output where the enable cut it off, and the
-    other edge starts its reset from there, so the edges are taken twice."""
+    """(rise, fall) edges in steady toggling at the rated period. Each edge leaves its amplifier's output
+    where the enable cut it off, and the other edge starts its reset from there. Each edge also leaves its
+    diode low, and one period later its next edge starts from where the diode has climbed back to. The
+    edges are therefore taken twice, the second time from the levels the first left."""
     rise, fall = edge(block, conditions, True), edge(block, conditions, False)
-    return edge(block, conditions, True, fall.left), edge(block, conditions, False, rise.left)
+    return (edge(block, conditions, True, fall.left, resting_levels(block, conditions, RISE, rise.waves["XR"].values[-1])),
+            edge(block, conditions, False, rise.left, resting_levels(block, conditions, FALL, fall.waves["XF"].values[-1])))
 

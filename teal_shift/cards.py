@@ -16,7 +16,7 @@ from .errors import InputError
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
 FIELDS = ("vth", "n", "n_low", "i0", "dibl", "knee", "dibl_body", "body", "surface", "depletion", "ispec", "mobility",
-          "saturation", "floor_low", "floor_high")
+          "saturation", "floor_low", "floor_high", "tunnelling")
 # terms that only make sense above zero: a knee of 0 V divides by zero, and a card without body effect is wrong
 POSITIVE = ("n", "n_low", "i0", "ispec", "knee", "body", "surface", "depletion")
 TABLES = ("gate", "overlap")
@@ -196,6 +196,10 @@ class Card:
         return (squares * channel_current(entry, vgs, vds, self.temperature, self.vddh, self.vds_low, vsb)
                 + width * floor(entry, vds - vgs, vds, vsb, (self.vds_low, *self.vds_middle, self.vddh), self.body_bias))
 
+    def tunnelling(self, kind, length, finger, fingers=1):
+        """Gate current in A of an on device at |Vgs| of VDDH with source and drain together."""
+        return self.entry(kind, length, finger)["tunnelling"] * finger * length * 1e-12 * fingers
+
     def gate_capacitance(self, kind, length, finger, vgs, vds, fingers=1):
         """Intrinsic gate capacitance in F at bias, without overlap."""
         entry = self.entry(kind, length, finger)
@@ -271,6 +275,8 @@ def check_entry(entry, name, card):
     for field in POSITIVE:
         if entry[field] <= 0:
             raise ValueError(f"{name}: {field} must be positive")
+    if entry["tunnelling"] < 0:
+        raise ValueError(f"{name}: tunnelling is below 0")
     lists = {"floor_middle": len(card.vds_middle), "junction_leakage": len(card.vds_middle) + 2 + len(card.body_bias)}
     for field, count in lists.items():
         values = entry[field]

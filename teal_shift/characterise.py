@@ -54,7 +54,7 @@ SEARCH_STEPS = 60
 CAPACITANCE_BIAS = (0.0, 0.2, 0.35, 0.4, 0.6, 0.8, 1.0, 1.2)
 # PSP's own figures saved with each sweep: the channel current alone, which the drain current exceeds by
 # the leakage floor, the drain junction's current and the capacitances
-OPVARS = ("ids", "ijd", "cgg", "cgdol", "cjd")
+OPVARS = ("ids", "ijd", "cgg", "cgdol", "cjd", "igs", "igd")
 
 # the cell that drives IN on VDDL and loads OUT on VDDH at the rated conditions
 RATED_CELL = "sg13g2_inv_1"
@@ -456,6 +456,14 @@ def fit_junction(fits):
     return area, perimeter
 
 
+def tunnelling(saved, area):
+    """Gate current per drawn area in A/m2 with the channel on: gate to source and drain at Vgs of VDDH and
+    the low Vds. An on device in a held state carries it from the supply that holds its source and drain
+    to the node that drives its gate."""
+    top = step(VDDH)
+    return abs(saved["igs"][top] + saved["igd"][top]) / area
+
+
 def fit_corner(folder, process, temperature, kit_folder):
     """The card of one process corner at one temperature, from the sweeps in its run folder."""
     sweeps = {bias: read_sweep(Path(folder) / sweep_name(temperature, *bias), kit_folder) for bias in SWEEPS}
@@ -476,6 +484,7 @@ def fit_corner(folder, process, temperature, kit_folder):
             entry = fit_current(gate, currents, psp, finger / length, finger * 1e-6, temperature)
             entry["gate"] = table(capacitance_high["cgg"], capacitance_low["cgg"], finger * length * 1e-12)
             entry["overlap"] = table(capacitance_high["cgdol"], capacitance_low["cgdol"], finger * 1e-6)
+            entry["tunnelling"] = tunnelling(capacitance_low, finger * length * 1e-12)
             lengths.setdefault(cards.key(length), {})[cards.key(finger)] = entry
             if (kind, length, finger) in regular:
                 junction[VDDH].append((finger, capacitance_high["cjd"][step(0.0)]))

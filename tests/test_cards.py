@@ -26,7 +26,7 @@ def made_up(entry_fields, temperature=27.0):
     fields say otherwise, DIBL is a straight line and the slope factor the same at every Vds."""
     entry = {"vth": 0.4, "n": 1.4, "n_low": 1.4, "i0": 1e-7, "dibl": 0.0, "knee": STRAIGHT, "dibl_body": 0.0, "body": 0.2,
              "surface": 0.8, "depletion": 0.1, "ispec": 1e-6, "mobility": 0.0, "saturation": 0.0, "floor_low": 0.0,
-             "floor_middle": [0.0, 0.0], "floor_high": 0.0, "junction_leakage": [0.0] * 6} | entry_fields
+             "floor_middle": [0.0, 0.0], "floor_high": 0.0, "junction_leakage": [0.0] * 6, "tunnelling": 0.0} | entry_fields
     return cards.Card(corner="made-up", process="tt", temperature=temperature, vds_low=0.05, vddh=1.2,
                       devices={"nmos": {"lengths": {"0.13": {"0.15": entry}}, "junction": {"area": [0, 0], "perimeter": [0, 0]}}},
                       vds_middle=(0.2, 0.65), body_bias=(0.6, 1.2))
@@ -238,6 +238,9 @@ def good_text():
     (lambda text: text.replace('"junction_leakage": [', '"junction_leakage": [-1e-9, ', 1), "junction_leakage is not a list of 6"),
     (lambda text: text.replace('"vds_middle": [0.2, 0.65]', '"vds_middle": [0.65, 0.2]', 1), "do not rise"),
     (lambda text: text.replace('"body_bias": [0.6, 1.2],', '', 1), "garbled: 'body_bias'"),
+    (lambda text: text.replace('"tunnelling": ', '"former_tunnelling": ', 1), "garbled: 'tunnelling'"),
+    (lambda text: text.replace('"tunnelling": ', '"tunnelling": "x", "former_tunnelling": ', 1), "tunnelling is not a number"),
+    (lambda text: text.replace('"tunnelling": ', '"tunnelling": -1e-3, "former_tunnelling": ', 1), "tunnelling is below 0"),
 ])
 def test_garbled_card_fails(tmp_path, change, message):
     path = tmp_path / "tt27.json"

@@ -161,6 +161,30 @@ def test_enable_with_its_source_raised(process, tmp_path):
     assert cards.worst_ratio(pairs)[0] <= cards.AGREEMENT, pairs
 
 
+TUNNELLING = [("nmos", 0.13, 0.15), ("nmos", 0.13, 0.6), ("nmos", 0.5, 0.3), ("pmos", 0.13, 0.3), ("pmos", 0.13, 1.2),
+              ("pmos", 0.5, 0.6)]
+
+
+@pytest.mark.parametrize("process", ["tt", "ss"])
+def test_gate_current_of_an_on_device(process, tmp_path):
+    """The current of the gate source into a device with VDDH on its gate and source, drain and body at 0 V,
+    against the card's tunnelling. The card takes it from the sweep at the low Vds, so this holds both the
+    bias and the area scaling."""
+    lines = [f"* gate current, process {process}", f".lib cornerMOSlv.lib mos_{process}", ".option reltol=1e-6 abstol=1e-18"]
+    for index, (kind, length, finger) in enumerate(TUNNELLING):
+        sign = 1 if kind == "nmos" else -1
+        lines += [f"Vg{index} g{index} 0 {sign * 1.2}", f"X{index} 0 g{index} 0 0 {KINDS[kind]} w={finger}u l={length}u ng=1"]
+    lines += [".control", "op"] + [f'echo "gate{index} = $&i(vg{index})"' for index in range(len(TUNNELLING))]
+    lines += [".endc", ".end"]
+    figures = ngspice("\n".join(lines) + "\n", tmp_path)
+    model = card(f"{process}27")
+    pairs = [(model.tunnelling(kind, length, finger), abs(figures[f"gate{index}"]))
+             for index, (kind, length, finger) in enumerate(TUNNELLING)]
+    for (predicted, value), device in zip(pairs, TUNNELLING):
+        print(f"{process} {device}: card {predicted:.4g} A, ngspice {value:.4g} A")
+    assert cards.worst_ratio(pairs)[0] <= cards.AGREEMENT, pairs
+
+
 # second methods
 
 def second_method_deck():

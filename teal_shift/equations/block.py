@@ -103,6 +103,14 @@ class Block:
         device = self.devices[name]
         return self.derate_of(device.kind, device.length, device.finger, device.fingers)
 
+    def tunnelling(self, name):
+        """Gate current in A of a device of the block that is fully on, with source and drain together."""
+        device = self.devices[name]
+        return self.card.tunnelling(device.kind, device.length, device.finger, device.fingers)
+
+    def rated_tunnelling(self, kind):
+        return self.card.tunnelling(kind, *self.rated[kind])
+
     def rated_derate(self, kind):
         if not self.mismatch:
             return 1.0

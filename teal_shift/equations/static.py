@@ -8,7 +8,9 @@ current meets the reset device's on the floating output. Right after an edge the
 still settling: its diode climbs back towards VDDH from where the edge left it, and its mirror goes on
 charging the floating output, so the static bench, which reads a state 15 us after its edge, sees more
 than the settled state. The latch, the enable inverters and the output inverter each leak through their
-off device at VDDH, and the input inverter through its off device at VDDL.
+off device at VDDH, and the input inverter through its off device at VDDL. The devices that are fully on
+at VDDH carry gate current besides, from the supply that holds their source and drain, or from the node
+that the supply holds at their gate, and so does the rated load's nMOS while OUT is high.
 """
 
 from dataclasses import dataclass
@@ -17,6 +19,8 @@ from . import delay
 from .delay import FALL, RISE, bisect_level, leakage_bias, series
 from .waves import integrate
 
+# devices with VDDH across their gate oxide and the channel on, with IN held high and held low
+FULLY_ON = {True: ("MP5", "MP6", "MPO", "MPF", "MN10", "MNR"), False: ("MP7", "MP8", "MPR", "MN9", "MNF", "MNO")}
 # the static bench holds each state for 20 us and reads the last 5 us
 SETTLE = 15e-6
 WINDOW = 5e-6
@@ -107,7 +111,10 @@ def held(block, conditions, high, edge=None, settle=SETTLE, window=WINDOW):
                  + series(block.current("MP5", 0.0, vddh), block.current("MP6", vddh - floating, vddh)))
         gates = block.current("MNR", 0.0, vddh) + block.current("MPF", 0.0, vddh) + block.current("MPO", 0.0, vddh)
         low = block.current("MNI", 0.0, vddl)
-    return Held(high=amplifiers + latch + gates, low=low)
+    tunnelling = sum(block.tunnelling(name) for name in FULLY_ON[high])
+    if high:
+        tunnelling += block.rated_tunnelling("nmos")
+    return Held(high=amplifiers + latch + gates + tunnelling, low=low)
 
 
 def static_current(block, conditions, edges=None):

@@ -1,0 +1,90 @@
+# Equations
+
+`teal_shift.equations` predicts the delay, the energy per transition, the static current and the minimum VDDL of a sizing of `level_shifter`, from the device cards (`doc/devices.md`) and the wiring of each net. The sizer uses it to choose sizes, and the report puts every prediction beside the ngspice run it is held against (`reports/predictions.md`, written by `make predictions`).
+
+## Node capacitance
+
+The capacitance of a net is the sum of three parts. The devices on the net add their intrinsic gate capacitance, overlaps and drain or source junctions from the card, each at the middle of the net's swing. The wiring adds its capacitance from the last extraction of the same layout (`signoff extract`), or, before a layout exists, an estimate from the wire lengths that the layout script writes beside the GDS. On the first cut the wiring is 25 fF in all, and it doubles the delay and the energy against the schematic (review finding B5), so predictions are only compared with the extracted block.
+
+An overlap between two nets counts twice where the other net moves the opposite way at the same time, as Miller capacitance. IN and INB, QB and OUT are such pairs. Where two nets are integrated together, their coupling (overlaps and extracted wiring between them) enters the nodal capacitance matrix instead.
+
+## Delay
+
+The delay is taken from IN at VDDL/2 to OUT at VDDH/2 for each edge, as the transition bench measures it. The edge is followed stage by stage, and each stage is a small set of node equations C dV/dt = I, integrated in time with the card's all-region currents.
+
+| Stage | Nodes | What drives them |
+|---|---|---|
+| Input edge | IN | The rated driver, one sg13g2_inv_1 on VDDL, into the block's input |
+| Input inverter | INB | MNI and MPI, with IN from the stage before |
+| Reset path | VF on a rise, VR on a fall | MN6 (MN3) discharges the other amplifier's output from where its own edge left it |
+| Amplifier and latch | A1, XR, VR, Q, QB on a rise, A2, XF, VF, Q, QB on a fall | The input device pulls A and X down from their leakage bias, the diode mirrors the current, the mirror device charges its output against the reset device, and the latch flips |
+| Output | OUT | MNO and MPO into one sg13g2_inv_1 and 10 fF of wire |
+
+The amplifier follows equations 3.1 to 3.7 of "Study on Low-Voltage CMOS Integrated Circuit Technology for IoT Edge Node Devices", section 3.3.4. With a constant input current, no reset device and no latch, the stage reduces to equation 3.5: the mirror's output current lags the input current with the time constant Cp1/gmp1 of equation 3.2, and VR integrates it on Cp2. The stage adds what the thesis leaves out and what the review found to matter (finding R3). Cp1 and Cp2 hold the gate capacitance of the mirror and of MN8 and MP8. XR and A1 start from their leakage bias, about 1 V, and swing down on the input current before the mirror conducts. MN3 fights VR until INB has fallen.
+
+The latch is integrated together with the amplifier. Near its threshold the falling latch node pulls the amplifier output back through their coupling (the overlaps of MN8 and MP8 and the wiring between VR and QB), so VR stalls while QB falls slowly against MP7 and MP8. At ss and VDDL 0.4 V this stall is a third of the delay of the narrow-pair variant, and it carries most of the energy.
+
+On a rise OUT follows QB as soon as MN8 wins. On a fall QB can only rise through MP8 once MN3 has reset VR, so the later of the amplifier path and the reset path sets the latch, as the architecture asks.
+
+Each edge reports the time of INB at VDDL/2, of the amplifier output at VDDH/4 (below the latch threshold, so the amplifier's share), of the reset path at a tenth of VDDH, of QB at VDDH/2 and of OUT at VDDH/2.
+
+### Mismatch derate
+
+With the derate, every current that VDDL drives in the direction of the edge is multiplied by exp(-2.5 sigma_Vth / (n VT)). sigma_Vth is read from the kit's matching data as the threshold coefficient over the square root of the device's gate area. At ss and 27 C this is 0.35 for the 0.6/0.13 input pair and 0.68 for MPI. The sizer holds the derated delay at ss and VDDL 0.4 V to two thirds of the budget.
+
+## Energy
+
+The energy per transition is what the block and its load inverter draw from VDDH and VDDL over the half period after an input edge. It is summed along the waves of the delay model.
+
+| Term | Charge |
+|---|---|
+| Amplifier | Diode and mirror currents until the latch has flipped |
+| Latch | The pull-up currents of both latch nodes over the same time, which hold the charge of the node that rises and the contention while the other is pulled down |
+| Switched | The enable that rises, the diode back to its settled level, the other amplifier's tail up to its leakage bias, and OUT with its load on a rise |
+| Through | Output inverter and load inverter while their inputs move |
+| Leakage | The settled static current over the rest of the half period |
+| VDDL | The input inverter's through current, and the charge of INB on a fall |
+
+At ss the latch term is most of the energy, because the slow amplifier output keeps MP7 and MP8 (MP5 and MP6) on while MN8 (MN7) pulls down. This is review finding R9: energy is worst at ss, not at the leakiest corner, so it is evaluated at every corner.
+
+## Static current
+
+In a held state one amplifier is disabled and the other has its input device off. The static current sums, per state, the leakage of the enabled amplifier's input device through its diode and the copy of it that the mirror draws into the held output, the disabled amplifier's diode and mirror, the off devices of the latch, the enable inverters and the output inverter at VDDH, and the off device of the input inverter at VDDL. Each device is taken at its own Vds, so DIBL enters through the card.
+
+The static bench reads the low state from the operating point and the high state 15 us to 20 us after a rising edge. The disabled amplifier is then still settling, so for that state its diode and its floating output are integrated from where the edge left them, and their current is averaged over the bench's window.
+
+## Minimum VDDL
+
+The minimum VDDL is the lowest VDDL at which both edges convert within half a period, from the drive edge until OUT is within a tenth of VDDH of its new rail, as the convert bench judges them, and the input inverter's gain (equation 4.5 with DIBL) stays above one. It is found by bisection over a fixed number of steps.
+
+## Inverter transfer and gain
+
+Equation 4.3 of the thesis, solved for Vout by bisection, gives the transfer curve of an inverter in weak inversion, and equations 4.4 and 4.5 its gain and maximum gain. The two device types have different slope factors in the cards, so the thesis's eta is their harmonic mean, which leaves the equations unchanged when the two are equal. DIBL enters as the card's threshold shift with Vds, which adds the two DIBL coefficients over n to the gain's denominator. Without it, equation 4.5 predicts a gain of about 675 for the block's input inverter at ss and 0.35 V, where ngspice gives about 32.
+
+## Rival
+
+The rival `cross_coupled` flips only if its nMOS pull-down with the gate at VDDL out-pulls the cross-coupled pMOS at full gate drive. `teal_shift.equations.rival` gives the ratio of the two currents at VDDH/2 and the node voltage at which they balance, at every corner, and picks the weakest.
+
+## Worst corner
+
+`teal-shift predict` evaluates every figure at every card corner and names the worst, where a larger value is worse for every figure. `reports/predictions.md` holds that table for the first cut.
+
+## How the predictions are held
+
+Each kind of prediction is compared with ngspice at one point where the current's log-slope is straight, and held within a factor of 1.33, below the specification's 1.5, so that a factor of 2 either way leaves the band. Voltages are compared through the current or time they imply, and also within n VT ln 1.5 as voltages.
+
+| Kind | Comparison point | Reference |
+|---|---|---|
+| Transfer curve, switching point | MNI/MPI and an inverter at the output inverter's sizes, ss, 27 C, VDD 0.35 V | DC sweep |
+| Gain, maximum gain | Same | Slope of the DC sweep |
+| Delay, energy | Extracted first cut, ss, 27 C, VDDL 0.4 V | Transient with the rated driver and load |
+| Delay, second point | The first cut with the input pair at 0.15/0.13, laid out and extracted the same way, ss, 27 C, VDDL 0.4 V | Same |
+| Static current | Extracted first cut, tt, 27 C, VDDL 0.4 V | Held low from the operating point, then high |
+| Minimum VDDL | Extracted first cut, ss, 27 C | Bisection with the convert bench |
+| Mismatch derate | Single devices at tt and ss | Monte Carlo of the kit's mismatch models |
+| Wiring estimate | First cut | Its extraction |
+| Rival | nMOS 9.6/0.13 in 8 fingers against pMOS 0.15/1, tt | DC sweep of VDDL |
+
+The second delay point exists because on the first cut the input pair's term is only about 28 % of the fall at ss and 0.35 V, so a factor of 2 in that term alone would move the prediction by 1.28 and stay inside the band (review finding B9). There the pair sets the delay, and the amplifier term alone gets its own patches.
+
+For each kind, two patches under `tests/faults/` scale the model by 2 and by 0.5. The tests apply each to a copy of the package, and the same comparison must then fail. A comparison that does not reach 1.33 stays in its test as a listed miss with the factor reached, and `reports/predictions.md` shows it.

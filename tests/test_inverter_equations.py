@@ -32,10 +32,8 @@ INVERTERS = {
 CURVE = (0.9, 0.75, 0.5, 0.25, 0.1)
 GAIN = ("maximum gain", "gain at switching point")
 
-# Listed misses: (inverter, figure). The card's DIBL is one straight line between Vds of 50 mV and 1.2 V,
-# while the short nMOS in PSP moves its threshold faster near Vds = VDD/2 than on average, so the predicted
-# output conductance is too small and the gain too large. MNO/MPO reaches 1.334 on both gain figures.
-MISSES = {("MNO/MPO", "maximum gain"), ("MNO/MPO", "gain at switching point")}
+# listed misses, as (inverter, figure)
+MISSES = set()
 
 
 def model(name, corner=CORNER):

@@ -23,11 +23,8 @@ PULL_UP = Size(0.15, 1.0)
 # comparison points, as shares of VDDH on the simulated node
 NODES = (0.75, 0.5, 0.25)
 
-# Listed misses. The card's DIBL is one straight line between Vds of 50 mV and 1.2 V, while the short nMOS in
-# PSP lowers its threshold faster at low Vds, so between the two sweeps the card's nMOS current falls short
-# of ngspice's. With the node at VDDH/2 the implied ratio reaches 1.47, and the crossing VDDL comes out
-# 15.5 mV high against a band of 14.7 mV.
-MISSES = {"node at 0.5 VDDH", "crossing VDDL"}
+# listed misses, by figure
+MISSES = set()
 
 
 def card(corner="tt27"):

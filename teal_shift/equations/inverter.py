@@ -57,12 +57,19 @@ class Branch:
     dibl: float = 0.0
 
 
-def branch(card, kind, size):
+def branch(card, kind, size, supply):
+    """The device as equation 4.2 sees it, taken from the card at half the supply, where the inverter
+    switches. The card's threshold bends with Vds towards a knee, so it is replaced here by its tangent
+    there: the local DIBL and the threshold that the tangent reaches at Vds = 0."""
     length, finger, fingers = shape(kind, size)
     entry = card.entry(kind, length, finger)
-    # the card holds Vth at Vds = VDDH
-    return Branch(prefactor=entry["i0"] * finger / length * fingers, threshold=entry["vth"] + entry["dibl"] * card.vddh,
-                  slope=entry["n"], dibl=entry["dibl"])
+    middle = supply / 2
+    slope = cards.slope(entry, middle, card.vds_low, card.vddh)
+    # the card scales its DIBL shift by the slope factor over n, so that it moves log current as measured
+    scale = slope / entry["n"]
+    threshold = entry["vth"] + scale * cards.dibl_shift(entry, middle, card.vds_low, card.vddh)
+    dibl = scale * cards.dibl_slope(entry, middle, card.vds_low, card.vddh)
+    return Branch(prefactor=entry["i0"] * finger / length * fingers, threshold=threshold + dibl * middle, slope=slope, dibl=dibl)
 
 
 def one_minus_exp(x):
@@ -151,5 +158,6 @@ class Inverter:
 def inverter(card, pull_down, pull_up, supply):
     """The inverter of sizes.Size `pull_down` (nMOS) and `pull_up` (pMOS) on `supply` volts, at the card's
     corner and temperature."""
-    return Inverter(branch(card, "nmos", pull_down), branch(card, "pmos", pull_up), supply,
+    supply = number(supply, "supply")
+    return Inverter(branch(card, "nmos", pull_down, supply), branch(card, "pmos", pull_up, supply), supply,
                     cards.thermal_voltage(card.temperature))

@@ -170,33 +170,51 @@ PATCHES = [
     ("energy_doubled.patch", "energy"), ("energy_halved.patch", "energy"),
     ("static_doubled.patch", "static"), ("static_halved.patch", "static"),
     ("amplifier_doubled.patch", "narrow delay"), ("amplifier_halved.patch", "narrow delay"),
+    ("minimum_doubled.patch", "minimum"), ("minimum_halved.patch", "minimum"),
 ]
 
 
-@pytest.mark.parametrize("patch,kind", PATCHES)
-def test_planted_bug_leaves_the_band(patch, kind, simulated, narrow, tmp_path):
+@pytest.fixture(scope="module")
+def planted(simulated, narrow, tmp_path_factory):
+    """The predictions of every planted bug, two patched copies at a time."""
+    folder = tmp_path_factory.mktemp("planted")
+    least = simulated_minimum(simulated)
+
+    def run(patch, kind):
+        place = folder / patch.removesuffix(".patch")
+        place.mkdir()
+        if kind == "minimum":
+            return patched_minimum_time(least, patch, place)
+        run_name = FIGURES[kind][0]
+        sizes_path, netlist = (NARROW, narrow) if run_name == "narrow" else (SIZES, built("build/extracted/level_shifter.spice"))
+        return patched(patch, place, sizes_path, netlist, *(STATIC_POINT if run_name == "static" else DELAY_POINT))
+
+    with ThreadPoolExecutor(2) as pool:
+        futures = {patch: pool.submit(run, patch, kind) for patch, kind in PATCHES}
+        return {patch: future.result() for patch, future in futures.items()}
+
+
+@pytest.mark.parametrize("patch,kind", [item for item in PATCHES if item[1] != "minimum"])
+def test_planted_bug_leaves_the_band(patch, kind, simulated, planted):
     run, names, _, _ = FIGURES[kind]
-    sizes_path, netlist = (NARROW, narrow) if run == "narrow" else (SIZES, built("build/extracted/level_shifter.spice"))
-    point = STATIC_POINT if run == "static" else DELAY_POINT
-    values = patched(patch, tmp_path, sizes_path, netlist, *point)
     inside = [name for name in names if f"{kind} {name}" not in MISSES
-              and factor(values[name], simulated[run][SIMULATED_NAMES[name]]) <= AGREEMENT]
+              and factor(planted[patch][name], simulated[run][SIMULATED_NAMES[name]]) <= AGREEMENT]
     assert not inside, f"{patch} leaves {inside} within {AGREEMENT}"
 
 
 @pytest.mark.parametrize("patch", ["minimum_doubled.patch", "minimum_halved.patch"])
-def test_planted_minimum_bug_leaves_the_band(patch, simulated, tmp_path):
-    least = simulated_minimum(simulated)
-    time, predicted_least = patched_minimum_time(least, patch, tmp_path)
+def test_planted_minimum_bug_leaves_the_band(patch, simulated, planted):
+    time, predicted_least = planted[patch]
     assert factor(time, 10e-6 / 2) > AGREEMENT
-    assert abs(predicted_least - least) > voltage_band(MINIMUM_CORNER)
+    assert abs(predicted_least - simulated_minimum(simulated)) > voltage_band(MINIMUM_CORNER)
 
 
-def test_amplifier_patch_moves_the_amplifier_term(narrow, predicted, tmp_path):
-    """At the narrow point the amplifier path sets the delay, so doubling its term nearly doubles the delay."""
-    values = patched("amplifier_doubled.patch", tmp_path, NARROW, narrow, *DELAY_POINT)
+def test_amplifier_patch_moves_the_amplifier_term(predicted, planted):
+    """Halving the input device's current doubles the time the amplifier spends on A, X and its output, while
+    the input edge before it stays as it was, so the amplifier's term grows by 1.5 to 2 times."""
     for edge in ("rise", "fall"):
-        assert values[f"amplifier_{edge}"] > 1.9 * predicted["narrow"][f"amplifier_{edge}"]
+        growth = planted["amplifier_doubled.patch"][f"amplifier_{edge}"] / predicted["narrow"][f"amplifier_{edge}"]
+        assert 1.5 < growth <= 2.05, f"{edge}: the amplifier term grew {growth:.3f} times"
 
 
 # worst corner

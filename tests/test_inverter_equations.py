@@ -247,7 +247,7 @@ def test_inverter_holds_ngspice(name, simulated, predictions):
     for figure, factor in factors(name, prediction, figures).items():
         print(f"{name} at {CORNER}, VDD {VDD} V, {figure}: predicted {pairs[figure][0]:.5g}, "
               f"simulated {pairs[figure][1]:.5g}, factor {factor:.3f}")
-        kind = "inverter transfer" if "point" in figure or "curve" in figure else "inverter gain"
+        kind = "inverter gain" if figure in GAIN else "inverter transfer"
         unit = "" if kind == "inverter gain" else "V"
         predictions(f"{kind}, {figure}", f"{name} {INVERTERS[name][0].w:g}/{INVERTERS[name][0].l:g} and "
                     f"{INVERTERS[name][1].w:g}/{INVERTERS[name][1].l:g}, {CORNER}, VDD {VDD} V",

@@ -1,14 +1,16 @@
 """Minimum VDDL: the lowest VDDL at which both edges convert within half a period, as the convert bench
 judges them, and the input inverter still has a gain above one."""
 
+import math
 from dataclasses import dataclass, replace
 
 from .. import sizes
 from ..errors import InputError
 from . import delay, inverter
 
-# bisection steps, which close a 0.5 V bracket to about 0.1 mV
+# search steps, and the bracket at which the search stops, in V
 STEPS = 12
+TOLERANCE = 0.5e-3
 
 
 @dataclass(frozen=True)
@@ -34,30 +36,48 @@ def input_gain(block, conditions):
     return inverter.inverter(block.card, pull_down, pull_up, conditions.vddl).maximum_gain()
 
 
-def converts(block, conditions):
-    """Conversion time in s where the block converts within half a period at this VDDL, else None."""
-    if input_gain(block, conditions) <= 1:
-        return None
-    time = conversion_time(block, conditions)
-    return time if time <= conditions.period / 2 else None
+def minimum_vddl(block, conditions, low, high, steps=STEPS, tolerance=TOLERANCE):
+    """The least VDDL between low and high at which the block converts. The block must convert at `high`;
+    one that converts at `low` as well gives `low`.
 
-
-def minimum_vddl(block, conditions, low, high, steps=STEPS):
-    """Bisection for the least VDDL between low and high at which the block converts. The block must
-    convert at `high`; one that converts at `low` as well gives `low`."""
+    The log of the conversion time falls almost linearly with VDDL in weak inversion, so the search is
+    regula falsi on it, with the Illinois step that halves the weight of an end that stays put. Where the
+    block does not convert at all within the period, the time is infinite and the search bisects."""
     if not 0 < low < high:
         raise InputError(f"the VDDL bracket {low} to {high} V is not an interval above 0 V")
-    top = converts(block, replace(conditions, vddl=high))
-    if top is None:
+    half = conditions.period / 2
+
+    def excess(vddl):
+        at = replace(conditions, vddl=vddl)
+        if input_gain(block, at) <= 1:
+            return math.inf, None
+        time = conversion_time(block, at)
+        return (math.log(time / half) if math.isfinite(time) else math.inf), time
+
+    top, top_time = excess(high)
+    if top > 0:
         raise InputError(f"the block does not convert at the top of the bracket, {high} V")
-    bottom = converts(block, replace(conditions, vddl=low))
-    if bottom is not None:
-        return Minimum(low, low, bottom)
+    bottom, bottom_time = excess(low)
+    if bottom <= 0:
+        return Minimum(low, low, bottom_time)
+    kept = None
     for _ in range(steps):
-        middle = (low + high) / 2
-        time = converts(block, replace(conditions, vddl=middle))
-        if time is None:
-            low = middle
+        if high - low <= tolerance:
+            break
+        if math.isfinite(bottom):
+            middle = high - top * (high - low) / (top - bottom)
+            middle = min(max(middle, low + tolerance / 2), high - tolerance / 2)
         else:
-            high, top = middle, time
-    return Minimum(high, low, top)
+            middle = (low + high) / 2
+        value, time = excess(middle)
+        if value > 0:
+            low, bottom = middle, value
+            if kept == "low":
+                top /= 2
+            kept = "low"
+        else:
+            high, top, top_time = middle, value, time
+            if kept == "high" and math.isfinite(bottom):
+                bottom /= 2
+            kept = "high"
+    return Minimum(high, low, top_time)

@@ -55,6 +55,10 @@ The floor is what the drain carries at Vgs of 0 V above PSP's own channel curren
 
 Earlier cards took the floor above the card's own channel. That difference holds the channel's error at Vgs of 0 V, a quarter of the channel for the 0.74/0.13 um nMOS at ss and 50 mV, and body bias does not scale it down with the channel. With 0.65 V of bias it put the 1.2/0.13 um nMOS at tt, Vgs 0 V and Vds 50 mV at 4.3 times ngspice. The slope n_low now carries that error in the channel itself.
 
+### Gate current of an on device
+
+A device that is fully on carries gate current from its source and drain to its gate, which is not part of its drain current. In each held state of the block six devices sit like this with VDDH across the oxide, and the static current has to count their gate current. The card holds it as `tunnelling`, the sum of PSP's igs and igd at Vgs of VDDH and Vds of 50 mV per drawn gate area, and `card.tunnelling(kind, length, finger, fingers=1)` gives it for a device.
+
 ### Fitting order
 
 The terms are fitted in this order from the sweeps of each device:
@@ -173,6 +177,8 @@ The comparisons with ngspice use an operating-point deck of their own, in which 
 | Weak-inversion limit, DIBL, knee, n_low, body effect in weak and strong inversion, growth of DIBL with body bias, strong inversion and the floor against hand calculation | `tests/test_cards.py` | within 0.3 % |
 | A body bias below 0 V or not a number, and a card whose knee, n_low, dibl_body, body, surface, depletion, floor or junction list is missing, not a number, or not positive where it must be | same | fails |
 | The inverter's entries at every corner, each for its own type, with a current per width at Vgs 0.35 V between those of the grid's fingers either side | same | present, and between them at all five corners |
+| Gate current of an on device, Vgs 1.2 V with source, drain and body at 0 V, nMOS 0.15/0.13, 0.6/0.13 and 0.3/0.5, pMOS 0.3/0.13, 1.2/0.13 and 0.6/0.5, tt and ss | `tests/test_devices.py` | within 1.33 |
+| A card whose tunnelling is missing, not a number or below 0 | `tests/test_cards.py` | fails |
 
 Before the knee and the body term, the same comparisons at the middle Vds reached 1.432 (the 1.2/0.13 nMOS at tt, Vgs 0.35 V, Vds 0.65 V), with 8 points outside the band at tt and 6 at ss. With body bias the cards, which had no body term, were up to 31.5 times off, with 356 to 363 points outside per type and corner.
 

@@ -26,7 +26,7 @@ The plan of the block went through one review before any design work, which hunt
      - Device cards without gate capacitance, and a delay model without the large-signal start of XR and A1, make the amplifier look 1.5 to 5.6 times faster than it is.
      - serious
      - Cards carry gate capacitance per area at bias, and the delay model integrates the swing of XR and A1 from leakage bias.
-     - The cards' half (``data/devices``, ``doc/devices.md``): gate capacitance per area at bias, held against the kit's oxide thickness in ``tests/test_devices.py``. Planned: the delay comparison in pytest within 1.33, with its two scaling patches, with the equations.
+     - The cards' half (``data/devices``, ``doc/devices.md``): gate capacitance per area at bias, held against the kit's oxide thickness in ``tests/test_devices.py``. The equations' half (``doc/equations.md``): the delay of both edges on the extracted first cut at ss and VDDL 0.4 V, and on the narrow-pair variant, within 1.33 of ngspice in ``tests/test_equations.py``, with the patches ``delay_doubled``, ``delay_halved``, ``amplifier_doubled`` and ``amplifier_halved``. XR and A1 start from where their diode has climbed back to in a period, not from their leakage bias, which the comparison showed to matter.
    * - R4
      - One subthreshold exponential, used above threshold and at zero gate voltage, is off by a factor of 2 to 2.6 in leakage and meaningless at 1.2 V.
      - serious
@@ -36,12 +36,12 @@ The plan of the block went through one review before any design work, which hunt
      - The delay is set by the input edge, INB and the resets, which the sizer does not size, and at ss and -40 C conversion at 0.35 V does not fit in half a period.
      - serious
      - Input edge and reset path become model terms, MNI/MPI and MN3/MN6 sizer variables, VDDL-driven currents carry a mismatch derate, and the crossing study runs ss at -40 C.
-     - Planned: the delay test with the driver. The crossing study (``reports/crossing.md``) shows the first cut missing at ss and -40 C with two of four half-periods wrong at 0.35 V, which stands in ``signoff/pending``.
+     - The delay comparison in ``tests/test_equations.py`` takes the rated driver, MNI/MPI, both resets and the latch as stages of its own, and the mismatch derate is read from the kit's matching data (``tests/test_mismatch.py``, against a Monte Carlo of single devices). The crossing study (``reports/crossing.md``) shows the first cut missing at ss and -40 C with two of four half-periods wrong at 0.35 V, which stands in ``signoff/pending`` for the sizer.
    * - R6
      - A factor-of-2 patch applied one way need not leave a band of 1.5, and voltage predictions barely move under it.
      - serious
      - Two patches per prediction (2 and 0.5), each kind held within 1.33, and voltages compared through the current or time they imply.
-     - Planned: the patches under ``tests/faults/`` with the equations.
+     - Two patches for each kind of prediction under ``tests/faults/`` (transfer, gain, delay, amplifier, energy, static current, minimum VDDL, mismatch, wiring, rival), each applied to a copy of the package by its test, and each comparison then fails. Every kind is held within 1.33 at its point (``reports/predictions.md``). The switching point and the minimum VDDL are compared through the current ratio and the conversion time they imply, and also within n VT ln 1.5 as voltages.
    * - R7
      - Faults that re-run the 120-run mismatch row, and a fixed transient step, break the CI budget.
      - serious
@@ -56,7 +56,7 @@ The plan of the block went through one review before any design work, which hunt
      - Energy is judged at the leakiest corner, while contention makes ss the worst, and the cold crossing can miss 1 pJ.
      - minor at 27 C
      - Energy is evaluated at every corner through the worst-case helpers, and MN3/MN6 are sized for energy as well as delay.
-     - Planned: the energy comparison at ss, and the crossing study.
+     - The energy comparison of both edges at ss and VDDL 0.4 V in ``tests/test_equations.py``, with ``energy_doubled`` and ``energy_halved``, and ``teal-shift predict`` at every corner (``reports/predictions.md``). The latch's contention is most of the energy at ss, because the slow amplifier output keeps the pull-up on while the pull-down works. The crossing study at the cold corners is planned with the transition bench.
    * - C1
      - Second review: the collapse rule can hold on currents at Vds of 1.2 V while MN3, holding VR near 0 V, sinks far less through DIBL, so VR settles high at 85 C.
      - serious
@@ -67,3 +67,13 @@ The plan of the block went through one review before any design work, which hunt
      - serious
      - Each length is characterised at finger widths of 0.15, 0.3, 0.6 and 1.2 um, every term of the card is per finger width, and a card refuses a finger width it was not fitted for.
      - ``tests/test_devices.py``: the card tests at every finger width, and kit instances of 1, 2, 4 and 8 fingers against the card at ss (61.5, 42.2, 27.3 and 27.0 nA against 63.5, 43.3, 27.8 and 27.2 nA). ``tests/test_cards.py`` refuses finger widths of 0.45 and 0.075 um.
+   * - B5
+     - Bench review: the extracted first cut has 25 fF of wiring, and at ss and VDDL 0.4 V its delay and energy are about twice the schematic's, so equations held only against the schematic are off by the factor that must fail.
+     - serious
+     - Every node capacitance adds the net's wiring from the last extraction of the same layout (``teal_shift.equations.wiring``), or, before a layout exists, an estimate from the wire lengths that the layout script writes beside the GDS. The coupling between nets that are integrated together enters a capacitance matrix. Predictions are compared with the extracted block only.
+     - ``tests/test_wiring.py``: the per-net sums against signoff's wiring figure, and the estimate against the extraction within 1.33 in total, with A1, A2, P5 and P7 as listed misses. ``tests/test_equations.py`` compares delay, energy, static current and minimum VDDL on the extracted first cut.
+   * - B9
+     - Sizer review: on the first cut the input pair's term is only part of the fall at ss and 0.35 V, so a factor of 2 in it alone stays inside the band, while it decides the W/8 verdict.
+     - serious
+     - A second delay comparison point, the first cut with the input pair at 0.15/0.13 (``tests/cases/narrow_pair.sizes.toml``), laid out and extracted by the test like the block, where the pair sets the delay. There the amplifier term alone gets patches of 2 and 0.5, on the input device's current.
+     - ``tests/test_equations.py``: the narrow-pair delay within 1.33 for both edges, ``amplifier_doubled`` and ``amplifier_halved`` failing it, and the amplifier term growing by 1.5 to 2 times under ``amplifier_doubled``.

@@ -4,7 +4,7 @@
 
 ## Node capacitance
 
-The capacitance of a net is the sum of three parts. The devices on the net add their intrinsic gate capacitance, overlaps and drain or source junctions from the card, each at the middle of the net's swing. The wiring adds its capacitance from the last extraction of the same layout (`signoff extract`), or, before a layout exists, an estimate from the wire lengths that the layout script writes beside the GDS. On the first cut the wiring is 25 fF in all, and it doubles the delay and the energy against the schematic (review finding B5), so predictions are only compared with the extracted block.
+The capacitance of a net is the sum of three parts. The devices on the net add their intrinsic gate capacitance, overlaps and drain or source junctions from the card, each at the middle of the net's swing. The wiring adds its capacitance from the last extraction of the same layout (`signoff extract`), or, before a layout exists, an estimate from the wire lengths that the layout script writes beside the GDS. On the first cut the wiring is about 25 fF in all (signoff's figure `level_shifter.wiring_fF`), and it doubles the delay and the energy against the schematic (review finding B5), so predictions are only compared with the extracted block.
 
 An overlap between two nets counts twice where the other net moves the opposite way at the same time, as Miller capacitance. IN and INB, QB and OUT are such pairs. Where two nets are integrated together, their coupling (overlaps and extracted wiring between them) enters the nodal capacitance matrix instead.
 
@@ -22,7 +22,7 @@ The delay is taken from IN at VDDL/2 to OUT at VDDH/2 for each edge, as the tran
 
 The amplifier follows equations 3.1 to 3.7 of "Study on Low-Voltage CMOS Integrated Circuit Technology for IoT Edge Node Devices", section 3.3.4. With a constant input current, no reset device and no latch, the stage reduces to equation 3.5: the mirror's output current lags the input current with the time constant Cp1/gmp1 of equation 3.2, and VR integrates it on Cp2. The stage adds what the thesis leaves out and what the review found to matter (finding R3). Cp1 and Cp2 hold the gate capacitance of the mirror and of MN8 and MP8. XR and A1 start from their leakage bias, about 1 V, and swing down on the input current before the mirror conducts. MN3 fights VR until INB has fallen.
 
-The latch is integrated together with the amplifier. Near its threshold the falling latch node pulls the amplifier output back through their coupling (the overlaps of MN8 and MP8 and the wiring between VR and QB), so VR stalls while QB falls slowly against MP7 and MP8. At ss and VDDL 0.4 V this stall is a third of the delay of the narrow-pair variant, and it carries most of the energy.
+The latch is integrated together with the amplifier. Near its threshold the falling latch node pulls the amplifier output back through their coupling (the overlaps of MN8 and MP8 and the wiring between VR and QB), so VR stalls while QB falls slowly against MP7 and MP8. Where the amplifier is slow this stall is a large part of the delay, and the current that flows through the latch meanwhile is most of the energy.
 
 On a rise OUT follows QB as soon as MN8 wins. On a fall QB can only rise through MP8 once MN3 has reset VR, so the later of the amplifier path and the reset path sets the latch, as the architecture asks.
 
@@ -30,7 +30,7 @@ Each edge reports the time of INB at VDDL/2, of the amplifier output at VDDH/4 (
 
 ### Mismatch derate
 
-With the derate, every current that VDDL drives in the direction of the edge is multiplied by exp(-2.5 sigma_Vth / (n VT)). sigma_Vth is read from the kit's matching data as the threshold coefficient over the square root of the device's gate area. At ss and 27 C this is 0.35 for the 0.6/0.13 input pair and 0.68 for MPI. The sizer holds the derated delay at ss and VDDL 0.4 V to two thirds of the budget.
+With the derate, every current that VDDL drives in the direction of the edge is multiplied by exp(-2.5 sigma_Vth / (n VT)). sigma_Vth is read from the kit's matching data as the threshold coefficient over the square root of the device's gate area. For the 0.6/0.13 input pair the nMOS coefficient of 3.9 mV um gives 14.0 mV, and at ss and 27 C, with n of 1.28 and VT of 25.9 mV, the derate is exp(-2.5 x 14.0 / (1.28 x 25.9)), or 0.35. The sizer holds the derated delay at ss and VDDL 0.4 V to two thirds of the budget.
 
 ## Energy
 
@@ -59,7 +59,7 @@ The minimum VDDL is the lowest VDDL at which both edges convert within half a pe
 
 ## Inverter transfer and gain
 
-Equation 4.3 of the thesis, solved for Vout by bisection, gives the transfer curve of an inverter in weak inversion, and equations 4.4 and 4.5 its gain and maximum gain. The two device types have different slope factors in the cards, so the thesis's eta is their harmonic mean, which leaves the equations unchanged when the two are equal. DIBL enters as the card's threshold shift with Vds, which adds the two DIBL coefficients over n to the gain's denominator. Without it, equation 4.5 predicts a gain of about 675 for the block's input inverter at ss and 0.35 V, where ngspice gives about 32.
+Equation 4.3 of the thesis, solved for Vout by bisection, gives the transfer curve of an inverter in weak inversion, and equations 4.4 and 4.5 its gain and maximum gain. The two device types have different slope factors in the cards, so the thesis's eta is their harmonic mean, which leaves the equations unchanged when the two are equal. DIBL enters as the card's threshold shift with Vds, which adds the two DIBL coefficients over n to the gain's denominator. Without it, equation 4.5 gives the block's input inverter a gain of several hundred at ss and 0.35 V, an order of magnitude above ngspice's, which `tests/test_inverter_equations.py` holds.
 
 ## Rival
 

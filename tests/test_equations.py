@@ -314,3 +314,15 @@ def test_delay_terms_add_up():
         assert 0 < edge.inb < edge.delay and edge.amplifier < edge.delay and edge.latch <= edge.delay
     for edge in energy.energies(shifter, conditions, (rise, fall)):
         assert min(edge.amplifier, edge.latch, edge.switched, edge.through, edge.leakage, edge.low) >= 0
+
+
+def test_estimated_wiring_predicts_near_the_extraction():
+    """Before a layout is extracted the equations take the wiring estimated from the layout script's wire
+    lengths. On the first cut that estimate gives delays within the agreement of those from the extraction."""
+    card = cards.load(CARDS / "ss27.json")
+    conditions = block.Conditions(vddl=0.4)
+    extracted = delay.delays(first_cut(), conditions)
+    estimated = delay.delays(load_block(SIZES, card, None, kit_root(), lengths_path=built("build/gds/level_shifter.wires.json")),
+                             conditions)
+    for from_extraction, from_estimate in zip(extracted, estimated):
+        assert factor(from_estimate.delay, from_extraction.delay) <= AGREEMENT

@@ -8,11 +8,17 @@ from . import block as block_module
 from . import delay, energy, minimum, static, wiring
 
 
-def load_block(sizes_path, card, extracted_path, kit_folder, mismatch=False):
-    """A block from its sizes file and one card, with the wiring of its last extraction, and with the
-    mismatch derate on its VDDL-driven currents if asked."""
-    return block_module.Block(sizes.load(sizes_path), card, wiring.extracted(extracted_path),
-                              block_module.rated_cell(kit_folder), kit_folder, mismatch, wiring.couplings(extracted_path))
+def load_block(sizes_path, card, extracted_path, kit_folder, mismatch=False, lengths_path=None):
+    """A block from its sizes file and one card, with the mismatch derate on its VDDL-driven currents if
+    asked. The wiring comes from the last extraction of the same layout, or, with no extraction
+    (`extracted_path` None), is estimated from the wire lengths that the layout script wrote, without the
+    couplings between nets."""
+    if extracted_path is None:
+        nets, couplings = wiring.estimate(lengths_path, kit_folder), {}
+    else:
+        nets, couplings = wiring.extracted(extracted_path), wiring.couplings(extracted_path)
+    return block_module.Block(sizes.load(sizes_path), card, nets, block_module.rated_cell(kit_folder), kit_folder,
+                              mismatch, couplings)
 
 
 def figures(block, conditions):

@@ -2,12 +2,12 @@
 
 The edge is followed stage by stage as the architecture lays it out. The rated driver ramps IN, MNI and
 MPI make INB, and the amplifier of the edge pulls its input current through the enable out of the mirror's
-diode. XR and A1 (XF and A2) first swing down from their leakage bias on that current, the large-signal
-start, and MP2 (MP4) then charges VR (VF) against its reset device, which is equations 3.1 to 3.7 of
-"Study on Low-Voltage CMOS Integrated Circuit Technology for IoT Edge Node Devices", section 3.3.4, with
-the node capacitances of the cards and the wiring. The reset device of the other amplifier discharges its
-output at the same time, the latch flips once both have gone far enough, and the output inverter drives
-the rated load.
+diode. XR and A1 (XF and A2) first swing down on that current from where the diode has climbed back to
+since the last edge, the large-signal start, and MP2 (MP4) then charges VR (VF) against its reset device.
+That is equations 3.1 to 3.7 of "Study on Low-Voltage CMOS Integrated Circuit Technology for IoT Edge Node
+Devices", section 3.3.4, with the node capacitances of the cards and the wiring. The reset device of the
+other amplifier discharges its output at the same time, the latch flips once both have gone far enough,
+and the output inverter drives the rated load.
 """
 
 import math
@@ -17,31 +17,27 @@ from .waves import integrate
 
 # where a wave counts as settled on its rail, in V
 SETTLED = 0.002
-# the rated driver's input edge, centred on time 0
-DRIVE_EDGE = 1e-9
 
 
 @dataclass(frozen=True)
 class Path:
-    """The devices of one edge's amplifier. The input device's gate is `gate`, and the other amplifier's
-    output `other` is discharged by `other_reset`."""
+    """The devices and nets of one edge's amplifier, and the other amplifier's output `other`, which
+    `other_reset` discharges with its gate on `other_gate`."""
     input: str
     enable: str
     diode: str
     mirror: str
     reset: str
-    gate: str
     output: str
     tail: str
     diode_net: str
     other: str
     other_reset: str
     other_gate: str
-    other_mirror: str
 
 
-RISE = Path("MN1", "MN2", "MP1", "MP2", "MN3", "IN", "VR", "A1", "XR", "VF", "MN6", "IN", "MP4")
-FALL = Path("MN4", "MN5", "MP3", "MP4", "MN6", "INB", "VF", "A2", "XF", "VR", "MN3", "INB", "MP2")
+RISE = Path("MN1", "MN2", "MP1", "MP2", "MN3", "VR", "A1", "XR", "VF", "MN6", "IN")
+FALL = Path("MN4", "MN5", "MP3", "MP4", "MN6", "VF", "A2", "XF", "VR", "MN3", "INB")
 
 
 @dataclass
@@ -76,14 +72,14 @@ def input_wave(block, conditions, rising):
 
     def current(time, values):
         level = values[0]
-        if rising:
-            return [block.rated_derate("pmos") * block.rated_current("pmos", vddl, vddl - level) - block.rated_current("nmos", 0.0, level)]
-        return [block.rated_current("pmos", 0.0, vddl - level) - block.rated_derate("nmos") * block.rated_current("nmos", vddl, level)]
+        up = block.rated_current("pmos", vddl if rising else 0.0, vddl - level)
+        down = block.rated_current("nmos", 0.0 if rising else vddl, level)
+        return [block.rated_derate("pmos") * up - down] if rising else [up - block.rated_derate("nmos") * down]
 
     start = 0.0 if rising else vddl
     end = vddl - SETTLED if rising else SETTLED
-    return integrate([capacitance], current, 0.0, [start],
-                     lambda time, values: values[0] >= end if rising else values[0] <= end, until=conditions.period, name="IN")[0]
+    return integrate([capacitance], current, 0.0, [start], lambda time, values: values[0] >= end if rising else values[0] <= end,
+                     until=conditions.period, name="IN")[0]
 
 
 def inverted_wave(block, conditions, in_wave, rising):

@@ -93,7 +93,8 @@ def edge_energy(block, conditions, edge):
     if rising:
         low = charge(inb.times, lambda time: block.current("MPI", vddl - in_wave.at(time), vddl - inb.at(time)))
     else:
-        low = block.capacitance("INB", vddl, {"IN", "A2", "VR"}) * vddl + charge(inb.times, lambda time: block.current("MNI", in_wave.at(time), inb.at(time)))
+        low = (block.capacitance("INB", vddl, {"IN", "A2", "VR"}) * vddl
+               + charge(inb.times, lambda time: block.current("MNI", in_wave.at(time), inb.at(time))))
 
     # leakage over the rest of the half period, in the state the edge leads to
     state = held(block, conditions, rising)

@@ -77,10 +77,10 @@ def enabled_leak(block, conditions, path):
 def settled_disabled(block, conditions, path):
     """Current from VDDH of a disabled amplifier that has settled, and the level of its floating output."""
     vddh = conditions.vddh
-    diode = bisect_level(lambda level: block.current(path.enable, 0.0, level) - block.current(path.diode, vddh - level, vddh - level),
-                         0.0, vddh)
-    floating = bisect_level(lambda level: block.current(path.reset, 0.0, level) - block.current(path.mirror, vddh - diode, vddh - level),
-                            0.0, vddh)
+    diode = bisect_level(lambda level: block.current(path.enable, 0.0, level)
+                         - block.current(path.diode, vddh - level, vddh - level), 0.0, vddh)
+    floating = bisect_level(lambda level: block.current(path.reset, 0.0, level)
+                            - block.current(path.mirror, vddh - diode, vddh - level), 0.0, vddh)
     return block.current(path.enable, 0.0, diode) + block.current(path.reset, 0.0, floating), floating
 
 

@@ -2,7 +2,7 @@
 
 teal-shift sizes ultra-low-voltage level shifters on IHP SG13G2 and proves each sizing on a laid-out, signed-off block. The block `level_shifter` moves logic from a VDDL domain of 0.35 V to 1.2 V, fed by a harvester or a converter, up to a 1.2 V VDDH domain. It is built from the kit's 1.2 V devices sg13_lv_nmos and sg13_lv_pmos only, and follows the amplifier-plus-latch level shifter of "Study on Low-Voltage CMOS Integrated Circuit Technology for IoT Edge Node Devices", chapter 3.
 
-The design is described in `doc/design.md`. The specification is `signoff/level_shifter.limits.toml`, which is locked and never edited here.
+The design is described in `doc/design.md`, and the equations that predict its figures in `doc/equations.md`. The specification is `signoff/level_shifter.limits.toml`, which is locked and never edited here.
 
 ## Use
 

@@ -32,6 +32,18 @@ def ngspice(deck_text, folder):
     return {name.lower(): float(value) for name, value in FIGURE.findall(text)}
 
 
+def falling_crossing(xs, ys, level):
+    """The x at which the falling curve ys first passes `level`, interpolated between samples."""
+    k = next(k for k in range(1, len(ys)) if ys[k] < level)
+    share = (ys[k - 1] - level) / (ys[k - 1] - ys[k])
+    return xs[k - 1] + share * (xs[k] - xs[k - 1]), k, share
+
+
+def nearest_samples(xs, ys, levels):
+    """The (x, y) sample whose y is nearest each of `levels`."""
+    return [(xs[j], ys[j]) for j in (min(range(len(ys)), key=lambda j: abs(ys[j] - level)) for level in levels)]
+
+
 @pytest.fixture
 def project_copy(tmp_path):
     """The project's sources in a scratch folder, without build output."""

@@ -10,7 +10,7 @@ from teal_shift.equations.inverter import Branch, Inverter
 from teal_shift.errors import InputError
 from teal_shift.sizes import Size
 
-from conftest import ROOT, ngspice, run_patched
+from conftest import ROOT, falling_crossing, ngspice, nearest_samples, run_patched
 
 DEVICES = ROOT / "data/devices"
 
@@ -158,15 +158,10 @@ def deck():
 def sweep_figures(vin, vout):
     """Switching point, |gain| there, largest |gain|, and the (Vin, Vout) samples of the CURVE shares."""
     gains = [(vout[k - 1] - vout[k + 1]) / (vin[k + 1] - vin[k - 1]) for k in range(1, len(vin) - 1)]
-    k = next(k for k in range(1, len(vout)) if vout[k] < VDD / 2)
-    share = (vout[k - 1] - VDD / 2) / (vout[k - 1] - vout[k])
-    curve = []
-    for fraction in CURVE:
-        j = min(range(len(vout)), key=lambda j: abs(vout[j] - fraction * VDD))
-        curve.append((vin[j], vout[j]))
-    return {"switching point": vin[k - 1] + share * (vin[k] - vin[k - 1]),
-            "gain at switching point": gains[k - 2] + share * (gains[k - 1] - gains[k - 2]),
-            "maximum gain": max(gains), "curve": curve, "gains": gains}
+    switching, k, share = falling_crossing(vin, vout, VDD / 2)
+    return {"switching point": switching, "gain at switching point": gains[k - 2] + share * (gains[k - 1] - gains[k - 2]),
+            "maximum gain": max(gains), "curve": nearest_samples(vin, vout, [fraction * VDD for fraction in CURVE]),
+            "gains": gains}
 
 
 @pytest.fixture(scope="module")

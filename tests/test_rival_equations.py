@@ -9,7 +9,7 @@ from teal_shift.equations import rival
 from teal_shift.errors import InputError
 from teal_shift.sizes import Size
 
-from conftest import ROOT, ngspice, run_patched
+from conftest import ROOT, falling_crossing, ngspice, nearest_samples, run_patched
 
 DEVICES = ROOT / "data/devices"
 CORNERS = ["tt27", "ss27", "ff27", "ss-40", "ff85"]
@@ -139,13 +139,8 @@ def simulated(tmp_path_factory):
     rows = [[float(value) for value in line.split()] for line in (folder / "contention.txt").read_text().splitlines() if line.strip()]
     assert len(rows) == round(VDDH / STEP) + 1 and all(len(row) == 2 for row in rows)
     vddl, node = [row[0] for row in rows], [row[1] for row in rows]
-    k = next(k for k in range(1, len(node)) if node[k] < VDDH / 2)
-    share = (node[k - 1] - VDDH / 2) / (node[k - 1] - node[k])
-    points = []
-    for fraction in NODES:
-        j = min(range(len(node)), key=lambda j: abs(node[j] - fraction * VDDH))
-        points.append((vddl[j], node[j]))
-    return {"crossing": vddl[k - 1] + share * (vddl[k] - vddl[k - 1]), "points": points}
+    return {"crossing": falling_crossing(vddl, node, VDDH / 2)[0],
+            "points": nearest_samples(vddl, node, [fraction * VDDH for fraction in NODES])}
 
 
 def predicted(points):

@@ -35,7 +35,7 @@ def femtofarads(figures):
     return {net: round(value / FEMTO, 6) for net, value in figures.items() if value}
 
 
-# extraction of a small netlist written by hand
+# a small extraction whose sums are known in advance
 
 def test_small_netlist_by_hand():
     """Q-QB counts on both, Q-VSS and QB-VDDH on the signal net, VDDH-VSS on both supplies, and the

@@ -1,4 +1,4 @@
-* level_shifter written by hand in Magic's naming, for the wiring parser
+* level_shifter in Magic's naming, a small case for the wiring parser whose sums are known in advance
 .subckt level_shifter IN OUT VDDL VDDH VSS
 X0 q__label4xt0 vf__label7xt2 VSS__label10xt1 VSS__label10xt0 sg13_lv_nmos w=0.3u l=0.13u
 Rw0 OUT OUT__label1xt1 27.0388

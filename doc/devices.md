@@ -153,7 +153,7 @@ Narrow fingers and length matter as much as the corner. At ss and 0.35 V one 1.2
 
 ## Checks
 
-The comparisons with ngspice use an operating-point deck of their own, in which each device sits alone between its own gate, drain and body sources, and the pMOS devices have their source at VDDH. Every length and finger width and the inverter's two devices are compared at Vgs of 0, 0.35 and 1.2 V, at tt and ss and 27 C, against a band of 1.33. The results are those of `python -m pytest -q tests` on commit b8920c1, and no point is a listed miss. Devices are named W/L in um.
+The comparisons with ngspice use an operating-point deck of their own, in which each device sits alone between its own gate, drain and body sources, and the pMOS devices have their source at VDDH. Every length and finger width and the inverter's two devices are compared at Vgs of 0, 0.35 and 1.2 V, at tt and ss and 27 C, against a band of 1.33. The results are those of `python -m pytest -q tests` on commit b8920c1, and those of the gate current of the same command on commit 5ff6569. No point is a listed miss. Devices are named W/L in um.
 
 | Check | Test | Result |
 |---|---|---|

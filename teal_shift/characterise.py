@@ -59,7 +59,6 @@ OPVARS = ("ids", "ijd", "cgg", "cgdol", "cjd", "igs", "igd")
 # the cell that drives IN on VDDL and loads OUT on VDDH at the rated conditions
 RATED_CELL = "sg13g2_inv_1"
 CELL_LIBRARY = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 def label(kind, length, finger):
@@ -72,10 +71,10 @@ def grid():
 
 
 def spice_number(text, name):
-    found = re.fullmatch(r"([0-9]*\.?[0-9]+(?:e[+-]?[0-9]+)?)(meg|[fpnumkgt]?)", text.strip().lower())
-    if not found:
-        raise InputError(f"{name} = {text!r} is not a number")
-    return float(found[1]) * SCALES[found[2]]
+    try:
+        return kit.spice_number(text)
+    except ValueError:
+        raise InputError(f"{name} = {text!r} is not a number") from None
 
 
 def rated_devices(kit_folder):

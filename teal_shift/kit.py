@@ -24,6 +24,19 @@ TOOLS = ["ngspice", "xschem", "klayout", "signoff"]
 TROUBLE = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|^\s*(\w+)\s+=\s+failed")
 
 
+# SPICE scale suffixes; "meg" must be tried before "m"
+SCALES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumkgt])?", re.IGNORECASE)
+
+
+def spice_number(text):
+    """A number as SPICE writes it, such as 740.00n, 1.12u or 2.516e-13; ValueError if it isn't one."""
+    found = SPICE_NUMBER.fullmatch(text.strip())
+    if not found:
+        raise ValueError(f"{text!r} is not a number")
+    return float(found[1]) * SCALES.get((found[2] or "").lower(), 1.0)
+
+
 def root():
     value = os.environ.get("PDK_ROOT", "")
     if not value:

@@ -111,3 +111,15 @@ def test_sizes_for_another_kit(project_copy):
     path.write_text(path.read_text().replace('kit = "ihp-sg13g2"', 'kit = "nokit"'))
     with pytest.raises(InputError, match="is for kit nokit"):
         kit.check(project_copy / "spec/level_shifter.toml", path, tools=[])
+
+
+@pytest.mark.parametrize("text, value", [("740.00n", 740e-9), ("1.12u", 1.12e-6), ("2.516e-13", 2.516e-13), ("55.5f", 55.5e-15),
+                                         (".5p", 0.5e-12), ("8.2e-19", 8.2e-19), ("3meg", 3e6), ("1M", 1e-3), ("-2", -2.0)])
+def test_spice_numbers(text, value):
+    assert kit.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "u", "1.2x", "1..2", "nan", "1e"])
+def test_garbled_spice_number_fails(text):
+    with pytest.raises(ValueError):
+        kit.spice_number(text)

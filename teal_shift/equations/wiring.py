@@ -8,9 +8,9 @@ script writes beside the GDS, so a figure exists before anything has been extrac
 """
 
 import json
-import re
 from pathlib import Path
 
+from .. import kit
 from ..errors import InputError
 from ..topology import CELLS, PINS
 
@@ -30,8 +30,6 @@ OVER_DIFFUSION = {("Metal1", "strips")}
 # counts that the layout script records and the estimate leaves out, since cuts lie inside drawn metal
 COUNTS = {"contacts", "vias"}
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnuma])?", re.IGNORECASE)
 
 
 def nets(cell=CELL):
@@ -44,14 +42,6 @@ def nets(cell=CELL):
 
 def signals(cell=CELL):
     return [net for net in nets(cell) if net not in SUPPLIES]
-
-
-def value(text):
-    match = NUMBER.fullmatch(text.strip())
-    if not match:
-        raise ValueError(text)
-    suffix = (match.group(2) or "").lower()
-    return float(match.group(1)) * (1e6 if suffix == "meg" else SCALE.get(suffix, 1.0))
 
 
 def capacitors(path, cell=CELL):
@@ -85,7 +75,7 @@ def capacitors(path, cell=CELL):
             raise InputError(f"extracted netlist {path}, line {number}: a capacitor needs two nodes and a value: "
                              f"{line.strip()}")
         try:
-            farads = value(words[3])
+            farads = kit.spice_number(words[3])
         except ValueError:
             raise InputError(f"extracted netlist {path}, line {number}: {words[3]!r} is not a capacitance") from None
         ends = []

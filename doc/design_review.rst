@@ -77,3 +77,13 @@ The plan of the block went through one review before any design work, which hunt
      - serious
      - A second delay comparison point, the first cut with the input pair at 0.15/0.13 (``tests/cases/narrow_pair.sizes.toml``), laid out and extracted by the test like the block, where the pair sets the delay. There the amplifier term alone gets patches of 2 and 0.5, on the input device's current.
      - ``tests/test_equations.py``: the narrow-pair delay within 1.33 for both edges, ``amplifier_doubled`` and ``amplifier_halved`` failing it, and the amplifier term growing by 1.5 to 2 times under ``amplifier_doubled``.
+   * - B14
+     - Speed review: a fit converged to scipy's default tolerances still leaves the fifth written digit of Ispec to the solver's path, and a test that only perturbs the sweeps keeps that path and can't see it.
+     - serious
+     - Every card fit runs in scipy's least squares with an analytic Jacobian and tolerances of 1e-15, then solves J^T r = 0 with scipy's root finder until no term moves by more than 1e-10 of itself, because least squares alone stops about 1e-8 short where the fall of the cost is lost in its rounding. numpy and scipy are pinned in ``pyproject.toml``. The card writes five digits rounded half to even from nine, so an exact decimal tie in ngspice's figures is rounded one way only.
+     - ``tests/test_card_fits.py``: all five cards rebuilt from their sweeps with every current scaled by 1 + 1e-12, and refitted from a second start, each giving the same file; the knee of the ff85 nMOS 1/0.3 with a gradient under 1e-16; a fit that does not settle fails. The same sweeps fitted under Python 3.11.7, 3.12.1, 3.13.0 and Debian's 3.13.5 give the same cards byte for byte (``doc/devices.md``, section Reproducible fits).
+   * - B15
+     - Speed review: 15 entries, all long pMOS with almost no DIBL, put the knee at the 50 mV bottom of its range, and a knee of zero written for a term fitted to noise fails the card's own check and divides by zero.
+     - serious
+     - A term that fits to noise is written as its neutral value. Where the DIBL chord is under 1 mV, the knee is the top of its range, 1000 V, which makes DIBL a straight line, and the growth of DIBL with body bias is 0. A mobility or saturation term that moves ln Id by less than 1e-5 at every fitted point, or fits onto its bound, is 0.
+     - ``tests/test_card_fits.py``: a chord just under and just over 1 mV, and mobility and saturation terms at 0.8 and 1.25 times the rule, each neutral under the rule and kept as fitted over it. On the committed cards the 20 entries of the 1 um pMOS carry the neutral knee.

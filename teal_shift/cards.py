@@ -91,9 +91,8 @@ def below(x, scale):
     return scale * (t - math.log1p(math.exp(t)) if t < 0 else -math.log1p(math.exp(-t)))
 
 
-def channel_current(entry, vgs, vds, temperature, vddh, vds_low, vsb=0.0):
-    """Drain current per square of drawn W/L, without the floor. Vgs, Vds and the source-to-body voltage
-    are magnitudes for either type.
+def channel_charges(entry, vgs, vds, temperature, vddh, vds_low, vsb=0.0):
+    """The forward and reverse inversion charges (qf, qr) of `channel_current` at one bias, and VT.
 
     The DIBL shift is scaled by the slope over n, so that at Vth it moves log current by the shift over n VT,
     as it was measured. Body bias raises the threshold, and below it the gate drive is stretched by the
@@ -108,8 +107,13 @@ def channel_current(entry, vgs, vds, temperature, vddh, vds_low, vsb=0.0):
         drive -= body_shift(entry, vsb)
         drive += (n / (n - depletion_drop(entry, vsb)) - 1) * below(drive, vt)
     pinch = (drive - n * vt * math.log(entry["ispec"] / entry["i0"])) / n
-    forward = charge(pinch / vt)
-    reverse = charge((pinch - vds) / vt)
+    return charge(pinch / vt), charge((pinch - vds) / vt), vt
+
+
+def channel_current(entry, vgs, vds, temperature, vddh, vds_low, vsb=0.0):
+    """Drain current per square of drawn W/L, without the floor. Vgs, Vds and the source-to-body voltage
+    are magnitudes for either type."""
+    forward, reverse, vt = channel_charges(entry, vgs, vds, temperature, vddh, vds_low, vsb)
     inversion = forward * forward + forward - reverse * reverse - reverse
     degradation = 1 + 2 * vt * (entry["mobility"] * (forward + reverse) + entry["saturation"] * (forward - reverse))
     return entry["ispec"] * inversion / degradation

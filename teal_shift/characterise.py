@@ -12,7 +12,11 @@ import json
 import math
 import re
 from concurrent.futures import ThreadPoolExecutor
+from decimal import Decimal
 from pathlib import Path
+
+import numpy as np
+from scipy import optimize
 
 from . import cards, kit
 from .errors import InputError
@@ -48,8 +52,23 @@ THRESHOLD_CURRENT = 100e-9
 # 0.1 %, and a surface potential of 20 V makes the square root nearly straight over 0 to 1.2 V.
 KNEE_RANGE = (0.05, 1000.0)
 SURFACE_RANGE = (0.2, 20.0)
-SEARCH_POINTS = 201
-SEARCH_STEPS = 60
+# The fits run to scipy's tolerances near 1e-15 and until no term moves by more than SETTLED. A fit
+# stopped after a fixed count of steps carries one rounding of difference, such as that of Python 3.12's
+# float sum, into the fifth digit that the card writes.
+TOLERANCE = 1e-15
+SETTLED = 1e-10
+REFITS = 20
+EVALUATIONS = 2000
+# strong-inversion terms as fitted: ln(Ispec / I0), mobility, saturation
+STRONG = ("ispec", "mobility", "saturation")
+# Starting terms of the fits. The second start is for the test that refits every entry from elsewhere.
+STARTS = ({"knee": 1.0, "surface": 1.0, "strong": (1.0, 0.5, 0.5)},
+          {"knee": 30.0, "surface": 5.0, "strong": (0.0, 0.05, 0.05)})
+# Noise rules. DIBL whose chord from the low Vds to VDDH is under DIBL_NOISE has no shape to read, so its
+# knee is the top of the range and its growth with body bias 0. A mobility or saturation term that moves
+# ln Id by less than STRONG_NOISE at every fitted point is 0.
+DIBL_NOISE = 1e-3
+STRONG_NOISE = 1e-5
 # Gate voltages at which the capacitances are kept in the cards
 CAPACITANCE_BIAS = (0.0, 0.2, 0.35, 0.4, 0.6, 0.8, 1.0, 1.2)
 # PSP's own figures saved with each sweep: the channel current alone, which the drain current exceeds by
@@ -224,38 +243,6 @@ def device_columns(columns, kind, length, finger):
 
 # fits
 
-def nelder_mead(cost, start, step, iterations):
-    """Minimise cost over a short parameter list by the simplex method, for a fixed count of iterations."""
-    points = [list(start)] + [[value + (step if i == j else 0) for j, value in enumerate(start)] for i in range(len(start))]
-    values = [cost(point) for point in points]
-    size = len(start)
-    for _ in range(iterations):
-        order = sorted(range(size + 1), key=values.__getitem__)
-        points = [points[i] for i in order]
-        values = [values[i] for i in order]
-        centre = [sum(point[j] for point in points[:-1]) / size for j in range(size)]
-        worst = points[-1]
-        reflected = [2 * centre[j] - worst[j] for j in range(size)]
-        value = cost(reflected)
-        if value < values[0]:
-            expanded = [3 * centre[j] - 2 * worst[j] for j in range(size)]
-            expanded_value = cost(expanded)
-            points[-1], values[-1] = (expanded, expanded_value) if expanded_value < value else (reflected, value)
-        elif value < values[-2]:
-            points[-1], values[-1] = reflected, value
-        else:
-            contracted = [(centre[j] + worst[j]) / 2 for j in range(size)]
-            contracted_value = cost(contracted)
-            if contracted_value < values[-1]:
-                points[-1], values[-1] = contracted, contracted_value
-            else:
-                for i in range(1, size + 1):
-                    points[i] = [(points[0][j] + points[i][j]) / 2 for j in range(size)]
-                    values[i] = cost(points[i])
-    best = min(range(size + 1), key=values.__getitem__)
-    return points[best], values[best]
-
-
 def crossing(gate, density, level):
     """Gate voltage at which a rising current density first reaches `level`, interpolated in log current."""
     for i in range(1, len(gate)):
@@ -289,71 +276,188 @@ def weak_window(gate, density, vt, end):
 
 def straight_line(xs, ys):
     """Slope and intercept of the least-squares line through the points."""
-    mean_x = sum(xs) / len(xs)
-    mean_y = sum(ys) / len(ys)
-    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sum((x - mean_x) ** 2 for x in xs)
-    return slope, mean_y - slope * mean_x
+    slope, intercept = np.polyfit(np.asarray(xs, dtype=float), np.asarray(ys, dtype=float), 1)
+    return float(slope), float(intercept)
 
 
 def line(gate, density, first, last):
     """The straight line through ln density over gate steps first to last."""
-    return straight_line(gate[first:last + 1], [math.log(value) for value in density[first:last + 1]])
+    return straight_line(gate[first:last + 1], np.log(density[first:last + 1]))
 
 
-def log_search(cost, low, high):
-    """The value in [low, high] where a cost of one positive variable is least: the best of a grid even in
-    log scale, then golden-section search between its neighbours, each for a fixed count of steps."""
-    points = [low * (high / low) ** (i / (SEARCH_POINTS - 1)) for i in range(SEARCH_POINTS)]
-    best = min(range(SEARCH_POINTS), key=lambda i: cost(points[i]))
-    left, right = math.log(points[max(best - 1, 0)]), math.log(points[min(best + 1, SEARCH_POINTS - 1)])
-    ratio = (math.sqrt(5) - 1) / 2
-    for _ in range(SEARCH_STEPS):
-        inner_left, inner_right = right - ratio * (right - left), left + ratio * (right - left)
-        if cost(math.exp(inner_left)) <= cost(math.exp(inner_right)):
-            right = inner_right
-        else:
-            left = inner_left
-    return math.exp((left + right) / 2)
+def settle(residuals, jacobian, start, lower, upper, what):
+    """The terms that minimise the sum of squared residuals within their bounds, from `start`.
+
+    scipy's least squares finds the minimum, and a term that ends within SETTLED of a bound is put on it.
+    Least squares judges a step by the fall of the cost, and near the minimum that fall drowns in the cost's
+    own rounding while the terms are still about 1e-8 away, so the free terms are then polished by scipy's
+    root finder on the gradient J^T r, which goes to zero. The polish is repeated from its own result until
+    no term moves by more than SETTLED of itself (of 1 below 1)."""
+    lower = np.asarray(lower, dtype=float)
+    upper = np.asarray(upper, dtype=float)
+    try:
+        fitted = optimize.least_squares(residuals, np.asarray(start, dtype=float), jac=jacobian, bounds=(lower, upper),
+                                        method="trf", ftol=None, xtol=TOLERANCE, gtol=TOLERANCE, max_nfev=EVALUATIONS)
+    except (ValueError, ArithmeticError) as error:
+        raise InputError(f"{what}: {error}") from None
+    x = fitted.x
+    free = np.ones(len(x), dtype=bool)
+    for _ in range(REFITS):
+        with np.errstate(invalid="ignore"):
+            low = np.isfinite(lower) & (x - lower <= SETTLED * np.maximum(np.abs(lower), 1.0))
+            high = np.isfinite(upper) & (upper - x <= SETTLED * np.maximum(np.abs(upper), 1.0))
+        x = np.where(low, lower, np.where(high, upper, x))
+        bound = free & (low | high)
+        if bound.any():
+            free &= ~bound
+            continue
+        if not free.any():
+            return x
+
+        def gradient(terms):
+            trial = x.copy()
+            trial[free] = terms
+            return jacobian(trial)[:, free].T @ residuals(trial)
+
+        try:
+            polished = optimize.root(gradient, x[free], method="hybr", options={"xtol": TOLERANCE}).x
+        except (ValueError, ArithmeticError) as error:
+            raise InputError(f"{what}: {error}") from None
+        moved = np.max(np.abs(polished - x[free]) / np.maximum(np.abs(polished), 1.0))
+        x = x.copy()
+        x[free] = np.clip(polished, lower[free], upper[free])
+        if moved <= SETTLED and np.array_equal(x[free], polished):
+            return x
+    raise InputError(f"{what} did not settle to {SETTLED:g} of its terms in {REFITS} polishes")
 
 
-def fit_knee(dibl, rises):
+def knee_shifts(dibl, drains, knee):
+    """The card's DIBL shifts in V at the drain voltages `drains` for a knee, and their derivatives by
+    ln knee as a column. The shape's derivative comes from d/dk of v / (v + k), times dk / d ln k = k."""
+    drains = np.asarray(drains, dtype=float)
+    entry = {"dibl": dibl, "knee": knee, "dibl_body": 0.0}
+    shifts = np.array([cards.dibl_shift(entry, vds, VDS_LOW, VDDH) for vds in drains])
+    share, moved = drains / (drains + knee), -drains / (drains + knee) ** 2
+    top, bottom = VDDH / (VDDH + knee), VDS_LOW / (VDS_LOW + knee)
+    moved_top, moved_bottom = -VDDH / (VDDH + knee) ** 2, -VDS_LOW / (VDS_LOW + knee) ** 2
+    span = top - bottom
+    shape = ((moved_top - moved) * span - (top - share) * (moved_top - moved_bottom)) / span ** 2
+    return shifts, (dibl * (VDDH - VDS_LOW) * shape * knee)[:, None]
+
+
+def fit_knee(dibl, rises, start=None):
     """The knee that puts the card's DIBL shift closest, in volts, to the threshold rises {Vds: V} read
-    from the middle sweeps."""
-    def cost(knee):
-        entry = {"dibl": dibl, "knee": knee, "dibl_body": 0.0}
-        return sum((cards.dibl_shift(entry, vds, VDS_LOW, VDDH) - rise) ** 2 for vds, rise in rises.items())
-    return log_search(cost, *KNEE_RANGE)
+    from the middle sweeps. A chord under DIBL_NOISE gives the top of the range, a straight line."""
+    if dibl * (VDDH - VDS_LOW) < DIBL_NOISE:
+        return KNEE_RANGE[1]
+    drains = list(rises)
+    measured = np.array(list(rises.values()))
+    start = STARTS[0]["knee"] if start is None else start
+    x = settle(lambda x: knee_shifts(dibl, drains, math.exp(x[0]))[0] - measured,
+               lambda x: knee_shifts(dibl, drains, math.exp(x[0]))[1],
+               [math.log(start)], [math.log(KNEE_RANGE[0])], [math.log(KNEE_RANGE[1])], "the DIBL knee")
+    # the range's ends stand exactly, not as the exponential of their logarithm
+    return next((end for end in KNEE_RANGE if x[0] == math.log(end)), math.exp(x[0]))
 
 
-def fit_body(rises):
-    """(body, surface) of the square-root body term from the constant-current threshold rises {Vsb: V}.
-    For each surface potential the best body factor follows by least squares."""
+def body_shifts(biases, body, surface):
+    """body (sqrt(surface + Vsb) - sqrt(surface)) at the reverse biases `biases`, and its derivatives by
+    body and by ln surface as columns."""
+    biases = np.asarray(biases, dtype=float)
+    roots = np.sqrt(surface + biases) - math.sqrt(surface)
+    moved = 0.5 / np.sqrt(surface + biases) - 0.5 / math.sqrt(surface)
+    return body * roots, np.column_stack((roots, body * moved * surface))
+
+
+def fit_body(rises, start=None):
+    """(body, surface) of the square-root body term from the constant-current threshold rises {Vsb: V},
+    by least squares. The start's body factor is the best one for the start's surface potential."""
     if any(rise <= 0 for rise in rises.values()):
         raise InputError(f"the threshold does not rise with reverse body bias: {rises}")
-
-    def factor(surface):
-        roots = {vsb: math.sqrt(surface + vsb) - math.sqrt(surface) for vsb in rises}
-        return sum(roots[vsb] * rise for vsb, rise in rises.items()) / sum(root * root for root in roots.values()), roots
-
-    def cost(surface):
-        body, roots = factor(surface)
-        return sum((body * roots[vsb] - rise) ** 2 for vsb, rise in rises.items())
-
-    surface = log_search(cost, *SURFACE_RANGE)
-    return factor(surface)[0], surface
+    biases = list(rises)
+    measured = np.array(list(rises.values()))
+    surface = STARTS[0]["surface"] if start is None else start
+    roots = body_shifts(biases, 1.0, surface)[0]
+    x = settle(lambda x: body_shifts(biases, x[0], math.exp(x[1]))[0] - measured,
+               lambda x: body_shifts(biases, x[0], math.exp(x[1]))[1],
+               [float(np.dot(roots, measured) / np.dot(roots, roots)), math.log(surface)],
+               [0.0, math.log(SURFACE_RANGE[0])], [np.inf, math.log(SURFACE_RANGE[1])], "the body term")
+    return float(x[0]), next((end for end in SURFACE_RANGE if x[1] == math.log(end)), math.exp(x[1]))
 
 
 def fit_depletion(n, slopes, surface):
     """The depletion term from the slope factors {Vsb: n} read in weak inversion with the body reverse-biased,
     by least squares on n(0) - n(Vsb) = depletion (1 / sqrt(surface) - 1 / sqrt(surface + Vsb))."""
-    spans = {vsb: 1 / math.sqrt(surface) - 1 / math.sqrt(surface + vsb) for vsb in slopes}
-    depletion = sum(spans[vsb] * (n - value) for vsb, value in slopes.items()) / sum(span * span for span in spans.values())
+    biases = np.array(list(slopes))
+    spans = 1 / math.sqrt(surface) - 1 / np.sqrt(surface + biases)
+    depletion = float(np.dot(spans, n - np.array(list(slopes.values()))) / np.dot(spans, spans))
     if depletion <= 0:
         raise InputError(f"the slope factor does not fall with reverse body bias: {n:.4f} at 0 V, {slopes}")
     return depletion
 
 
-def fit_current(gate, currents, figures, squares, width, temperature):
+def strong_effect(entry, term, points, temperature):
+    """The largest change of ln Id over the points {Vds: gate voltages} when `term` is put at its neutral 0."""
+    neutral = entry | {term: 0.0}
+    return max(abs(math.log(cards.channel_current(entry, vgs, vds, temperature, VDDH, VDS_LOW))
+                   - math.log(cards.channel_current(neutral, vgs, vds, temperature, VDDH, VDS_LOW)))
+               for vds, gates in points.items() for vgs in gates)
+
+
+def strong_terms(entry, gates, temperature):
+    """ln Id at the points {Vds: gate voltages}, and its derivatives by ln(Ispec / I0), mobility and
+    saturation, as rows. The charges move with Ispec as dq/dx = q / (2q + 1) with dx = -d ln(Ispec / I0)."""
+    values, rows = [], []
+    mobility, saturation = entry["mobility"], entry["saturation"]
+    for vds, voltages in gates.items():
+        for vgs in voltages:
+            forward, reverse, vt = cards.channel_charges(entry, vgs, vds, temperature, VDDH, VDS_LOW)
+            inversion = forward * forward + forward - reverse * reverse - reverse
+            degradation = 1 + 2 * vt * (mobility * (forward + reverse) + saturation * (forward - reverse))
+            moved_forward, moved_reverse = -forward / (2 * forward + 1), -reverse / (2 * reverse + 1)
+            moved_degradation = 2 * vt * (mobility * (moved_forward + moved_reverse) + saturation * (moved_forward - moved_reverse))
+            values.append(math.log(entry["ispec"] * inversion / degradation))
+            rows.append((1 - (forward - reverse) / inversion - moved_degradation / degradation,
+                         -2 * vt * (forward + reverse) / degradation, -2 * vt * (forward - reverse) / degradation))
+    return np.array(values), np.array(rows)
+
+
+def fit_strong(entry, points, temperature, start=None):
+    """Ispec and the two strong-inversion terms, by least squares on ln Id over the points
+    {Vds: [(Vgs, current density)]}. A term that fits below STRONG_NOISE of effect, or to 0, is fixed at 0
+    and the others are fitted again."""
+    gates = {vds: [vgs for vgs, _ in pairs] for vds, pairs in points.items()}
+    measured = np.log([density for pairs in points.values() for _, density in pairs])
+    start = dict(zip(STRONG, STARTS[0]["strong"] if start is None else start))
+    free = list(STRONG)
+    fixed = {}
+    while True:
+        columns = [STRONG.index(term) for term in free]
+
+        def trial(x):
+            terms = dict(zip(free, x)) | fixed
+            return entry | {"ispec": entry["i0"] * math.exp(terms["ispec"]), "mobility": float(terms["mobility"]),
+                            "saturation": float(terms["saturation"])}
+
+        def residuals(x):
+            return strong_terms(trial(x), gates, temperature)[0] - measured
+
+        def jacobian(x):
+            return strong_terms(trial(x), gates, temperature)[1][:, columns]
+
+        lower = [-np.inf if term == "ispec" else 0.0 for term in free]
+        x = settle(residuals, jacobian, [start[term] for term in free], lower, [np.inf] * len(free),
+                   "the strong-inversion terms")
+        fitted = trial(x)
+        noise = [term for term in free[1:] if strong_effect(fitted, term, gates, temperature) < STRONG_NOISE]
+        if not noise:
+            return fitted
+        for term in noise:
+            free.remove(term)
+            fixed[term] = 0.0
+
+
+def fit_current(gate, currents, figures, squares, width, temperature, start=None):
     """The current terms of one card entry from the drain currents of every sweep, {(Vds, Vsb): [A]}, and
     PSP's channel current ids and drain junction current ijd in the same sweeps, {(Vds, Vsb): {name: [A]}}.
 
@@ -363,11 +467,13 @@ def fit_current(gate, currents, figures, squares, width, temperature):
     constant-current thresholds give the body term, the slopes at VDDH the depletion term, and the shift
     between the lines at VDDH and the lower middle Vds the DIBL's growth. The specific current and the two strong-inversion
     terms are then fitted in log current from 0.1 V below Vth to VDDH at the low Vds and VDDH without body
-    bias, so the middle and body-biased sweeps leave them as they were.
+    bias, so the middle and body-biased sweeps leave them as they were. `start` picks the fits' starting
+    terms from STARTS, the first unless given.
 
     The floor is what the drain carries at Vgs = 0 above PSP's channel current, and the junction leakage
     is ijd there. We don't take the floor above the card's own channel, because that difference holds the
     channel's error too, which body bias would not scale down with the channel."""
+    start = STARTS[0] if start is None else start
     vt = cards.thermal_voltage(temperature)
     density = {bias: [value / squares for value in current] for bias, current in currents.items()}
     density_high = density[(VDDH, 0.0)]
@@ -390,41 +496,28 @@ def fit_current(gate, currents, figures, squares, width, temperature):
         return -factor * vt * shift
 
     dibl = rise(VDS_LOW, 0.0, vth, (first, last), n) / (VDDH - VDS_LOW)
-    knee = fit_knee(dibl, {vds: rise(vds, 0.0, vth, (first, last), n) for vds in VDS_MIDDLE})
+    knee = fit_knee(dibl, {vds: rise(vds, 0.0, vth, (first, last), n) for vds in VDS_MIDDLE}, start["knee"])
     thresholds, slopes, windows = {}, {}, {}
     for vsb in BODY_BIAS:
         biased = density[(VDDH, vsb)]
         thresholds[vsb] = crossing(gate, biased, THRESHOLD_CURRENT)
         windows[vsb] = weak_window(gate, biased, vt, next(i for i, value in enumerate(gate) if value >= thresholds[vsb]))
         slopes[vsb] = 1 / (vt * line(gate, biased, *windows[vsb])[0])
-    body, surface = fit_body({vsb: threshold - vth for vsb, threshold in thresholds.items()})
+    body, surface = fit_body({vsb: threshold - vth for vsb, threshold in thresholds.items()}, start["surface"])
     depletion = fit_depletion(n, slopes, surface)
     entry = {"vth": vth, "n": n, "n_low": n_low, "i0": i0, "dibl": dibl, "knee": knee, "dibl_body": 0.0,
              "body": body, "surface": surface, "depletion": depletion, "ispec": i0, "mobility": 0.0, "saturation": 0.0}
     # Below threshold the model stretches the gate drive by the slope ratio, so a shift of log current
     # under body bias stands for a threshold shift smaller by that ratio.
-    vds, vsb = DIBL_BODY
-    shape = cards.drain_shape(entry, vds, VDS_LOW, VDDH)
-    unbiased = cards.slope(entry, vds, VDS_LOW, VDDH)
-    factor = n * cards.slope(entry, vds, VDS_LOW, VDDH, vsb) / unbiased
-    entry["dibl_body"] = (rise(vds, vsb, thresholds[vsb], windows[vsb], factor) / shape - dibl * (VDDH - VDS_LOW)) / vsb
-    points = [i for i in range(0, len(gate), 5) if gate[i] >= vth - 0.1]
-
-    def trial(x):
-        return entry | {"ispec": i0 * math.exp(x[0]), "mobility": abs(x[1]), "saturation": abs(x[2])}
-
-    def cost(x):
-        candidate = trial(x)
-        total = 0.0
-        for i in points:
-            for vds, measured in ((VDDH, density_high), (VDS_LOW, density_low)):
-                model = cards.channel_current(candidate, gate[i], vds, temperature, VDDH, VDS_LOW)
-                total += (math.log(model) - math.log(measured[i])) ** 2
-        return total
-
-    x, _ = nelder_mead(cost, [1.0, 0.5, 0.5], 0.5, 300)
-    x, _ = nelder_mead(cost, x, 0.2, 300)
-    entry = trial(x)
+    if dibl * (VDDH - VDS_LOW) >= DIBL_NOISE:
+        vds, vsb = DIBL_BODY
+        shape = cards.drain_shape(entry, vds, VDS_LOW, VDDH)
+        unbiased = cards.slope(entry, vds, VDS_LOW, VDDH)
+        factor = n * cards.slope(entry, vds, VDS_LOW, VDDH, vsb) / unbiased
+        entry["dibl_body"] = (rise(vds, vsb, thresholds[vsb], windows[vsb], factor) / shape - dibl * (VDDH - VDS_LOW)) / vsb
+    points = {vds: [(gate[i], measured[i]) for i in range(0, len(gate), 5) if gate[i] >= vth - 0.1]
+              for vds, measured in ((VDDH, density_high), (VDS_LOW, density_low))}
+    entry = fit_strong(entry, points, temperature, start["strong"])
     zero = min(range(len(gate)), key=lambda i: abs(gate[i]))
     floors = {vds: max(currents[(vds, 0.0)][zero] - figures[(vds, 0.0)]["ids"][zero], 0.0) / width
               for vds in (VDS_LOW, *VDS_MIDDLE, VDDH)}
@@ -463,7 +556,7 @@ def tunnelling(saved, area):
     return abs(saved["igs"][top] + saved["igd"][top]) / area
 
 
-def fit_corner(folder, process, temperature, kit_folder):
+def fit_corner(folder, process, temperature, kit_folder, start=None):
     """The card of one process corner at one temperature, from the sweeps in its run folder."""
     sweeps = {bias: read_sweep(Path(folder) / sweep_name(temperature, *bias), kit_folder) for bias in SWEEPS}
     gate = sweeps[(VDDH, 0.0)]["v-sweep"]
@@ -480,7 +573,7 @@ def fit_corner(folder, process, temperature, kit_folder):
             capacitance_low = columns[(VDS_LOW, 0.0)][1]
             currents = {bias: current for bias, (current, _) in columns.items()}
             psp = {bias: saved for bias, (_, saved) in columns.items()}
-            entry = fit_current(gate, currents, psp, finger / length, finger * 1e-6, temperature)
+            entry = fit_current(gate, currents, psp, finger / length, finger * 1e-6, temperature, start)
             entry["gate"] = table(capacitance_high["cgg"], capacitance_low["cgg"], finger * length * 1e-12)
             entry["overlap"] = table(capacitance_high["cgdol"], capacitance_low["cgdol"], finger * 1e-6)
             entry["tunnelling"] = tunnelling(capacitance_low, finger * length * 1e-12)
@@ -500,8 +593,12 @@ def fit_corner(folder, process, temperature, kit_folder):
 # cards
 
 def rounded(value):
+    """Five significant digits, rounded half to even from the value's first nine. ngspice writes eight
+    digits, so a floor or a table entry made from its figures can be an exact decimal tie, such as
+    2.24975e-08, and the last binary operation decides which way the value leans from it. Nine digits
+    keep every digit of the data and drop that lean."""
     if isinstance(value, float):
-        return float(f"{value:.5g}")
+        return float(f"{Decimal(f'{value:.9g}'):.5g}")
     if isinstance(value, list):
         return [rounded(item) for item in value]
     if isinstance(value, dict):

@@ -29,9 +29,12 @@ The design is described in `doc/design.md`, and the equations that predict its f
 | KLayout | The layout script, with the kit's SG13_dev PCells |
 | Magic, Netgen | Extraction and LVS, called by `signoff` |
 | Python 3.11 or later, pytest | The `teal_shift` package and its tests |
+| numpy 2.4.6, scipy 1.17.1 | The device card fits, pinned in `pyproject.toml` so that the cards rebuild byte for byte |
 | strace | The test that counts how often the characterisation reads the kit's models |
 
 The kit is ihp-sg13g2 under `$PDK_ROOT`. The Makefile sets `PDK=ihp-sg13g2` itself.
+
+The project has been run with Python 3.11.7 and Debian's Python 3.13.5, each through the whole of `.ci/run`. The device cards have also been rebuilt from the same sweeps with Python 3.12.1 and 3.13.0, and came out byte for byte the same under all four (`doc/devices.md`, section Reproducible fits).
 
 ## Sign-off
 

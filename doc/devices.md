@@ -39,7 +39,7 @@ Far below threshold at Vds of VDDH and without body bias qf is small and equal t
 
 ### DIBL between the sweeps
 
-The threshold falls with Vds, and for the short nMOS it falls faster at low Vds than at high Vds. A straight line through the two sweeps of 50 mV and 1.2 V put the 0.6/0.13 um nMOS at ss, Vgs 0.35 V and Vds 0.4 V to 0.65 V at 0.73 of ngspice. The shape S follows Vds/(Vds + knee) instead, scaled so that the chord between 50 mV and 1.2 V stays dibl (VDDH − 50 mV). Vth, n, I0 and dibl therefore keep their values and meaning, and a knee far above VDDH gives the straight line back. For example, the 1.2/0.13 um nMOS at tt has a knee of 0.93 V, and at 0.4 V its threshold sits 31.6 mV above its value at VDDH where the straight line puts it 42.9 mV above. The local slope of the shift is steepest at low Vds, and `cards.dibl_slope` gives it for the equations that treat DIBL as output conductance. At tt the 0.3/0.13 um nMOS moves by 74 mV/V near 0.17 V, against its chord of 44 mV/V. Where DIBL is a few mV/V or less, as in the 1 um pMOS, the knee is not well defined by the sweeps and may sit at either end of its search range (50 mV to 1000 V). Its effect there is under 1 mV.
+The threshold falls with Vds, and for the short nMOS it falls faster at low Vds than at high Vds. A straight line through the two sweeps of 50 mV and 1.2 V put the 0.6/0.13 um nMOS at ss, Vgs 0.35 V and Vds 0.4 V to 0.65 V at 0.73 of ngspice. The shape S follows Vds/(Vds + knee) instead, scaled so that the chord between 50 mV and 1.2 V stays dibl (VDDH − 50 mV). Vth, n, I0 and dibl therefore keep their values and meaning, and a knee far above VDDH gives the straight line back. For example, the 1.2/0.13 um nMOS at tt has a knee of 0.93 V, and at 0.4 V its threshold sits 31.6 mV above its value at VDDH where the straight line puts it 42.9 mV above. The local slope of the shift is steepest at low Vds, and `cards.dibl_slope` gives it for the equations that treat DIBL as output conductance. At tt the 0.3/0.13 um nMOS moves by 74 mV/V near 0.17 V, against its chord of 44 mV/V. Where the chord is under 1 mV, as in every 1 um pMOS, the sweeps hold no shape to read. Their rise at 0.65 V even comes out below the one at 1.2 V, by up to 0.36 mV, so some other effect of the same size is at work. Such a card gets the neutral knee, the top of the search range of 50 mV to 1000 V, which makes the shift a straight line (section Reproducible fits).
 
 The weak-inversion slope also moves a little with Vds. n is read at VDDH and n_low at 50 mV, and n moves between them with the same shape S. For the 0.74/0.13 um nMOS at ss the two are 1.280 and 1.302, and at Vgs of 0 V, 0.45 V below threshold, this difference alone is a factor of 1.25 in current. The DIBL shift is scaled by n/n(VDDH) so that at Vth it moves log current by ΔDIBL/(n(VDDH) VT), the way it was measured.
 
@@ -65,14 +65,34 @@ The terms are fitted in this order from the sweeps of each device:
 
 1. Vth is the gate voltage at which the current reaches 100 nA per square at Vds of 1.2 V. The same density serves every corner.
 2. A straight line through ln Id is taken over the weak-inversion window, where the local slope factor at 1.2 V stays within 10 % of its least value. The line at 1.2 V gives n by its slope and I0 by its value at Vth, and the line at 50 mV gives n_low. The shift between the two lines at Vth, times n VT, gives DIBL.
-3. The shifts of the lines at 0.2 V and 0.65 V give the knee, by least squares in volts over a logarithmic grid and a golden-section search, for fixed counts.
-4. The constant-current thresholds at 0.6 V and 1.2 V of body bias give body and surface, the slopes there give the depletion term, and the shift between the body-biased lines at 1.2 V and 0.2 V gives dibl_body.
-5. Ispec, θ and λ are fitted by the simplex method on ln Id from 0.1 V below Vth up to 1.2 V at 50 mV and 1.2 V without body bias, for a fixed 600 iterations. The middle and body-biased sweeps are left out, so they don't pull on the strong-inversion terms.
+3. The shifts of the lines at 0.2 V and 0.65 V give the knee, by least squares in volts on ln knee.
+4. The constant-current thresholds at 0.6 V and 1.2 V of body bias give body and surface by least squares, the slopes there give the depletion term, and the shift between the body-biased lines at 1.2 V and 0.2 V gives dibl_body.
+5. Ispec, θ and λ are fitted by least squares on ln Id every 50 mV from 0.1 V below Vth up to 1.2 V, at 50 mV and 1.2 V without body bias, with θ and λ kept from 0 up. The middle and body-biased sweeps are left out, so they don't pull on the strong-inversion terms.
 6. The floors and the junction leakage are read at Vgs of 0 V.
 
 Against the cards before the knee, Vth, n, I0 and dibl are unchanged at every entry. Ispec moved by up to 4 %, and θ and λ by more, because the fit at 50 mV now sees n_low.
 
 We first tried the older interpolation ln²(1 + exp(x/2)) on the same sweeps. It kept the transition from weak to strong inversion too soft for the 0.13 um devices, which came out up to 1.41 times off at the check points of tt and ss below. The charge-based form holds them within 1.16.
+
+### Reproducible fits
+
+CI rebuilds the cards and sign-off holds them equal to the committed ones, so a fit must give the same five digits on any machine that has the pinned numpy and scipy. The first fits did not. They ran the simplex method for a fixed 600 iterations, with its centroid and its cost summed by Python's built-in `sum`, and Python 3.12 made that `sum` compensate its rounding. One rounding of difference then sent the simplex along another path, and under Python 3.13 every card came out with 21 to 27 values changed. Fitting the same sweeps under Python 3.13.0 with `sum` swapped for a plain loop gave the cards of Python 3.11.7 byte for byte, which shows the cause. Most changed values were terms fitted to noise, such as a mobility term of 3.2e-15 against 1.9e-15. A few were real fits that 600 iterations had not finished, such as the Ispec of the ff27 pMOS 1.2/0.13, written as 4.8753e-07 where the converged fit gives 4.8758e-07.
+
+Every fit now runs in scipy. `least_squares` finds the minimum within the bounds of its terms, with an analytic Jacobian and xtol and gtol of 1e-15. Its test on the fall of the cost is switched off, since a cost that has stopped falling by 1e-15 of itself leaves the terms free by its square root. Even without that test it stops short, because it judges each step by the fall of the cost, and near the minimum that fall is lost in the cost's own rounding. For the ff85 nMOS 1/0.3 it left the knee 2e-8 from the minimum with a gradient of -1.3e-13. The fit therefore goes on with scipy's root finder on the gradient J^T r, which falls to zero rather than to a rounding, and repeats it from its own result until no term moves by more than 1e-10 of itself (of 1 for a term under 1). A term that ends within that distance of its bound is put on it. The straight lines and the sums are numpy's.
+
+A term that fits to noise is written as its neutral value.
+
+| Term | Rule | Neutral value | Entries on the committed cards |
+|---|---|---|---|
+| knee | the DIBL chord, dibl (1.2 V − 50 mV), is under 1 mV | 1000 V, the top of its range, which makes DIBL a straight line | 20, every 1 um pMOS |
+| dibl_body | the same | 0 | the same 20 |
+| θ (mobility), λ (saturation) | the term moves ln Id by less than 1e-5 at every fitted point, or fits onto its bound at 0 | 0 | θ 11, λ 96 |
+
+The knee is not written as zero, because a knee of zero fails the card's own check and divides by zero in the drain shape. The chords of the 1 um pMOS reach 0.94 mV at most, and the smallest chord kept is 1.35 mV, the 0.5/0.15 um pMOS at ss and -40 C. The same device at ff, with chords of 2.4 mV at 27 C and 2.9 mV at 85 C, fits its knee onto the 50 mV bottom of the range, and the card keeps it there as fitted. Every θ and λ at 0 was put there by its bound, and the smallest term kept moves ln Id by 1.0e-4, ten times the rule.
+
+The card writes five significant digits, rounded half to even from the value's first nine. ngspice writes eight digits, so a floor or a table entry made from its figures can be an exact decimal tie such as 2.24975e-08, and the last binary operation decides which way the value leans from the tie. Nine digits keep every digit of the data and take that lean away.
+
+Against the simplex fits, Vth, n, I0, DIBL, body, surface and depletion are unchanged in all five digits at every entry. Ispec moved by at most 1.0e-4 of itself (the ff27 pMOS 1.2/0.13), a non-zero θ by at most 2.8e-4 and a non-zero λ by at most 0.32 %. Six floor and gate-table values that are exact decimal ties moved by one in the fifth digit. The largest factor of each card against its own sweeps did not change, and every check below gives the same figures as before.
 
 ## Capacitances
 
@@ -89,7 +109,7 @@ The kit draws sg13g2_inv_1 with devices that are not on our grid of finger width
 
 Each width is held for its own type only, so `card.entry("pmos", 0.13, 0.74)` raises InputError like any size off the grid. A cell netlist that is missing, lacks the cell or one of its two devices, or gives a width or length that is not a number raises InputError, and so does a device of more than one finger, since a card entry stands for one finger. The inverter's devices are fitted like the others, but the junction fit above takes the grid's widths only, so the inverter leaves the junction terms as they were.
 
-Adding devices to the deck can still move the last digits of a grid entry. ngspice converges the whole deck together, so between the runs of commits 6140396 and 8777e62 the grid's sweeps at tt moved by up to 2e-7 of their value. The fit had driven the mobility or saturation term of eleven tt entries to noise below 1e-14, and those came out at other values of the same size. They move the card's currents by less than 1e-14 of their value, and ss and ff did not change at all. A diff of the cards after such a change is read with this in mind.
+Adding devices to the deck can still move the last digits of a grid entry. ngspice converges the whole deck together, so between the runs of commits 6140396 and 8777e62 the grid's sweeps at tt moved by up to 2e-7 of their value. A diff of the cards after such a change is read with this in mind.
 
 ## Extracted values
 
@@ -139,15 +159,15 @@ The second pair of tables gives the new terms. The shift at 0.4 V is ΔDIBL ther
 | pmos | L (um) | Knee (V) | Shift at 0.4 V (mV) | Straight line (mV) | Chord growth (mV/V) | Body (V½) | Surface (V) | Shift at 0.95 V (mV) | n at 0.95 V |
 |---|---|---|---|---|---|---|---|---|---|
 | tt27 | 0.13 | 5.37 | 30.2 | 32.2 | 20.4 | 0.247 | 0.71 | 110 | 1.412 |
-| tt27 | 1 | 0.126 | 0.2 | 0.4 | 0.6 | 0.362 | 0.97 | 145 | 1.171 |
+| tt27 | 1 | 1.00e+03 | 0.4 | 0.4 | 0.0 | 0.362 | 0.97 | 145 | 1.171 |
 | ss27 | 0.13 | 9.07 | 30.1 | 31.3 | 21.3 | 0.243 | 0.79 | 105 | 1.321 |
-| ss27 | 1 | 0.182 | 0.2 | 0.4 | 0.1 | 0.370 | 1.01 | 146 | 1.164 |
+| ss27 | 1 | 1.00e+03 | 0.4 | 0.4 | 0.0 | 0.370 | 1.01 | 146 | 1.164 |
 | ss-40 | 0.13 | 13.4 | 30.0 | 30.7 | 21.4 | 0.249 | 0.92 | 101 | 1.368 |
-| ss-40 | 1 | 0.200 | 0.2 | 0.4 | -0.1 | 0.372 | 1.18 | 139 | 1.160 |
+| ss-40 | 1 | 1.00e+03 | 0.4 | 0.4 | 0.0 | 0.372 | 1.18 | 139 | 1.160 |
 | ff27 | 0.13 | 3.89 | 30.4 | 33.0 | 19.6 | 0.248 | 0.65 | 114 | 1.493 |
-| ff27 | 1 | 0.0647 | 0.1 | 0.6 | 0.1 | 0.354 | 0.92 | 145 | 1.179 |
+| ff27 | 1 | 1.00e+03 | 0.6 | 0.6 | 0.0 | 0.354 | 0.92 | 145 | 1.179 |
 | ff85 | 0.13 | 3.46 | 30.7 | 33.8 | 19.8 | 0.245 | 0.54 | 119 | 1.446 |
-| ff85 | 1 | 0.0500 | 0.1 | 0.6 | 0.5 | 0.354 | 0.79 | 152 | 1.195 |
+| ff85 | 1 | 1.00e+03 | 0.6 | 0.6 | 0.0 | 0.354 | 0.79 | 152 | 1.195 |
 
 Narrow fingers and length matter as much as the corner. At ss and 0.35 V one 1.2/0.13 um finger carries 61.5 nA by the card, where eight 0.15/0.13 um fingers carry 27.0 nA. At ss and 0.35 V a 0.5 um nMOS carries 25 times the current of a 0.13 um one of the same width, and a 1 um one 24 times, because their thresholds are 170 mV and 200 mV lower.
 
@@ -173,6 +193,13 @@ The comparisons with ngspice use an operating-point deck of their own, in which 
 | Junction of a 0.45 um finger, a width not fitted, against PSP's cjd at Vds 1.2 V, tt | same, within 5 % | 0.143 fF for both |
 | A made-up device drawn from the model in every sweep and fitted back | same | n, n_low, dibl and body within 2 %, knee, dibl_body, surface and depletion within 10 %, currents within 2 % without body bias and 5 % with it |
 | Knee and body terms from exact shifts, a straight line, sweeps without body effect, and slopes that don't fall with body bias | same | knee and body terms within 1e-4, the straight line at the top of the knee's range, the other two fail |
+| Every card rebuilt from its sweeps with each current scaled by 1 + 1e-12, and every entry refitted from the second start | `tests/test_card_fits.py` | the fitted terms move, the written file does not, at all five cards |
+| A DIBL chord just under and just over 1 mV, and θ and λ at 0.8 and 1.25 times the noise rule, fitted back from currents drawn from the model | same | neutral under the rule, kept as fitted over it |
+| A saturation term that would fit below 0 | same | 0, with θ fitted |
+| The fits' analytic derivatives against scipy's finite differences | same | within 1e-5 |
+| The knee of the ff85 nMOS 1/0.3 um from its own rises, where least squares alone stops 2e-8 short | same | gradient under 1e-16, the same knee within 1e-10 from the second start |
+| A fit that does not settle in its count, and a rise that is not a number | same | fails |
+| Exact decimal ties leaning either way in binary, values just past a tie in the ninth digit, and the range's ends | same | written half to even from nine digits |
 | The inverter's sizes from a copy of the kit's cell netlist with the nMOS at 0.5 um, and from copies without the cell, without the pMOS, with a garbled width, with two fingers and with a second pMOS | same | 0.5 um read and drawn in the deck, the others fail |
 | Weak-inversion limit, DIBL, knee, n_low, body effect in weak and strong inversion, growth of DIBL with body bias, strong inversion and the floor against hand calculation | `tests/test_cards.py` | within 0.3 % |
 | A body bias below 0 V or not a number, and a card whose knee, n_low, dibl_body, body, surface, depletion, floor or junction list is missing, not a number, or not positive where it must be | same | fails |

@@ -3,6 +3,7 @@
 import os
 import shutil
 import subprocess
+import sys
 
 import pytest
 
@@ -52,8 +53,12 @@ def test_unknown_kit_name(project_copy):
 def test_missing_tool(project_copy, tmp_path):
     tools = tmp_path / "bin"
     tools.mkdir()
-    for tool in ["make", "python3", "ngspice", "klayout", "signoff"]:
+    for tool in ["make", "ngspice", "klayout", "signoff"]:
         (tools / tool).symlink_to(shutil.which(tool))
+    # A link to a virtual environment's python3 outside the environment loses its packages, so python3 is
+    # a script that runs the interpreter of the tests.
+    (tools / "python3").write_text(f'#!/bin/sh\nexec "{sys.executable}" "$@"\n')
+    (tools / "python3").chmod(0o755)
     code, text = make_check(project_copy, PATH=str(tools))
     assert code != 0
     assert "the tool xschem is not on PATH" in text

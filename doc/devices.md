@@ -92,6 +92,8 @@ The knee is not written as zero, because a knee of zero fails the card's own che
 
 The card writes five significant digits, rounded half to even from the value's first nine. ngspice writes eight digits, so a floor or a table entry made from its figures can be an exact decimal tie such as 2.24975e-08, and the last binary operation decides which way the value leans from the tie. Nine digits keep every digit of the data and take that lean away.
 
+The sweeps of one run of `make characterise` on commit c74020a, fitted under Python 3.11.7, 3.12.1 and 3.13.0 from pyenv and Debian's 3.13.5, each with numpy 2.4.6 and scipy 1.17.1, gave the committed cards byte for byte under all four. The other figures of this section come from the same sweeps, fitted on the same commit or, for the simplex, on its parent 1365e2f.
+
 Against the simplex fits, Vth, n, I0, DIBL, body, surface and depletion are unchanged in all five digits at every entry. Ispec moved by at most 1.0e-4 of itself (the ff27 pMOS 1.2/0.13), a non-zero θ by at most 2.8e-4 and a non-zero λ by at most 0.32 %. Six floor and gate-table values that are exact decimal ties moved by one in the fifth digit. The largest factor of each card against its own sweeps did not change, and every check below gives the same figures as before.
 
 ## Capacitances
@@ -173,7 +175,7 @@ Narrow fingers and length matter as much as the corner. At ss and 0.35 V one 1.2
 
 ## Checks
 
-The comparisons with ngspice use an operating-point deck of their own, in which each device sits alone between its own gate, drain and body sources, and the pMOS devices have their source at VDDH. Every length and finger width and the inverter's two devices are compared at Vgs of 0, 0.35 and 1.2 V, at tt and ss and 27 C, against a band of 1.33. The results are those of `python -m pytest -q tests` on commit b8920c1, and those of the gate current of the same command on commit 5ff6569. No point is a listed miss. Devices are named W/L in um.
+The comparisons with ngspice use an operating-point deck of their own, in which each device sits alone between its own gate, drain and body sources, and the pMOS devices have their source at VDDH. Every length and finger width and the inverter's two devices are compared at Vgs of 0, 0.35 and 1.2 V, at tt and ss and 27 C, against a band of 1.33. The results are those of `python -m pytest -q tests` on commit b8920c1, and those of the gate current of the same command on commit 5ff6569. The same command on the tree of commit c74020a, with the cards of the fits in scipy, gave the same figures, and the rows of `tests/test_card_fits.py` come from that run. No point is a listed miss. Devices are named W/L in um.
 
 | Check | Test | Result |
 |---|---|---|
@@ -225,4 +227,4 @@ The pMOS of 1.2 and 1.12 um share one weak spot, the knee into strong inversion 
 
 ## Run time
 
-`make characterise` took 57 s of wall time on commit b8920c1, on a machine of 8 cores shared with other jobs. Its parent commit 37e8212 took 38 s on the same machine. The three ngspice runs take about two seconds each, and the rest is the fit in Python, one card after another, with seven sweeps per device where there were two.
+`make characterise` took 5.5 s of wall time on commit c74020a, on a machine of 8 cores. The three ngspice runs take about two seconds each side by side, and the five cards are fitted one after another in about 2.5 s. With the simplex fits it took 57 s on commit b8920c1.

@@ -80,7 +80,7 @@ The plan of the block went through one review before any design work, which hunt
    * - B14
      - Speed review: a fit converged to scipy's default tolerances still leaves the fifth written digit of Ispec to the solver's path, and a test that only perturbs the sweeps keeps that path and can't see it.
      - serious
-     - Every card fit runs in scipy's least squares with an analytic Jacobian and tolerances of 1e-15, then solves J^T r = 0 with scipy's root finder until no term moves by more than 1e-10 of itself, because least squares alone stops about 1e-8 short where the fall of the cost is lost in its rounding. numpy and scipy are pinned in ``pyproject.toml``. The card writes five digits rounded half to even from nine, so an exact decimal tie in ngspice's figures is rounded one way only.
+     - Every card fit runs in scipy's least squares with an analytic Jacobian and tolerances of 1e-15, then solves J^T r = 0 with scipy's root finder until no term moves by more than 1e-10 of itself, because least squares alone stops up to 1e-8 short where the fall of the cost is lost in its rounding. numpy and scipy are pinned in ``pyproject.toml``. The card writes five digits rounded half to even from nine, so an exact decimal tie in ngspice's figures is rounded one way only.
      - ``tests/test_card_fits.py``: all five cards rebuilt from their sweeps with every current scaled by 1 + 1e-12, and refitted from a second start, each giving the same file; the knee of the ff85 nMOS 1/0.3 with a gradient under 1e-16; a fit that does not settle fails. The same sweeps fitted under Python 3.11.7, 3.12.1, 3.13.0 and Debian's 3.13.5 give the same cards byte for byte (``doc/devices.md``, section Reproducible fits).
    * - B15
      - Speed review: 15 entries, all long pMOS with almost no DIBL, put the knee at the 50 mV bottom of its range, and a knee of zero written for a term fitted to noise fails the card's own check and divides by zero.

@@ -290,7 +290,7 @@ def settle(residuals, jacobian, start, lower, upper, what):
 
     scipy's least squares finds the minimum, and a term that ends within SETTLED of a bound is put on it.
     Least squares judges a step by the fall of the cost, and near the minimum that fall drowns in the cost's
-    own rounding while the terms are still about 1e-8 away, so the free terms are then polished by scipy's
+    own rounding while the terms are still up to 1e-8 away, so the free terms are then polished by scipy's
     root finder on the gradient J^T r, which goes to zero. The polish is repeated from its own result until
     no term moves by more than SETTLED of itself (of 1 below 1)."""
     lower = np.asarray(lower, dtype=float)

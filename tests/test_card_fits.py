@@ -118,16 +118,18 @@ def test_negative_strong_term_is_zero():
 # derivatives the fits use, against scipy's finite differences
 
 def test_strong_derivatives():
+    """The fit's ln Id and its derivatives against the card's own current."""
     entry = TRUTH | {"mobility": 0.3, "saturation": 0.1}
     gates = {vds: [vgs for vgs, _ in pairs] for vds, pairs in made_up_points(entry).items()}
 
-    def values(x):
-        return characterise.strong_terms(entry | {"ispec": entry["i0"] * math.exp(x[0]), "mobility": x[1], "saturation": x[2]},
-                                         gates, 27)[0]
+    def card(x):
+        trial = entry | {"ispec": entry["i0"] * math.exp(x[0]), "mobility": x[1], "saturation": x[2]}
+        return np.log([cards.channel_current(trial, vgs, vds, 27, VDDH, VDS_LOW) for vds, values in gates.items() for vgs in values])
 
     x = np.array([math.log(entry["ispec"] / entry["i0"]), 0.3, 0.1])
-    numeric = optimize.approx_fprime(x, values, 1e-7)
-    assert np.allclose(characterise.strong_terms(entry, gates, 27)[1], numeric, rtol=1e-5, atol=1e-7)
+    values, rows = characterise.strong_terms(entry, gates, 27)
+    assert np.allclose(values, card(x), rtol=1e-12)
+    assert np.allclose(rows, optimize.approx_fprime(x, card, 1e-7), rtol=1e-5, atol=1e-7)
 
 
 @pytest.mark.parametrize("knee", [0.05, 0.9, 200.0])
@@ -146,7 +148,7 @@ def test_body_derivatives():
 
 # settling
 
-# DIBL and threshold rises of the ff85 nMOS 1/0.3 um, where least squares alone stops about 1e-8 short
+# DIBL and threshold rises of the ff85 nMOS 1/0.3 um, where least squares alone stops 6e-10 short
 RISES = (0.019436553245400258, {0.2: 0.018071564998578194, 0.65: 0.007402993841600689})
 
 

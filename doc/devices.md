@@ -78,7 +78,7 @@ We first tried the older interpolation ln²(1 + exp(x/2)) on the same sweeps. It
 
 CI rebuilds the cards and sign-off holds them equal to the committed ones, so a fit must give the same five digits on any machine that has the pinned numpy and scipy. The first fits did not. They ran the simplex method for a fixed 600 iterations, with its centroid and its cost summed by Python's built-in `sum`, and Python 3.12 made that `sum` compensate its rounding. One rounding of difference then sent the simplex along another path, and under Python 3.13 every card came out with 21 to 27 values changed. Fitting the same sweeps under Python 3.13.0 with `sum` swapped for a plain loop gave the cards of Python 3.11.7 byte for byte, which shows the cause. Most changed values were terms fitted to noise, such as a mobility term of 3.2e-15 against 1.9e-15. A few were real fits that 600 iterations had not finished, such as the Ispec of the ff27 pMOS 1.2/0.13, written as 4.8753e-07 where the converged fit gives 4.8758e-07.
 
-Every fit now runs in scipy. `least_squares` finds the minimum within the bounds of its terms, with an analytic Jacobian and xtol and gtol of 1e-15. Its test on the fall of the cost is switched off, since a cost that has stopped falling by 1e-15 of itself leaves the terms free by its square root. Even without that test it stops short, because it judges each step by the fall of the cost, and near the minimum that fall is lost in the cost's own rounding. For the ff85 nMOS 1/0.3 it left the knee 2e-8 from the minimum with a gradient of -1.3e-13. The fit therefore goes on with scipy's root finder on the gradient J^T r, which falls to zero rather than to a rounding, and repeats it from its own result until no term moves by more than 1e-10 of itself (of 1 for a term under 1). A term that ends within that distance of its bound is put on it. The straight lines and the sums are numpy's.
+Every fit now runs in scipy. `least_squares` finds the minimum within the bounds of its terms, with an analytic Jacobian and xtol and gtol of 1e-15. Its test on the fall of the cost is switched off, since a cost that has stopped falling by 1e-15 of itself leaves the terms free by its square root. Even without that test it stops short, because it judges each step by the fall of the cost, and near the minimum that fall is lost in the cost's own rounding. Without what follows, scaling the sweeps by 1 + 1e-12 moved a fitted Ispec by 2.7e-8 of itself and a fitted θ by 1e-8, and the knee of the ff85 nMOS 1/0.3 stops 6e-10 of itself short of its minimum. The fit therefore goes on with scipy's root finder on the gradient J^T r, which falls to zero rather than to a rounding, and repeats it from its own result until no term moves by more than 1e-10 of itself (of 1 for a term under 1). A term that ends within that distance of its bound is put on it. The straight lines and the sums are numpy's.
 
 A term that fits to noise is written as its neutral value.
 
@@ -199,7 +199,7 @@ The comparisons with ngspice use an operating-point deck of their own, in which 
 | A DIBL chord just under and just over 1 mV, and θ and λ at 0.8 and 1.25 times the noise rule, fitted back from currents drawn from the model | same | neutral under the rule, kept as fitted over it |
 | A saturation term that would fit below 0 | same | 0, with θ fitted |
 | The fits' analytic derivatives against scipy's finite differences | same | within 1e-5 |
-| The knee of the ff85 nMOS 1/0.3 um from its own rises, where least squares alone stops 2e-8 short | same | gradient under 1e-16, the same knee within 1e-10 from the second start |
+| The knee of the ff85 nMOS 1/0.3 um from its own rises, where least squares alone stops short | same | gradient under 1e-16, the same knee within 1e-10 from the second start |
 | A fit that does not settle in its count, and a rise that is not a number | same | fails |
 | Exact decimal ties leaning either way in binary, values just past a tie in the ninth digit, and the range's ends | same | written half to even from nine digits |
 | The inverter's sizes from a copy of the kit's cell netlist with the nMOS at 0.5 um, and from copies without the cell, without the pMOS, with a garbled width, with two fingers and with a second pMOS | same | 0.5 um read and drawn in the deck, the others fail |

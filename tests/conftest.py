@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from teal_shift import kit
+from teal_shift import cards, characterise, kit
 from teal_shift.crossing import FIGURE
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,6 +42,19 @@ def falling_crossing(xs, ys, level):
 def nearest_samples(xs, ys, levels):
     """The (x, y) sample whose y is nearest each of `levels`."""
     return [(xs[j], ys[j]) for j in (min(range(len(ys)), key=lambda j: abs(ys[j] - level)) for level in levels)]
+
+
+# a made-up device for the fits
+TRUTH = {"vth": 0.38, "n": 1.35, "n_low": 1.37, "i0": 1.3e-7, "dibl": 0.04, "knee": 0.9, "dibl_body": 0.015, "body": 0.22,
+         "surface": 0.8, "depletion": 0.15, "ispec": 7e-7, "mobility": 0.4, "saturation": 0.3}
+
+
+def made_up_sweeps(truth, squares):
+    """Every sweep of the deck drawn from the model, and PSP's figures as the channel alone, without leakage."""
+    gate = [characterise.START + i * characterise.STEP for i in range(151)]
+    currents = {(vds, vsb): [squares * cards.channel_current(truth, vgs, vds, 27, characterise.VDDH, characterise.VDS_LOW, vsb)
+                             for vgs in gate] for vds, vsb in characterise.SWEEPS}
+    return gate, currents, {bias: {"ids": current, "ijd": [0.0] * len(gate)} for bias, current in currents.items()}
 
 
 @pytest.fixture

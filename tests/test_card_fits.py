@@ -9,14 +9,12 @@ from scipy import optimize
 from teal_shift import cards, characterise
 from teal_shift.errors import InputError
 
-from conftest import built, kit_root
+from conftest import TRUTH, built, kit_root, made_up_sweeps
 
 VDDH, VDS_LOW = characterise.VDDH, characterise.VDS_LOW
 CORNERS = [(process, temperature) for process, temperatures in characterise.PROCESSES.items() for temperature in temperatures]
 # PSP's saved figures that are currents, scaled with the drain currents
 CURRENT_FIGURES = ("ids", "ijd", "igs", "igd")
-TRUTH = {"vth": 0.38, "n": 1.35, "n_low": 1.37, "i0": 1.3e-7, "dibl": 0.04, "knee": 0.9, "dibl_body": 0.015, "body": 0.22,
-         "surface": 0.8, "depletion": 0.15, "ispec": 7e-7, "mobility": 0.4, "saturation": 0.3}
 
 
 def sweeps_of(process, temperature):
@@ -75,10 +73,7 @@ def test_dibl_growth_of_a_chord_under_a_millivolt_is_zero(chord, neutral):
     """The fit reads these chords about 5 % high, just under and just over the rule."""
     truth = TRUTH | {"dibl": chord / (VDDH - VDS_LOW)}
     squares = 0.6 / 0.13
-    gate = [characterise.START + i * characterise.STEP for i in range(151)]
-    currents = {(vds, vsb): [squares * cards.channel_current(truth, vgs, vds, 27, VDDH, VDS_LOW, vsb) for vgs in gate]
-                for vds, vsb in characterise.SWEEPS}
-    figures = {bias: {"ids": current, "ijd": [0.0] * len(gate)} for bias, current in currents.items()}
+    gate, currents, figures = made_up_sweeps(truth, squares)
     fitted = characterise.fit_current(gate, currents, figures, squares, 0.6e-6, 27)
     read = fitted["dibl"] * (VDDH - VDS_LOW)
     assert read == pytest.approx(characterise.DIBL_NOISE, rel=0.02) and (read < characterise.DIBL_NOISE) == neutral

@@ -12,7 +12,7 @@ import pytest
 from teal_shift import cards, characterise, kit
 from teal_shift.errors import InputError
 
-from conftest import KIT, ROOT, kit_root, ngspice
+from conftest import KIT, ROOT, TRUTH, kit_root, made_up_sweeps, ngspice
 
 DEVICES = ROOT / "data/devices"
 KINDS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
@@ -516,18 +516,6 @@ def test_crossing_of_an_exponential():
     assert characterise.crossing(gate, density, 1e-7) == pytest.approx(0.05 * math.log(100), abs=1e-9)
     with pytest.raises(InputError, match="never reaches"):
         characterise.crossing(gate, [1e-12] * len(gate), 1e-7)
-
-
-TRUTH = {"vth": 0.38, "n": 1.35, "n_low": 1.37, "i0": 1.3e-7, "dibl": 0.04, "knee": 0.9, "dibl_body": 0.015, "body": 0.22,
-         "surface": 0.8, "depletion": 0.15, "ispec": 7e-7, "mobility": 0.4, "saturation": 0.3}
-
-
-def made_up_sweeps(truth, squares):
-    """Every sweep of the deck drawn from the model, and PSP's figures as the channel alone, without leakage."""
-    gate = [characterise.START + i * characterise.STEP for i in range(151)]
-    currents = {(vds, vsb): [squares * cards.channel_current(truth, vgs, vds, 27, characterise.VDDH, characterise.VDS_LOW, vsb)
-                             for vgs in gate] for vds, vsb in characterise.SWEEPS}
-    return gate, currents, {bias: {"ids": current, "ijd": [0.0] * len(gate)} for bias, current in currents.items()}
 
 
 def test_fit_recovers_a_made_up_device():

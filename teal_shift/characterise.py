@@ -345,10 +345,15 @@ def knee_shifts(dibl, drains, knee):
     return shifts, (dibl * (VDDH - VDS_LOW) * shape * knee)[:, None]
 
 
+def dibl_noise(dibl):
+    """Whether DIBL is too small to have a shape: its chord from the low Vds to VDDH is under DIBL_NOISE."""
+    return dibl * (VDDH - VDS_LOW) < DIBL_NOISE
+
+
 def fit_knee(dibl, rises, start=None):
     """The knee that puts the card's DIBL shift closest, in volts, to the threshold rises {Vds: V} read
     from the middle sweeps. A chord under DIBL_NOISE gives the top of the range, a straight line."""
-    if dibl * (VDDH - VDS_LOW) < DIBL_NOISE:
+    if dibl_noise(dibl):
         return KNEE_RANGE[1]
     drains = list(rises)
     measured = np.array(list(rises.values()))
@@ -509,7 +514,7 @@ def fit_current(gate, currents, figures, squares, width, temperature, start=None
              "body": body, "surface": surface, "depletion": depletion, "ispec": i0, "mobility": 0.0, "saturation": 0.0}
     # Below threshold the model stretches the gate drive by the slope ratio, so a shift of log current
     # under body bias stands for a threshold shift smaller by that ratio.
-    if dibl * (VDDH - VDS_LOW) >= DIBL_NOISE:
+    if not dibl_noise(dibl):
         vds, vsb = DIBL_BODY
         shape = cards.drain_shape(entry, vds, VDS_LOW, VDDH)
         unbiased = cards.slope(entry, vds, VDS_LOW, VDDH)

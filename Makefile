@@ -14,7 +14,7 @@ BENCHES := convert collapse
 CORNER_CARDS := tt27 ss27 ss-40 ff27 ff85
 CARDS := $(CORNER_CARDS:%=build/devices/%.json)
 
-.PHONY: all check build views draw signoff test clean characterise currents crossing montecarlo predictions
+.PHONY: all check build views draw signoff test clean characterise currents crossing montecarlo predictions converged
 
 all: signoff
 
@@ -118,8 +118,14 @@ predictions: build build/extracted/$(CELL).spice
 	  cat build/corners.md; } > reports/predictions.md
 	@cat reports/predictions.md
 
-# crossing study on the extracted block, outside CI
 JOBS ?= 2
+
+# The equations' figures at their comparison points with the integration run to convergence, outside CI
+converged: build build/extracted/$(CELL).spice
+	$(PYTHON) tests/converge.py --jobs $(JOBS) > build/converged.md; status=$$?; cat build/converged.md; \
+	[ $$status -eq 0 ] && cp build/converged.md reports/converged.md
+
+# crossing study on the extracted block, outside CI
 crossing: build build/extracted/$(CELL).spice
 	$(PYTHON) -m teal_shift crossing build/extracted/$(CELL).spice --jobs $(JOBS) > reports/crossing.md
 	@cat reports/crossing.md

@@ -121,8 +121,9 @@ predictions: build build/extracted/$(CELL).spice
 JOBS ?= 2
 
 # The equations' figures at their comparison points with the integration run to convergence, outside CI
+HALVINGS ?= 6
 converged: build build/extracted/$(CELL).spice
-	$(PYTHON) tests/converge.py --jobs $(JOBS) > build/converged.md; status=$$?; cat build/converged.md; \
+	$(PYTHON) tests/converge.py --jobs $(JOBS) --halvings $(HALVINGS) > build/converged.md; status=$$?; cat build/converged.md; \
 	[ $$status -eq 0 ] && cp build/converged.md reports/converged.md
 
 # crossing study on the extracted block, outside CI

@@ -14,7 +14,7 @@ BENCHES := convert collapse
 CORNER_CARDS := tt27 ss27 ss-40 ff27 ff85
 CARDS := $(CORNER_CARDS:%=build/devices/%.json)
 
-.PHONY: all check build views draw signoff test clean characterise currents crossing montecarlo predictions converged
+.PHONY: all check build views draw signoff test clean characterise currents crossing montecarlo predictions benchmark
 
 all: signoff
 
@@ -113,6 +113,9 @@ predictions: build build/extracted/$(CELL).spice
 	  echo "Each prediction of the equations beside the ngspice run it is held against, on commit $$(git rev-parse --short HEAD)."; \
 	  echo "Agreement is predicted over simulated, or the gap for a voltage."; echo; \
 	  cat build/predictions.md; echo; \
+	  echo "## Against the converged reference"; echo; \
+	  echo "Each figure at the comparison points beside the integration run to convergence, reports/converged.md."; echo; \
+	  cat build/converged_moves.md; echo; \
 	  echo "## The first cut at every corner"; echo; \
 	  echo "Predicted at VDDL 0.4 V and the rated load and toggle rate; the delay_derated row carries the mismatch derate."; echo; \
 	  cat build/corners.md; } > reports/predictions.md
@@ -120,11 +123,10 @@ predictions: build build/extracted/$(CELL).spice
 
 JOBS ?= 2
 
-# The equations' figures at their comparison points with the integration run to convergence, outside CI
-HALVINGS ?= 6
-converged: build build/extracted/$(CELL).spice
-	$(PYTHON) tests/converge.py --jobs $(JOBS) --halvings $(HALVINGS) > build/converged.md; status=$$?; cat build/converged.md; \
-	[ $$status -eq 0 ] && cp build/converged.md reports/converged.md
+# The equations' speed against ngspice and one sizer candidate's time, on one core, outside CI
+benchmark: build build/extracted/$(CELL).spice
+	$(PYTHON) tests/benchmark.py > build/benchmark.md; status=$$?; cat build/benchmark.md; \
+	if [ $$status -le 1 ]; then cp build/benchmark.md reports/benchmark.md; fi; exit $$status
 
 # crossing study on the extracted block, outside CI
 crossing: build build/extracted/$(CELL).spice

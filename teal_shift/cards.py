@@ -12,9 +12,12 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+from scipy.special import wrightomega
+
 from .errors import InputError
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
+LOG_TWO = math.log(2)
 FIELDS = ("vth", "n", "n_low", "i0", "dibl", "knee", "dibl_body", "body", "surface", "depletion", "ispec", "mobility",
           "saturation", "floor_low", "floor_high", "tunnelling")
 # terms that only make sense above zero: a knee of 0 V divides by zero, and a card without body effect is wrong
@@ -31,23 +34,18 @@ def thermal_voltage(temperature):
 
 
 def charge(x):
-    """Normalised inversion charge q with 2q + ln q = x, solved by Newton's method on u = ln q. The
-    function 2e^u + u is convex and rising, so the iteration converges from either start."""
-    u = x if x < 1 else math.log(x / 2)
-    for _ in range(100):
-        step = (2 * math.exp(u) + u - x) / (2 * math.exp(u) + 1)
-        u -= step
-        if abs(step) <= 1e-13:
-            return math.exp(u)
-    raise ArithmeticError(f"inversion charge did not converge at x = {x}")
+    """Normalised inversion charge q with 2q + ln q = x. With p = 2q this is p e^p = 2 e^x, so q is half the
+    Lambert W of 2 e^x, which is the Wright omega function of x + ln 2. That form never builds 2 e^x, which
+    overflows past x = 709 where a solver's first probe can put a node (review finding B12)."""
+    return float(wrightomega(x + LOG_TWO)) / 2
 
 
 def drain_shape(entry, vds, vds_low, vddh):
     """How DIBL's effects scale with Vds: 1 at the low Vds, 0 at VDDH, following Vds / (Vds + knee) in
     between. A knee far above VDDH gives a straight line."""
-    def share(value):
-        return value / (value + entry["knee"])
-    return (share(vddh) - share(vds)) / (share(vddh) - share(vds_low))
+    knee = entry["knee"]
+    top = vddh / (vddh + knee)
+    return (top - vds / (vds + knee)) / (top - vds_low / (vds_low + knee))
 
 
 def dibl_shift(entry, vds, vds_low, vddh, vsb=0.0):
@@ -148,8 +146,10 @@ def floor(entry, vdg, vds, vsb, drains, biases):
     in proportion to Vds, so that a device carries nothing at Vds = 0 and its current stays continuous
     where a node crosses the source, which the equations' integration needs."""
     gate = between(drains, [entry["floor_low"], *entry["floor_middle"], entry["floor_high"]], vdg)
-    points = (*drains, *(drains[-1] + bias for bias in biases))
-    junction = between(points, entry["junction_leakage"], vds + vsb) - between(points, entry["junction_leakage"], vds)
+    junction = 0.0
+    if vsb:
+        points = (*drains, *(drains[-1] + bias for bias in biases))
+        junction = between(points, entry["junction_leakage"], vds + vsb) - between(points, entry["junction_leakage"], vds)
     return max(gate + junction, 0.0) * min(max(vds, 0.0) / drains[0], 1.0)
 
 
@@ -192,13 +192,14 @@ class Card:
     def current(self, kind, length, finger, vgs, vds, fingers=1, vsb=0.0):
         """Drain current in A of a device of `fingers` fingers, each `finger` um wide, at |Vgs| and |Vds| in V,
         with the body reverse-biased by `vsb` V from the source."""
-        entry = self.entry(kind, length, finger)
         if isinstance(vsb, bool) or not isinstance(vsb, (int, float)) or not vsb >= 0 or not math.isfinite(vsb):
             raise InputError(f"source-to-body voltage {vsb!r} must be a number from 0 V up, a reverse bias")
-        squares = finger / length * fingers
-        width = finger * 1e-6 * fingers
-        return (squares * channel_current(entry, vgs, vds, self.temperature, self.vddh, self.vds_low, vsb)
-                + width * floor(entry, vds - vgs, vds, vsb, (self.vds_low, *self.vds_middle, self.vddh), self.body_bias))
+        return self.device(kind, length, finger, fingers).current(vgs, vds, vsb)
+
+    def device(self, kind, length, finger, fingers=1):
+        """A Device of this card, whose entry is looked up once for the many currents of a stage."""
+        return Device(self.entry(kind, length, finger), finger / length * fingers, finger * 1e-6 * fingers,
+                      self.temperature, self.vddh, self.vds_low, (self.vds_low, *self.vds_middle, self.vddh), self.body_bias)
 
     def tunnelling(self, kind, length, finger, fingers=1):
         """Gate current in A of an on device at |Vgs| of VDDH with source and drain together."""
@@ -223,6 +224,24 @@ class Card:
         per_area = junction["area"][0] + weight * (junction["area"][1] - junction["area"][0])
         per_perimeter = junction["perimeter"][0] + weight * (junction["perimeter"][1] - junction["perimeter"][0])
         return per_area * area + per_perimeter * perimeter
+
+
+@dataclass(frozen=True)
+class Device:
+    """One drawn device on one card: its entry, its squares W/L and its width in m over all fingers."""
+    entry: dict
+    squares: float
+    width: float
+    temperature: float
+    vddh: float
+    vds_low: float
+    drains: tuple
+    biases: tuple
+
+    def current(self, vgs, vds, vsb=0.0):
+        """Drain current in A at |Vgs| and |Vds| in V, with the body `vsb` V from the source in reverse bias."""
+        return (self.squares * channel_current(self.entry, vgs, vds, self.temperature, self.vddh, self.vds_low, vsb)
+                + self.width * floor(self.entry, vds - vgs, vds, vsb, self.drains, self.biases))
 
 
 def key(value):

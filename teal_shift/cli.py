@@ -75,7 +75,8 @@ def main(argv=None):
             spec = kit.read_spec(arguments.spec)
             results, worst = equations.corners(arguments.sizes, arguments.cards, arguments.corners.split(","), arguments.extracted,
                                                kit.kit_path(spec["kit"]), spec, arguments.vddl,
-                                               (0.1, float(spec["supply"]["vddl_max"])))
+                                               (0.1, float(spec["supply"]["vddl_max"])),
+                                               lambda name: print(f"teal-shift predict: {name}", file=sys.stderr, flush=True))
             print(equations.table(results, worst), end="")
         elif arguments.command == "times":
             print(times.report(arguments.folder, arguments.run, arguments.seconds, arguments.cores), end="")

@@ -100,11 +100,31 @@ def predictions():
     return add
 
 
+# rows of the comparison with the converged reference, which make predictions adds to the report
+MOVES = []
+SCALES = {"delay": (1e9, "ns"), "amplifier": (1e9, "ns"), "energy": (1e15, "fJ"), "static": (1e12, "pA"),
+          "conversion": (1e9, "ns"), "minimum": (1e3, "mV")}
+
+
+@pytest.fixture(scope="session")
+def moves():
+    """Add a row (point, figure, predicted, reference) in s, J, A or V to the comparison with the converged reference."""
+    def add(point, figure, predicted, reference):
+        MOVES.append((point, figure, predicted, reference))
+    return add
+
+
 def pytest_sessionfinish(session, exitstatus):
-    if not PREDICTIONS:
-        return
-    lines = ["| Prediction | Point | Predicted | Simulated | Agreement |", "|---|---|---|---|---|"]
-    for kind, point, predicted, simulated, unit, agreement in PREDICTIONS:
-        lines.append(f"| {kind} | {point} | {predicted:.4g} {unit} | {simulated:.4g} {unit} | {agreement} |")
     (ROOT / "build").mkdir(exist_ok=True)
-    (ROOT / "build/predictions.md").write_text("\n".join(lines) + "\n")
+    if PREDICTIONS:
+        lines = ["| Prediction | Point | Predicted | Simulated | Agreement |", "|---|---|---|---|---|"]
+        for kind, point, predicted, simulated, unit, agreement in PREDICTIONS:
+            lines.append(f"| {kind} | {point} | {predicted:.4g} {unit} | {simulated:.4g} {unit} | {agreement} |")
+        (ROOT / "build/predictions.md").write_text("\n".join(lines) + "\n")
+    if MOVES:
+        lines = ["| Point | Figure | Predicted | Converged | Move |", "|---|---|---|---|---|"]
+        for point, figure, predicted, reference in MOVES:
+            scale, unit = SCALES[figure.split("_")[0]]
+            lines.append(f"| {point} | {figure} | {predicted * scale:.5g} {unit} | {reference * scale:.5g} {unit} | "
+                         f"{(predicted / reference - 1) * 100:+.2f} % |")
+        (ROOT / "build/converged_moves.md").write_text("\n".join(lines) + "\n")

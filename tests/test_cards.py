@@ -32,6 +32,23 @@ def made_up(entry_fields, temperature=27.0):
                       vds_middle=(0.2, 0.65), body_bias=(0.6, 1.2))
 
 
+# inversion charge
+
+@pytest.mark.parametrize("x", [*(step / 2 for step in range(-80, 121)), 1000.0, 1e5])
+def test_charge_solves_its_equation(x):
+    q = cards.charge(x)
+    assert 2 * q + math.log(q) == pytest.approx(x, rel=1e-14, abs=1e-12)
+
+
+def test_charge_where_two_e_to_the_x_overflows():
+    """Past x = 709, 2 e^x is no float, and q is about (x - ln(x / 2)) / 2."""
+    with pytest.raises(OverflowError):
+        2 * math.exp(1000.0)
+    for x in (1000.0, 1e5):
+        q = cards.charge(x)
+        assert math.isfinite(q) and q == pytest.approx((x - math.log(x / 2)) / 2, rel=1e-4)
+
+
 # current model against hand calculation
 
 def test_weak_inversion_limit_is_the_thesis_exponential():

@@ -8,6 +8,7 @@ from dataclasses import replace
 
 import pytest
 
+import converged
 import reference
 from conftest import ROOT, built, kit_root, run_patched
 from teal_shift import cards, sizes
@@ -163,6 +164,97 @@ def test_minimum_vddl_holds_ngspice(simulated, predictions):
     assert set(outside) <= set(MISSES), f"outside the band: {outside}"
 
 
+# the converged reference: the same equations integrated until the step no longer moves them
+
+CONVERGED = ROOT / "reports/converged.md"
+CONVERGED_POINTS = {"first cut, ss27, VDDL 0.4 V": "first", "pair 0.15/0.13, ss27, VDDL 0.4 V": "narrow",
+                    "first cut, tt27, VDDL 0.4 V": "static"}
+MINIMUM_POINT = f"first cut, ss27, bracket 0.15 V to {MINIMUM_BRACKET[1]} V"
+
+
+def test_predictions_hold_the_converged_reference(simulated, predicted, moves):
+    figures = converged.read(CONVERGED)
+    least = simulated_minimum(simulated)
+    time, predicted_least = minimum_time(least)
+    found = {}
+    for (point, figure), value in figures.items():
+        if point in CONVERGED_POINTS:
+            found[(point, figure)] = predicted[CONVERGED_POINTS[point]][figure]
+        elif figure == "conversion" and point == f"first cut, ss27, VDDL {least * 1e3:.1f} mV":
+            found[(point, figure)] = time
+        elif figure == "minimum_vddl" and point == MINIMUM_POINT:
+            found[(point, figure)] = predicted_least
+    assert set(found) == set(figures), f"points of the reference that the tests don't predict: {set(figures) - set(found)}"
+    assert {point for point, _ in figures} >= set(CONVERGED_POINTS) | {MINIMUM_POINT}
+    outside = {}
+    for key, value in figures.items():
+        moved = converged.move(found[key], value)
+        moves(*key, found[key], value)
+        if moved > converged.LARGEST_MOVE:
+            outside[key] = round(moved, 4)
+    assert not outside, f"moved by more than {converged.LARGEST_MOVE:.0%} from the converged reference: {outside}"
+
+
+REPORT = """# Converged reference of the equations
+
+## Reference figures
+
+At a step of 0.125 mV.
+
+| Point | Figure | Value |
+|---|---|---|
+| first cut, ss27, VDDL 0.4 V | delay_rise | 121.5 ns |
+| first cut, ss27, VDDL 0.4 V | energy_rise | 89.9 fJ |
+| first cut, tt27, VDDL 0.4 V | static_low | 138.4 pA |
+| first cut, ss27, bracket 0.15 V to 0.35 V | minimum_vddl | 287.6 mV |
+
+## Every step
+"""
+
+
+def test_converged_reference_reads_its_table(tmp_path):
+    path = tmp_path / "converged.md"
+    path.write_text(REPORT)
+    figures = converged.read(path)
+    assert figures[("first cut, ss27, VDDL 0.4 V", "delay_rise")] == pytest.approx(121.5e-9)
+    assert figures[("first cut, ss27, VDDL 0.4 V", "energy_rise")] == pytest.approx(89.9e-15)
+    assert figures[("first cut, tt27, VDDL 0.4 V", "static_low")] == pytest.approx(138.4e-12)
+    assert figures[("first cut, ss27, bracket 0.15 V to 0.35 V", "minimum_vddl")] == pytest.approx(0.2876)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("## Reference figures", "## Figures"),
+    lambda text: text.replace("121.5 ns", "121.5 weeks"),
+    lambda text: text.replace("| 89.9 fJ |", "| 89.9fJ |"),
+    lambda text: text.replace("| first cut, tt27, VDDL 0.4 V | static_low |", "| static_low |"),
+    lambda text: text.replace("| Point | Figure | Value |", "| Point | Value |"),
+    lambda text: text.split("| first cut, ss27, VDDL 0.4 V | delay_rise")[0],
+])
+def test_converged_reference_refuses_a_garbled_report(tmp_path, change):
+    path = tmp_path / "converged.md"
+    path.write_text(change(REPORT))
+    with pytest.raises(InputError):
+        converged.read(path)
+
+
+def test_converged_reference_must_exist(tmp_path):
+    with pytest.raises(InputError, match="make converged"):
+        converged.read(tmp_path / "converged.md")
+
+
+@pytest.mark.parametrize("predicted,reference,inside", [
+    (1.0199, 1.0, True), (1.0201, 1.0, False), (0.9801, 1.0, True), (0.9799, 1.0, False),
+    (1.0, 1.0201, True), (1.0, 1.0205, False), (1.0, 0.98, False), (1.0, 0.9805, True)])
+def test_move_from_the_reference_either_way(predicted, reference, inside):
+    assert (converged.move(predicted, reference) <= converged.LARGEST_MOVE) is inside
+
+
+@pytest.mark.parametrize("predicted,reference", [(0.0, 1.0), (1.0, 0.0), (math.nan, 1.0), (-1.0, 1.0)])
+def test_move_needs_positive_figures(predicted, reference):
+    with pytest.raises(InputError):
+        converged.move(predicted, reference)
+
+
 # planted bugs: each must make its own comparison fail
 
 PATCHES = [
@@ -272,6 +364,15 @@ def test_block_refuses_an_uncharacterised_finger():
         block.Block(replace(shifter.sized, devices=devices), shifter.card, shifter.wiring, shifter.rated)
 
 
+def test_block_current_swaps_drain_and_source():
+    """A reverse Vds is the device taken from its other side: Vgs grows by |Vds| and the body bias falls by it."""
+    shifter = first_cut()
+    device = shifter.devices["MN2"]
+    forward = shifter.card.current(device.kind, device.length, device.finger, 0.5, 0.3, device.fingers, 0.1)
+    assert shifter.current("MN2", 0.2, -0.3, 0.4) == pytest.approx(-forward, rel=1e-12)
+    assert shifter.current("MN2", 0.5, 0.3, 0.1) == pytest.approx(forward, rel=1e-12)
+
+
 def test_minimum_refuses_a_bracket_that_does_not_convert():
     shifter = first_cut()
     with pytest.raises(InputError):
@@ -284,25 +385,69 @@ def test_minimum_refuses_a_bracket_that_does_not_convert():
 
 def test_integrator_ramps_a_capacitor_at_constant_current():
     """10 nA into 5 fF: 2 mV per ns, so 0.6 V after 300 ns."""
-    wave = waves.integrate([5e-15], lambda time, values: [10e-9], 0.0, [0.0], lambda time, values: values[0] >= 0.6)[0]
-    assert wave.when(0.6, True) == pytest.approx(300e-9, rel=0.01)
+    wave = waves.integrate([5e-15], lambda time, values: [10e-9], [0.0], 1e-6, [waves.reaching(0, 0.6, True)])[0]
+    assert wave.when(0.6, True) == pytest.approx(300e-9, rel=1e-3)
+    assert wave.times[-1] == pytest.approx(300e-9, rel=1e-3) and wave.values[-1] == 0.6
 
 
 def test_integrator_follows_an_exponential():
-    """1 fF discharged through 1 Mohm from 1 V crosses 1/e at 1 ns."""
-    wave = waves.integrate([1e-15], lambda time, values: [-values[0] / 1e6], 0.0, [1.0], lambda time, values: values[0] <= 0.1)[0]
-    assert wave.when(math.exp(-1), False) == pytest.approx(1e-9, rel=0.02)
+    """1 fF discharged through 1 Mohm from 1 V crosses 1/e at 1 ns and 0.1 V at ln 10 ns."""
+    wave = waves.integrate([1e-15], lambda time, values: [-values[0] / 1e6], [1.0], 1e-6, [waves.reaching(0, 0.1, False)])[0]
+    assert wave.when(math.exp(-1), False) == pytest.approx(1e-9, rel=2e-3)
+    assert wave.times[-1] == pytest.approx(math.log(10) * 1e-9, rel=2e-3)
 
 
-def test_integrator_stops_at_its_step_limit(monkeypatch):
-    monkeypatch.setattr(waves, "MAX_STEPS", 50)
-    with pytest.raises(ArithmeticError, match="50 steps"):
-        waves.integrate([1e-15], lambda time, values: [0.0], 0.0, [0.0], lambda time, values: False)
+def test_integrator_couples_through_its_matrix():
+    """Two 1 fF nodes joined by 1 fF, with 1 nA into the first: the pair charges at 0.5 V/us on 2 fF and
+    their difference settles to 1 nA over the 1 fF in series, so the first leads the second."""
+    matrix = [[2e-15, -1e-15], [-1e-15, 2e-15]]
+    first, second = waves.integrate(matrix, lambda time, values: [1e-9, 0.0], [0.0, 0.0], 1e-6)
+    assert first.values[-1] == pytest.approx(2 / 3 * 1e-9 * 1e-6 / 1e-15, rel=1e-3)
+    assert second.values[-1] == pytest.approx(1 / 3 * 1e-9 * 1e-6 / 1e-15, rel=1e-3)
 
 
-def test_wave_without_a_crossing_gives_none():
+def test_integrator_takes_a_first_step_of_a_picosecond():
+    asked = []
+
+    def current(time, values):
+        asked.append(time)
+        return [1e-9]
+
+    waves.integrate([1e-15], current, [0.0], 1e-6)
+    assert 0 < min(time for time in asked if time > 0) <= 1.01e-12
+
+
+@pytest.mark.parametrize("after,end", [(200e-9, math.log(2) * 1e-6), (900e-9, 900e-9)])
+def test_integrator_ends_at_an_event_after_a_time(after, end):
+    """1 fF charged towards 1 V through 1 us reaches 0.5 V at ln 2 us. A stage that must also wait until a
+    given time ends at the later of the two."""
+    event = waves.reaching(0, 0.5, True, after=after)
+    wave = waves.integrate([1e-15], lambda time, values: [1e-9 * (1 - values[0])], [0.0], 5e-6, [event])[0]
+    assert wave.times[-1] == pytest.approx(end, rel=2e-3) and wave.values[-1] >= 0.5
+
+
+def test_integrator_ends_where_the_event_is_met_at_the_start():
+    wave = waves.integrate([1e-15], lambda time, values: [1e-9], [0.05], 1e-6, [waves.reaching(0, 0.1, False)])[0]
+    assert wave.times == [0.0] and wave.values == [0.05]
+
+
+def test_integrator_stops_at_its_evaluation_limit(monkeypatch):
+    monkeypatch.setattr(waves, "EVALUATIONS", 50)
+    with pytest.raises(ArithmeticError, match="VR amplifier: no event within 50 evaluations"):
+        waves.integrate([1e-15], lambda time, values: [1e-12 * math.sin(time * 1e9)], [0.0], 1e-3,
+                        [waves.reaching(0, 5.0, True)], name="VR amplifier")
+
+
+def test_integrator_refuses_currents_that_are_not_numbers():
+    with pytest.raises(ArithmeticError, match="OUT: the currents are not finite"):
+        waves.integrate([1e-15], lambda time, values: [math.nan], [0.0], 1e-6, name="OUT")
+
+
+def test_wave_crossings():
     assert waves.Wave([0.0, 1.0], [0.0, 0.5]).when(0.6, True) is None
     assert waves.Wave([0.0, 1.0], [0.0, 0.5]).when(0.25, True) == pytest.approx(0.5)
+    assert waves.Wave([0.0, 1.0, 2.0], [1.0, 0.0, 1.0]).when(0.5, True) == pytest.approx(1.5)
+    assert waves.Wave([0.0, 1.0, 2.0], [1.0, 0.0, 1.0]).when(0.5, False) == pytest.approx(0.5)
 
 
 def test_delay_terms_add_up():

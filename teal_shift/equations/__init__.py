@@ -55,11 +55,14 @@ def worst(results):
     return found
 
 
-def corners(sizes_path, cards_folder, names, extracted_path, kit_folder, spec, vddl, bracket):
+def corners(sizes_path, cards_folder, names, extracted_path, kit_folder, spec, vddl, bracket, started=None):
     """Every figure at every corner named, with the minimum VDDL found in `bracket` and the delay with the
-    mismatch derate, as {corner: {figure: value}}, and the worst corner of each figure as worst() gives it."""
+    mismatch derate, as {corner: {figure: value}}, and the worst corner of each figure as worst() gives it.
+    `started`, if given, is called with each corner's name as its work begins."""
     results = {}
     for name, card in cards.load_all(cards_folder, names).items():
+        if started:
+            started(name)
         shifter = load_block(sizes_path, card, extracted_path, kit_folder)
         conditions = block_module.conditions(spec, vddl)
         results[name] = figures(shifter, conditions)

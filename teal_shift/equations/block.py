@@ -60,6 +60,8 @@ class Block:
     mismatch: bool = False
     couplings: dict = field(default_factory=dict)
     devices: dict = field(init=False)
+    models: dict = field(init=False)
+    rated_models: dict = field(init=False)
 
     def __post_init__(self):
         table = CELLS.get(self.sized.cell)
@@ -74,8 +76,9 @@ class Block:
             if kind not in self.rated:
                 raise InputError(f"the rated cell has no {kind}")
             self.card.entry(kind, *self.rated[kind])
-        for device in self.devices.values():
-            self.card.entry(device.kind, device.length, device.finger)
+        self.models = {name: self.card.device(device.kind, device.length, device.finger, device.fingers)
+                       for name, device in self.devices.items()}
+        self.rated_models = {kind: self.card.device(kind, *self.rated[kind]) for kind in ("nmos", "pmos")}
 
     @property
     def temperature(self):
@@ -84,17 +87,14 @@ class Block:
     def current(self, name, vgs, vds, vsb=0.0):
         """Drain current in A of a device of the block at |Vgs| and |Vds|, with its source `vsb` V from its
         body; a reverse Vds gives the negative, with drain and source exchanged."""
-        device = self.devices[name]
         if vds < 0:
-            return -self.current(name, vgs - vds, -vds, max(vsb + vds, 0.0))
-        return self.card.current(device.kind, device.length, device.finger, max(vgs, -0.3), vds, device.fingers,
-                                 max(vsb, 0.0))
+            return -self.models[name].current(max(vgs - vds, -0.3), -vds, max(vsb + vds, 0.0))
+        return self.models[name].current(max(vgs, -0.3), vds, max(vsb, 0.0))
 
     def rated_current(self, kind, vgs, vds):
         if vds < 0:
-            return -self.rated_current(kind, vgs - vds, -vds)
-        length, finger = self.rated[kind]
-        return self.card.current(kind, length, finger, max(vgs, -0.3), vds)
+            return -self.rated_models[kind].current(max(vgs - vds, -0.3), -vds)
+        return self.rated_models[kind].current(max(vgs, -0.3), vds)
 
     def derate(self, name):
         """Mismatch derate of a device of the block, 1 unless the block carries the derate."""

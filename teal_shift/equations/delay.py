@@ -13,7 +13,9 @@ and the output inverter drives the rated load.
 import math
 from dataclasses import dataclass
 
-from .waves import integrate
+from scipy.optimize import brentq
+
+from .waves import integrate, reaching
 
 # where a wave counts as settled on its rail, in V
 SETTLED = 0.002
@@ -78,8 +80,7 @@ def input_wave(block, conditions, rising):
 
     start = 0.0 if rising else vddl
     end = vddl - SETTLED if rising else SETTLED
-    return integrate([capacitance], current, 0.0, [start], lambda time, values: values[0] >= end if rising else values[0] <= end,
-                     until=conditions.period, name="IN")[0]
+    return integrate([capacitance], current, [start], conditions.period, [reaching(0, end, rising)], name="IN")[0]
 
 
 def inverted_wave(block, conditions, in_wave, rising):
@@ -94,12 +95,8 @@ def inverted_wave(block, conditions, in_wave, rising):
         return [(up if rising else block.derate("MPI") * up) - (block.derate("MNI") * down if rising else down)]
 
     start = vddl if rising else 0.0
-    end_time = in_wave.times[-1]
-
-    def done(time, values):
-        return time >= end_time and (values[0] <= SETTLED if rising else values[0] >= vddl - SETTLED)
-
-    return integrate([capacitance], current, 0.0, [start], done, until=conditions.period, name="INB")[0]
+    settled = reaching(0, SETTLED if rising else vddl - SETTLED, not rising, after=in_wave.times[-1])
+    return integrate([capacitance], current, [start], conditions.period, [settled], name="INB")[0]
 
 
 def leakage_bias(block, conditions, path):
@@ -110,11 +107,11 @@ def leakage_bias(block, conditions, path):
         return block.current(path.input, 0.0, tail) - block.current(path.enable, vddh - tail, diode - tail, tail)
 
     def imbalance_diode(diode):
-        tail = bisect_level(lambda level: imbalance_tail(level, diode), 0.0, diode)
+        tail = rising_root(lambda level: imbalance_tail(level, diode), 0.0, diode)
         return (block.current(path.enable, vddh - tail, diode - tail, tail)
                 - block.current(path.diode, vddh - diode, vddh - diode)), tail
 
-    diode = bisect_level(lambda level: imbalance_diode(level)[0], 0.0, vddh)
+    diode = rising_root(lambda level: imbalance_diode(level)[0], 0.0, vddh)
     return imbalance_diode(diode)[1], diode
 
 
@@ -130,8 +127,8 @@ def resting_levels(block, conditions, path, diode_end):
         level = values[0]
         return [block.current(path.diode, vddh - level, vddh - level) - block.current(path.enable, 0.0, level)]
 
-    climbed = integrate([block.capacitance(path.diode_net, vddh)], alone, 0.0, [diode_end], lambda time, values: False,
-                        until=half, first_step=1e-10, name=f"{path.diode_net} resting")[0].values[-1]
+    climbed = integrate([block.capacitance(path.diode_net, vddh)], alone, [diode_end], half,
+                        name=f"{path.diode_net} resting")[0].values[-1]
 
     def joined(time, values):
         tail, level = values
@@ -139,24 +136,18 @@ def resting_levels(block, conditions, path, diode_end):
         return [enabled - block.current(path.input, 0.0, tail),
                 block.current(path.diode, vddh - level, vddh - level) - enabled]
 
-    waves = integrate(block.matrix([path.tail, path.diode_net], vddh), joined, 0.0, [0.0, climbed],
-                      lambda time, values: False, until=half, first_step=1e-12, name=f"{path.diode_net} resting")
+    waves = integrate(block.matrix([path.tail, path.diode_net], vddh), joined, [0.0, climbed], half,
+                      name=f"{path.diode_net} resting")
     return waves[0].values[-1], waves[1].values[-1]
 
 
-def bisect_level(rising_function, low, high, steps=60):
-    """The root of a function that rises through zero between low and high."""
+def rising_root(rising_function, low, high):
+    """The root of a function that rises through zero between low and high, or the end nearer to it."""
     if rising_function(low) > 0:
         return low
     if rising_function(high) < 0:
         return high
-    for _ in range(steps):
-        middle = (low + high) / 2
-        if rising_function(middle) > 0:
-            high = middle
-        else:
-            low = middle
-    return (low + high) / 2
+    return brentq(rising_function, low, high, xtol=1e-12)
 
 
 def amplifier_and_latch(block, conditions, path, gate_wave, reset_gate_wave, other_wave, resting=None):
@@ -188,11 +179,9 @@ def amplifier_and_latch(block, conditions, path, gate_wave, reset_gate_wave, oth
                 q_up - block.current("MN7", vf, q) - block.current("MN9", qb, q),
                 qb_up - block.current("MN8", vr, qb) - block.current("MN10", q, qb)]
 
-    def done(time, values):
-        return values[4] <= 0.05 * vddh if rising else values[4] >= 0.95 * vddh
-
+    flipped = reaching(4, 0.05 * vddh, False) if rising else reaching(4, 0.95 * vddh, True)
     start = [tail, diode, 0.0, 0.0, vddh] if rising else [tail, diode, 0.0, vddh, 0.0]
-    return integrate(capacitances, currents, 0.0, start, done, until=conditions.period, name=f"{path.output} amplifier")
+    return integrate(capacitances, currents, start, conditions.period, [flipped], name=f"{path.output} amplifier")
 
 
 def reset_wave(block, conditions, path, gate_wave, start):
@@ -203,8 +192,8 @@ def reset_wave(block, conditions, path, gate_wave, start):
     def current(time, values):
         return [-block.derate(path.other_reset) * block.current(path.other_reset, gate_wave.at(time), values[0])]
 
-    return integrate([capacitance], current, 0.0, [start], lambda time, values: values[0] <= 0.1 * vddh,
-                     until=conditions.period, name=f"{path.other} reset")[0]
+    return integrate([capacitance], current, [start], conditions.period, [reaching(0, 0.1 * vddh, False)],
+                     name=f"{path.other} reset")[0]
 
 
 def output_wave(block, conditions, qb, rising):
@@ -217,21 +206,23 @@ def output_wave(block, conditions, qb, rising):
         return [block.current("MPO", vddh - gate, vddh - level) - block.current("MNO", gate, level)]
 
     start = 0.0 if rising else vddh
-    return integrate([capacitance], current, 0.0, [start],
-                     lambda time, values: values[0] >= 0.9 * vddh if rising else values[0] <= 0.1 * vddh,
-                     until=conditions.period, name="OUT")[0]
+    full = reaching(0, 0.9 * vddh, True) if rising else reaching(0, 0.1 * vddh, False)
+    return integrate([capacitance], current, [start], conditions.period, [full], name="OUT")[0]
 
 
-def edge(block, conditions, rising, held=None, resting=None):
+def edge(block, conditions, rising, held=None, resting=None, inputs=None):
     """One edge of the block at one corner. Where the block carries the mismatch derate, each current that
     VDDL drives in the edge's direction is derated. `held` is the level at which the other amplifier's
     output floats before the edge, which its own edge left behind; 0.8 VDDH stands in when it isn't known.
-    `resting` is (A, X) of the edge's amplifier before the edge, its leakage bias when not given."""
+    `resting` is (A, X) of the edge's amplifier before the edge, its leakage bias when not given. `inputs`
+    are the IN and INB waves of an earlier edge in the same direction, which nothing after them changes."""
     path = RISE if rising else FALL
     vddl, vddh = conditions.vddl, conditions.vddh
-    in_wave = input_wave(block, conditions, rising)
+    if inputs is None:
+        in_wave = input_wave(block, conditions, rising)
+        inputs = in_wave, inverted_wave(block, conditions, in_wave, rising)
+    in_wave, inb_wave = inputs
     start = in_wave.when(vddl / 2, rising)
-    inb_wave = inverted_wave(block, conditions, in_wave, rising)
     gate_wave = in_wave if rising else inb_wave
     own_reset_gate = inb_wave if rising else in_wave
     held = 0.8 * vddh if held is None else held
@@ -257,6 +248,8 @@ def delays(block, conditions):
     diode low, and one period later its next edge starts from where the diode has climbed back to. The
     edges are therefore taken twice, the second time from the levels the first left."""
     rise, fall = edge(block, conditions, True), edge(block, conditions, False)
-    return (edge(block, conditions, True, fall.left, resting_levels(block, conditions, RISE, rise.waves["XR"].values[-1])),
-            edge(block, conditions, False, rise.left, resting_levels(block, conditions, FALL, fall.waves["XF"].values[-1])))
+    return tuple(edge(block, conditions, first.rising, other.left,
+                      resting_levels(block, conditions, path, first.waves[path.diode_net].values[-1]),
+                      (first.waves["IN"], first.waves["INB"]))
+                 for first, other, path in ((rise, fall, RISE), (fall, rise, FALL)))
 

@@ -10,6 +10,8 @@ settled leakage over the rest of the half period.
 
 from dataclasses import dataclass
 
+import numpy as np
+
 from .delay import FALL, RISE, leakage_bias, series
 from .static import held
 
@@ -30,13 +32,7 @@ class Energy:
 
 def charge(wave_times, current):
     """The integral of current(t) over the times of a wave, by the trapezoid rule."""
-    total = 0.0
-    previous = current(wave_times[0])
-    for index in range(1, len(wave_times)):
-        present = current(wave_times[index])
-        total += (previous + present) / 2 * (wave_times[index] - wave_times[index - 1])
-        previous = present
-    return total
+    return float(np.trapezoid([current(time) for time in wave_times], wave_times))
 
 
 def edge_energy(block, conditions, edge):

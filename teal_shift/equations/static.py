@@ -13,10 +13,11 @@ at VDDH carry gate current besides, from the supply that holds their source and 
 that the supply holds at their gate, and so does the rated load's nMOS while OUT is high.
 """
 
+import math
 from dataclasses import dataclass
 
 from . import delay
-from .delay import FALL, RISE, bisect_level, leakage_bias, series
+from .delay import FALL, RISE, leakage_bias, rising_root, series
 from .waves import integrate
 
 # devices with VDDH across their gate oxide and the channel on, with IN held high and held low
@@ -54,8 +55,7 @@ def disabled_charge(block, conditions, path, diode, output, settle, window):
         return [into_diode - block.current(path.enable, 0.0, values[0]), into_output - block.current(path.reset, 0.0, values[1])]
 
     end = settle + window
-    waves = integrate(capacitances, currents, 0.0, [diode, output], lambda time, values: time >= end,
-                      first_step=1e-10, name=f"{path.diode_net} settling")
+    waves = integrate(capacitances, currents, [diode, output], end, name=f"{path.diode_net} settling")
     times = waves[0].times
     total = 0.0
     for index in range(1, len(times)):
@@ -64,7 +64,8 @@ def disabled_charge(block, conditions, path, diode, output, settle, window):
         start = max(times[index - 1], settle)
         stop = min(times[index], end)
         middle = (start + stop) / 2
-        total += sum(flows([waves[0].at(middle), waves[1].at(middle)])) * (stop - start)
+        into_diode, into_output = flows([waves[0].at(middle), waves[1].at(middle)])
+        total += (into_diode + into_output) * (stop - start)
     return total
 
 
@@ -77,9 +78,9 @@ def enabled_leak(block, conditions, path):
 def settled_disabled(block, conditions, path):
     """Current from VDDH of a disabled amplifier that has settled, and the level of its floating output."""
     vddh = conditions.vddh
-    diode = bisect_level(lambda level: block.current(path.enable, 0.0, level)
+    diode = rising_root(lambda level: block.current(path.enable, 0.0, level)
                          - block.current(path.diode, vddh - level, vddh - level), 0.0, vddh)
-    floating = bisect_level(lambda level: block.current(path.reset, 0.0, level)
+    floating = rising_root(lambda level: block.current(path.reset, 0.0, level)
                             - block.current(path.mirror, vddh - diode, vddh - level), 0.0, vddh)
     return block.current(path.enable, 0.0, diode) + block.current(path.reset, 0.0, floating), floating
 
@@ -111,7 +112,7 @@ def held(block, conditions, high, edge=None, settle=SETTLE, window=WINDOW):
                  + series(block.current("MP5", 0.0, vddh), block.current("MP6", vddh - floating, vddh)))
         gates = block.current("MNR", 0.0, vddh) + block.current("MPF", 0.0, vddh) + block.current("MPO", 0.0, vddh)
         low = block.current("MNI", 0.0, vddl)
-    tunnelling = sum(block.tunnelling(name) for name in FULLY_ON[high])
+    tunnelling = math.fsum(block.tunnelling(name) for name in FULLY_ON[high])
     if high:
         tunnelling += block.rated_tunnelling("nmos")
     return Held(high=amplifiers + latch + gates + tunnelling, low=low)

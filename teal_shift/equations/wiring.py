@@ -8,6 +8,7 @@ script writes beside the GDS, so a figure exists before anything has been extrac
 """
 
 import json
+import math
 from pathlib import Path
 
 from .. import kit
@@ -213,7 +214,7 @@ def ratios(estimation, extraction):
         if not extraction.get(net, 0) > 0:
             raise InputError(f"the extraction gives {net} no wiring capacitance to compare with")
         result[net] = figure / extraction[net]
-    result["total"] = sum(estimation.values()) / sum(extraction[net] for net in estimation)
+    result["total"] = math.fsum(estimation.values()) / math.fsum(extraction[net] for net in estimation)
     return result
 
 

@@ -37,6 +37,8 @@ The card's drain current is the charge-based EKV form with DIBL, body effect, tw
 
 Far below threshold at Vds of VDDH and without body bias qf is small and equal to exp of the right-hand side, so the current tends to Id = I0 (W/L) exp((Vgs − Vth)/(n VT)), which is equation 3.1 of "Study on Low-Voltage CMOS Integrated Circuit Technology for IoT Edge Node Devices", section 3.3.4. I0 and Vth are the card's pair, and Ispec, θ and λ only shape moderate and strong inversion.
 
+The charge equation has a closed form. With p = 2q it reads p e^p = 2 e^x, so q is half the Lambert W function of 2 e^x, which is half the Wright omega function of x + ln 2. `cards.charge` takes it from `scipy.special.wrightomega`, which never forms 2 e^x. That matters because 2 e^x overflows past x = 709, and a stiff solver left to choose its own first step asks for nodes at tens of volts, where x reaches 1,200 and more (review finding B12). The closed form changed no digit of the cards.
+
 ### DIBL between the sweeps
 
 The threshold falls with Vds, and for the short nMOS it falls faster at low Vds than at high Vds. A straight line through the two sweeps of 50 mV and 1.2 V put the 0.6/0.13 um nMOS at ss, Vgs 0.35 V and Vds 0.4 V to 0.65 V at 0.73 of ngspice. The shape S follows Vds/(Vds + knee) instead, scaled so that the chord between 50 mV and 1.2 V stays dibl (VDDH − 50 mV). Vth, n, I0 and dibl therefore keep their values and meaning, and a knee far above VDDH gives the straight line back. For example, the 1.2/0.13 um nMOS at tt has a knee of 0.93 V, and at 0.4 V its threshold sits 31.6 mV above its value at VDDH where the straight line puts it 42.9 mV above. The local slope of the shift is steepest at low Vds, and `cards.dibl_slope` gives it for the equations that treat DIBL as output conductance. At tt the 0.3/0.13 um nMOS moves by 74 mV/V near 0.17 V, against its chord of 44 mV/V. Where the chord is under 1 mV, as in every 1 um pMOS, the sweeps hold no shape to read. Their rise at 0.65 V even comes out below the one at 1.2 V, by up to 0.36 mV, so some other effect of the same size is at work. Such a card gets the neutral knee, the top of the search range of 50 mV to 1000 V, which makes the shift a straight line (section Reproducible fits).

@@ -55,7 +55,15 @@ The static bench reads the low state from the operating point and the high state
 
 ## Minimum VDDL
 
-The minimum VDDL is the lowest VDDL at which both edges convert within half a period, from the drive edge until OUT is within a tenth of VDDH of its new rail, as the convert bench judges them, and the input inverter's gain (equation 4.5 with DIBL) stays above one. It is found by bisection over a fixed number of steps.
+The minimum VDDL is the lowest VDDL at which both edges convert within half a period, from the drive edge until OUT is within a tenth of VDDH of its new rail, as the convert bench judges them, and the input inverter's gain (equation 4.5 with DIBL) stays above one. It is found by regula falsi on the log of the conversion time, which falls almost linearly with VDDL in weak inversion, with a fixed number of steps.
+
+## Integration
+
+Each stage is integrated by scipy's LSODA through `solve_ivp`, to a relative tolerance of 1e-3 and an absolute one of 10 uV. The nodal capacitance matrix is inverted once per stage with numpy. Every stage starts with a step of 1 ps, because a stiff solver left to choose its own first step probes 1 us ahead, where the card is asked for nodes at tens of volts (review finding B12). A stage ends at an event function, the level that the stage table's node has to reach, or at the end of its period. INB also waits until IN has settled, so that the energy sums cover the whole input edge. The solver places an event to within rounding, and a node that ends a hair short of its level is put on it, since the next stage compares against that level.
+
+The solver's dense output is sampled so that no node moves by more than 4 mV between two samples. Later stages read their gate waves from those samples by linear interpolation, and the energy sums run over them by the trapezoid rule. A stage that has not reached its event after 20,000 evaluations of its currents fails with a message that names it, and so does one whose currents are not finite.
+
+The inversion charge of every card call has its closed form (`doc/devices.md`), and each device of the block keeps its card entry, so a call of the current costs a few microseconds. The idle bias of an amplifier and the settled levels of the static current are found by scipy's brentq.
 
 ## Inverter transfer and gain
 
@@ -86,5 +94,7 @@ Each kind of prediction is compared with ngspice at one point where the current'
 | Rival | nMOS 9.6/0.13 in 8 fingers against pMOS 0.15/1, tt | DC sweep of VDDL |
 
 The second delay point exists because on the first cut the input pair's term is only about 28 % of the fall at ss and 0.35 V, so a factor of 2 in that term alone would move the prediction by 1.28 and stay inside the band (review finding B9). There the pair sets the delay, and the amplifier term alone gets its own patches.
+
+The predictions are also held against their own equations integrated to convergence (review finding B13). Until commit 47a79a3 the stages were integrated by backward Euler at 4 mV a step, which was off by about 1 % in the delays and up to 2.6 % in the narrow pair's energy. `reports/converged.md` keeps that integration with its step halved until no figure at a comparison point moved by more than 0.1 %, which took a step of 0.03125 mV, with the command and commit that made it. The equation tests hold every figure at the comparison points within 2 % of it, and `make predictions` adds the moves to `reports/predictions.md`.
 
 For each kind, two patches under `tests/faults/` scale the model by 2 and by 0.5. The tests apply each to a copy of the package, and the same comparison must then fail. A comparison that does not reach 1.33 stays in its test as a listed miss with the factor reached, and `reports/predictions.md` shows it.

@@ -62,6 +62,8 @@ class Block:
     devices: dict = field(init=False)
     models: dict = field(init=False)
     rated_models: dict = field(init=False)
+    # figures that several models ask for at the same conditions, such as an amplifier's idle bias
+    remembered: dict = field(init=False, default_factory=dict, repr=False, compare=False)
 
     def __post_init__(self):
         table = CELLS.get(self.sized.cell)
@@ -100,8 +102,10 @@ class Block:
         """Mismatch derate of a device of the block, 1 unless the block carries the derate."""
         if not self.mismatch:
             return 1.0
-        device = self.devices[name]
-        return self.derate_of(device.kind, device.length, device.finger, device.fingers)
+        if ("derate", name) not in self.remembered:
+            device = self.devices[name]
+            self.remembered[("derate", name)] = self.derate_of(device.kind, device.length, device.finger, device.fingers)
+        return self.remembered[("derate", name)]
 
     def tunnelling(self, name):
         """Gate current in A of a device of the block that is fully on, with source and drain together."""

@@ -101,6 +101,13 @@ def inverted_wave(block, conditions, in_wave, rising):
 
 def leakage_bias(block, conditions, path):
     """A and X of an idle amplifier: the input device off, so the diode carries its leakage only."""
+    key = ("leakage bias", path, conditions)
+    if key not in block.remembered:
+        block.remembered[key] = idle_levels(block, conditions, path)
+    return block.remembered[key]
+
+
+def idle_levels(block, conditions, path):
     vddh = conditions.vddh
 
     def imbalance_tail(tail, diode):

@@ -77,6 +77,21 @@ The plan of the block went through one review before any design work, which hunt
      - serious
      - A second delay comparison point, the first cut with the input pair at 0.15/0.13 (``tests/cases/narrow_pair.sizes.toml``), laid out and extracted by the test like the block, where the pair sets the delay. There the amplifier term alone gets patches of 2 and 0.5, on the input device's current.
      - ``tests/test_equations.py``: the narrow-pair delay within 1.33 for both edges, ``amplifier_doubled`` and ``amplifier_halved`` failing it, and the amplifier term growing by 1.5 to 2 times under ``amplifier_doubled``.
+   * - B11
+     - Speed review: the sizer's time budget did not follow from the speed targets. At 20 times ngspice, one corner's figures take 0.33 s, the derated delay as much again, and the minimum VDDL 1 to 1.7 s, so a candidate at five corners with the W/8 case takes 8 to 12 s, and 200 iterations take 28 to 41 minutes against 10 minutes for both topologies.
+     - serious
+     - ``make benchmark`` also times one candidate as the sizer evaluates it, which is the figures, the derated delay and the conversion time at VDDL 0.35 V at five corners, and the W/8 conversion time at ss, against a target of 6 s. The minimum VDDL is found only for the sizer's final design, since the binding row is conversion at 0.35 V, and the sizer's budget is 20 minutes on one core for both topologies.
+     - ``reports/benchmark.md`` (``make benchmark`` on commit 56a6232): one candidate in 1.68 s, the figures 24.6 times and the minimum VDDL 45.3 times faster than ngspice. The sizer's own timing goes in the README with the sizer (planned).
+   * - B12
+     - Speed review: the charge's closed form overflows at a stiff solver's first probe. Left to choose, BDF steps 1 us ahead on a rising IN and asks the card for 47 V at tt and VDDL 0.4 V, and 11 to 16 kV at 1.2 V, where 2 e^x overflows past x = 709.
+     - serious
+     - The charge is half the Wright omega function of x + ln 2, which never forms e^x, and every stage starts with a step of 1 ps.
+     - ``tests/test_cards.py``: the charge against the residual of 2q + ln q = x from x = -40 to 60 in steps of 0.5, and at 1,000 and 10^5 beside 2 e^x overflowing. ``tests/test_equations.py``: the integrator's first step is at most 1 ps. The cards rebuilt with the closed form came out byte for byte the same.
+   * - B13
+     - Speed review: the 2 % rule for new numerics was measured from figures that carry their own step error. The 4 mV step of the old integration moved the narrow pair's rise energy by 2.6 %, so an exact solver could fail a rule that an inexact one passes.
+     - serious
+     - The reference is the old backward-Euler integration with its step halved until no figure at a comparison point moves by more than 0.1 %, kept in ``reports/converged.md`` with the command and commit that made it. It converged at a step of 0.03125 mV. The new numerics stay within 2 % of it at every comparison point.
+     - ``tests/test_equations.py``: every figure at the three comparison points of delay, energy and static current, the conversion time at the simulated minimum VDDL and the minimum VDDL itself within 2 % of ``reports/converged.md``, with the moves in ``reports/predictions.md``. The planted patches of 2 and 0.5 still fail their comparisons.
    * - B14
      - Speed review: a fit converged to scipy's default tolerances still leaves the fifth written digit of Ispec to the solver's path, and a test that only perturbs the sweeps keeps that path and can't see it.
      - serious

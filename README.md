@@ -14,6 +14,7 @@ The design is described in `doc/design.md`, and the equations that predict its f
 | `make views` | Copies the rebuilt device cards, netlists, benches and LEF over their committed copies after a change of design |
 | `make currents` | Writes `reports/device_currents.md`, the device currents that the first cut was sized from |
 | `make predictions` | Runs the equation tests, which hold each prediction against ngspice, predicts the first cut at every corner, and writes both tables to `reports/predictions.md` |
+| `make benchmark` | Times the equations against ngspice at the same point, and one sizer candidate, on one core, and writes `reports/benchmark.md` |
 | `make crossing` | Runs the crossing study on the extracted block at the corners that CI leaves out, and writes `reports/crossing.md` |
 | `make montecarlo SAMPLES=N SEED=S` | Runs a mismatch draw of N samples with seed S on the extracted block, outside CI, at `CORNERS` (tt,ss,ff unless given) on `JOBS` cores, and fails if a sample misses a row or gives no figure |
 
@@ -29,12 +30,24 @@ The design is described in `doc/design.md`, and the equations that predict its f
 | KLayout | The layout script, with the kit's SG13_dev PCells |
 | Magic, Netgen | Extraction and LVS, called by `signoff` |
 | Python 3.11 or later, pytest | The `teal_shift` package and its tests |
-| numpy 2.4.6, scipy 1.17.1 | The device card fits, pinned in `pyproject.toml` so that the cards rebuild byte for byte |
+| numpy 2.4.6, scipy 1.17.1 | The device card fits and the equations' integration, pinned in `pyproject.toml` so that the cards rebuild byte for byte |
 | strace | The test that counts how often the characterisation reads the kit's models |
 
 The kit is ihp-sg13g2 under `$PDK_ROOT`. The Makefile sets `PDK=ihp-sg13g2` itself.
 
 The project has been run with Python 3.11.7 and Debian's Python 3.13.5, each through the whole of `.ci/run`. The device cards have also been rebuilt from the same sweeps with Python 3.12.1 and 3.13.0, and came out byte for byte the same under all four (`doc/devices.md`, section Reproducible fits).
+
+## Speed
+
+The sizer evaluates the equations thousands of times, so they have to cost far less than the simulation they stand in for. `make benchmark` times them on one core in one process against ngspice at the same point, and one sizer candidate as well. This is its run on commit 56a6232 (`reports/benchmark.md`).
+
+| Work | ngspice | Equations | Ratio | Target |
+|---|---|---|---|---|
+| Figures of the first cut at ss27 and VDDL 0.4 V | 2.92 s | 0.118 s | 24.6 | 20 or more |
+| Minimum VDDL of the first cut at ss27, searched from 0.2 V to 0.35 V | 22.0 s | 0.486 s | 45.3 | 20 or more |
+| One sizer candidate at five corners with the W/8 case | | 1.68 s | | at most 6 s |
+
+On the same commit and one core, `teal-shift predict design/level_shifter.sizes.toml` took 6.2 s for its five corners. It names each corner on standard error as it starts it.
 
 ## Sign-off
 

@@ -95,6 +95,6 @@ Each kind of prediction is compared with ngspice at one point where the current'
 
 The second delay point exists because on the first cut the input pair's term is only about 28 % of the fall at ss and 0.35 V, so a factor of 2 in that term alone would move the prediction by 1.28 and stay inside the band (review finding B9). There the pair sets the delay, and the amplifier term alone gets its own patches.
 
-The predictions are also held against their own equations integrated to convergence (review finding B13). Until commit 47a79a3 the stages were integrated by backward Euler at 4 mV a step, which was off by about 1 % in the delays and up to 2.6 % in the narrow pair's energy. `reports/converged.md` keeps that integration with its step halved until no figure at a comparison point moved by more than 0.1 %, which took a step of 0.03125 mV, with the command and commit that made it. The equation tests hold every figure at the comparison points within 2 % of it, and `make predictions` adds the moves to `reports/predictions.md`.
+The predictions are also held against their own equations integrated to convergence (review finding B13). Until commit 47a79a3 the stages were integrated by backward Euler at 4 mV a step. `reports/converged.md` keeps that integration with its step halved until no figure at a comparison point moved by more than 0.1 %, which took a step of 0.03125 mV, with the command and commit that made it. Against it the 4 mV step was off by up to 2.0 %, in the narrow pair's fall energy, and by 1.8 % in the first cut's static current after a rise at ss. The equation tests hold every figure at the comparison points within 2 % of the converged figures, and `make predictions` adds the moves to `reports/predictions.md`.
 
 For each kind, two patches under `tests/faults/` scale the model by 2 and by 0.5. The tests apply each to a copy of the package, and the same comparison must then fail. A comparison that does not reach 1.33 stays in its test as a listed miss with the factor reached, and `reports/predictions.md` shows it.

@@ -14,7 +14,7 @@ def read(path):
     """{(point, figure): value in s, J, A or V} from the report's table of reference figures."""
     path = Path(path)
     if not path.is_file():
-        raise InputError(f"converged reference {path} does not exist; run make converged")
+        raise InputError(f"converged reference {path} does not exist; it was made by tests/converge.py on commit 47a79a3")
     lines = path.read_text().splitlines()
     if HEADING not in lines:
         raise InputError(f"converged reference {path} has no section {HEADING!r}")

@@ -238,7 +238,7 @@ def test_converged_reference_refuses_a_garbled_report(tmp_path, change):
 
 
 def test_converged_reference_must_exist(tmp_path):
-    with pytest.raises(InputError, match="make converged"):
+    with pytest.raises(InputError, match="tests/converge.py on commit 47a79a3"):
         converged.read(tmp_path / "converged.md")
 
 

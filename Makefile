@@ -1,6 +1,5 @@
 # teal-shift: build the level shifter's views and sign them off
 
-PYTHON ?= python3
 SPEC ?= spec/level_shifter.toml
 SIZES ?= design/level_shifter.sizes.toml
 CELL := level_shifter
@@ -14,24 +13,59 @@ BENCHES := convert collapse
 CORNER_CARDS := tt27 ss27 ss-40 ff27 ff85
 CARDS := $(CORNER_CARDS:%=build/devices/%.json)
 
-.PHONY: all check build views draw signoff test clean characterise currents crossing montecarlo predictions benchmark
+.PHONY: all check build views draw signoff test clean characterise currents crossing montecarlo predictions benchmark environment
 
 all: signoff
 
-check:
+# Python environment
+# Every Python step runs in build/venv, which holds the packages that pyproject.toml pins and is made by
+# the first make that needs it. PYTHON=... on the command line or in the environment runs another
+# interpreter instead and makes no environment. PYTHON is exported, so that the makes which the tests
+# and signoff start in copies of the project use the same interpreter rather than make their own.
+VENV ?= build/venv
+PYTHON_BASE ?= python3
+ifeq ($(origin PYTHON),undefined)
+PYTHON := $(abspath $(VENV))/bin/python
+ENVIRONMENT := $(VENV)/ready
+endif
+export PYTHON
+
+# The stamp is written last, so an environment that a failure or an interrupt leaves half made is not
+# taken as complete, and the next make removes it and starts again.
+$(VENV)/ready: pyproject.toml
+	@rm -rf $(VENV)
+	@$(PYTHON_BASE) -c 'import sys; sys.exit(sys.version_info < (3, 11))' 2>/dev/null || \
+	  { echo "make: $(PYTHON_BASE) is missing or older than Python 3.11, which teal-shift needs; install python3 or give PYTHON_BASE=..." >&2; exit 1; }
+	@$(PYTHON_BASE) -c 'import ensurepip, venv' 2>/dev/null || \
+	  { echo "make: $(PYTHON_BASE) can't make a virtual environment, as its venv or ensurepip module is missing; on Debian, install python3-venv (apt-get install python3-venv)" >&2; exit 1; }
+	@echo "make: making $(VENV) with $$($(PYTHON_BASE) -c 'import sys; print(sys.executable, sys.version.split()[0])')"
+	@$(PYTHON_BASE) -m venv $(VENV) || \
+	  { rm -rf $(VENV); echo "make: $(PYTHON_BASE) -m venv $(VENV) failed; on Debian, install python3-venv (apt-get install python3-venv)" >&2; exit 1; }
+	@packages=$$($(VENV)/bin/python -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
+	  print(" ".join(project["dependencies"] + project["optional-dependencies"]["test"]))') || \
+	  { rm -rf $(VENV); echo "make: pyproject.toml gives no package list" >&2; exit 1; }; \
+	echo "make: installing $$packages"; \
+	$(VENV)/bin/python -m pip install -q --no-cache-dir --disable-pip-version-check $$packages || \
+	  { rm -rf $(VENV); echo "make: pip could not install $$packages into $(VENV); they come from PyPI, so check the network or pip's index (PIP_INDEX_URL), or bring an environment with PYTHON=..." >&2; exit 1; }
+	@$(VENV)/bin/python -m pip freeze --disable-pip-version-check > $@.partial && mv $@.partial $@
+
+environment: $(ENVIRONMENT)
+
+check: | $(ENVIRONMENT)
 	$(PYTHON) -m teal_shift check $(SPEC) $(SIZES)
 
 # generated views, rebuilt under build/ and copied to their committed places by 'make views'
 build: check $(CARDS) build/netlist/$(CELL).spice $(BENCHES:%=build/benches/%.spice) build/gds/$(CELL).gds build/lef/$(CELL).lef
 
 # device cards, one per process corner and temperature, from one ngspice process per process corner
-$(CARDS) &: teal_shift/characterise.py teal_shift/cards.py
+# The fits depend on the versions of numpy and scipy, so a new environment rebuilds the cards.
+$(CARDS) &: teal_shift/characterise.py teal_shift/cards.py $(ENVIRONMENT)
 	@mkdir -p build/devices
 	$(PYTHON) -m teal_shift characterise --out build/devices --folder build/characterise
 
 characterise: $(CARDS)
 
-draw: check
+draw: check | $(ENVIRONMENT)
 	$(PYTHON) -m teal_shift draw $(SIZES) --out xschem
 
 # xschem's own output goes to build/xschem, and the copy without absolute paths to its place
@@ -53,7 +87,7 @@ build/gds/$(CELL).gds build/gds/$(CELL).wires.json &: check layout/$(CELL).py $(
 	TMPDIR=$(CURDIR)/build/tmp klayout -zz -r layout/$(CELL).py -rd sizes=$(SIZES) -rd gds=build/gds/$(CELL).gds \
 	  -rd wires=build/gds/$(CELL).wires.json
 
-build/lef/$(CELL).lef: build/gds/$(CELL).gds layout/lef.py
+build/lef/$(CELL).lef: build/gds/$(CELL).gds layout/lef.py | $(ENVIRONMENT)
 	@mkdir -p build/lef
 	$(PYTHON) layout/lef.py $< $@
 

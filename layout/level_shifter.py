@@ -21,6 +21,8 @@ from teal_shift.errors import InputError  # noqa: E402
 from teal_shift.topology import CELLS, PINS, PROBED  # noqa: E402
 
 CELL = "level_shifter"
+# the kit of the SG13_dev PCells
+KIT = "ihp-sg13g2"
 sizes_path = Path(globals().get("sizes", "design/level_shifter.sizes.toml"))
 gds_path = Path(globals().get("gds", "build/gds/level_shifter.gds"))
 wires_path = Path(globals()["wires"]) if "wires" in globals() else None
@@ -412,7 +414,7 @@ class Net:
 
 
 def load_devices(layout):
-    sized = sizes_module.load(sizes_path)
+    sized = sizes_module.load_for(sizes_path, KIT, "PCells")
     if sized.cell != CELL:
         raise InputError(f"{sizes_path} sizes {sized.cell}, not {CELL}")
     return {entry.name: Device(layout, entry, sized.devices[entry.name]) for entry in CELLS[CELL]}

@@ -167,6 +167,7 @@ def interpolate(table, vgs, vds, vds_low, vddh):
 class Card:
     corner: str
     process: str
+    kit: str
     temperature: float
     vds_low: float
     vddh: float
@@ -267,7 +268,9 @@ def load(path):
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise InputError(f"device card {path} can't be read: {error}") from None
     try:
-        card = Card(corner=corner_name(data["process"], data["temperature"]), process=data["process"],
+        if not isinstance(data["kit"], str):
+            raise ValueError("kit is not a name")
+        card = Card(corner=corner_name(data["process"], data["temperature"]), process=data["process"], kit=data["kit"],
                     temperature=float(data["temperature"]), vds_low=float(data["vds_low"]), vddh=float(data["vddh"]),
                     devices=data["devices"], path=str(path), vds_middle=tuple(float(value) for value in data["vds_middle"]),
                     body_bias=tuple(float(value) for value in data["body_bias"]))

@@ -590,7 +590,7 @@ def fit_corner(folder, process, temperature, kit_folder, start=None):
         high_area, high_perimeter = fit_junction(junction[VDDH])
         measured[kind] = {"model": TYPES[kind], "lengths": lengths,
                           "junction": {"area": [low_area, high_area], "perimeter": [low_perimeter, high_perimeter]}}
-    return {"process": process, "temperature": temperature, "vds_low": VDS_LOW, "vddh": VDDH,
+    return {"kit": Path(kit_folder).name, "process": process, "temperature": temperature, "vds_low": VDS_LOW, "vddh": VDDH,
             "vds_middle": list(VDS_MIDDLE), "body_bias": list(BODY_BIAS), "threshold_current": THRESHOLD_CURRENT,
             "devices": measured}
 
@@ -615,7 +615,7 @@ def text(card):
     """The card as JSON whose first line names its generator; one line per device entry, so a diff reads."""
     card = rounded(card)
     out = [f'{{"generator": "{GENERATOR}; do not edit",']
-    for name in ("process", "temperature", "vds_low", "vddh", "vds_middle", "body_bias", "threshold_current"):
+    for name in ("kit", "process", "temperature", "vds_low", "vddh", "vds_middle", "body_bias", "threshold_current"):
         out.append(f' "{name}": {json.dumps(card[name])},')
     out.append(' "devices": {')
     kinds = list(card["devices"])

@@ -4,7 +4,7 @@ import argparse
 import os
 import sys
 
-from . import characterise, crossing, currents, draw, equations, kit, times
+from . import characterise, crossing, currents, draw, equations, kit, sizes, times
 from .errors import InputError
 
 
@@ -73,6 +73,7 @@ def main(argv=None):
             print(crossing.study(arguments.benches, arguments.netlist, arguments.folder, kit.kit_path("ihp-sg13g2"), arguments.config, arguments.jobs), end="")
         elif arguments.command == "predict":
             spec = kit.read_spec(arguments.spec)
+            sizes.load_for(arguments.sizes, spec["kit"], "specification")
             results, worst = equations.corners(arguments.sizes, arguments.cards, arguments.corners.split(","), arguments.extracted,
                                                kit.kit_path(spec["kit"]), spec, arguments.vddl,
                                                (0.1, float(spec["supply"]["vddl_max"])),

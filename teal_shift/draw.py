@@ -11,6 +11,8 @@ from .errors import InputError
 from .topology import CELLS, PINS
 
 XSCHEM_VERSION = "v {xschem version=3.4.7 file_version=1.2"
+# the kit of the sg13g2_pr symbols
+KIT = "ihp-sg13g2"
 COLUMNS = 6
 PITCH_X = 240
 PITCH_Y = 160
@@ -95,7 +97,7 @@ def symbol(cell, source):
 
 
 def draw(sizes_path, folder):
-    sized = sizes_module.load(sizes_path)
+    sized = sizes_module.load_for(sizes_path, KIT, "schematic symbols")
     cell = sized.cell
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -98,9 +98,7 @@ def read_spec(path):
 def check(spec_path, sizes_path, tools=TOOLS):
     spec = read_spec(spec_path)
     kit_path(spec["kit"])
-    sized = sizes.load(sizes_path)
-    if sized.kit != spec["kit"]:
-        raise InputError(f"sizes file {sizes_path} is for kit {sized.kit}, the specification for {spec['kit']}")
+    sized = sizes.load_for(sizes_path, spec["kit"], "specification")
     for tool in tools:
         if shutil.which(tool) is None:
             raise InputError(f"the tool {tool} is not on PATH")

@@ -63,3 +63,11 @@ def load(path):
             raise InputError(f"sizes file {path}: {name} is below the kit's {MIN_WIDTH} um finger width or {MIN_LENGTH} um length")
         devices[name] = size
     return Sizes(cell, kit, devices)
+
+
+def load_for(path, kit, source):
+    """A sizes file, refused unless it is for `kit`, the kit that `source` (the specification, the cards) is for."""
+    sized = load(path)
+    if sized.kit != kit:
+        raise InputError(f"sizes file {path} is for kit {sized.kit}, the {source} for {kit}")
+    return sized

@@ -13,6 +13,10 @@ from teal_shift.crossing import FIGURE
 ROOT = Path(__file__).resolve().parent.parent
 KIT = "ihp-sg13g2"
 
+# The makes that the tests start in copies of the project run the tests' own interpreter, as the Makefile
+# does under make test, rather than each making an environment of its own.
+os.environ.setdefault("PYTHON", sys.executable)
+
 
 def built(path):
     """A file that the Makefile writes under build/; the tests that read one run after it, as `make test` does."""

@@ -27,7 +27,7 @@ def made_up(entry_fields, temperature=27.0):
     entry = {"vth": 0.4, "n": 1.4, "n_low": 1.4, "i0": 1e-7, "dibl": 0.0, "knee": STRAIGHT, "dibl_body": 0.0, "body": 0.2,
              "surface": 0.8, "depletion": 0.1, "ispec": 1e-6, "mobility": 0.0, "saturation": 0.0, "floor_low": 0.0,
              "floor_middle": [0.0, 0.0], "floor_high": 0.0, "junction_leakage": [0.0] * 6, "tunnelling": 0.0} | entry_fields
-    return cards.Card(corner="made-up", process="tt", temperature=temperature, vds_low=0.05, vddh=1.2,
+    return cards.Card(corner="made-up", process="tt", kit="ihp-sg13g2", temperature=temperature, vds_low=0.05, vddh=1.2,
                       devices={"nmos": {"lengths": {"0.13": {"0.15": entry}}, "junction": {"area": [0, 0], "perimeter": [0, 0]}}},
                       vds_middle=(0.2, 0.65), body_bias=(0.6, 1.2))
 

@@ -1,5 +1,6 @@
 """A build stops at once, naming the cause, when the kit, a tool or an input file is wrong."""
 
+import json
 import os
 import shutil
 import subprocess
@@ -7,10 +8,10 @@ import sys
 
 import pytest
 
-from teal_shift import kit, sizes
+from teal_shift import cards, equations, kit, sizes
 from teal_shift.errors import InputError
 
-from conftest import ROOT
+from conftest import ROOT, kit_root
 
 
 def make_check(folder, **environment):
@@ -128,3 +129,61 @@ def test_spice_numbers(text, value):
 def test_garbled_spice_number_fails(text):
     with pytest.raises(ValueError):
         kit.spice_number(text)
+
+
+# every reader of a sizes file refuses one for another kit
+
+def nokit_sizes(project_copy):
+    path = project_copy / "design/level_shifter.sizes.toml"
+    path.write_text(path.read_text().replace('kit = "ihp-sg13g2"', 'kit = "nokit"'))
+    return path
+
+
+def teal_shift(folder, *arguments):
+    return subprocess.run([sys.executable, "-m", "teal_shift", *arguments], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"PYTHONPATH": str(folder)}, timeout=300)
+
+
+def test_predict_refuses_sizes_for_another_kit(project_copy):
+    nokit_sizes(project_copy)
+    done = teal_shift(project_copy, "predict", "design/level_shifter.sizes.toml")
+    assert done.returncode == 2
+    assert "sizes file design/level_shifter.sizes.toml is for kit nokit, the specification for ihp-sg13g2" in done.stderr
+    assert done.stdout == ""
+
+
+def test_draw_refuses_sizes_for_another_kit(project_copy):
+    nokit_sizes(project_copy)
+    before = {path.name: path.read_text() for path in (project_copy / "xschem").iterdir()}
+    done = teal_shift(project_copy, "draw", "design/level_shifter.sizes.toml", "--out", "xschem")
+    assert done.returncode == 2
+    assert "is for kit nokit, the schematic symbols for ihp-sg13g2" in done.stderr
+    assert {path.name: path.read_text() for path in (project_copy / "xschem").iterdir()} == before
+
+
+def test_layout_refuses_sizes_for_another_kit(project_copy):
+    nokit_sizes(project_copy)
+    gds = project_copy / "out.gds"
+    done = subprocess.run(["klayout", "-zz", "-r", "layout/level_shifter.py", "-rd", "sizes=design/level_shifter.sizes.toml",
+                           "-rd", f"gds={gds}"], cwd=project_copy, capture_output=True, text=True, timeout=300,
+                          env=os.environ | {"KLAYOUT_PATH": str(kit_root() / "libs.tech/klayout"), "TMPDIR": str(project_copy)})
+    assert done.returncode != 0
+    assert "is for kit nokit, the PCells for ihp-sg13g2" in done.stdout + done.stderr
+    assert not gds.exists()
+
+
+def test_equations_refuse_cards_of_another_kit(tmp_path):
+    card = json.loads((ROOT / "data/devices/tt27.json").read_text())
+    card["kit"] = "nokit"
+    (tmp_path / "tt27.json").write_text(json.dumps(card))
+    with pytest.raises(InputError, match="is for kit ihp-sg13g2, the cards for nokit"):
+        equations.load_block(ROOT / "design/level_shifter.sizes.toml", cards.load(tmp_path / "tt27.json"),
+                             tmp_path / "never_read.spice", kit_root())
+
+
+def test_card_without_kit_is_garbled(tmp_path):
+    card = json.loads((ROOT / "data/devices/tt27.json").read_text())
+    del card["kit"]
+    (tmp_path / "tt27.json").write_text(json.dumps(card))
+    with pytest.raises(InputError, match="garbled: 'kit'"):
+        cards.load(tmp_path / "tt27.json")

@@ -13,12 +13,12 @@ def load_block(sizes_path, card, extracted_path, kit_folder, mismatch=False, len
     asked. The wiring comes from the last extraction of the same layout, or, with no extraction
     (`extracted_path` None), is estimated from the wire lengths that the layout script wrote, without the
     couplings between nets."""
+    sized = sizes.load_for(sizes_path, card.kit, "cards")
     if extracted_path is None:
         nets, couplings = wiring.estimate(lengths_path, kit_folder), {}
     else:
         nets, couplings = wiring.extracted(extracted_path), wiring.couplings(extracted_path)
-    return block_module.Block(sizes.load(sizes_path), card, nets, block_module.rated_cell(kit_folder), kit_folder,
-                              mismatch, couplings)
+    return block_module.Block(sized, card, nets, block_module.rated_cell(kit_folder), kit_folder, mismatch, couplings)
 
 
 def figures(block, conditions):

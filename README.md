@@ -4,6 +4,14 @@ teal-shift sizes ultra-low-voltage level shifters on IHP SG13G2 and proves each 
 
 The design is described in `doc/design.md`, and the equations that predict its figures in `doc/equations.md`. The specification is `signoff/level_shifter.limits.toml`, which is locked and never edited here.
 
+## Set-up
+
+On a fresh machine that has the tools of the table under Tools and the kit under `$PDK_ROOT`, `make` runs the main job and `make test` runs the tests, and nothing else is needed. The first make builds a Python environment in `build/venv` with the packages that `pyproject.toml` pins, which takes about 20 s with PyPI in reach. Every Python step then runs in it. A second make installs nothing, and a change of `pyproject.toml` builds the environment again.
+
+Debian's python3 needs the package python3-venv for this, and make says so where it is missing. A package that can't be installed ends make with its name, and leaves no environment behind. If you bring an environment of your own, `make PYTHON=/path/to/python` runs that interpreter and builds none.
+
+Runs on commit 4bcb955 showed this, each on a clean clone with an empty HOME, pinned to two cores with four runs side by side. `make` ended in SIGNOFF OPEN with Debian's Python 3.13.5, with pyenv's folders taken out of PATH (800 s), and with pyenv's Python 3.11.7 (774 s). `.ci/run` passed both ways, with 655 tests each (1069 s and 1033 s). A second `make` on the Debian clone installed nothing and ended the same way (673 s).
+
 ## Use
 
 | Command | What it does |
@@ -18,7 +26,7 @@ The design is described in `doc/design.md`, and the equations that predict its f
 | `make crossing` | Runs the crossing study on the extracted block at the corners that CI leaves out, and writes `reports/crossing.md` |
 | `make montecarlo SAMPLES=N SEED=S` | Runs a mismatch draw of N samples with seed S on the extracted block, outside CI, at `CORNERS` (tt,ss,ff unless given) on `JOBS` cores, and fails if a sample misses a row or gives no figure |
 
-`.ci/run` installs what the tests need and calls `make test`.
+`.ci/run` installs the Debian packages that the build uses (make, patch, python3-venv and strace), checks that the tools below are on PATH, and calls `make test`.
 
 ## Tools
 
@@ -29,8 +37,9 @@ The design is described in `doc/design.md`, and the equations that predict its f
 | xschem | Schematics and testbenches, netlisted in batch with the kit's xschemrc |
 | KLayout | The layout script, with the kit's SG13_dev PCells |
 | Magic, Netgen | Extraction and LVS, called by `signoff` |
-| Python 3.11 or later, pytest | The `teal_shift` package and its tests |
+| Python 3.11 or later, with its venv module | The `teal_shift` package and its tests, in the environment that make builds |
 | numpy 2.4.6, scipy 1.17.1 | The device card fits and the equations' integration, pinned in `pyproject.toml` so that the cards rebuild byte for byte |
+| pytest 9.2.0, the klayout module 0.30.8 | The tests, and the LEF writer, also pinned in `pyproject.toml` |
 | strace | The test that counts how often the characterisation reads the kit's models |
 
 The kit is ihp-sg13g2 under `$PDK_ROOT`. The Makefile sets `PDK=ihp-sg13g2` itself.

@@ -2,7 +2,9 @@
 
 SPEC ?= spec/level_shifter.toml
 SIZES ?= design/level_shifter.sizes.toml
+RIVAL_SIZES ?= design/cross_coupled.sizes.toml
 CELL := level_shifter
+RIVAL := cross_coupled
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
@@ -13,7 +15,7 @@ BENCHES := convert collapse
 CORNER_CARDS := tt27 ss27 ss-40 ff27 ff85
 CARDS := $(CORNER_CARDS:%=build/devices/%.json)
 
-.PHONY: all check build views draw signoff test clean characterise currents crossing montecarlo predictions benchmark environment
+.PHONY: all check build views draw size signoff test clean characterise currents crossing montecarlo predictions benchmark environment
 
 all: signoff
 
@@ -55,7 +57,8 @@ check: | $(ENVIRONMENT)
 	$(PYTHON) -m teal_shift check $(SPEC) $(SIZES)
 
 # generated views, rebuilt under build/ and copied to their committed places by 'make views'
-build: check $(CARDS) build/netlist/$(CELL).spice $(BENCHES:%=build/benches/%.spice) build/gds/$(CELL).gds build/lef/$(CELL).lef
+build: check $(CARDS) build/netlist/$(CELL).spice build/netlist/$(RIVAL).spice $(BENCHES:%=build/benches/%.spice) \
+  build/gds/$(CELL).gds build/lef/$(CELL).lef
 
 # device cards, one per process corner and temperature, from one ngspice process per process corner
 # The fits depend on the versions of numpy and scipy, so a new environment rebuilds the cards.
@@ -65,16 +68,27 @@ $(CARDS) &: teal_shift/characterise.py teal_shift/cards.py $(ENVIRONMENT)
 
 characterise: $(CARDS)
 
-draw: check | $(ENVIRONMENT)
-	$(PYTHON) -m teal_shift draw $(SIZES) --out xschem
+# each cell's schematic and symbol, drawn afresh on every build from its sizes file
+SIZES_OF_$(CELL) = $(SIZES)
+SIZES_OF_$(RIVAL) = $(RIVAL_SIZES)
+draw: draw-$(CELL) draw-$(RIVAL)
+
+draw-%: check | $(ENVIRONMENT)
+	$(PYTHON) -m teal_shift draw $(SIZES_OF_$*) --out xschem
+
+# The sizer writes both sizes files, reports/predictions.csv and reports/sizing.md, building and
+# extracting the core's layout in build/size each round. It runs only when asked for, since it takes
+# minutes; make then builds and signs off what it wrote.
+size: check $(CARDS)
+	$(PYTHON) -m teal_shift size $(SPEC) --cards build/devices
 
 # xschem's own output goes to build/xschem, and the copy without absolute paths to its place
-build/netlist/$(CELL).spice: draw
+build/netlist/%.spice: draw-%
 	@mkdir -p build/home/.xschem build/xschem build/netlist
-	$(XSCHEM) -o $(CURDIR)/build/xschem --netlist_filename $(CELL).spice xschem/$(CELL).sch
-	$(PYTHON) -m teal_shift netlist --subckt build/xschem/$(CELL).spice xschem/$(CELL).sch > $@
+	$(XSCHEM) -o $(CURDIR)/build/xschem --netlist_filename $*.spice xschem/$*.sch
+	$(PYTHON) -m teal_shift netlist --subckt build/xschem/$*.spice xschem/$*.sch > $@
 
-build/benches/%.spice: xschem/tb_%.sch draw
+build/benches/%.spice: xschem/tb_%.sch draw-$(CELL)
 	@mkdir -p build/home/.xschem build/xschem build/benches
 	$(XSCHEM) -o $(CURDIR)/build/xschem --netlist_filename tb_$*.spice $<
 	$(PYTHON) -m teal_shift netlist build/xschem/tb_$*.spice $< > $@
@@ -98,7 +112,7 @@ build/extracted/$(CELL).spice: build/gds/$(CELL).gds build/netlist/$(CELL).spice
 views: build
 	@mkdir -p data/devices
 	cp $(CARDS) data/devices/
-	cp build/netlist/$(CELL).spice netlist/
+	cp build/netlist/$(CELL).spice build/netlist/$(RIVAL).spice netlist/
 	cp $(BENCHES:%=build/benches/%.spice) benches/
 	cp build/lef/$(CELL).lef lef/
 

@@ -4,7 +4,7 @@ import argparse
 import os
 import sys
 
-from . import characterise, crossing, currents, draw, equations, kit, sizes, times
+from . import characterise, crossing, currents, draw, equations, kit, sizer, sizes, times
 from .errors import InputError
 
 
@@ -52,6 +52,15 @@ def main(argv=None):
     predict_parser.add_argument("--corners", default="tt27,ss27,ff27,ss-40,ff85")
     predict_parser.add_argument("--vddl", type=float, default=0.4)
 
+    size_parser = commands.add_parser("size", help="size level_shifter and the rival from a specification, with layout rounds")
+    size_parser.add_argument("spec", help="design specification, such as spec/level_shifter.toml")
+    size_parser.add_argument("--cards", default="data/devices")
+    size_parser.add_argument("--design", default="design", help="folder of the sizes files")
+    size_parser.add_argument("--reports", default="reports", help="folder of predictions.csv and sizing.md")
+    size_parser.add_argument("--folder", default="build/size", help="folder of the layout rounds")
+    size_parser.add_argument("--rounds", type=int, default=sizer.ROUNDS, help="layout rounds at most")
+    size_parser.add_argument("--iterations", type=int, default=sizer.ITERATIONS, help="candidates evaluated at most")
+
     times_parser = commands.add_parser("times", help="print the run times of a sign-off from its folder")
     times_parser.add_argument("folder", help="signoff's folder, such as build/signoff/level_shifter")
     times_parser.add_argument("--run", required=True, help="words that name the run, for the report")
@@ -79,6 +88,9 @@ def main(argv=None):
                                                (0.1, float(spec["supply"]["vddl_max"])),
                                                lambda name: print(f"teal-shift predict: {name}", file=sys.stderr, flush=True))
             print(equations.table(results, worst), end="")
+        elif arguments.command == "size":
+            print(sizer.size(arguments.spec, arguments.cards, arguments.design, arguments.reports, arguments.folder,
+                             arguments.rounds, arguments.iterations), end="")
         elif arguments.command == "times":
             print(times.report(arguments.folder, arguments.run, arguments.seconds, arguments.cores), end="")
         elif arguments.command == "netlist":

@@ -20,6 +20,7 @@ class Device:
 
 PINS = {
     "level_shifter": ["IN", "OUT", "VDDL", "VDDH", "VSS"],
+    "cross_coupled": ["IN", "OUT", "VDDL", "VDDH", "VSS"],
 }
 
 # Inner nets labelled in the layout, for probes and faults
@@ -61,4 +62,16 @@ LEVEL_SHIFTER = [
     Device("MPO", "p", "OUT", "QB", "VDDH", "VDDH", "output inverter"),
 ]
 
-CELLS = {"level_shifter": LEVEL_SHIFTER}
+# The rival: IN and INB pull QB and Q down at VDDL drive against a cross-coupled pMOS pair at full drive.
+CROSS_COUPLED = [
+    Device("MNI", "n", "INB", "IN", "VSS", "VSS", "input inverter"),
+    Device("MPI", "p", "INB", "IN", "VDDL", "VDDL", "input inverter, in its own VDDL N-well"),
+    Device("MN1", "n", "QB", "IN", "VSS", "VSS", "QB pull-down"),
+    Device("MN2", "n", "Q", "INB", "VSS", "VSS", "Q pull-down"),
+    Device("MP1", "p", "QB", "Q", "VDDH", "VDDH", "QB pull-up, cross-coupled"),
+    Device("MP2", "p", "Q", "QB", "VDDH", "VDDH", "Q pull-up, cross-coupled"),
+    Device("MNO", "n", "OUT", "QB", "VSS", "VSS", "output inverter"),
+    Device("MPO", "p", "OUT", "QB", "VDDH", "VDDH", "output inverter"),
+]
+
+CELLS = {"level_shifter": LEVEL_SHIFTER, "cross_coupled": CROSS_COUPLED}

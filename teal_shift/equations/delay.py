@@ -230,6 +230,10 @@ def edge(block, conditions, rising, held=None, resting=None, inputs=None):
         inputs = in_wave, inverted_wave(block, conditions, in_wave, rising)
     in_wave, inb_wave = inputs
     start = in_wave.when(vddl / 2, rising)
+    if start is None:
+        # the rated driver never takes IN through mid-swing within the period, so nothing converts
+        return Edge(rising=rising, waves={"IN": in_wave, "INB": inb_wave}, left=None, conversion=math.inf, delay=None,
+                    inb=None, amplifier=None, reset=None, latch=None)
     gate_wave = in_wave if rising else inb_wave
     own_reset_gate = inb_wave if rising else in_wave
     held = 0.8 * vddh if held is None else held
@@ -255,6 +259,8 @@ def delays(block, conditions):
     diode low, and one period later its next edge starts from where the diode has climbed back to. The
     edges are therefore taken twice, the second time from the levels the first left."""
     rise, fall = edge(block, conditions, True), edge(block, conditions, False)
+    if "OUT" not in rise.waves or "OUT" not in fall.waves:
+        return rise, fall
     return tuple(edge(block, conditions, first.rising, other.left,
                       resting_levels(block, conditions, path, first.waves[path.diode_net].values[-1]),
                       (first.waves["IN"], first.waves["INB"]))

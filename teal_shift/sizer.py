@@ -73,9 +73,12 @@ CATCH = 1.3
 # the specification's corners, and the two of the crossing study that the cold crossing and the collapse
 # rule also need
 SPEC_CORNERS = ("tt27", "ss27", "ff27")
-# The collapse rule holds at the specification's corners and at 85 C. At ss -40 C it is reported only: a
-# 0.13 um pair leaks 0.18 pA there, and no reset of one finger reaches three times that.
+# The collapse rule holds at the specification's corners and at 85 C. At ss -40 C a 1.2/0.13 um pair
+# leaks 0.18 pA at full Vds, and no reset of one finger reaches three times that (1.2/1 um gives 2.0), so
+# there the reset is only held ahead of the mirrored leakage and the missing margin is a listed miss. A
+# sizing with a 1.2/0.5 um reset, at 0.97 there, lost the held-low state in the collapse bench at ss -40 C.
 COLLAPSE_CORNERS = ("tt27", "ss27", "ff27", "ff85")
+COLD_COLLAPSE_RATIO = 1.0
 # the slow corner first, where a failing design most often shows it
 SPEC_CORNERS_BY_SPEED = ("ss27", "tt27", "ff27")
 ALL_CORNERS = ("tt27", "ss27", "ff27", "ss-40", "ff85")
@@ -202,6 +205,7 @@ class Figures:
     current in A, area in um2."""
     area: float = 0.0
     collapse: dict = field(default_factory=dict)
+    cold_collapse: float = math.nan
     derated: dict = field(default_factory=dict)
     delay: dict = field(default_factory=dict)
     energy: dict = field(default_factory=dict)
@@ -260,6 +264,9 @@ def evaluate(sized, context, cold="ignore", complete=False):
         found.collapse[corner] = worst_collapse(context.block(sized, corner))
         if found.collapse[corner] < COLLAPSE_RATIO and fail(f"collapse at {corner}", COLLAPSE_RATIO / found.collapse[corner]):
             return found
+    found.cold_collapse = worst_collapse(context.block(sized, COLD))
+    if found.cold_collapse <= COLD_COLLAPSE_RATIO and fail(f"collapse at {COLD}", COLD_COLLAPSE_RATIO / found.cold_collapse):
+        return found
     rated, low = context.conditions(0.4), context.conditions(context.vddl_min)
     for corner in SPEC_CORNERS_BY_SPEED:
         found.derated[corner] = latest(delay.delays(context.block(sized, corner, mismatch=True), rated))
@@ -345,7 +352,7 @@ def descend(search, design, score, better, feasible_only=True):
 def progress(found):
     """How far a design got through the constraints, and by how much it missed the one that stopped it; a
     smaller pair is nearer to meeting them all."""
-    reached = len(found.collapse) + len(found.derated) + len(found.delay) + len(found.conversion)
+    reached = len(found.collapse) + (not math.isnan(found.cold_collapse)) + len(found.derated) + len(found.delay) + len(found.conversion)
     return (-reached, found.excess)
 
 
@@ -383,20 +390,25 @@ def size_core(context, start=START, limit=ITERATIONS, log=None):
     design, found = descend(search, origin, lambda figures: cost(figures, reference), lambda new, old: new < old - 1e-6)
     spent += search.spent
     log(f"least cost {cost(found, reference):.4f} after {spent} candidates")
-    chosen, swapped = prefer_catch(search, design, found, context)
+    chosen, swapped = prefer_catch(search, design, found, context.half_period)
     final = evaluate(design_sizes(chosen), context, "measure", complete=True)
     return Result(design=chosen, figures=final, optimum=design, swapped=swapped, spent=spent,
                   refused=dict(search.refused), cold=cold, start=start)
 
 
-def prefer_catch(search, design, found, context):
+def caught(eighth, half):
+    """Whether the W/8 fault is predicted to be caught, with its conversion time past CATCH half-periods."""
+    return eighth > CATCH * half
+
+
+def prefer_catch(search, design, found, half):
     """Among the designs evaluated, one no worse than the optimum in any figure whose W/8 conversion time
     exceeds CATCH half-periods, or the optimum itself. Returns the design and whether it was swapped in."""
-    if found.eighth > CATCH * context.half_period:
+    if caught(found.eighth, half):
         return design, False
     best = found.summary()
     for other, figures in search.seen.values():
-        if figures.failed or math.isnan(figures.eighth) or figures.eighth <= CATCH * context.half_period:
+        if figures.failed or math.isnan(figures.eighth) or not caught(figures.eighth, half):
             continue
         if all(figures.summary()[name] <= best[name] * (1 + 1e-9) for name in best):
             return other, True
@@ -419,6 +431,8 @@ def describe(found, failed, context):
     """The figure behind a failed constraint, in words."""
     corner = failed.split(" at ")[-1]
     if failed.startswith("collapse"):
+        if corner == COLD:
+            return f"a ratio of {found.cold_collapse:.2f} against {COLD_COLLAPSE_RATIO:g}"
         return f"a ratio of {found.collapse[corner]:.2f} against {COLLAPSE_RATIO:g}"
     if failed.startswith("delay"):
         return (f"{found.derated[corner] * 1e9:.1f} ns with the mismatch derate against "
@@ -671,6 +685,7 @@ def margins(found, context, area):
     row("static current (nA)", float(budget["static_na"]) * 1e-9 / BAND, found.static, unit=1e9)
     row(f"conversion time at {context.vddl_min:g} V (ns)", half / BAND, found.conversion, unit=1e9)
     row("collapse ratio", COLLAPSE_RATIO, found.collapse, larger_is_worse=False)
+    row(f"collapse ratio at {COLD}, reset ahead only", COLD_COLLAPSE_RATIO, {COLD: found.cold_collapse}, larger_is_worse=False)
     row("layout area (um2)", float(budget["area_um2"]), {"layout": area})
     return rows
 
@@ -722,11 +737,11 @@ def report_text(spec, sized, result, history, final, minimums, area, rival_sized
     for name, before, after in moved:
         out.append(f"| {name} | {before * 1e9 if 'energy' not in name else before * 1e15:.4g} | "
                    f"{after * 1e9 if 'energy' not in name else after * 1e15:.4g} | {(after / before - 1) * 100:+.2f} % |")
-    caught = final.eighth > CATCH * context_half
+    predicted_catch = caught(final.eighth, context_half)
     out += ["", "## The W/8 fault", "",
             f"With the input pair at W/8, the predicted conversion time at ss and {vddl_min:g} V is {final.eighth * 1e9:.0f} ns, "
             f"against {CATCH * context_half * 1e9:.0f} ns ({CATCH} half-periods) for a catch. "
-            + ("The fault is predicted to be caught." if caught else
+            + ("The fault is predicted to be caught." if predicted_catch else
                "The fault is predicted not to be caught, and it stays a listed miss. No design that the search evaluated "
                "was no worse than the optimum in every figure and caught it.")
             + (" The catching design was taken in place of the optimum, being no worse in any figure." if result.swapped else ""),
@@ -738,6 +753,9 @@ def report_text(spec, sized, result, history, final, minimums, area, rival_sized
             + f" against a half-period of {context_half * 1e9:.0f} ns. "
             + ("It was held as a constraint of the search." if result.cold == "require" else
                "The search did not reach conversion there while meeting every binding row, so the case stays pending."),
+            "", f"At ss and -40 C the reset out-leaks the mirrored input device {final.cold_collapse:.2f} times. The rule asks "
+            f"for {COLLAPSE_RATIO:g}, which no reset of one finger reaches there, so the sizer holds it above "
+            f"{COLD_COLLAPSE_RATIO:g} only and the missing margin stays pending.",
             "", "## The rival", "", "| Devices | W (um) | L (um) |", "|---|---|---|"]
     for names in (("MN1", "MN2"), ("MP1", "MP2"), ("MNI",), ("MPI",), ("MNO",), ("MPO",)):
         size = rival_sized.devices[names[0]]

@@ -1,8 +1,10 @@
+import functools
 import json
 import os
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -24,6 +26,41 @@ def built(path):
     if not found.is_file():
         pytest.fail(f"{path} is not built; run make {path} before pytest")
     return found
+
+
+# The equations are held against ngspice on the hand-sized first cut, where their bands and the converged
+# reference were set, whatever the sizer makes of design/level_shifter.sizes.toml.
+FIRST_CUT = ROOT / "tests/cases/first_cut.sizes.toml"
+
+
+def laid_out(sizes_path, folder, patch=None):
+    """A copy of the project in `folder` with `sizes_path` as the core's sizes, or with a planted patch of
+    tests/faults applied, laid out, netlisted and extracted by signoff. Returns the copy's root."""
+    copy = Path(folder) / "project"
+    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".git", "__pycache__", "*.egg-info"))
+    if sizes_path is not None:
+        shutil.copy(sizes_path, copy / "design/level_shifter.sizes.toml")
+    if patch is not None:
+        done = subprocess.run(["patch", "-p1", "--forward", "--batch", "-i", str(ROOT / "tests/faults" / patch)],
+                              cwd=copy, capture_output=True, text=True)
+        if done.returncode:
+            pytest.fail(f"{patch} does not apply: {done.stdout}{done.stderr}")
+    for command in (["make", "--no-print-directory", "build/gds/level_shifter.gds", "build/netlist/level_shifter.spice"],
+                    ["signoff", "extract", "signoff/level_shifter.toml", "level_shifter"]):
+        done = subprocess.run(command, cwd=copy, capture_output=True, text=True, timeout=900)
+        if done.returncode:
+            pytest.fail(f"{' '.join(command)} failed in {copy}: {done.stdout[-2000:]}{done.stderr[-2000:]}")
+    return copy
+
+
+@functools.cache
+def first_cut_copy():
+    return laid_out(FIRST_CUT, tempfile.mkdtemp(prefix="teal-shift-first-cut-"))
+
+
+def first_cut_built(path):
+    """A file that the Makefile writes under build/, in the laid-out copy of the first cut."""
+    return first_cut_copy() / path
 
 
 def kit_root():

@@ -1,8 +1,6 @@
 """Delay, energy, static current and minimum VDDL of the equations against ngspice on the extracted block."""
 
 import math
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 
@@ -10,12 +8,12 @@ import pytest
 
 import converged
 import reference
-from conftest import ROOT, built, kit_root, run_patched
+from conftest import FIRST_CUT, ROOT, first_cut_built, kit_root, laid_out, run_patched
 from teal_shift import cards, sizes
 from teal_shift.equations import block, delay, energy, load_block, minimum, predict, waves, worst
 from teal_shift.errors import InputError
 
-SIZES = ROOT / "design/level_shifter.sizes.toml"
+SIZES = FIRST_CUT
 NARROW = ROOT / "tests/cases/narrow_pair.sizes.toml"
 CARDS = ROOT / "data/devices"
 CARD_NAMES = {"ss": "ss27", "tt": "tt27"}
@@ -47,19 +45,13 @@ def voltage_band(corner):
 @pytest.fixture(scope="module")
 def narrow(tmp_path_factory):
     """The extracted netlist of the first cut rebuilt with the input pair of tests/cases/narrow_pair."""
-    copy = tmp_path_factory.mktemp("narrow") / "project"
-    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".git", "__pycache__", "*.egg-info"))
-    shutil.copy(NARROW, copy / "design/level_shifter.sizes.toml")
-    for command in (["make", "build/gds/level_shifter.gds", "build/netlist/level_shifter.spice"],
-                    ["signoff", "extract", "signoff/level_shifter.toml", "level_shifter"]):
-        done = subprocess.run(command, cwd=copy, capture_output=True, text=True)
-        assert done.returncode == 0, f"{' '.join(command)} failed in the copy: {done.stdout[-2000:]}{done.stderr[-2000:]}"
+    copy = laid_out(NARROW, tmp_path_factory.mktemp("narrow"))
     return copy / "build/extracted/level_shifter.spice"
 
 
 @pytest.fixture(scope="module")
 def simulated(narrow, tmp_path_factory):
-    netlist = built("build/extracted/level_shifter.spice")
+    netlist = first_cut_built("build/extracted/level_shifter.spice")
     folder = tmp_path_factory.mktemp("reference")
     corner, vddl = DELAY_POINT
     jobs = {
@@ -80,7 +72,7 @@ def arguments(sizes_path, netlist, corner, vddl):
 
 @pytest.fixture(scope="module")
 def predicted(narrow):
-    netlist = built("build/extracted/level_shifter.spice")
+    netlist = first_cut_built("build/extracted/level_shifter.spice")
     return {"first": predict(*arguments(SIZES, netlist, *DELAY_POINT)),
             "narrow": predict(*arguments(NARROW, narrow, *DELAY_POINT)),
             "static": predict(*arguments(SIZES, netlist, *STATIC_POINT))}
@@ -105,7 +97,7 @@ def minimum_time(vddl):
 
 
 def patched_minimum_time(vddl, patch, tmp_path):
-    netlist = built("build/extracted/level_shifter.spice")
+    netlist = first_cut_built("build/extracted/level_shifter.spice")
     code = ("import json\nfrom teal_shift import cards\nfrom teal_shift.equations import block, load_block, minimum\n"
             f"card = cards.load({str(CARDS / (CARD_NAMES[MINIMUM_CORNER] + '.json'))!r})\n"
             f"shifter = load_block({str(SIZES)!r}, card, {str(netlist)!r}, {str(kit_root())!r})\n"
@@ -278,7 +270,7 @@ def planted(simulated, narrow, tmp_path_factory):
         if kind == "minimum":
             return patched_minimum_time(least, patch, place)
         run_name = FIGURES[kind][0]
-        sizes_path, netlist = (NARROW, narrow) if run_name == "narrow" else (SIZES, built("build/extracted/level_shifter.spice"))
+        sizes_path, netlist = (NARROW, narrow) if run_name == "narrow" else (SIZES, first_cut_built("build/extracted/level_shifter.spice"))
         return patched(patch, place, sizes_path, netlist, *(STATIC_POINT if run_name == "static" else DELAY_POINT))
 
     with ThreadPoolExecutor(2) as pool:
@@ -330,7 +322,7 @@ def test_worst_corner_refuses_a_gap():
 # inputs
 
 def first_cut(corner="ss27"):
-    return load_block(SIZES, cards.load(CARDS / f"{corner}.json"), built("build/extracted/level_shifter.spice"), kit_root())
+    return load_block(SIZES, cards.load(CARDS / f"{corner}.json"), first_cut_built("build/extracted/level_shifter.spice"), kit_root())
 
 
 def test_conditions_refuse_wrong_supplies():
@@ -467,7 +459,7 @@ def test_estimated_wiring_predicts_near_the_extraction():
     card = cards.load(CARDS / "ss27.json")
     conditions = block.Conditions(vddl=0.4)
     extracted = delay.delays(first_cut(), conditions)
-    estimated = delay.delays(load_block(SIZES, card, None, kit_root(), lengths_path=built("build/gds/level_shifter.wires.json")),
+    estimated = delay.delays(load_block(SIZES, card, None, kit_root(), lengths_path=first_cut_built("build/gds/level_shifter.wires.json")),
                              conditions)
     for from_extraction, from_estimate in zip(extracted, estimated):
         assert factor(from_estimate.delay, from_extraction.delay) <= AGREEMENT

@@ -13,7 +13,7 @@ from teal_shift.cards import AGREEMENT
 from teal_shift.equations import wiring
 from teal_shift.errors import InputError
 
-from conftest import ROOT, built, kit_root, run_patched
+from conftest import ROOT, built, first_cut_built, kit_root, run_patched
 
 SMALL = ROOT / "tests/cases/wiring_small.spice"
 EXTRACTED = "build/extracted/level_shifter.spice"
@@ -151,8 +151,8 @@ def test_lengths_leave_the_layout_alone(tmp_path):
 
 @pytest.fixture(scope="module")
 def compared():
-    extracted = wiring.extracted(built(EXTRACTED))
-    estimated = wiring.estimate(built(LENGTHS), kit_root())
+    extracted = wiring.extracted(first_cut_built(EXTRACTED))
+    estimated = wiring.estimate(first_cut_built(LENGTHS), kit_root())
     return extracted, estimated, wiring.ratios(estimated, extracted)
 
 
@@ -173,7 +173,7 @@ def test_estimate_holds_extraction(compared, predictions):
 def test_scaled_coefficients_fail(compared, tmp_path, patch):
     extracted, *_ = compared
     code = ("import json; from teal_shift.equations import wiring; "
-            f"print(json.dumps(wiring.estimate({str(built(LENGTHS))!r}, {str(kit_root())!r})))")
+            f"print(json.dumps(wiring.estimate({str(first_cut_built(LENGTHS))!r}, {str(kit_root())!r})))")
     estimated = run_patched(patch, tmp_path, code)
     assert "total" in outside(wiring.ratios(estimated, extracted))
 

@@ -1,0 +1,260 @@
+"""The sizer: its rules on the pair, the collapse and the W/8 catch, its search, its refusals and its output."""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+import reference
+from conftest import ROOT, built, kit_root, laid_out
+from teal_shift import cards, sizes, sizer
+from teal_shift.cards import AGREEMENT
+from teal_shift.equations import block as block_module
+from teal_shift.equations import delay, wiring
+from teal_shift.errors import InputError
+
+CARDS = ROOT / "data/devices"
+SPEC = ROOT / "spec/level_shifter.toml"
+HALF = 5e-6
+
+
+def context(extracted=None):
+    extracted = extracted or built("build/extracted/level_shifter.spice")
+    spec = sizer.read_spec(SPEC)
+    return sizer.Context(spec, cards.load_all(CARDS, sizer.ALL_CORNERS), wiring.extracted(extracted),
+                         wiring.couplings(extracted), kit_root(), block_module.rated_cell(kit_root()))
+
+
+# the two drawable forms of the pair
+
+@pytest.mark.parametrize("size", [sizes.Size(1.2, 0.13, 1), sizes.Size(2.4, 0.5, 1), sizes.Size(1.2, 0.13, 8),
+                                  sizes.Size(4.8, 0.3, 16)])
+def test_drawable_pairs(size):
+    sizer.pair_form(size)
+
+
+@pytest.mark.parametrize("size", [sizes.Size(1.19, 0.13, 1), sizes.Size(1.2, 0.13, 2), sizes.Size(1.2, 0.13, 4),
+                                  sizes.Size(1.05, 0.13, 7), sizes.Size(1.35, 0.13, 9)])
+def test_pairs_without_a_drawable_eighth(size):
+    with pytest.raises(InputError, match="no drawable eighth"):
+        sizer.pair_form(size)
+
+
+def test_eighth_divides_the_width_of_one_finger_and_the_count_of_many():
+    assert sizer.eighth(sizes.Size(1.2, 0.13, 1)) == sizes.Size(0.15, 0.13, 1)
+    assert sizer.eighth(sizes.Size(2.4, 0.3, 8)) == sizes.Size(0.3, 0.3, 1)
+    assert sizer.eighth(sizes.Size(4.8, 0.3, 16)) == sizes.Size(0.6, 0.3, 2)
+
+
+def test_eighth_of_the_sized_pair_is_a_drawn_finger():
+    pair = sizes.load(ROOT / "design/level_shifter.sizes.toml").devices["MN1"]
+    shrunk = sizer.eighth(pair)
+    assert shrunk.w / shrunk.ng >= sizes.MIN_WIDTH - 1e-9
+    assert round(shrunk.w / shrunk.ng, 6) in sizer.FINGERS
+
+
+# the collapse rule
+
+def test_collapse_ratio_by_hand():
+    """The reset at Vds 0.2 V over the input device at full Vds, with a unit mirror."""
+    found = context()
+    shifter = found.block(sizes.load(ROOT / "design/level_shifter.sizes.toml"), "tt27")
+    card = found.corners["tt27"]
+    reset, pair = shifter.devices["MN3"], shifter.devices["MN1"]
+    by_hand = (card.current("nmos", reset.length, reset.finger, 0.0, 0.2, reset.fingers)
+               / card.current("nmos", pair.length, pair.finger, 0.0, 1.2, pair.fingers))
+    assert sizer.collapse_ratio(shifter, "MN3", "MN1", "MP1", "MP2") == pytest.approx(by_hand, rel=1e-9)
+    # the reset at full Vds would read several times higher, so the two drain voltages can't be swapped unseen
+    swapped = (card.current("nmos", reset.length, reset.finger, 0.0, 1.2, reset.fingers)
+               / card.current("nmos", pair.length, pair.finger, 0.0, 0.2, pair.fingers))
+    assert swapped > 1.5 * by_hand
+
+
+def test_mirror_gain_follows_the_output_side():
+    found = context()
+    design = dict(sizer.START)
+    design["mirror"] = (0.3, design["diode"][1])
+    shifter = found.block(sizer.design_sizes(design), "tt27")
+    assert 1.6 < sizer.mirror_gain(shifter, "MP1", "MP2") < 2.4
+
+
+@pytest.mark.parametrize("ratio, fails", [(2.99, True), (3.01, False)])
+def test_collapse_rule_on_each_side_of_three(monkeypatch, ratio, fails):
+    monkeypatch.setattr(sizer, "worst_collapse", lambda block: ratio)
+    monkeypatch.setattr(sizer, "DELAY_SHARE", 1e-6)
+    found = sizer.evaluate(sizer.design_sizes(sizer.START), context())
+    assert found.failed == ("collapse at tt27" if fails else "delay at ss27")
+
+
+def test_collapse_rule_judges_every_corner_up_to_85_c(monkeypatch):
+    ratios = {"tt27": 5.0, "ss27": 5.0, "ff27": 5.0, "ff85": 2.9}
+    monkeypatch.setattr(sizer, "worst_collapse", lambda block: ratios[block.card.corner])
+    found = sizer.evaluate(sizer.design_sizes(sizer.START), context())
+    assert found.failed == "collapse at ff85"
+
+
+# the W/8 catch
+
+@pytest.mark.parametrize("eighth, caught", [(1.29 * HALF, False), (1.31 * HALF, True)])
+def test_catch_on_each_side_of_its_margin(eighth, caught):
+    assert sizer.caught(eighth, HALF) is caught
+
+
+def figures(**summary):
+    found = sizer.Figures(area=summary["area"], derated={"ss27": summary["delay"]}, energy={"ss27": summary["energy"]},
+                          static={"ss27": summary["static"]}, conversion={"ss27": summary["conversion"]},
+                          eighth=summary["eighth"])
+    return found
+
+
+BASE = {"area": 10.0, "delay": 300e-9, "energy": 60e-15, "static": 1e-9, "conversion": 1e-6}
+
+
+class Seen:
+    def __init__(self, entries):
+        self.seen = {tuple(sorted(design.items())): (design, found) for design, found in entries}
+
+
+@pytest.mark.parametrize("worse", ["area", "delay", "energy", "static", "conversion"])
+def test_catch_is_never_paid_for_with_a_figure(worse):
+    optimum = figures(**BASE, eighth=2e-6)
+    other = figures(**(BASE | {worse: BASE[worse] * 1.01}), eighth=7e-6)
+    design, swapped = sizer.prefer_catch(Seen([({"a": 1}, optimum), ({"a": 2}, other)]), {"a": 1}, optimum, HALF)
+    assert (design, swapped) == ({"a": 1}, False)
+
+
+def test_catching_design_no_worse_is_preferred():
+    optimum = figures(**BASE, eighth=2e-6)
+    other = figures(**BASE, eighth=7e-6)
+    for order in ([({"a": 1}, optimum), ({"a": 2}, other)], [({"a": 2}, other), ({"a": 1}, optimum)]):
+        assert sizer.prefer_catch(Seen(order), {"a": 1}, optimum, HALF) == ({"a": 2}, True)
+
+
+# search
+
+def test_moves_stay_on_the_cards_and_keep_the_rules():
+    for _, moved in sizer.moves(sizer.START):
+        for group, (finger, length) in moved.items():
+            assert finger in sizer.FINGERS and length in sizer.LENGTHS
+        assert moved["pair"][0] == 1.2
+        assert moved["diode"][0] <= moved["mirror"][0]
+        assert moved["diode"][1] == moved["mirror"][1]
+        assert sum(moved[group] != sizer.START[group] for group in moved) in (1, 2)
+
+
+@pytest.mark.parametrize("count, rounds", [(200, 3), (200, 1), (7, 3), (60, 2)])
+def test_candidate_bound_is_kept_over_the_rounds(count, rounds):
+    shares = sizer.limits(count, rounds)
+    assert len(shares) == rounds
+    assert sum(shares) <= count
+
+
+def test_committed_design_meets_every_constraint():
+    """The committed sizes on the extraction that CI has just built meet what the sizer asked of them."""
+    sized = sizes.load(ROOT / "design/level_shifter.sizes.toml")
+    found = sizer.evaluate(sized, context(), complete=True)
+    assert not found.failed, found.failed
+    for cell in ("level_shifter", "cross_coupled"):
+        assert (ROOT / f"design/{cell}.sizes.toml").read_text().startswith("# Generated by teal-shift size")
+
+
+def test_rival_wins_at_its_rated_vddl():
+    core = sizes.load(ROOT / "design/level_shifter.sizes.toml")
+    card = cards.load(CARDS / "tt27.json")
+    rival, crossing, contention = sizer.size_rival(core, card)
+    assert contention > 1
+    assert 0.3 < crossing < 0.4
+    assert rival == sizes.load(ROOT / "design/cross_coupled.sizes.toml")
+
+
+# refusals
+
+def size_in(project, *arguments, environment=None):
+    return subprocess.run([sys.executable, "-m", "teal_shift", "size", "spec/level_shifter.toml", *arguments],
+                          cwd=project, capture_output=True, text=True, timeout=1800,
+                          env=(environment or os.environ) | {"PYTHONPATH": str(project)})
+
+
+def design_files(project):
+    return {path.name: path.read_bytes() for path in (project / "design").iterdir()}
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("[budget]", "[budget"), "specification spec/level_shifter.toml can't be read"),
+    (lambda text: text.replace("delay_ns = 500", ""), "[budget] delay_ns must be a number above 0"),
+    (lambda text: text.replace('kit = "ihp-sg13g2"', 'kit = "nokit"'), "kit 'nokit' is not supported"),
+])
+def test_bad_specification_is_refused_and_writes_nothing(project_copy, change, message):
+    spec = project_copy / "spec/level_shifter.toml"
+    spec.write_text(change(spec.read_text()))
+    before = design_files(project_copy)
+    done = size_in(project_copy)
+    assert done.returncode == 2
+    assert message in done.stderr
+    assert design_files(project_copy) == before
+    assert not (project_copy / "build/size").exists()
+
+
+def test_budget_no_sizing_meets(project_copy):
+    spec = project_copy / "spec/level_shifter.toml"
+    spec.write_text(spec.read_text().replace("delay_ns = 500", "delay_ns = 50"))
+    before = design_files(project_copy)
+    done = size_in(project_copy, "--iterations", "6", "--rounds", "1")
+    assert done.returncode == 2
+    assert "no sizing meets the specification" in done.stderr and "delay at ss27" in done.stderr
+    assert design_files(project_copy) == before
+
+
+def test_sizing_runs_no_simulation(project_copy, tmp_path):
+    """A short sizing, with its layout round, where ngspice only records that it was called."""
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    calls = tmp_path / "ngspice_calls"
+    (fake / "ngspice").write_text(f'#!/bin/sh\necho "$@" >> {calls}\nexit 1\n')
+    (fake / "ngspice").chmod(0o755)
+    environment = os.environ | {"PATH": f"{fake}:{os.environ['PATH']}"}
+    done = size_in(project_copy, "--iterations", "3", "--rounds", "1", environment=environment)
+    assert done.returncode == 0, done.stderr[-3000:]
+    assert not calls.exists()
+    assert (project_copy / "design/level_shifter.sizes.toml").read_text().startswith("# Generated by teal-shift size")
+    table = (project_copy / "reports/predictions.csv").read_text().splitlines()
+    assert table[1].startswith("corner,vddl_v,delay_rise_ns")
+    assert len(table) == 2 + len(sizer.ALL_CORNERS) * len(sizer.POINTS)
+
+
+def test_files_are_written_together_or_not_at_all(tmp_path):
+    kept = tmp_path / "kept.txt"
+    kept.write_text("before")
+    blocked = tmp_path / "blocked"
+    blocked.write_text("a file where a folder should be")
+    with pytest.raises(OSError):
+        sizer.write_together({kept: "after", blocked / "inside.txt": "never"})
+    assert kept.read_text() == "before"
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["blocked", "kept.txt"]
+
+
+# the W/8 pair against ngspice
+
+@pytest.fixture(scope="module")
+def eighth_pair(tmp_path_factory):
+    return laid_out(None, tmp_path_factory.mktemp("eighth"), patch="input_pair_w8.patch")
+
+
+def test_eighth_conversion_against_ngspice(eighth_pair, tmp_path, predictions):
+    """The W/8 pair of the sized design at ss and VDDL 0.35 V, laid out and extracted, against its
+    prediction; the delays stand for the conversion times, which follow them within a few ns."""
+    netlist = eighth_pair / "build/extracted/level_shifter.spice"
+    simulated = reference.transition(netlist, "ss", tmp_path, vddl=0.35)
+    found = context(netlist)
+    shifter = found.block(sizes.load(eighth_pair / "design/level_shifter.sizes.toml"), "ss27")
+    rise, fall = delay.delays(shifter, found.conditions(0.35))
+    for name, edge in (("delay_rise", rise), ("delay_fall", fall)):
+        ratio = edge.delay / simulated[name]
+        predictions("W/8 pair delay", f"sized design, pair at W/8, ss 27 C, VDDL 0.35 V, {name.split('_')[1]}",
+                    edge.delay * 1e9, simulated[name] * 1e9, "ns", f"{ratio:.3f}")
+        assert 1 / AGREEMENT <= ratio <= AGREEMENT, f"{name}: {edge.delay * 1e9:.0f} ns against {simulated[name] * 1e9:.0f} ns"
+    assert max(simulated["delay_rise"], simulated["delay_fall"]) < HALF
+    assert math.isfinite(max(rise.conversion, fall.conversion))

@@ -15,13 +15,13 @@ The plan of the block went through one review before any design work, which hunt
    * - R1
      - Shrinking the input pair to W/8 slows only the amplifier part, so conversion at 0.35 V still fits in half a period and the fault is caught only by chance.
      - serious
-     - The sizer sizes the pair so that the predicted delay at ss and VDDL 0.4 V, with the mismatch derate, is half the budget, keeps the input and reset paths under a third of the amplifier delay, and predicts the W/8 conversion time. The fault targets the three-run row ``converts_0v35``.
-     - Planned: a sizer test on the W/8 prediction and the ``[[fault]]`` entry, with the sizer. The first cut comes from hand calculation and does not claim the catch.
+     - The sizer keeps the pair in a form whose eighth can be drawn, holds the derated delay at ss and VDDL 0.4 V to two thirds of the budget, and predicts the W/8 conversion time of every candidate. Among the designs no worse than its optimum in any figure it prefers one that catches W/8 by 1.3 half-periods (B6). The fault targets the three-run row ``converts_0v35``.
+     - ``tests/test_sizer.py``: the catch just either side of 1.3 half-periods, a catching design refused when any one figure is worse and taken when none is, in both orders, and the W/8 pair of the sized block laid out, extracted and held against ngspice at ss and 0.35 V. The ``[[fault]]`` ``input_pair_w8`` runs in every sign-off. The sized block is not caught (a conversion time of 1998 ns predicted against 6500 ns, with delays of 1837 and 1735 ns predicted and 1758 and 1816 ns simulated), which stands in ``signoff/pending`` as a listed miss.
    * - R2
      - With VDDL collapsed and the output held low, the mirrored leakage of MN1 charges VR past the threshold of MN8 and flips the output.
      - serious
-     - The reset devices out-leak the mirrored input devices at every corner and at 85 C (MN3 against MN1, MN6 against MN4). Narrow devices leak far more per um, so the rule is applied to currents, not widths. A collapse bench with binding rows at every corner and 40 samples.
-     - The rows ``collapse_spurious`` and ``collapse_spurious_mc`` of every sign-off run. The rule itself gets a sizer test with the sizer (planned).
+     - The reset devices out-leak the mirrored input devices three times at every corner of the specification and at ff and 85 C (MN3 against MN1, MN6 against MN4), on currents from the cards, with the reset at a Vds of 0.2 V and the input device at full Vds. At ss and -40 C no reset of one finger reaches three times a 1.2/0.13 um pair, so there the sizer only keeps the reset ahead. A collapse bench with binding rows at every corner and 40 samples.
+     - The rows ``collapse_spurious`` and ``collapse_spurious_mc`` of every sign-off run. ``tests/test_sizer.py``: the ratio against a hand calculation from the card, with the two drain voltages swapped reading apart, ratios of 2.99 and 3.01, and a miss at ff and 85 C alone. The sized block holds 3.27 at its worst corner, ff and 85 C, and 2.00 at ss and -40 C (``reports/sizing.md``). A first sizing, held at 0.97 there, lost the held-low state in a run of the collapse bench at ss and -40 C. The missing margin at -40 C is listed in ``signoff/pending``.
    * - R3
      - Device cards without gate capacitance, and a delay model without the large-signal start of XR and A1, make the amplifier look 1.5 to 5.6 times faster than it is.
      - serious
@@ -67,21 +67,41 @@ The plan of the block went through one review before any design work, which hunt
      - serious
      - Each length is characterised at finger widths of 0.15, 0.3, 0.6 and 1.2 um, every term of the card is per finger width, and a card refuses a finger width it was not fitted for.
      - ``tests/test_devices.py``: the card tests at every finger width, and kit instances of 1, 2, 4 and 8 fingers against the card at ss (61.5, 42.2, 27.3 and 27.0 nA against 63.5, 43.3, 27.8 and 27.2 nA). ``tests/test_cards.py`` refuses finger widths of 0.45 and 0.075 um.
+   * - B4
+     - Sizer review: W/8 of the first cut's 0.6 um pair is 0.075 um, below the kit's 0.15 um finger, so the fault can't be built, and at W/4 the block still converts at ss and 0.35 V in 1.69 us.
+     - serious
+     - The sizer keeps the input pair at one 1.2 um finger, so its eighth is one 0.15 um finger that the layout draws, and predicts the W/8 conversion time.
+     - ``tests/test_sizer.py``: the eighth of the sized pair is a drawn finger of the cards, and the ``[[fault]]`` builds and signs off the W/8 block in every run. The lost catch is listed with its times (R1).
    * - B5
      - Bench review: the extracted first cut has 25 fF of wiring, and at ss and VDDL 0.4 V its delay and energy are about twice the schematic's, so equations held only against the schematic are off by the factor that must fail.
      - serious
      - Every node capacitance adds the net's wiring from the last extraction of the same layout (``teal_shift.equations.wiring``), or, before a layout exists, an estimate from the wire lengths that the layout script writes beside the GDS. The coupling between nets that are integrated together enters a capacitance matrix. Predictions are compared with the extracted block only.
-     - ``tests/test_wiring.py``: the per-net sums against signoff's wiring figure, and the estimate against the extraction within 1.33 in total, with A1, A2, P5 and P7 as listed misses. ``tests/test_equations.py`` compares delay, energy, static current and minimum VDDL on the extracted first cut.
+     - ``tests/test_wiring.py``: the per-net sums against signoff's wiring figure, and the estimate against the extraction within 1.33 in total, with A1, A2, P5 and P7 as listed misses. ``tests/test_equations.py`` compares delay, energy, static current and minimum VDDL on the extracted first cut. The sizer predicts with the extraction of the layout of its own candidate, round by round, and ends on the extraction of its final layout (B10).
    * - B9
      - Sizer review: on the first cut the input pair's term is only part of the fall at ss and 0.35 V, so a factor of 2 in it alone stays inside the band, while it decides the W/8 verdict.
      - serious
      - A second delay comparison point, the first cut with the input pair at 0.15/0.13 (``tests/cases/narrow_pair.sizes.toml``), laid out and extracted by the test like the block, where the pair sets the delay. There the amplifier term alone gets patches of 2 and 0.5, on the input device's current.
      - ``tests/test_equations.py``: the narrow-pair delay within 1.33 for both edges, ``amplifier_doubled`` and ``amplifier_halved`` failing it, and the amplifier term growing by 1.5 to 2 times under ``amplifier_doubled``.
+   * - B6
+     - Sizer review: a target of half the delay budget with the derate, and a third for the input and reset paths, ruled out every sizing that catches W/8, and the 4:1 mirror that catches it raised energy at ss and 0.4 V from 63 fJ to 153 fJ and the fall delay from 161 ns to 253 ns.
+     - serious
+     - The target is two thirds of the budget with the derate, and the one-third rule is gone. The mirror's diode side is never wider than its output side. A catching design is taken only where it is no worse than the optimum in delay, energy, static current, conversion time and area.
+     - ``tests/test_sizer.py``: the preference refused for each of the five figures made 1 % worse, every move keeping the diode side no wider than the output side, and the committed design meeting every constraint on the extraction that CI builds.
+   * - B8
+     - Sizer review: the drawable-width rule checked the total width, so a 1.2 um pair in 2, 4 or 8 fingers passed, and dividing w with ng kept gives fingers of 0.075 to 0.019 um.
+     - serious
+     - The pair is one finger of at least 1.2 um, whose patch divides w, or a finger count that is a multiple of 8, whose patch divides ng.
+     - ``tests/test_sizer.py``: one finger of 1.2 um and 2.4 um, and 8 and 16 fingers, accepted; one finger of 1.19 um, 1.2 um in 2 and 4 fingers, and 7 and 9 fingers refused; the eighth of each form.
+   * - B10
+     - Sizer review: scaling the extracted capacitance of XR, XF, VR and VF by 0.7 lost the W/8 catch, so a wiring loop that ends on a changed size signs off wiring it never read.
+     - serious
+     - Each layout round builds and extracts the layout of the design found and sizes again with that wiring, within three rounds, and every run ends by predicting every figure and the W/8 verdict from the extraction of its final layout, with the moves of the last round in its report.
+     - ``reports/sizing.md`` (``teal-shift size`` on commit 4580e19): the extraction of the final layout moved the worst derated delay by -0.11 %, the worst energy by +0.18 % and the W/8 conversion time by -0.02 % from the last round's prediction. ``tests/test_sizer.py`` runs a short sizing with its layout round while ngspice only records that it was called.
    * - B11
      - Speed review: the sizer's time budget did not follow from the speed targets. At 20 times ngspice, one corner's figures take 0.33 s, the derated delay as much again, and the minimum VDDL 1 to 1.7 s, so a candidate at five corners with the W/8 case takes 8 to 12 s, and 200 iterations take 28 to 41 minutes against 10 minutes for both topologies.
      - serious
      - ``make benchmark`` also times one candidate as the sizer evaluates it, which is the figures, the derated delay and the conversion time at VDDL 0.35 V at five corners, and the W/8 conversion time at ss, against a target of 6 s. The minimum VDDL is found only for the sizer's final design, since the binding row is conversion at 0.35 V, and the sizer's budget is 20 minutes on one core for both topologies.
-     - ``reports/benchmark.md`` (``make benchmark`` on commit 56a6232): one candidate in 1.68 s, the figures 24.6 times and the minimum VDDL 45.3 times faster than ngspice. The sizer's own timing goes in the README with the sizer (planned).
+     - ``reports/benchmark.md`` (``make benchmark`` on commit 56a6232): one candidate in 1.68 s, the figures 24.6 times and the minimum VDDL 45.3 times faster than ngspice. The sizer's own run, 885 s on one core, 851 s of it in the equations (commit 4580e19),, is in the README.
    * - B12
      - Speed review: the charge's closed form overflows at a stiff solver's first probe. Left to choose, BDF steps 1 us ahead on a rising IN and asks the card for 47 V at tt and VDDL 0.4 V, and 11 to 16 kV at 1.2 V, where 2 e^x overflows past x = 709.
      - serious

@@ -60,6 +60,7 @@ def main(argv=None):
     size_parser.add_argument("--folder", default="build/size", help="folder of the layout rounds")
     size_parser.add_argument("--rounds", type=int, default=sizer.ROUNDS, help="layout rounds at most")
     size_parser.add_argument("--iterations", type=int, default=sizer.ITERATIONS, help="candidates evaluated at most")
+    size_parser.add_argument("--start", help="a sizes file to start from, such as the last design, in place of the first cut")
 
     times_parser = commands.add_parser("times", help="print the run times of a sign-off from its folder")
     times_parser.add_argument("folder", help="signoff's folder, such as build/signoff/level_shifter")
@@ -90,7 +91,7 @@ def main(argv=None):
             print(equations.table(results, worst), end="")
         elif arguments.command == "size":
             print(sizer.size(arguments.spec, arguments.cards, arguments.design, arguments.reports, arguments.folder,
-                             arguments.rounds, arguments.iterations), end="")
+                             arguments.rounds, arguments.iterations, start_path=arguments.start), end="")
         elif arguments.command == "times":
             print(times.report(arguments.folder, arguments.run, arguments.seconds, arguments.cores), end="")
         elif arguments.command == "netlist":

@@ -32,9 +32,11 @@ class Point:
         return f"{self.bench}-{self.process}{self.temp:g}{extra}"
 
 
-# collapse at the hot skewed corners (second review, case 1); conversion at 0.35 V at both ends
+# Collapse at the hot skewed corners (second review, case 1) and at ss -40 C, where the sizer's collapse
+# rule falls short of three; conversion at 0.35 V at both ends.
 POINTS = [
     *(Point("collapse", "spurious", process, 85) for process in ("ff", "sf", "fs")),
+    Point("collapse", "spurious", "ss", -40),
     *(Point("convert", "wrong_edges", process, -40, {"vddl": 0.35}) for process in ("ss", "sf", "fs")),
     *(Point("convert", "wrong_edges", process, 85, {"vddl": 0.35}) for process in ("ff", "sf", "fs")),
 ]

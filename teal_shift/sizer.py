@@ -130,6 +130,25 @@ def kit_name():
     return next(iter(kit.KITS))
 
 
+def groups_of(sized, path):
+    """A design {group: (finger, length)} from a sizes file whose groups share one size on the cards' grid,
+    for a search that starts from an earlier design."""
+    design = {}
+    for group, names in GROUPS.items():
+        found = {sized.devices[name] for name in names}
+        if len(found) != 1:
+            raise InputError(f"sizes file {path}: {', '.join(names)} differ, and the sizer gives them one size")
+        size = found.pop()
+        if size.ng != 1 or size.w not in FINGERS or size.l not in LENGTHS:
+            raise InputError(f"sizes file {path}: {names[0]} of {size.w:g}/{size.l:g} um in {size.ng} finger(s) is not "
+                             "one finger of a width and length that the sizer draws")
+        design[group] = (size.w, size.l)
+    pair_form(sized.devices["MN1"])
+    if design["pair"][0] != 1.2 or design["diode"][0] > design["mirror"][0] or design["diode"][1] != design["mirror"][1]:
+        raise InputError(f"sizes file {path}: the pair or the mirror is outside what the sizer moves between")
+    return design
+
+
 def with_pair(sized, pair):
     return replace(sized, devices={**sized.devices, "MN1": pair, "MN4": pair})
 
@@ -584,7 +603,7 @@ class Round:
 
 
 def size(spec_path, cards_folder="data/devices", design_folder="design", report_folder="reports", work_folder="build/size",
-         rounds=ROUNDS, iterations=ITERATIONS, log=None):
+         rounds=ROUNDS, iterations=ITERATIONS, log=None, start_path=None):
     """Size both topologies, build and extract the core's layout each round, and write the sizes files and
     reports together at the end. Returns the report's text."""
     import time
@@ -599,6 +618,7 @@ def size(spec_path, cards_folder="data/devices", design_folder="design", report_
         if card.kit != spec["kit"]:
             raise InputError(f"device card {card.path} is for kit {card.kit}, the specification for {spec['kit']}")
     rated = block_module.rated_cell(kit_folder)
+    start = START if start_path is None else groups_of(sizes.load_for(start_path, spec["kit"], "specification"), start_path)
     work = Path(work_folder)
     equations_time = 0.0
 
@@ -606,8 +626,8 @@ def size(spec_path, cards_folder="data/devices", design_folder="design", report_
         return Context(spec, corners, wiring.extracted(extracted), wiring.couplings(extracted), kit_folder, rated)
 
     log("round 0: layout of the start")
-    extracted, area = layout_round(design_sizes(START), work / "round0")
-    history, design, result, context = [], START, None, None
+    extracted, area = layout_round(design_sizes(start), work / "round0")
+    history, design, result, context = [], start, None, None
     for number, limit in enumerate(limits(iterations, rounds), 1):
         context = context_of(extracted)
         clock = time.perf_counter()

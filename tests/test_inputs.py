@@ -2,6 +2,7 @@
 
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -86,29 +87,35 @@ def test_garbled_spec(project_copy):
     assert "specification spec/level_shifter.toml can't be read" in text
 
 
+def sized_mn9(path, width, length):
+    return re.sub(r"\[device\.MN9\]\nw = \S+\nl = \S+\n", f"[device.MN9]\nw = {width}\nl = {length}\n", path.read_text())
+
+
 def test_device_without_size(project_copy):
     path = project_copy / "design/level_shifter.sizes.toml"
-    path.write_text(path.read_text().replace("[device.MN8]\nw = 0.3\nl = 0.13\n", ""))
+    path.write_text(re.sub(r"\[device\.MN8\]\nw = \S+\nl = \S+\n", "", path.read_text()))
     with pytest.raises(InputError, match="no size for MN8"):
         sizes.load(path)
 
 
 def test_finger_below_minimum_width(project_copy):
     path = project_copy / "design/level_shifter.sizes.toml"
-    path.write_text(path.read_text().replace("[device.MN9]\nw = 0.15", "[device.MN9]\nw = 0.14"))
+    path.write_text(sized_mn9(path, 0.14, 0.13))
     with pytest.raises(InputError, match="MN9 is below"):
         sizes.load(path)
 
 
 def test_length_below_minimum(project_copy):
     path = project_copy / "design/level_shifter.sizes.toml"
-    path.write_text(path.read_text().replace("[device.MN9]\nw = 0.15\nl = 0.13", "[device.MN9]\nw = 0.15\nl = 0.12"))
+    path.write_text(sized_mn9(path, 0.15, 0.12))
     with pytest.raises(InputError, match="MN9 is below"):
         sizes.load(path)
 
 
 def test_minimum_width_and_length_are_accepted(project_copy):
-    loaded = sizes.load(project_copy / "design/level_shifter.sizes.toml")
+    path = project_copy / "design/level_shifter.sizes.toml"
+    path.write_text(sized_mn9(path, 0.15, 0.13))
+    loaded = sizes.load(path)
     assert (loaded.devices["MN9"].w, loaded.devices["MN9"].l) == (0.15, 0.13)
 
 

@@ -59,6 +59,8 @@ The sizer evaluates the equations thousands of times, so they have to cost far l
 
 On the same commit and one core, `teal-shift predict design/level_shifter.sizes.toml` took 6.2 s for its five corners. It names each corner on standard error as it starts it.
 
+The sizer (`make size`) is bounded by a count of 200 candidates over its layout rounds. Its run on commit 4580e19, pinned to one core, took 885 s in all, of which the equations took 851 s and its four layout builds and extractions the rest (`reports/sizing.md`). No circuit is simulated while sizing.
+
 ## Sign-off
 
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. While `signoff/pending` holds rows, the run ends in `SIGNOFF OPEN` at best, and every row there names what is still open and why.

@@ -1,4 +1,4 @@
-# level_shifter: design of the first cut
+# level_shifter: design
 
 ## The block
 
@@ -12,7 +12,7 @@
 | VDDH | supply | | High supply, 1.2 V |
 | VSS | ground | | Common ground and substrate |
 
-The device table with nets and roles is `teal_shift/topology.py`, and the sizes are `design/level_shifter.sizes.toml`. Both the schematic (`teal-shift draw`) and the layout (`layout/level_shifter.py`) are built from these two files.
+The device table with nets and roles is `teal_shift/topology.py`, and the sizes are `design/level_shifter.sizes.toml`, which the sizer writes (`make size`). Both the schematic (`teal-shift draw`) and the layout (`layout/level_shifter.py`) are built from these two files.
 
 ## Operation
 
@@ -20,9 +20,34 @@ An inverter on VDDL (MNI, MPI) makes INB. Two pre-amplifiers turn the weak VDDL 
 
 On a rising edge VR turns on MN8 and turns off MP8, so QB falls without a fight. MN6 discharges VF at the same time, which releases MN7 and turns on MP6, and Q rises through MP5 and MP6. The enables ENR and ENF are Q and QB inverted (MNR/MPR, MNF/MPF), so each amplifier only draws current while IN and OUT disagree. The keepers MN9 and MN10 hold the latch statically, so no latch node rests on the floating amplifier outputs. The output inverter MNO/MPO drives OUT from QB.
 
-## First-cut sizes
+## Sized design
 
-The first cut was sized with hand calculation from the drain currents in `reports/device_currents.md` (`make currents`), and then run on the schematic through the convert and collapse benches. The sizer of a later issue replaces it.
+`teal-shift size` picks a finger width and a length for each group of devices that the rise and fall halves share, from the finger widths and lengths that the device cards cover. It starts from the first cut below, with the input pair at one 1.2 um finger and the resets at 1.2/1 um, and moves one group one step at a time. A move is kept where it lowers the worst energy per transition plus the drawn active area and still meets every constraint at every corner. The constraints carry the margin that the predictions need: the delay at VDDL 0.4 V with the mismatch derate within two thirds of the 500 ns budget, energy, static current and the conversion time at 0.35 V within the budget over 1.33, and the collapse rule. Each of three layout rounds builds and extracts the layout of the design found and sizes again with that wiring. The whole report, with every margin and the moves of the last round, is `reports/sizing.md`, and every figure at every corner and VDDL point is `reports/predictions.csv`. This section quotes the run on commit 4580e19.
+
+| Devices | W/L (um) | Role |
+|---|---|---|
+| MN1, MN4 | 1.2/0.13 | input pair, one finger so that its eighth is drawn |
+| MN2, MN5 | 0.15/0.13 | enables |
+| MP1 to MP4 | 0.15/0.5 | mirrors, ratio 1 |
+| MN3, MN6 | 1.2/1 | resets, the leakiest one finger at zero gate voltage, for the collapse rule |
+| MNI | 0.15/0.5 | input inverter pull-down |
+| MPI | 1.2/0.3 | input inverter pull-up at VDDL |
+| MP5 to MP8, MN7, MN8 | 0.15/0.13 | latch |
+| MN9, MN10 | 0.15/0.13 | keepers |
+| MNR, MPR, MNF, MPF | 0.15/0.13 | enable inverters |
+| MNO/MPO | 0.3/0.13 and 0.6/0.13 | output inverter |
+
+The delay with the mismatch derate at ss binds, at 309.6 ns against 333 ns. Most of it is the fall, where INB rises through MPI at VDDL drive into the gates of MN4 and MN3 and then the reset MN3 discharges VR. The sizer shrank the latch, the keepers and the enable inverters to the narrowest finger, and moved MPI to 1.2/0.3 um, since a longer device is much stronger at low VDDL.
+
+The input pair is one 1.2/0.13 um finger. The collapse rule keeps it at L 0.13 um, because a longer nMOS leaks several times more at zero gate voltage, and the reset of one finger can't keep up with that. With the pair at W/8, the block is predicted to convert at ss and 0.35 V in 1998 ns, well inside the 5 us half-period, so the W/8 fault is not caught. The other paths (the input edge, INB and the resets) still take most of the delay, and no design that the sizer evaluated caught the fault without a worse figure. The fault stays a listed miss in `signoff/pending`, with its predicted and simulated times.
+
+At ss and -40 C the sized block is predicted to take 9990 ns to convert at 0.35 V, against 5 us. The search did not find a design that converts there and meets every binding row, so the cold crossing stays pending. The collapse rule also falls short there: the reset out-leaks the mirrored pair 2.00 times, where the rule asks for three.
+
+The rival `cross_coupled` is sized from the same cards for the lowest VDDL at which its pull-downs win at tt. That is pull-downs of 1.2/0.5 um against cross-coupled pull-ups of 0.15/1 um, which crosses at 383.6 mV. Its input and output inverters are the core's.
+
+## The first cut
+
+The first cut was sized with hand calculation from the drain currents in `reports/device_currents.md` (`make currents`), and then run on the schematic through the convert and collapse benches. It is kept in `tests/cases/first_cut.sizes.toml`, because the equations are held against ngspice on it.
 
 | Devices | W/L (um) | Reason |
 |---|---|---|
@@ -83,7 +108,7 @@ The benches integrate with gear at reltol 1e-6 and abstol 1e-15 (`[spice]` in `s
 
 ## Crossing study
 
-`make crossing` runs the collapse bench at ff, sf and fs at 85 C, and the convert bench at VDDL 0.35 V at -40 C for ss, sf and fs and at 85 C for ff, sf and fs, once each on the extracted block. The table is `reports/crossing.md`. The collapse holds at every hot corner. Conversion at 0.35 V holds everywhere but at ss and -40 C, where two of the four half-periods end on the wrong rail, as the review expected (finding R5). There the first rising edge takes longer than its 5 us. The rated driver, MPI and the input pair are all L 0.13 um devices, whose current at 0.35 V falls about twelve times from 27 C to -40 C at ss (`reports/device_currents.md`). The miss stands in `signoff/pending` until the sizer takes the input edge into account.
+`make crossing` runs the collapse bench at ff, sf and fs at 85 C, and the convert bench at VDDL 0.35 V at -40 C for ss, sf and fs and at 85 C for ff, sf and fs, once each on the extracted block. The table is `reports/crossing.md`. The collapse holds at every hot corner. Conversion at 0.35 V holds everywhere but at ss and -40 C, where two of the four half-periods end on the wrong rail, as the review expected (finding R5). There the first rising edge takes longer than its 5 us. The rated driver, MPI and the input pair are all L 0.13 um devices, whose current at 0.35 V falls about twelve times from 27 C to -40 C at ss (`reports/device_currents.md`). The miss stands in `signoff/pending`. The study now also runs the collapse bench at ss and -40 C, where the sizer's collapse rule falls short of three, and that point alone, run on the extraction of the sized block, held the low state. The whole study has not been run on the sized block yet.
 
 ## Layout
 

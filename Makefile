@@ -78,9 +78,10 @@ draw-%: check | $(ENVIRONMENT)
 
 # The sizer writes both sizes files, reports/predictions.csv and reports/sizing.md, building and
 # extracting the core's layout in build/size each round. It runs only when asked for, since it takes
-# minutes; make then builds and signs off what it wrote.
+# minutes; make then builds and signs off what it wrote. START=FILE starts its search from that design
+# in place of the first cut.
 size: check $(CARDS)
-	$(PYTHON) -m teal_shift size $(SPEC) --cards build/devices
+	$(PYTHON) -m teal_shift size $(SPEC) --cards build/devices $(if $(START),--start $(START))
 
 # xschem's own output goes to build/xschem, and the copy without absolute paths to its place
 build/netlist/%.spice: draw-%

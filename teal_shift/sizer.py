@@ -16,6 +16,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import time
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -70,19 +71,17 @@ COLLAPSE_RATIO = 3.0
 RESET_VDS = 0.2
 # the W/8 fault is caught where its conversion time exceeds half a period by this factor
 CATCH = 1.3
-# the specification's corners, and the two of the crossing study that the cold crossing and the collapse
-# rule also need
-SPEC_CORNERS = ("tt27", "ss27", "ff27")
+# The specification's corners, the slow one first, where a failing design most often shows it, and with
+# them the two of the crossing study that the cold crossing and the collapse rule also need.
+SPEC_CORNERS = ("ss27", "tt27", "ff27")
+ALL_CORNERS = ("tt27", "ss27", "ff27", "ss-40", "ff85")
+COLD = "ss-40"
 # The collapse rule holds at the specification's corners and at 85 C. At ss -40 C a 1.2/0.13 um pair
 # leaks 0.18 pA at full Vds, and no reset of one finger reaches three times that (1.2/1 um gives 2.0), so
 # there the reset is only held ahead of the mirrored leakage and the missing margin is a listed miss. A
 # sizing with a 1.2/0.5 um reset, at 0.97 there, lost the held-low state in the collapse bench at ss -40 C.
 COLLAPSE_CORNERS = ("tt27", "ss27", "ff27", "ff85")
 COLD_COLLAPSE_RATIO = 1.0
-# the slow corner first, where a failing design most often shows it
-SPEC_CORNERS_BY_SPEED = ("ss27", "tt27", "ff27")
-ALL_CORNERS = ("tt27", "ss27", "ff27", "ss-40", "ff85")
-COLD = "ss-40"
 ITERATIONS = 200
 ROUNDS = 3
 # candidates that the cold crossing may spend before the cost is minimised
@@ -287,12 +286,12 @@ def evaluate(sized, context, cold="ignore", complete=False):
     if found.cold_collapse <= COLD_COLLAPSE_RATIO and fail(f"collapse at {COLD}", COLD_COLLAPSE_RATIO / found.cold_collapse):
         return found
     rated, low = context.conditions(0.4), context.conditions(context.vddl_min)
-    for corner in SPEC_CORNERS_BY_SPEED:
+    for corner in SPEC_CORNERS:
         found.derated[corner] = latest(delay.delays(context.block(sized, corner, mismatch=True), rated))
         limit = DELAY_SHARE * float(limits["delay_ns"]) * 1e-9
         if found.derated[corner] > limit and fail(f"delay at {corner}", found.derated[corner] / limit):
             return found
-    for corner in SPEC_CORNERS_BY_SPEED:
+    for corner in SPEC_CORNERS:
         shifter = context.block(sized, corner)
         edges = delay.delays(shifter, rated)
         found.delay[corner] = latest(edges)
@@ -369,9 +368,10 @@ def descend(search, design, score, better, feasible_only=True):
 
 
 def progress(found):
-    """How far a design got through the constraints, and by how much it missed the one that stopped it; a
-    smaller pair is nearer to meeting them all."""
-    reached = len(found.collapse) + (not math.isnan(found.cold_collapse)) + len(found.derated) + len(found.delay) + len(found.conversion)
+    """How far a design got through the constraints, and by how much it missed the one that stopped it, as a
+    tuple that is smaller the nearer the design is to meeting them all."""
+    reached = (len(found.collapse) + (not math.isnan(found.cold_collapse)) + len(found.derated) + len(found.delay)
+               + len(found.conversion))
     return (-reached, found.excess)
 
 
@@ -606,7 +606,6 @@ def size(spec_path, cards_folder="data/devices", design_folder="design", report_
          rounds=ROUNDS, iterations=ITERATIONS, log=None, start_path=None):
     """Size both topologies, build and extract the core's layout each round, and write the sizes files and
     reports together at the end. Returns the report's text."""
-    import time
     log = log or (lambda line: print(f"teal-shift size: {line}", file=sys.stderr, flush=True))
     if rounds < 1 or iterations < 1:
         raise InputError("the sizer needs at least one layout round and one candidate")
@@ -671,15 +670,11 @@ def predictions(sized, context, minimums):
              "corner,vddl_v,delay_rise_ns,delay_fall_ns,energy_rise_fj,energy_fall_fj,static_low_na,static_high_na,minimum_vddl_mv"]
     for corner in ALL_CORNERS:
         for vddl in POINTS:
-            found = figures_at(context.block(sized, corner), context.conditions(vddl))
+            found = equations.figures(context.block(sized, corner), context.conditions(vddl))
             lines.append(",".join([corner, f"{vddl:g}"] + [number(found[name], scale) for name, scale in (
                 ("delay_rise", 1e9), ("delay_fall", 1e9), ("energy_rise", 1e15), ("energy_fall", 1e15),
                 ("static_low", 1e9), ("static_high", 1e9))] + [f"{minimums[corner] * 1e3:.1f}"]))
     return "\n".join(lines) + "\n"
-
-
-def figures_at(shifter, conditions):
-    return equations.figures(shifter, conditions)
 
 
 def number(value, scale):
@@ -688,10 +683,10 @@ def number(value, scale):
 
 # the report
 
-def margins(found, context, area):
+def margins(found, spec, area):
     """(constraint, limit, worst, corner, margin) rows at the final layout; margin is the share of the limit
     left, so the least margin binds."""
-    budget, half = context.budget, context.half_period
+    budget, half = spec["budget"], 0.5e-3 / float(spec["input"]["toggle_khz"])
     rows = []
 
     def row(name, limit, values, larger_is_worse=True, unit=1.0):
@@ -703,7 +698,7 @@ def margins(found, context, area):
     row("delay with the mismatch derate (ns)", DELAY_SHARE * float(budget["delay_ns"]) * 1e-9, found.derated, unit=1e9)
     row("energy per transition (fJ)", float(budget["energy_fj"]) * 1e-15 / BAND, found.energy, unit=1e15)
     row("static current (nA)", float(budget["static_na"]) * 1e-9 / BAND, found.static, unit=1e9)
-    row(f"conversion time at {context.vddl_min:g} V (ns)", half / BAND, found.conversion, unit=1e9)
+    row(f"conversion time at {float(spec['supply']['vddl_min']):g} V (ns)", half / BAND, found.conversion, unit=1e9)
     row("collapse ratio", COLLAPSE_RATIO, found.collapse, larger_is_worse=False)
     row(f"collapse ratio at {COLD}, reset ahead only", COLD_COLLAPSE_RATIO, {COLD: found.cold_collapse}, larger_is_worse=False)
     row("layout area (um2)", float(budget["area_um2"]), {"layout": area})
@@ -717,7 +712,7 @@ def commit():
 
 def report_text(spec, sized, result, history, final, minimums, area, rival_sized, crossing, contention,
                 equations_time, total):
-    context_half = 0.5e-3 / float(spec["input"]["toggle_khz"])
+    half = 0.5e-3 / float(spec["input"]["toggle_khz"])
     vddl_min = float(spec["supply"]["vddl_min"])
     out = [f"<!-- Generated by {GENERATOR} on commit {commit()}; do not edit. -->", "# Sizing of level_shifter", "",
            f"Written by `teal-shift size` on commit {commit()}, from the device cards and the extraction of each "
@@ -726,7 +721,7 @@ def report_text(spec, sized, result, history, final, minimums, area, rival_sized
     for group, names in GROUPS.items():
         size = sized.devices[names[0]]
         out.append(f"| {', '.join(names)} | {size.w:g} | {size.l:g} | {size.ng} |")
-    rows = margins(final, Context(spec, {}, {}, {}, Path(), {}), area)
+    rows = margins(final, spec, area)
     binding = min(rows, key=lambda entry: entry[4])
     out += ["", "## Constraints", "",
             f"Each limit carries the margin that the predictions need: two thirds of the delay budget with the mismatch "
@@ -757,10 +752,10 @@ def report_text(spec, sized, result, history, final, minimums, area, rival_sized
     for name, before, after in moved:
         out.append(f"| {name} | {before * 1e9 if 'energy' not in name else before * 1e15:.4g} | "
                    f"{after * 1e9 if 'energy' not in name else after * 1e15:.4g} | {(after / before - 1) * 100:+.2f} % |")
-    predicted_catch = caught(final.eighth, context_half)
+    predicted_catch = caught(final.eighth, half)
     out += ["", "## The W/8 fault", "",
             f"With the input pair at W/8, the predicted conversion time at ss and {vddl_min:g} V is {final.eighth * 1e9:.0f} ns, "
-            f"against {CATCH * context_half * 1e9:.0f} ns ({CATCH} half-periods) for a catch. "
+            f"against {CATCH * half * 1e9:.0f} ns ({CATCH} half-periods) for a catch. "
             + ("The fault is predicted to be caught." if predicted_catch else
                "The fault is predicted not to be caught, and it stays a listed miss. No design that the search evaluated "
                "was no worse than the optimum in every figure and caught it.")
@@ -770,7 +765,7 @@ def report_text(spec, sized, result, history, final, minimums, area, rival_sized
         out.append(f"| {corner} | {value * 1e3:.1f} |")
     out += ["", f"At ss and -40 C the predicted conversion time at {vddl_min:g} V is "
             + (f"{final.cold * 1e9:.0f} ns" if math.isfinite(final.cold) else "infinite, an edge does not convert")
-            + f" against a half-period of {context_half * 1e9:.0f} ns. "
+            + f" against a half-period of {half * 1e9:.0f} ns. "
             + ("It was held as a constraint of the search." if result.cold == "require" else
                "The search did not reach conversion there while meeting every binding row, so the case stays pending."),
             "", f"At ss and -40 C the reset out-leaks the mirrored input device {final.cold_collapse:.2f} times. The rule asks "

@@ -63,15 +63,17 @@ LEVEL_SHIFTER = [
 ]
 
 # The rival: IN and INB pull QB and Q down at VDDL drive against a cross-coupled pMOS pair at full drive.
+# Its input and output inverters are the core's.
+SHARED = {device.name: device for device in LEVEL_SHIFTER if device.name in ("MNI", "MPI", "MNO", "MPO")}
 CROSS_COUPLED = [
-    Device("MNI", "n", "INB", "IN", "VSS", "VSS", "input inverter"),
-    Device("MPI", "p", "INB", "IN", "VDDL", "VDDL", "input inverter, in its own VDDL N-well"),
+    SHARED["MNI"],
+    SHARED["MPI"],
     Device("MN1", "n", "QB", "IN", "VSS", "VSS", "QB pull-down"),
     Device("MN2", "n", "Q", "INB", "VSS", "VSS", "Q pull-down"),
     Device("MP1", "p", "QB", "Q", "VDDH", "VDDH", "QB pull-up, cross-coupled"),
     Device("MP2", "p", "Q", "QB", "VDDH", "VDDH", "Q pull-up, cross-coupled"),
-    Device("MNO", "n", "OUT", "QB", "VSS", "VSS", "output inverter"),
-    Device("MPO", "p", "OUT", "QB", "VDDH", "VDDH", "output inverter"),
+    SHARED["MNO"],
+    SHARED["MPO"],
 ]
 
 CELLS = {"level_shifter": LEVEL_SHIFTER, "cross_coupled": CROSS_COUPLED}

@@ -18,7 +18,7 @@ Runs on commit 4bcb955 showed this, each on a clean clone with an empty HOME, pi
 |---|---|
 | `make` | The main job on the default specification `spec/level_shifter.toml`: checks the kit, the tools and the inputs, characterises the devices, draws the schematics of both cells from their sizes files, builds the netlists, the layout and the LEF, and signs the block off |
 | `make test` | Builds the same views, runs the tests with pytest, and then runs the sign-off |
-| `make size` | Runs the sizer on `spec/level_shifter.toml`: sizes the core and the rival `cross_coupled` from the device cards, builds and extracts the core's layout each round, and writes both sizes files, `reports/predictions.csv` and `reports/sizing.md` |
+| `make size` | Runs the sizer on `spec/level_shifter.toml`: sizes the core and the rival `cross_coupled` from the device cards, builds and extracts the core's layout each round, and writes both sizes files, `reports/predictions.csv` and `reports/sizing.md`. `START=design/level_shifter.sizes.toml` starts its search from the committed design rather than the first cut |
 | `make characterise` | Sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice at every process corner and writes the device cards under `build/devices`, which `doc/devices.md` describes |
 | `make views` | Copies the rebuilt device cards, netlists, benches and LEF over their committed copies after a change of design |
 | `make currents` | Writes `reports/device_currents.md`, the device currents that the first cut was sized from |

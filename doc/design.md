@@ -92,7 +92,7 @@ In a held state every path from VDDH or VDDL to VSS holds an off device. Summing
 
 ## Results after extraction
 
-These figures come from the sign-off run of `.ci/run` on a clean clone of commit 6e6d325, on the extracted netlist with its resistors and capacitors. `reports/signoff_times.md` holds the times of the same run.
+These figures come from the sign-off run of `.ci/run` on a clean clone of commit 067a74b, the sized design, on the extracted netlist with its resistors and capacitors. The extraction holds 26.8 fF of wiring.
 
 | Row | Runs | Result | Specification |
 |---|---|---|---|
@@ -101,8 +101,10 @@ These figures come from the sign-off run of `.ci/run` on a clean clone of commit
 | converts_1v2 | tt, ss, ff at VDDL 1.2 V | no wrong edge | 0 wrong edges |
 | collapse_spurious | tt, ss, ff | no spurious output | 0 |
 | collapse_spurious_mc | 40 mismatch samples at tt | no spurious output | 0 |
-| area | bounding box | 93.7 um2 | at most 250 um2 |
+| area | bounding box | 107.6 um2 | at most 250 um2 |
 | converts_0v15 (stretch) | tt, ss, ff at VDDL 0.15 V, 1 kHz | no wrong edge | 0 wrong edges |
+
+The W/8 fault builds and signs off the block with the pair at one 0.15 um finger, and `converts_0v35` still passes on it, so the fault is not caught (see Sized design).
 
 The benches integrate with gear at reltol 1e-6 and abstol 1e-15 (`[spice]` in `signoff/level_shifter.toml`). With ngspice's defaults a few mismatch runs in every hundred stopped on a step too small at INB or VR, and at reltol 1e-5 and abstol 1e-14 about 4 in 1000 still did, at VR as the latch flips on a falling edge. Draws of 1000 samples at tt, ss and ff ran every sample at the tighter tolerances, which `reports/mismatch_draws.md` records with the options that only moved the abort to other samples.
 

@@ -271,3 +271,14 @@ def test_eighth_conversion_against_ngspice(eighth_pair, tmp_path, predictions):
         assert 1 / AGREEMENT <= ratio <= AGREEMENT, f"{name}: {edge.delay * 1e9:.0f} ns against {simulated[name] * 1e9:.0f} ns"
     assert max(simulated["delay_rise"], simulated["delay_fall"]) < HALF
     assert math.isfinite(max(rise.conversion, fall.conversion))
+
+
+def test_drive_that_never_reaches_mid_swing_does_not_convert():
+    """At VDDL 0.1 V the rated driver does not take IN through mid-swing within the period, which the
+    minimum-VDDL search meets at the bottom of its bracket."""
+    found = context()
+    shifter = found.block(sizes.load(ROOT / "design/level_shifter.sizes.toml"), "ss27")
+    rise, fall = delay.delays(shifter, found.conditions(0.1))
+    assert rise.conversion == fall.conversion == math.inf
+    assert rise.delay is None and fall.delay is None
+    assert "OUT" not in rise.waves and "OUT" not in fall.waves

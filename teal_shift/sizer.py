@@ -411,8 +411,7 @@ def size_core(context, start=START, limit=ITERATIONS, log=None):
     log(f"least cost {cost(found, reference):.4f} after {spent} candidates")
     chosen, swapped = prefer_catch(search, design, found, context.half_period)
     final = evaluate(design_sizes(chosen), context, "measure", complete=True)
-    return Result(design=chosen, figures=final, optimum=design, swapped=swapped, spent=spent,
-                  refused=dict(search.refused), cold=cold, start=start)
+    return Result(design=chosen, figures=final, swapped=swapped, spent=spent, refused=dict(search.refused), cold=cold)
 
 
 def caught(eighth, half):
@@ -438,12 +437,10 @@ def prefer_catch(search, design, found, half):
 class Result:
     design: dict
     figures: Figures
-    optimum: dict
     swapped: bool
     spent: int
     refused: dict
     cold: str
-    start: dict
 
 
 def describe(found, failed, context):
@@ -501,14 +498,18 @@ def size_rival(core, card):
 
 # layout rounds
 
-def layout_round(sized, folder):
-    """Build the layout of a design in a copy of the project and extract it with signoff. Returns the
-    extracted netlist and the cell's area in um2 from the GDS."""
+def copy_project(folder):
+    """A fresh copy of the project's sources in `folder`, without build output."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     shutil.copytree(ROOT, folder, ignore=shutil.ignore_patterns("build", ".git", "__pycache__", "*.egg-info"))
-    (folder / "design/level_shifter.sizes.toml").write_text(text(sized, "a layout round of teal-shift size"))
+    return folder
+
+
+def extract_copy(folder):
+    """Build the core's layout and netlist in a copy of the project and extract it with signoff; returns the
+    extracted netlist. Each tool's output is kept beside the copy's sources."""
     environment = os.environ | {"PYTHON": os.environ.get("PYTHON", sys.executable), "PDK": kit_name()}
     environment.pop("MAKEFLAGS", None)
     environment.pop("MAKELEVEL", None)
@@ -520,11 +521,19 @@ def layout_round(sized, folder):
             raise InputError(f"{command[0]} is not on PATH") from None
         (folder / f"{command[0]}.out").write_text(done.stdout + done.stderr)
         if done.returncode:
-            raise InputError(f"the layout round in {folder} failed at {' '.join(command[:2])}; see {folder / command[0]}.out")
-    return folder / "build/extracted/level_shifter.spice", gds_area(folder / "build/gds/level_shifter.gds")
+            raise InputError(f"the layout in {folder} failed at {' '.join(command[:2])}; see {folder / command[0]}.out")
+    return folder / "build/extracted/level_shifter.spice"
+
+
+def layout_round(sized, folder):
+    """The extracted netlist of a design's layout, and the cell's area in um2 from its GDS."""
+    folder = copy_project(folder)
+    (folder / "design/level_shifter.sizes.toml").write_text(text(sized, "a layout round of teal-shift size"))
+    return extract_copy(folder), gds_area(folder / "build/gds/level_shifter.gds")
 
 
 def gds_area(path):
+    # imported here, so that the commands that never read a GDS don't load KLayout
     import klayout.db as db
     layout = db.Layout()
     layout.read(str(path))

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from teal_shift import cards, characterise, kit
+from teal_shift import cards, characterise, kit, sizer
 from teal_shift.crossing import FIGURE
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,9 +35,9 @@ FIRST_CUT = ROOT / "tests/cases/first_cut.sizes.toml"
 
 def laid_out(sizes_path, folder, patch=None):
     """A copy of the project in `folder` with `sizes_path` as the core's sizes, or with a planted patch of
-    tests/faults applied, laid out, netlisted and extracted by signoff. Returns the copy's root."""
-    copy = Path(folder) / "project"
-    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".git", "__pycache__", "*.egg-info"))
+    tests/faults applied, laid out, netlisted and extracted as the sizer's layout rounds do. Returns the
+    copy's root."""
+    copy = sizer.copy_project(Path(folder) / "project")
     if sizes_path is not None:
         shutil.copy(sizes_path, copy / "design/level_shifter.sizes.toml")
     if patch is not None:
@@ -45,12 +45,14 @@ def laid_out(sizes_path, folder, patch=None):
                               cwd=copy, capture_output=True, text=True)
         if done.returncode:
             pytest.fail(f"{patch} does not apply: {done.stdout}{done.stderr}")
-    for command in (["make", "--no-print-directory", "build/gds/level_shifter.gds", "build/netlist/level_shifter.spice"],
-                    ["signoff", "extract", "signoff/level_shifter.toml", "level_shifter"]):
-        done = subprocess.run(command, cwd=copy, capture_output=True, text=True, timeout=900)
-        if done.returncode:
-            pytest.fail(f"{' '.join(command)} failed in {copy}: {done.stdout[-2000:]}{done.stderr[-2000:]}")
+    sizer.extract_copy(copy)
     return copy
+
+
+def run_teal_shift(folder, *arguments, environment=None):
+    """`python -m teal_shift ...` in a copy of the project, on the copy's own package."""
+    return subprocess.run([sys.executable, "-m", "teal_shift", *arguments], cwd=folder, capture_output=True, text=True,
+                          env=(environment or os.environ) | {"PYTHONPATH": str(folder)}, timeout=1800)
 
 
 @functools.cache

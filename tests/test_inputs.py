@@ -12,7 +12,7 @@ import pytest
 from teal_shift import cards, equations, kit, sizes
 from teal_shift.errors import InputError
 
-from conftest import ROOT, kit_root
+from conftest import ROOT, kit_root, run_teal_shift
 
 
 def make_check(folder, **environment):
@@ -146,14 +146,9 @@ def nokit_sizes(project_copy):
     return path
 
 
-def teal_shift(folder, *arguments):
-    return subprocess.run([sys.executable, "-m", "teal_shift", *arguments], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"PYTHONPATH": str(folder)}, timeout=300)
-
-
 def test_predict_refuses_sizes_for_another_kit(project_copy):
     nokit_sizes(project_copy)
-    done = teal_shift(project_copy, "predict", "design/level_shifter.sizes.toml")
+    done = run_teal_shift(project_copy, "predict", "design/level_shifter.sizes.toml")
     assert done.returncode == 2
     assert "sizes file design/level_shifter.sizes.toml is for kit nokit, the specification for ihp-sg13g2" in done.stderr
     assert done.stdout == ""
@@ -162,7 +157,7 @@ def test_predict_refuses_sizes_for_another_kit(project_copy):
 def test_draw_refuses_sizes_for_another_kit(project_copy):
     nokit_sizes(project_copy)
     before = {path.name: path.read_text() for path in (project_copy / "xschem").iterdir()}
-    done = teal_shift(project_copy, "draw", "design/level_shifter.sizes.toml", "--out", "xschem")
+    done = run_teal_shift(project_copy, "draw", "design/level_shifter.sizes.toml", "--out", "xschem")
     assert done.returncode == 2
     assert "is for kit nokit, the schematic symbols for ihp-sg13g2" in done.stderr
     assert {path.name: path.read_text() for path in (project_copy / "xschem").iterdir()} == before

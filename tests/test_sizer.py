@@ -2,14 +2,11 @@
 
 import math
 import os
-import subprocess
-import sys
-from pathlib import Path
 
 import pytest
 
 import reference
-from conftest import ROOT, built, kit_root, laid_out
+from conftest import ROOT, built, kit_root, laid_out, run_teal_shift
 from teal_shift import cards, sizes, sizer
 from teal_shift.cards import AGREEMENT
 from teal_shift.equations import block as block_module
@@ -87,6 +84,15 @@ def test_collapse_rule_on_each_side_of_three(monkeypatch, ratio, fails):
     monkeypatch.setattr(sizer, "DELAY_SHARE", 1e-6)
     found = sizer.evaluate(sizer.design_sizes(sizer.START), context())
     assert found.failed == ("collapse at tt27" if fails else "delay at ss27")
+
+
+@pytest.mark.parametrize("cold, fails", [(0.99, True), (1.01, False)])
+def test_reset_kept_ahead_at_the_cold_corner(monkeypatch, cold, fails):
+    ratios = {"tt27": 5.0, "ss27": 5.0, "ff27": 5.0, "ff85": 5.0, "ss-40": cold}
+    monkeypatch.setattr(sizer, "worst_collapse", lambda block: ratios[block.card.corner])
+    monkeypatch.setattr(sizer, "DELAY_SHARE", 1e-6)
+    found = sizer.evaluate(sizer.design_sizes(sizer.START), context())
+    assert found.failed == ("collapse at ss-40" if fails else "delay at ss27")
 
 
 def test_collapse_rule_judges_every_corner_up_to_85_c(monkeypatch):
@@ -173,9 +179,7 @@ def test_rival_wins_at_its_rated_vddl():
 # refusals
 
 def size_in(project, *arguments, environment=None):
-    return subprocess.run([sys.executable, "-m", "teal_shift", "size", "spec/level_shifter.toml", *arguments],
-                          cwd=project, capture_output=True, text=True, timeout=1800,
-                          env=(environment or os.environ) | {"PYTHONPATH": str(project)})
+    return run_teal_shift(project, "size", "spec/level_shifter.toml", *arguments, environment=environment)
 
 
 def design_files(project):

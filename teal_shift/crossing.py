@@ -33,12 +33,15 @@ class Point:
 
 
 # Collapse at the hot skewed corners (second review, case 1) and at ss -40 C, where the sizer's collapse
-# rule falls short of three; conversion at 0.35 V at both ends.
+# rule falls short of three; conversion at 0.35 V at both ends. The minimum VDDL is held against the
+# converts_0v35 row at 100 kHz and the converts_0v15 stretch row at 1 kHz.
 POINTS = [
     *(Point("collapse", "spurious", process, 85) for process in ("ff", "sf", "fs")),
     Point("collapse", "spurious", "ss", -40),
     *(Point("convert", "wrong_edges", process, -40, {"vddl": 0.35}) for process in ("ss", "sf", "fs")),
     *(Point("convert", "wrong_edges", process, 85, {"vddl": 0.35}) for process in ("ff", "sf", "fs")),
+    *(Point("minimum", "vddl_min_mv", process, temp, {"period": period}, limit)
+      for process, temp in (("ss", -40), ("ff", 85)) for period, limit in (("10u", 350), ("1m", 150))),
 ]
 
 

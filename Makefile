@@ -12,6 +12,8 @@ XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 # xschem needs a writable ~/.xschem, which an empty HOME lacks
 XSCHEM = HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem"
 BENCHES := convert collapse transition static minimum
+# the benches that rows with mismatch samples read
+SAMPLED := convert collapse transition static
 CORNER_CARDS := tt27 ss27 ss-40 ff27 ff85
 CARDS := $(CORNER_CARDS:%=build/devices/%.json)
 
@@ -192,5 +194,5 @@ comma := ,
 DRAW = build/montecarlo/$(subst $(comma),-,$(CORNERS))-$(SEED)
 montecarlo: build
 	@mkdir -p build/montecarlo
-	@signoff sim signoff/$(CELL).toml $(BENCHES) --corner $(CORNERS) --samples $(SAMPLES) --seed $(SEED) \
+	@signoff sim signoff/$(CELL).toml $(SAMPLED) --corner $(CORNERS) --samples $(SAMPLES) --seed $(SEED) \
 	  -j $(JOBS) --out $(DRAW) > $(DRAW).txt; status=$$?; cat $(DRAW).txt; exit $$status

@@ -1,4 +1,5 @@
-"""The sign-off's simulator options against a run at reltol 1e-6, abstol 1e-15 and a 0.5 ns step, on the extracted block."""
+"""The transition bench at the sign-off's simulator options against a run at tighter tolerances and a 0.5 ns step,
+on the extracted block at ss and VDDL 0.4 V."""
 
 import re
 from concurrent.futures import ThreadPoolExecutor
@@ -10,36 +11,22 @@ from teal_shift.crossing import Point
 
 from conftest import ROOT, built, ngspice
 
-POINT = Point("convert", "wrong_edges", "ss", 27, {"vddl": 0.4})
-REFERENCE = "method=gear maxord=2 reltol=1e-6 abstol=1e-15 trtol=1"
+POINT = Point("transition", "energy_fj", "ss", 27, {"vddl": 0.4})
+REFERENCE = "method=gear maxord=2 reltol=1e-7 abstol=1e-16 trtol=1"
 FINE_STEP = ".tran 0.5n {period/10+2*period} 0 0.5n"
 AGREEMENT = 0.01
-
-# Delay in seconds and energy in fJ, both from the second period, after the first edges have settled.
-# Energy is charge times the constant supply. A par() expression in .meas adds a behavioural source to
-# the circuit, and one made the run five to thirteen times slower at these tolerances.
-MEASURES = """
-.meas tran rise_delay TRIG v(IN) VAL={vddl/2} RISE=2 TARG v(OUT) VAL={vdd/2} RISE=2
-.meas tran fall_delay TRIG v(IN) VAL={vddl/2} FALL=2 TARG v(OUT) VAL={vdd/2} FALL=2
-.meas tran rise_high INTEG i(Vhigh) FROM={period/10+period} TO={period/10+1.5*period}
-.meas tran rise_low INTEG i(Vlow) FROM={period/10+period} TO={period/10+1.5*period}
-.meas tran fall_high INTEG i(Vhigh) FROM={period/10+1.5*period} TO={period/10+2*period}
-.meas tran fall_low INTEG i(Vlow) FROM={period/10+1.5*period} TO={period/10+2*period}
-.meas tran rise_energy PARAM='-1e15*(vdd*rise_high+vddl*rise_low)'
-.meas tran fall_energy PARAM='-1e15*(vdd*fall_high+vddl*fall_low)'
-"""
-FIGURES = ("rise_delay", "fall_delay", "rise_energy", "fall_energy")
-EXAMPLE = {"rise_delay": 1.2e-7, "fall_delay": 1.9e-7, "rise_energy": 85.5, "fall_energy": 55.9}
+FIGURES = ("delay_rise", "delay_fall", "energy_rise", "energy_fall")
+EXAMPLE = {"delay_rise": 1.08e-7, "delay_fall": 1.41e-7, "energy_rise": 6.28e-14, "energy_fall": 4.27e-14}
 
 
-def measured_deck(simulator_options, step=None):
-    bench = built("build/benches/convert.spice").read_text()
+def bench_deck(simulator_options, step=None):
+    bench = built("build/benches/transition.spice").read_text()
     netlist = built("build/extracted/level_shifter.spice")
     text = crossing.deck(bench, netlist, POINT, simulator_options)
     if step:
         text, found = re.subn(r"(?m)^\.tran .*$", step, text)
         assert found == 1
-    return text.replace("\n.end\n", MEASURES + ".end\n")
+    return text
 
 
 def disagreements(figures, reference, agreement=AGREEMENT):
@@ -49,16 +36,27 @@ def disagreements(figures, reference, agreement=AGREEMENT):
             or abs(figures[name] - reference[name]) > agreement * abs(reference[name])]
 
 
-def test_sign_off_options_hold_delay_and_energy(tmp_path):
-    decks = {"sign-off": measured_deck(crossing.options(ROOT / "signoff/level_shifter.toml")),
-             "reference": measured_deck(REFERENCE, FINE_STEP)}
-    with ThreadPoolExecutor(2) as pool:
-        runs = dict(zip(decks, pool.map(lambda name: ngspice(decks[name], tmp_path / name), decks)))
-    for figures in runs.values():
-        assert figures["wrong_edges"] == 0
-        assert 0 < figures["rise_delay"] < 5e-6 and 0 < figures["fall_delay"] < 5e-6
-        assert figures["rise_energy"] > 0 and figures["fall_energy"] > 0
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tolerances")
+    decks = {"sign-off": bench_deck(crossing.options(ROOT / "signoff/level_shifter.toml")),
+             "reference": bench_deck(REFERENCE, FINE_STEP),
+             "defaults": bench_deck("")}
+    with ThreadPoolExecutor(3) as pool:
+        return dict(zip(decks, pool.map(lambda name: ngspice(decks[name], folder / name), decks)))
+
+
+def test_sign_off_options_hold_delay_and_energy(runs):
+    for name in ("sign-off", "reference"):
+        assert 0 < runs[name]["delay_ns"] < 500
+        assert runs[name]["energy_rise"] > 0 and runs[name]["energy_fall"] > 0
     assert disagreements(runs["sign-off"], runs["reference"]) == []
+
+
+# Review finding B3: at ngspice's default tolerances the energy is well off the reference, so this
+# comparison can fail.
+def test_default_options_miss_the_energy(runs):
+    assert {"energy_rise", "energy_fall"} <= set(disagreements(runs["defaults"], runs["reference"], 0.02))
 
 
 @pytest.mark.parametrize("scale, off", [(1.0099, []), (1.0101, list(FIGURES)), (0.9899, list(FIGURES))])
@@ -67,11 +65,11 @@ def test_agreement_just_inside_and_past_one_percent(scale, off):
 
 
 def test_one_figure_off_in_either_run():
-    assert disagreements(EXAMPLE | {"fall_energy": 57.0}, EXAMPLE) == ["fall_energy"]
-    assert disagreements(EXAMPLE, EXAMPLE | {"fall_energy": 57.0}) == ["fall_energy"]
+    assert disagreements(EXAMPLE | {"energy_fall": 4.4e-14}, EXAMPLE) == ["energy_fall"]
+    assert disagreements(EXAMPLE, EXAMPLE | {"energy_fall": 4.4e-14}) == ["energy_fall"]
 
 
 def test_a_missing_figure_disagrees():
-    partial = {name: value for name, value in EXAMPLE.items() if name != "rise_delay"}
-    assert disagreements(partial, EXAMPLE) == ["rise_delay"]
-    assert disagreements(EXAMPLE, partial) == ["rise_delay"]
+    partial = {name: value for name, value in EXAMPLE.items() if name != "delay_rise"}
+    assert disagreements(partial, EXAMPLE) == ["delay_rise"]
+    assert disagreements(EXAMPLE, partial) == ["delay_rise"]

@@ -6,9 +6,14 @@
 | collapse | ff | 85 | rated | spurious | 0 | at most 0 | yes |
 | collapse | sf | 85 | rated | spurious | 0 | at most 0 | yes |
 | collapse | fs | 85 | rated | spurious | 0 | at most 0 | yes |
-| convert | ss | -40 | vddl 0.35 | wrong_edges | 2 | at most 0 | no |
+| collapse | ss | -40 | rated | spurious | 0 | at most 0 | yes |
+| convert | ss | -40 | vddl 0.35 | wrong_edges | 3 | at most 0 | no |
 | convert | sf | -40 | vddl 0.35 | wrong_edges | 0 | at most 0 | yes |
 | convert | fs | -40 | vddl 0.35 | wrong_edges | 0 | at most 0 | yes |
 | convert | ff | 85 | vddl 0.35 | wrong_edges | 0 | at most 0 | yes |
 | convert | sf | 85 | vddl 0.35 | wrong_edges | 0 | at most 0 | yes |
 | convert | fs | 85 | vddl 0.35 | wrong_edges | 0 | at most 0 | yes |
+| minimum | ss | -40 | period 10u | vddl_min_mv | 368.945 | at most 350 | no |
+| minimum | ss | -40 | period 1m | vddl_min_mv | 238.672 | at most 150 | no |
+| minimum | ff | 85 | period 10u | vddl_min_mv | 126.367 | at most 350 | yes |
+| minimum | ff | 85 | period 1m | vddl_min_mv | 126.367 | at most 150 | yes |

@@ -17,7 +17,7 @@ SAMPLED := convert collapse transition static
 CORNER_CARDS := tt27 ss27 ss-40 ff27 ff85
 CARDS := $(CORNER_CARDS:%=build/devices/%.json)
 
-.PHONY: all check build views draw size signoff test clean characterise currents crossing montecarlo predictions benchmark environment
+.PHONY: all check build views draw size signoff test clean characterise currents crossing minimum montecarlo predictions benchmark environment
 
 all: signoff
 
@@ -183,6 +183,12 @@ benchmark: build build/extracted/$(CELL).spice
 crossing: build build/extracted/$(CELL).spice
 	$(PYTHON) -m teal_shift crossing build/extracted/$(CELL).spice --jobs $(JOBS) > reports/crossing.md
 	@cat reports/crossing.md
+
+# The lowest VDDL at which the extracted block converts, at tt, ss and ff, at 100 kHz and 1 kHz, outside CI
+minimum: build
+	@mkdir -p build/minimum
+	@signoff sim signoff/$(CELL).toml minimum --corner tt,ss,ff --at period=10u,1m -j $(JOBS) --out build/minimum \
+	  > build/minimum.txt; status=$$?; cat build/minimum.txt; exit $$status
 
 # A mismatch draw of the sampled rows on the extracted block, outside CI, such as
 # make montecarlo SAMPLES=1000 SEED=424242 CORNERS=ss. signoff sim prints each row's verdict and names

@@ -51,12 +51,17 @@ The plan of the block went through one review before any design work, which hunt
      - Benches judged over the whole held state count the intended output edge, and crossing-based measurements fail to trigger on a good block.
      - serious
      - Figures come from MAX, MIN, FIND ... AT and parameter measures over fixed windows, and a held state is judged over its settled tail.
-     - ``tests/test_convert_bench.py`` and ``tests/test_collapse_bench.py``, on a stand-in that holds and ones that miss by just past 10 % or half the swing. Ripple and bounce benches are planned.
+     - ``tests/test_convert_bench.py`` and ``tests/test_collapse_bench.py``, on a stand-in that holds and ones that miss by just past 10 % or half the swing. The transition bench takes its delay from integrals of smooth mid-swing indicators over each half-period, and an edge still unfollowed at its end reads half a period more, so a lost edge gives a number past the half-period and never a missing figure (``tests/test_transition_bench.py``, on stand-ins that stick, invert or take 6 us). The static bench averages over the last 5 us of each 20 us state, and the minimum bench bisects with FIND ... AT only. Ripple and bounce benches are planned.
    * - R9
      - Energy is judged at the leakiest corner, while contention makes ss the worst, and the cold crossing can miss 1 pJ.
      - minor at 27 C
      - Energy is evaluated at every corner through the worst-case helpers, and MN3/MN6 are sized for energy as well as delay.
-     - The energy comparison of both edges at ss and VDDL 0.4 V in ``tests/test_equations.py``, with ``energy_doubled`` and ``energy_halved``, and ``teal-shift predict`` at every corner (``reports/predictions.md``). The latch's contention is most of the energy at ss, because the slow amplifier output keeps the pull-up on while the pull-down works. The crossing study at the cold corners is planned with the transition bench.
+     - The energy comparison of both edges at ss and VDDL 0.4 V in ``tests/test_equations.py``, with ``energy_doubled`` and ``energy_halved``, and ``teal-shift predict`` at every corner (``reports/predictions.md``). The latch's contention is most of the energy at ss, because the slow amplifier output keeps the pull-up on while the pull-down works. The transition bench measures the larger half-period energy at tt, ss and ff and on 40 mismatch samples in every sign-off, where ff, not ss, gives the most on the sized block (73.2 fJ against 62.7 fJ at ss, ``signoff sim`` on commit 69312b7). The crossing study at the cold corners does not run the transition bench yet.
+   * - B3
+     - Bench review: energy reads low at loose tolerances. At ss and VDDL 0.4 V the first cut's rise energy read 64.2 fJ at ngspice's defaults against 81.8 fJ at tight tolerances, and at reltol 1e-4 the load inverter's share turned negative.
+     - serious
+     - The benches run at the sign-off's ``[spice]`` options, gear at reltol 1e-6 and abstol 1e-15, and the transition bench is held against a reference at tighter tolerances and a finer step.
+     - ``tests/test_tolerances.py``: the transition bench on the extracted block at ss and VDDL 0.4 V, with delay and energy of both edges within 1 % of a run at reltol 1e-7, abstol 1e-16 and a 0.5 ns step. The same bench at ngspice's defaults misses that reference by more than 2 % in both energies, which the test asserts, so the comparison can fail. On commit 69312b7 the sized block read 62.84 and 42.67 fJ at the sign-off's options, 62.84 and 42.68 fJ in the reference, and 82.60 and 35.81 fJ at the defaults.
    * - C1
      - Second review: the collapse rule can hold on currents at Vds of 1.2 V while MN3, holding VR near 0 V, sinks far less through DIBL, so VR settles high at 85 C.
      - serious

@@ -67,6 +67,8 @@ def main(argv=None):
     times_parser.add_argument("--run", required=True, help="words that name the run, for the report")
     times_parser.add_argument("--seconds", type=float, required=True, help="wall time of the whole run")
     times_parser.add_argument("--cores", type=int, required=True)
+    times_parser.add_argument("--also", nargs=2, action="append", default=[], metavar=("FOLDER", "RUN"),
+                              help="a signoff sim folder of benches that no row reads, and words that name its run")
 
     arguments = parser.parse_args(argv)
     try:
@@ -93,7 +95,7 @@ def main(argv=None):
             print(sizer.size(arguments.spec, arguments.cards, arguments.design, arguments.reports, arguments.folder,
                              arguments.rounds, arguments.iterations, start_path=arguments.start), end="")
         elif arguments.command == "times":
-            print(times.report(arguments.folder, arguments.run, arguments.seconds, arguments.cores), end="")
+            print(times.report(arguments.folder, arguments.run, arguments.seconds, arguments.cores, arguments.also), end="")
         elif arguments.command == "netlist":
             print(draw.netlist(arguments.raw, arguments.schematic, arguments.subckt), end="")
     except InputError as error:

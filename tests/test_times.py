@@ -55,3 +55,20 @@ def test_garbled_report(run):
 def test_no_runs(tmp_path):
     with pytest.raises(InputError, match="holds no spec runs"):
         times.report(tmp_path, "a test run", 40, 2)
+
+
+def test_benches_that_no_row_reads(run, tmp_path_factory):
+    other = tmp_path_factory.mktemp("minimum")
+    for corner, seconds in (("tt", 70), ("ss", 90)):
+        (other / "spec/minimum" / corner).mkdir(parents=True)
+        (other / "spec/minimum" / corner / "run.log").write_text(f"vddl_min_mv = 200\nTotal elapsed time (seconds) = {seconds}\n")
+    text = times.report(run, "a test run", 40, 2, [(other, "a second run")])
+    assert "Their times come from a second run." in text
+    assert text.rstrip().endswith("| minimum | 2 | 80.0 | 90.0 | 160 |")
+
+
+def test_benches_that_no_row_reads_must_have_finished(run, tmp_path):
+    (tmp_path / "other/spec/minimum/tt").mkdir(parents=True)
+    (tmp_path / "other/spec/minimum/tt/run.log").write_text("vddl_min_mv = 200\n")
+    with pytest.raises(InputError, match="no elapsed time"):
+        times.report(run, "a test run", 40, 2, [(tmp_path / "other", "a second run")])

@@ -74,4 +74,6 @@ end
 let vddl_min_mv = 1000 * high
 echo minimum_runs = $&runs
 echo vddl_min_mv = $&vddl_min_mv
+* the elapsed time, among much else, for the run-time report
+rusage everything
 .endc"}

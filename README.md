@@ -24,7 +24,8 @@ Runs on commit 4bcb955 showed this, each on a clean clone with an empty HOME, pi
 | `make currents` | Writes `reports/device_currents.md`, the device currents that the first cut was sized from |
 | `make predictions` | Runs the equation tests, which hold each prediction against ngspice, predicts the first cut at every corner, and writes both tables to `reports/predictions.md` |
 | `make benchmark` | Times the equations against ngspice at the same point, and one sizer candidate, on one core, and writes `reports/benchmark.md` |
-| `make crossing` | Runs the crossing study on the extracted block at the corners that CI leaves out, and writes `reports/crossing.md` |
+| `make crossing` | Runs the convert, collapse and minimum benches on the extracted block at the corners that CI leaves out, and writes `reports/crossing.md` |
+| `make minimum` | Finds the lowest VDDL at which the extracted block converts, at tt, ss and ff and at 100 kHz and 1 kHz, with the `minimum` bench. It bisects to 5 mV inside one ngspice run. No row of the specification reads it, so the sign-off leaves it out |
 | `make montecarlo SAMPLES=N SEED=S` | Runs a mismatch draw of N samples with seed S on the extracted block, outside CI, at `CORNERS` (tt,ss,ff unless given) on `JOBS` cores, and fails if a sample misses a row or gives no figure |
 
 `.ci/run` installs the Debian packages that the build uses (make, patch, python3-venv and strace), checks that the tools below are on PATH, and calls `make test`.

@@ -88,7 +88,7 @@ At ss and 0.35 V, MN1 gives about 0.6 um times 48 nA/um, or 29 nA. VR carries th
 
 ### Static current
 
-In a held state every path from VDDH or VDDL to VSS holds an off device. Summing the off-currents of the first cut at ff and 27 C gives about 1.5 nA, led by MNI at VDDL and the output inverter's off pMOS, against the 10 nA row. The static bench is not built yet.
+In a held state every path from VDDH or VDDL to VSS holds an off device. Summing the off-currents of the first cut at ff and 27 C gives about 1.5 nA, led by MNI at VDDL and the output inverter's off pMOS, against the 10 nA row. The static bench measures it on the extracted block (see Results after extraction).
 
 ## Results after extraction
 
@@ -110,7 +110,9 @@ The benches integrate with gear at reltol 1e-6 and abstol 1e-15 (`[spice]` in `s
 
 ## Crossing study
 
-`make crossing` runs the collapse bench at ff, sf and fs at 85 C, and the convert bench at VDDL 0.35 V at -40 C for ss, sf and fs and at 85 C for ff, sf and fs, once each on the extracted block. The table is `reports/crossing.md`. The collapse holds at every hot corner. Conversion at 0.35 V holds everywhere but at ss and -40 C, where two of the four half-periods end on the wrong rail, as the review expected (finding R5). There the first rising edge takes longer than its 5 us. The rated driver, MPI and the input pair are all L 0.13 um devices, whose current at 0.35 V falls about twelve times from 27 C to -40 C at ss (`reports/device_currents.md`). The miss stands in `signoff/pending`. The study now also runs the collapse bench at ss and -40 C, where the sizer's collapse rule falls short of three, and that point alone, run on the extraction of the sized block, held the low state. The whole study has not been run on the sized block yet.
+`make crossing` runs each bench once on the extracted block at the corners that CI leaves out. The collapse bench runs at ff, sf and fs at 85 C and at ss at -40 C, where the sizer's collapse rule falls short of three. The convert bench runs at VDDL 0.35 V at -40 C for ss, sf and fs and at 85 C for ff, sf and fs. The minimum bench runs at ss and -40 C and at ff and 85 C, at 100 kHz and at 1 kHz. The table is `reports/crossing.md`, from `make crossing` on commit 69312b7, the sized block.
+
+The collapse holds at every corner of the study. Conversion at 0.35 V holds everywhere but at ss and -40 C, where three of the four half-periods end on the wrong rail, as the review expected (finding R5). The rated driver, MPI and the input pair are all L 0.13 um devices, whose current at 0.35 V falls about twelve times from 27 C to -40 C at ss (`reports/device_currents.md`). The minimum bench puts the lowest converting VDDL there at 368.9 mV, beside the sizer's 369.6 mV, and at 238.7 mV at 1 kHz. At ff and 85 C it is 126.4 mV at both rates. The cold miss stands in `signoff/pending`.
 
 ## Layout
 

@@ -56,7 +56,7 @@ The plan of the block went through one review before any design work, which hunt
      - Energy is judged at the leakiest corner, while contention makes ss the worst, and the cold crossing can miss 1 pJ.
      - minor at 27 C
      - Energy is evaluated at every corner through the worst-case helpers, and MN3/MN6 are sized for energy as well as delay.
-     - The energy comparison of both edges at ss and VDDL 0.4 V in ``tests/test_equations.py``, with ``energy_doubled`` and ``energy_halved``, and ``teal-shift predict`` at every corner (``reports/predictions.md``). The latch's contention is most of the energy at ss, because the slow amplifier output keeps the pull-up on while the pull-down works. The transition bench measures the larger half-period energy at tt, ss and ff and on 40 mismatch samples in every sign-off, where ff, not ss, gives the most on the sized block (73.2 fJ against 62.7 fJ at ss, ``signoff sim`` on commit 69312b7). The crossing study at the cold corners does not run the transition bench yet.
+     - The energy comparison of both edges at ss and VDDL 0.4 V in ``tests/test_equations.py``, with ``energy_doubled`` and ``energy_halved``, and ``teal-shift predict`` at every corner (``reports/predictions.md``). The latch's contention is most of the energy at ss, because the slow amplifier output keeps the pull-up on while the pull-down works. The transition bench measures the larger half-period energy at tt, ss and ff and on 40 mismatch samples in every sign-off, where ff, not ss, gives the most on the sized block (73.2 fJ against 62.7 fJ at ss, in the sign-off of ``.ci/run`` on commit 78cb311). The crossing study at the cold corners does not run the transition bench yet.
    * - B3
      - Bench review: energy reads low at loose tolerances. At ss and VDDL 0.4 V the first cut's rise energy read 64.2 fJ at ngspice's defaults against 81.8 fJ at tight tolerances, and at reltol 1e-4 the load inverter's share turned negative.
      - serious

@@ -65,3 +65,5 @@ The sizer (`make size`) is bounded by a count of 200 candidates over its layout 
 ## Sign-off
 
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. While `signoff/pending` holds rows, the run ends in `SIGNOFF OPEN` at best, and every row there names what is still open and why.
+
+`.ci/run` has 60 minutes on a machine of two cores. On a clean clone of commit 78cb311, pinned to two cores, it took 1576 s, about 26 minutes, of which the tests took 525 s and the sign-off 1001 s. The sign-off's time by bench and check is in `reports/signoff_times.md`.

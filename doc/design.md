@@ -90,19 +90,60 @@ At ss and 0.35 V, MN1 gives about 0.6 um times 48 nA/um, or 29 nA. VR carries th
 
 In a held state every path from VDDH or VDDL to VSS holds an off device. Summing the off-currents of the first cut at ff and 27 C gives about 1.5 nA, led by MNI at VDDL and the output inverter's off pMOS, against the 10 nA row. The static bench measures it on the extracted block (see Results after extraction).
 
+## Benches
+
+Each bench is an xschem testbench in `xschem/`, netlisted by `make build` into `build/benches/` and committed in `benches/`. The block sits between the rated driver, an sg13g2_inv_1 on VDDL, and the rated load, an sg13g2_inv_1 on VDDH with 10 fF of wire. Every figure comes from measurements over fixed windows, so a block that misbehaves still gives a number.
+
+| Bench | Stimulus | Figures |
+|---|---|---|
+| convert | two input periods | `wrong_edges`, the half-periods at whose end OUT is not within 10 % of its rail |
+| transition | one settling period, then one measured period | `delay_ns` and `energy_fj`, each the larger of the rising and the falling edge |
+| static | input low for 20 us, then high for 20 us | `current_na`, the larger of the two held states |
+| collapse | VDDL off for 1 ms, one block held low and one high | `spurious`, 1 where a held OUT leaves its half of the swing |
+| minimum | the convert bench again and again in one run | `vddl_min_mv`, the lowest VDDL at which no half-period is wrong |
+
+In the transition bench, the driver has a VDDL source of its own, so VDDH and VDDL carry only the block and its load inverter. The delay runs from IN at VDDL/2 to OUT at VDDH/2. We take it from the integrals of two smooth mid-swing indicators over the half-period, which needs no crossing to trigger. An edge that OUT has not followed by the end of its half-period reads half a period more, so a lost edge shows as a delay of about 10 us rather than a missing figure. The energy is the charge drawn from VDDH and VDDL over each half-period times the supply.
+
+The static bench feeds the driver and the load inverter from supplies of their own, and averages the block's VDDH and VDDL pin currents over the last 5 us of each state. The minimum bench bisects VDDL from 1.2 V down to 50 mV with `alterparam` and `reset`, to 5 mV, at the period that it is given. A block that does not convert even at 1.2 V reads 1205 mV. `make minimum` runs it at tt, ss and ff at 100 kHz and 1 kHz, since no row of the specification reads it.
+
 ## Results after extraction
 
-These figures come from the sign-off run of `.ci/run` on a clean clone of commit 067a74b, the sized design, on the extracted netlist with its resistors and capacitors. The extraction holds 26.8 fF of wiring.
+These figures come from the sign-off run of `.ci/run` on a clean clone of commit 78cb311, the sized design, on the extracted netlist with its resistors and capacitors. The extraction holds 26.8 fF of wiring.
 
 | Row | Runs | Result | Specification |
 |---|---|---|---|
 | converts_0v35 | tt, ss, ff at VDDL 0.35 V | no wrong edge | 0 wrong edges |
 | converts_0v35_mc | 40 mismatch samples at each of tt, ss, ff | no wrong edge | 0 wrong edges |
 | converts_1v2 | tt, ss, ff at VDDL 1.2 V | no wrong edge | 0 wrong edges |
+| delay_0v4 | tt, ss, ff at VDDL 0.4 V | 142.6 ns at ss | at most 500 ns |
+| delay_0v4_mc | 40 mismatch samples at tt | 45.6 ns | at most 500 ns |
+| energy_0v4 | tt, ss, ff at VDDL 0.4 V | 73.2 fJ at ff | at most 1000 fJ |
+| energy_0v4_mc | 40 mismatch samples at tt | 67.2 fJ | at most 1000 fJ |
+| static_current | tt, ss, ff at VDDL 0.35, 0.4 and 1.2 V | 4.09 nA at ff and 1.2 V | at most 10 nA |
+| static_current_mc | 40 mismatch samples at tt, VDDL 0.4 V | 0.245 nA | at most 10 nA |
 | collapse_spurious | tt, ss, ff | no spurious output | 0 |
 | collapse_spurious_mc | 40 mismatch samples at tt | no spurious output | 0 |
 | area | bounding box | 107.6 um2 | at most 250 um2 |
 | converts_0v15 (stretch) | tt, ss, ff at VDDL 0.15 V, 1 kHz | no wrong edge | 0 wrong edges |
+| energy_0v4_300fj (stretch) | tt, ss, ff at VDDL 0.4 V | 73.2 fJ at ff | at most 300 fJ |
+| delay_0v3 (stretch) | tt, ss, ff at VDDL 0.3 V | 2002.8 ns at ss, missed | at most 100 ns |
+| core_energy_0v4_tt (stretch) | tt at VDDL 0.4 V | 62.8 fJ | printed only |
+
+The static current is highest at ff with VDDL at 1.2 V and the input low, where the block's VDDL pin alone draws 3.0 nA. The 0.3 V stretch delay is missed at ss and tt (268.7 ns). The sizer aims at the binding 500 ns at 0.4 V, and at 0.3 V the slow corner is near its minimum VDDL of 283.6 mV. The miss stands in `signoff/pending`.
+
+The enable-short fault (`tests/faults/enr_short.patch`) joins ENR to VDDH in Metal1 across MPR. The enable MN2 then stays on, and with the input high MNR pulls against VDDH. The sign-off catches it on `static_current`, at 113 uA at ff and VDDL 1.2 V.
+
+### Predicted and simulated
+
+The sizer's equations predict each figure from the extraction of the final layout (`reports/predictions.csv`, from `teal-shift size` on commit 4580e19). The delay and the energy are the larger edge at VDDL 0.4 V, and the static current the larger held state. The simulated delay, energy and static current come from the sign-off run above. The minimum VDDL at 100 kHz comes from `make minimum` on commit 8f8aba6.
+
+| Corner | Delay (ns) predicted | simulated | Energy (fJ) predicted | simulated | Static current (nA) predicted | simulated | Minimum VDDL (mV) predicted | simulated |
+|---|---|---|---|---|---|---|---|---|
+| tt | 29.7 | 29.0 | 59.1 | 62.8 | 0.147 | 0.164 | 196.4 | 198.2 |
+| ss | 148.2 | 142.6 | 59.5 | 62.7 | 0.029 | 0.044 | 283.7 | 283.6 |
+| ff | 9.7 | 9.5 | 65.6 | 73.2 | 1.53 | 1.51 | 133.4 | 135.4 |
+
+At 1 kHz the minimum VDDL is 103.9 mV at tt, 135.4 mV at ss and 112.9 mV at ff, from the same run.
 
 The W/8 fault builds and signs off the block with the pair at one 0.15 um finger, and `converts_0v35` still passes on it, so the fault is not caught (see Sized design).
 

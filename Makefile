@@ -11,7 +11,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 # xschem needs a writable ~/.xschem, which an empty HOME lacks
 XSCHEM = HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem"
-BENCHES := convert collapse transition static minimum
+BENCHES := convert collapse transition static minimum ripple bounce powerup
 # the benches that rows with mismatch samples read
 SAMPLED := convert collapse transition static
 CORNER_CARDS := tt27 ss27 ss-40 ff27 ff85

@@ -51,12 +51,22 @@ The plan of the block went through one review before any design work, which hunt
      - Benches judged over the whole held state count the intended output edge, and crossing-based measurements fail to trigger on a good block.
      - serious
      - Figures come from MAX, MIN, FIND ... AT and parameter measures over fixed windows, and a held state is judged over its settled tail.
-     - ``tests/test_convert_bench.py`` and ``tests/test_collapse_bench.py``, on a stand-in that holds and ones that miss by just past 10 % or half the swing. The transition bench takes its delay from integrals of smooth mid-swing indicators over each half-period, and an edge still unfollowed at its end reads half a period more, so a lost edge gives a number past the half-period and never a missing figure (``tests/test_transition_bench.py``, on stand-ins that stick, invert or take 6 us). The static bench averages over the last 5 us of each 20 us state, and the minimum bench bisects with FIND ... AT only. Ripple and bounce benches are planned.
+     - ``tests/test_convert_bench.py`` and ``tests/test_collapse_bench.py``, on a stand-in that holds and ones that miss by just past 10 % or half the swing. The transition bench takes its delay from integrals of smooth mid-swing indicators over each half-period, and an edge still unfollowed at its end reads half a period more, so a lost edge gives a number past the half-period and never a missing figure (``tests/test_transition_bench.py``, on stand-ins that stick, invert or take 6 us). The static bench averages over the last 5 us of each 20 us state, and the minimum bench bisects with FIND ... AT only. The ripple bench judges two blocks held from the operating point with no input edge, and the bounce bench each state from 5 us after its edge, with ``rail_pct`` against the instantaneous VDDH (``tests/test_ripple_bench.py`` and ``tests/test_bounce_bench.py``, on stand-ins on their rails, just either side of 10 % off them in either block, and turning once). The power-up bench samples OUT on a fixed grid (``tests/test_powerup_bench.py``).
    * - R9
      - Energy is judged at the leakiest corner, while contention makes ss the worst, and the cold crossing can miss 1 pJ.
      - minor at 27 C
      - Energy is evaluated at every corner through the worst-case helpers, and MN3/MN6 are sized for energy as well as delay.
      - The energy comparison of both edges at ss and VDDL 0.4 V in ``tests/test_equations.py``, with ``energy_doubled`` and ``energy_halved``, and ``teal-shift predict`` at every corner (``reports/predictions.md``). The latch's contention is most of the energy at ss, because the slow amplifier output keeps the pull-up on while the pull-down works. The transition bench measures the larger half-period energy at tt, ss and ff and on 40 mismatch samples in every sign-off, where ff, not ss, gives the most on the sized block (73.2 fJ against 62.7 fJ at ss, in the sign-off of ``.ci/run`` on commit 78cb311). The crossing study at the cold corners does not run the transition bench yet.
+   * - B1
+     - Bench review: the ripple window opened 1 us after an input edge, while the specification allows 5 us to convert at 0.35 V, so a block converting legally but slowly read ``spurious`` 1 and ``rail_pct`` about 100 %.
+     - serious
+     - The ripple bench holds one block low and one high from the operating point with no input edge, checks that each starts on its rail, and judges the tail from 0.5 us to 2 us. The bounce bench opens each window 5 us after its edge.
+     - ``tests/test_ripple_bench.py``: a block that starts inverted, one that turns once in the tail, and outputs just either side of 10 % off the moving rail, in the low and in the high block. The ripple rows in every sign-off run.
+   * - B2
+     - Bench review: a 6 us ripple run at a 0.1 ns step cost about 105 s alone, and the 43 ripple runs of a sign-off would have put CI at 44 to 63 minutes on two cores.
+     - serious
+     - The step follows the ripple period, at most 5 ns, and the run is 2 us long, since it has no input edge to wait for.
+     - ``tests/test_ripple_bench.py``: at ss and VDDL 0.35 V the bench's 5 ns step against 0.1 ns, ``rail_pct`` within 1 %. One run of 2 us took 36.8 s alone on one core at tt, on the bench of commit c43658c, and the times of every run are in ``reports/signoff_times.md``.
    * - B3
      - Bench review: energy reads low at loose tolerances. At ss and VDDL 0.4 V the first cut's rise energy read 64.2 fJ at ngspice's defaults against 81.8 fJ at tight tolerances, and at reltol 1e-4 the load inverter's share turned negative.
      - serious

@@ -68,7 +68,7 @@ def main(argv=None):
     times_parser.add_argument("--seconds", type=float, required=True, help="wall time of the whole run")
     times_parser.add_argument("--cores", type=int, required=True)
     times_parser.add_argument("--also", nargs=2, action="append", default=[], metavar=("FOLDER", "RUN"),
-                              help="a signoff sim folder of benches that no row reads, and words that name its run")
+                              help="a signoff sim folder of benches timed apart from the sign-off, and words that name its run")
 
     arguments = parser.parse_args(argv)
     try:

@@ -63,7 +63,7 @@ def test_benches_that_no_row_reads(run, tmp_path_factory):
         (other / "spec/minimum" / corner).mkdir(parents=True)
         (other / "spec/minimum" / corner / "run.log").write_text(f"vddl_min_mv = 200\nTotal elapsed time (seconds) = {seconds}\n")
     text = times.report(run, "a test run", 40, 2, [(other, "a second run")])
-    assert "Their times come from a second run." in text
+    assert "These times come from a second run, apart from the sign-off." in text
     assert text.rstrip().endswith("| minimum | 2 | 80.0 | 90.0 | 160 |")
 
 

@@ -101,10 +101,15 @@ Each bench is an xschem testbench in `xschem/`, netlisted by `make build` into `
 | static | input low for 20 us, then high for 20 us | `current_na`, the larger of the two held states |
 | collapse | VDDL off for 1 ms, one block held low and one high | `spurious`, 1 where a held OUT leaves its half of the swing |
 | minimum | the convert bench again and again in one run | `vddl_min_mv`, the lowest VDDL at which no half-period is wrong |
+| ripple | a 120 mV p-p square wave at 50 MHz on VDDH, one block held low and one high, no input edge | `spurious`, and `rail_pct`, the largest distance of a held OUT from its own rail in percent of 1.2 V |
+| bounce | a 100 mV p-p square wave at 1 MHz on VDDL, input high for 15 us, then low for 15 us | `spurious` and `rail_pct` over the last 10 us of each state |
+| powerup | VDDH ramped from 0 V in 1 us, one block held low and one high | `settle_ns`, from VDDH at 1.2 V until both OUTs are on their rails |
 
 In the transition bench, the driver has a VDDL source of its own, so VDDH and VDDL carry only the block and its load inverter. The delay runs from IN at VDDL/2 to OUT at VDDH/2. We take it from the integrals of two smooth mid-swing indicators over the half-period, which needs no crossing to trigger. An edge that OUT has not followed by the end of its half-period reads half a period more, so a lost edge shows as a delay of about 10 us rather than a missing figure. The energy is the charge drawn from VDDH and VDDL over each half-period times the supply.
 
 The static bench feeds the driver and the load inverter from supplies of their own, and averages the block's VDDH and VDDL pin currents over the last 5 us of each state. The minimum bench bisects VDDL from 1.2 V down to 50 mV with `alterparam` and `reset`, to 5 mV, at the period that it is given. A block that does not convert even at 1.2 V reads 1205 mV. `make minimum` runs it at tt, ss and ff at 100 kHz and 1 kHz, since no row of the specification reads it.
+
+The ripple bench has no input edge at all, because the specification lets an edge take 5 us to convert at 0.35 V, and a window that opened sooner would fail a good block (review finding B1). Both blocks hold their states from the operating point, and `spurious` also counts a block that starts on the wrong rail. The high block's distance is taken against the moving VDDH, through a controlled source that follows VDDH minus OUT. The tail from 0.5 us to 2 us is judged. The run is kept to 2 us because the ripple rows take 43 runs in each sign-off. At ss and VDDL 0.35 V a 0.1 ns step gives the same figures as the bench's 5 ns (`tests/test_ripple_bench.py`). The bounce bench judges each state from 5 us after the input edge. The power-up bench samples both OUTs with FIND ... AT at 0, 10, 20, 50, 100, 200, 500, 1000, 2000 and 5000 ns after VDDH is up, and `settle_ns` is the grid point after the last wrong sample, or 10 us where the last is still wrong. Its row, `powerup_settle`, is the project's own, at most 2000 ns at every corner with VDDL at 0.35 V and 1.2 V.
 
 ## Results after extraction
 
@@ -132,6 +137,22 @@ These figures come from the sign-off run of `.ci/run` on a clean clone of commit
 The static current is highest at ff with VDDL at 1.2 V and the input low, where the block's VDDL pin alone draws 3.0 nA. The 0.3 V stretch delay is missed at ss and tt (268.7 ns). The sizer aims at the binding 500 ns at 0.4 V, and at 0.3 V the slow corner is near its minimum VDDL of 283.6 mV. The miss stands in `signoff/pending`.
 
 The enable-short fault (`tests/faults/enr_short.patch`) joins ENR to VDDH in Metal1 across MPR. The enable MN2 then stays on, and with the input high MNR pulls against VDDH. The sign-off catches it on `static_current`, at 113 uA at ff and VDDL 1.2 V.
+
+### Ripple, bounce and power-up
+
+These benches came after the sign-off run above, and their figures come from `signoff sim` of the three benches on commit c43658c, on the same extraction.
+
+| Row | Runs | Result | Specification |
+|---|---|---|---|
+| ripple_spurious | tt, ss, ff at VDDL 0.35 V | no spurious output | 0 |
+| ripple_spurious_mc | 40 mismatch samples at tt | no spurious output | 0 |
+| ripple_rail_pct | tt, ss, ff at VDDL 0.35 V | 0.495 % at ss | at most 10 % |
+| ripple_rail_pct_mc | 40 mismatch samples at tt | 0.442 % | at most 10 % |
+| bounce_spurious | tt, ss, ff at VDDL 0.4 V | no spurious output | 0 |
+| bounce_rail_pct | tt, ss, ff at VDDL 0.4 V | 0.0001 % at ff | at most 10 % |
+| powerup_settle (project) | tt, ss, ff at VDDL 0.35 and 1.2 V | 0 ns, on the rails at the first sample | at most 2000 ns |
+
+The held OUT stays within half a percent of its rail under the ripple, and bounce on VDDL moves it by well under a millivolt. At power-up both blocks are already on their rails at the first sample, when VDDH reaches 1.2 V.
 
 ### Predicted and simulated
 

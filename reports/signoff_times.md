@@ -24,8 +24,16 @@ These times come from the sign-off of .ci/run on a clean clone of commit 78cb311
 
 The whole sign-off took 1001 s. The ngspice runs of the spec check add up to 1778 s against 910 s for the check, so signoff ran about 2.0 of them at a time, in parallel.
 
-These benches are read by no row, so the sign-off leaves them out. Their times come from make minimum on commit 8f8aba6, six runs side by side on six cores.
+These times come from make minimum on commit 8f8aba6 with six runs side by side, apart from the sign-off.
 
 | Bench | Runs | Median run (s) | Longest run (s) | Sum of runs (s) |
 |---|---|---|---|---|
 | minimum | 6 | 66.3 | 75.1 | 396 |
+
+These times come from signoff sim of the ripple, bounce and power-up benches on commit c43658c with six runs side by side, apart from the sign-off.
+
+| Bench | Runs | Median run (s) | Longest run (s) | Sum of runs (s) |
+|---|---|---|---|---|
+| bounce | 3 | 11.6 | 12.6 | 35 |
+| powerup | 6 | 3.9 | 4.5 | 24 |
+| ripple | 43 | 41.7 | 59.1 | 1876 |

@@ -1,6 +1,5 @@
 """The ripple bench on stand-ins whose held OUT follows its rail, sits off it, or leaves its half of the swing."""
 
-import re
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -9,8 +8,8 @@ from teal_shift import crossing
 from teal_shift.crossing import Point
 from teal_shift.errors import InputError
 
-from benches import deck_with_standin
-from conftest import ROOT, built, ngspice
+from benches import deck_with_standin, extracted_deck
+from conftest import ROOT, ngspice
 
 TOP = 1.26
 
@@ -54,13 +53,10 @@ def test_missing_node_fails(tmp_path):
 
 # Review finding B2: the bench's 5 ns step against a 0.1 ns one, on the extracted block at ss
 def test_figures_hold_at_a_finer_step(tmp_path):
-    bench = built("build/benches/ripple.spice").read_text()
-    netlist = built("build/extracted/level_shifter.spice")
     point = Point("ripple", "rail_pct", "ss", 27, {"vddl": 0.35})
-    text = crossing.deck(bench, netlist, point, crossing.options(ROOT / "signoff/level_shifter.toml"))
-    finer, found = re.subn(r"(?m)^(\.tran \S+ \S+ 0) 5n$", r"\1 0.1n", text)
-    assert found == 1
-    decks = {"bench": text, "finer": finer}
+    simulator_options = crossing.options(ROOT / "signoff/level_shifter.toml")
+    decks = {"bench": extracted_deck("ripple", point, simulator_options),
+             "finer": extracted_deck("ripple", point, simulator_options, ".tran 1n 2u 0 0.1n")}
     with ThreadPoolExecutor(2) as pool:
         runs = dict(zip(decks, pool.map(lambda name: ngspice(decks[name], tmp_path / name), decks)))
     assert runs["bench"]["spurious"] == runs["finer"]["spurious"] == 0

@@ -1,7 +1,6 @@
 """The transition bench at the sign-off's simulator options against a run at tighter tolerances and a 0.5 ns step,
 on the extracted block at ss and VDDL 0.4 V."""
 
-import re
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -9,7 +8,8 @@ import pytest
 from teal_shift import crossing
 from teal_shift.crossing import Point
 
-from conftest import ROOT, built, ngspice
+from benches import extracted_deck
+from conftest import ROOT, ngspice
 
 POINT = Point("transition", "energy_fj", "ss", 27, {"vddl": 0.4})
 REFERENCE = "method=gear maxord=2 reltol=1e-7 abstol=1e-16 trtol=1"
@@ -17,16 +17,6 @@ FINE_STEP = ".tran 0.5n {period/10+2*period} 0 0.5n"
 AGREEMENT = 0.01
 FIGURES = ("delay_rise", "delay_fall", "energy_rise", "energy_fall")
 EXAMPLE = {"delay_rise": 1.08e-7, "delay_fall": 1.41e-7, "energy_rise": 6.28e-14, "energy_fall": 4.27e-14}
-
-
-def bench_deck(simulator_options, step=None):
-    bench = built("build/benches/transition.spice").read_text()
-    netlist = built("build/extracted/level_shifter.spice")
-    text = crossing.deck(bench, netlist, POINT, simulator_options)
-    if step:
-        text, found = re.subn(r"(?m)^\.tran .*$", step, text)
-        assert found == 1
-    return text
 
 
 def disagreements(figures, reference, agreement=AGREEMENT):
@@ -39,9 +29,9 @@ def disagreements(figures, reference, agreement=AGREEMENT):
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("tolerances")
-    decks = {"sign-off": bench_deck(crossing.options(ROOT / "signoff/level_shifter.toml")),
-             "reference": bench_deck(REFERENCE, FINE_STEP),
-             "defaults": bench_deck("")}
+    decks = {"sign-off": extracted_deck("transition", POINT, crossing.options(ROOT / "signoff/level_shifter.toml")),
+             "reference": extracted_deck("transition", POINT, REFERENCE, FINE_STEP),
+             "defaults": extracted_deck("transition", POINT, "")}
     with ThreadPoolExecutor(3) as pool:
         return dict(zip(decks, pool.map(lambda name: ngspice(decks[name], folder / name), decks)))
 

@@ -11,13 +11,14 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 # xschem needs a writable ~/.xschem, which an empty HOME lacks
 XSCHEM = HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem"
-BENCHES := convert collapse transition static minimum ripple bounce powerup
+BENCHES := convert collapse transition static minimum ripple bounce powerup rival_transition
 # the benches that rows with mismatch samples read
 SAMPLED := convert collapse transition static
 CORNER_CARDS := tt27 ss27 ss-40 ff27 ff85
 CARDS := $(CORNER_CARDS:%=build/devices/%.json)
 
-.PHONY: all check build views draw size signoff test clean characterise currents crossing minimum montecarlo predictions benchmark environment
+.PHONY: all check build views draw size signoff test clean characterise currents crossing minimum montecarlo predictions benchmark environment \
+  layout-check
 
 all: signoff
 
@@ -60,7 +61,7 @@ check: | $(ENVIRONMENT)
 
 # generated views, rebuilt under build/ and copied to their committed places by 'make views'
 build: check $(CARDS) build/netlist/$(CELL).spice build/netlist/$(RIVAL).spice $(BENCHES:%=build/benches/%.spice) \
-  build/gds/$(CELL).gds build/lef/$(CELL).lef
+  build/gds/$(CELL).gds build/lef/$(CELL).lef build/gds/$(RIVAL).gds build/lef/$(RIVAL).lef
 
 # device cards, one per process corner and temperature, from one ngspice process per process corner
 # The fits depend on the versions of numpy and scipy, so a new environment rebuilds the cards.
@@ -96,17 +97,25 @@ build/benches/%.spice: xschem/tb_%.sch draw-$(CELL)
 	$(XSCHEM) -o $(CURDIR)/build/xschem --netlist_filename tb_$*.spice $<
 	$(PYTHON) -m teal_shift netlist build/xschem/tb_$*.spice $< > $@
 
-# The kit's PCell library writes a fixed file name in the temporary folder while it loads, so two
-# KLayout runs at once (sign-off builds its faults side by side) need temporary folders of their own.
-# The wire lengths beside the GDS feed the wiring estimate.
-build/gds/$(CELL).gds build/gds/$(CELL).wires.json &: check layout/$(CELL).py $(SIZES)
-	@mkdir -p build/gds build/tmp
-	TMPDIR=$(CURDIR)/build/tmp klayout -zz -r layout/$(CELL).py -rd sizes=$(SIZES) -rd gds=build/gds/$(CELL).gds \
-	  -rd wires=build/gds/$(CELL).wires.json
+build/benches/rival_transition.spice: draw-$(RIVAL)
 
-build/lef/$(CELL).lef: build/gds/$(CELL).gds layout/lef.py | $(ENVIRONMENT)
+# Both cells are drawn by the core's layout script from their sizes files. The kit's PCell library
+# writes a fixed file name in the temporary folder while it loads, so two KLayout runs at once (sign-off
+# builds its faults side by side, make -j the two cells) need temporary folders of their own. The wire
+# lengths beside the GDS feed the wiring estimate.
+.SECONDEXPANSION:
+build/gds/%.gds build/gds/%.wires.json: check layout/$(CELL).py $$(SIZES_OF_$$*)
+	@mkdir -p build/gds build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* klayout -zz -r layout/$(CELL).py -rd sizes=$(SIZES_OF_$*) -rd gds=build/gds/$*.gds \
+	  -rd wires=build/gds/$*.wires.json
+
+build/lef/%.lef: build/gds/%.gds layout/lef.py | $(ENVIRONMENT)
 	@mkdir -p build/lef
 	$(PYTHON) layout/lef.py $< $@
+
+# guard ring, well taps and tap distance of every built layout, which extraction can't see
+layout-check: build/gds/$(CELL).gds build/gds/$(RIVAL).gds layout/check.py | $(ENVIRONMENT)
+	$(PYTHON) layout/check.py build/gds/$(CELL).gds build/gds/$(RIVAL).gds
 
 # signoff's own extraction, for the tests and studies that simulate the laid-out block outside sign-off
 build/extracted/$(CELL).spice: build/gds/$(CELL).gds build/netlist/$(CELL).spice
@@ -117,7 +126,7 @@ views: build
 	cp $(CARDS) data/devices/
 	cp build/netlist/$(CELL).spice build/netlist/$(RIVAL).spice netlist/
 	cp $(BENCHES:%=build/benches/%.spice) benches/
-	cp build/lef/$(CELL).lef lef/
+	cp build/lef/$(CELL).lef build/lef/$(RIVAL).lef lef/
 
 # The run times go to build/signoff_times.md; reports/signoff_times.md keeps those of one named run.
 define run_signoff
@@ -127,10 +136,10 @@ $(PYTHON) -m teal_shift times build/signoff/$(CELL) --run "signoff run signoff/$
 cat build/signoff_times.md; [ $$status -ne 0 ] && exit $$status; exit $$timed
 endef
 
-signoff: build
+signoff: build layout-check
 	$(run_signoff)
 
-test: build build/extracted/$(CELL).spice
+test: build layout-check build/extracted/$(CELL).spice
 	$(PYTHON) -m pytest -q tests
 	$(run_signoff)
 

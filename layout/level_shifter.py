@@ -1,10 +1,10 @@
-"""Layout of level_shifter on IHP SG13G2, drawn from the kit's nmos and pmos PCells.
+"""Layout of level_shifter and its rival cross_coupled on IHP SG13G2, drawn from the kit's nmos and pmos PCells.
 
 The pMOS row sits above the nMOS row and its p+ guard ring, with MPI in a VDDL well of its own, and
 neighbouring devices share diffusion where their contact regions agree. Gates and signal strips reach
 into a channel beside their row, where Metal1 trunks run along the row and Metal2 columns cross it.
 A small search picks where each net crosses the ring and the track of each trunk, so a change of size
-needs no edit here.
+needs no edit here. The sizes file names the cell, and each cell has its own rows below.
 """
 
 import json
@@ -20,7 +20,6 @@ from teal_shift import sizes as sizes_module  # noqa: E402
 from teal_shift.errors import InputError  # noqa: E402
 from teal_shift.topology import CELLS, PINS, PROBED  # noqa: E402
 
-CELL = "level_shifter"
 # the kit of the SG13_dev PCells
 KIT = "ihp-sg13g2"
 sizes_path = Path(globals().get("sizes", "design/level_shifter.sizes.toml"))
@@ -116,6 +115,17 @@ NMOS_ROW = [
     ["VF", "MN6", "VSS", "MN4", "A2", "MN5", "XF"],
     ["ENF", "MNF", "VSS", "MNO", "OUT"],
 ]
+# The rival has the core's input and output inverters around a plain cross-coupled latch.
+RIVAL_PMOS_ROW = [
+    ["QB", "MP1", "VDDH", "MP2", "Q"],
+    ["VDDH", "MPO", "OUT"],
+]
+RIVAL_NMOS_ROW = [
+    ["INB", "MNI", "VSS"],
+    ["QB", "MN1", "VSS", "MN2", "Q"],
+    ["VSS", "MNO", "OUT"],
+]
+FLOORPLANS = {"level_shifter": (PMOS_ROW, NMOS_ROW), "cross_coupled": (RIVAL_PMOS_ROW, RIVAL_NMOS_ROW)}
 
 SUPPLIES = {"VDDH", "VDDL", "VSS"}
 # Wire on these nets adds to the delay of the amplifiers, so the search counts it several times over.
@@ -415,12 +425,13 @@ class Net:
 
 def load_devices(layout):
     sized = sizes_module.load_for(sizes_path, KIT, "PCells")
-    if sized.cell != CELL:
-        raise InputError(f"{sizes_path} sizes {sized.cell}, not {CELL}")
-    return {entry.name: Device(layout, entry, sized.devices[entry.name]) for entry in CELLS[CELL]}
+    if sized.cell not in FLOORPLANS:
+        raise InputError(f"{sizes_path} sizes {sized.cell}, which has no floorplan here; "
+                         f"the cells are {', '.join(FLOORPLANS)}")
+    return sized.cell, {entry.name: Device(layout, entry, sized.devices[entry.name]) for entry in CELLS[sized.cell]}
 
 
-def place_rows(devices):
+def place_rows(devices, pmos_row, nmos_row):
     vddl, pmos, nmos = Row("VDDL", "p"), Row("pMOS", "p"), Row("nMOS", "n")
     vddl.place(VDDL_ROW, devices, NWELL_PACTIV_ENCLOSURE)
     mpi = vddl.devices[0]
@@ -429,10 +440,10 @@ def place_rows(devices):
     vddl.tap = pya.Box(tap_left, activ.bottom, tap_left + TAP, activ.top)
     vddl.well_right = max(activ.right + NWELL_PACTIV_ENCLOSURE, vddl.tap.right + NWELL_TIE_ENCLOSURE)
     cursor = vddl.well_right + NWELL_SPACE_OTHER_NET + NWELL_PACTIV_ENCLOSURE
-    for chain in PMOS_ROW:
+    for chain in pmos_row:
         cursor = pmos.place(chain, devices, cursor)
     cursor = 0
-    for chain in NMOS_ROW:
+    for chain in nmos_row:
         cursor = nmos.place(chain, devices, cursor)
     placed = [device.name for row in (vddl, pmos, nmos) for device in row.devices]
     if missing := sorted(set(devices) - set(placed)):
@@ -644,14 +655,14 @@ def build():
     layout = pya.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
-    top = layout.create_cell(CELL)
     wires = Wires()
+    cell, devices = load_devices(layout)
+    top = layout.create_cell(cell)
 
     def draw(name, box):
         top.shapes(layout.layer(*LAYERS[name])).insert(box)
 
-    devices = load_devices(layout)
-    vddl, pmos, nmos = place_rows(devices)
+    vddl, pmos, nmos = place_rows(devices, *FLOORPLANS[cell])
     rows = (vddl, pmos, nmos)
 
     # right edges flush
@@ -863,11 +874,11 @@ def build():
         "IN": crossing_column("IN").box,
         "OUT": crossing_column("OUT").box,
     }
-    for name in PINS[CELL]:
+    for name in PINS[cell]:
         layer = PORT_LAYERS[name]
         draw(f"{layer}.pin", ports[name])
         top.shapes(layout.layer(*LAYERS[f"{layer}.text"])).insert(pya.Text(name, pya.Trans(ports[name].center())))
-    for name in PROBED:
+    for name in PROBED[cell]:
         column = crossing_column(name)
         spot = pya.Point(column.x, (ring_outer.top + ring_inner.top) // 2)
         top.shapes(layout.layer(*LAYERS["Metal2.text"])).insert(pya.Text(name, pya.Trans(spot)))
@@ -899,7 +910,7 @@ def main():
     if wires_path is not None:
         wires.write(wires_path)
     box = top.dbbox()
-    print(f"{CELL}: {box.width():.3f} x {box.height():.3f} um, {box.width() * box.height():.1f} um2, {gds_path}")
+    print(f"{top.name}: {box.width():.3f} x {box.height():.3f} um, {box.width() * box.height():.1f} um2, {gds_path}")
 
 
 main()

@@ -24,7 +24,7 @@ PINS = {
 }
 
 # Inner nets labelled in the layout, for probes and faults
-PROBED = ["ENR", "ENF", "Q", "QB", "VR", "VF"]
+PROBED = {"level_shifter": ["ENR", "ENF", "Q", "QB", "VR", "VF"], "cross_coupled": ["Q", "QB"]}
 
 LEVEL_SHIFTER = [
     # input inverter

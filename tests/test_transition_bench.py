@@ -1,11 +1,13 @@
 """The transition bench's delay and energy on stand-ins with known, unequal edges."""
 
+import re
+
 import pytest
 
 from teal_shift.errors import InputError
 
 from benches import deck_with_standin
-from conftest import ngspice
+from conftest import built, ngspice
 
 PERIOD = 10e-6
 VDD, VDDL = 1.2, 0.4
@@ -55,3 +57,17 @@ def test_missing_node_fails(tmp_path):
     text = deck_with_standin("transition", period="10u").replace("FIND v(OUT)", "FIND v(NOWHERE)")
     with pytest.raises(InputError):
         ngspice(text, tmp_path)
+
+
+def test_rival_bench_is_the_transition_bench():
+    """The rival's figures are only comparable if its bench measures as the core's does, so the two decks
+    may differ only in the block they hold."""
+
+    def bench(name, cell):
+        text = built(f"build/benches/{name}.spice").read_text()
+        text = re.sub(rf"(?ims)^\.subckt {cell}\b.*?^\.ends\b[^\n]*\n", "", text)
+        lines = [line for line in text.splitlines() if not line.startswith("*")]
+        assert any(line.startswith("xdut ") and line.endswith(f" {cell}") for line in lines)
+        return [line.removesuffix(f" {cell}") for line in lines]
+
+    assert bench("rival_transition", "cross_coupled") == bench("transition", "level_shifter")

@@ -1,12 +1,13 @@
-# Layout of level_shifter
+# Layout of level_shifter and cross_coupled
 
-`level_shifter.py` draws the block in KLayout from the kit's SG13_dev `nmos` and `pmos` PCells, with the sizes taken from `design/level_shifter.sizes.toml` and the nets from the device table in `teal_shift/topology.py`. `lef.py` writes the LEF abstract from the GDS. Neither file holds a size or a coordinate of a device, so a new sizing reaches the layout when the Makefile rebuilds it.
+`level_shifter.py` draws a block in KLayout from the kit's SG13_dev `nmos` and `pmos` PCells, with the sizes taken from its sizes file and the nets from the device table in `teal_shift/topology.py`. The sizes file names the cell, so the same script draws the core from `design/level_shifter.sizes.toml` and the rival from `design/cross_coupled.sizes.toml`. Each cell has only its rows of devices in the script, and the router, the ring, the wells and the taps are shared. `lef.py` writes the LEF abstract from the GDS, and `check.py` checks the ring, the wells and the taps. None of these files holds a size or a coordinate of a device, so a new sizing reaches the layout when the Makefile rebuilds it.
 
 ## Building
 
 ```
-make build/gds/level_shifter.gds
-make build/lef/level_shifter.lef
+make build/gds/level_shifter.gds build/gds/cross_coupled.gds
+make build/lef/level_shifter.lef build/lef/cross_coupled.lef
+make layout-check
 signoff run signoff/level_shifter.toml --only drc,lvs,pex,lef
 ```
 
@@ -20,6 +21,20 @@ Between the pMOS row and the ring, and between the ring and the nMOS row, lie tw
 
 The search counts wire on the high-impedance nets VR, VF, XR and XF four times over, since it adds to the delay of the amplifiers, so these nets stay next to the devices they join.
 
+The rival has the same floorplan. Its pMOS row holds the cross-coupled pair MP1 and MP2 on one shared VDDH strip and then MPO, and its nMOS row holds MNI, the pull-downs MN1 and MN2 on one shared VSS strip, and MNO.
+
+## Layout check
+
+Extraction gives resistors and capacitors only, so nothing in the sign-off sees the substrate or the wells. `check.py` reads each GDS with `klayout.db` and fails unless three rules hold.
+
+| Rule | How it is judged |
+|---|---|
+| Every nMOS active area lies inside a closed ring of p+ active on VSS | a ring is a p+ tap polygon with a hole, and the nMOS area must lie wholly in the hole |
+| Every N-well holds a tap on its own supply | the supply of a well is the one that its pMOS sources are on, VDDH or VDDL |
+| No transistor lies further than 10 um from a tap that serves it | substrate taps on VSS serve nMOS, and the taps of its own well serve a pMOS |
+
+Active areas are sorted by pSD, by NWell and by whether GatPoly crosses them. Nets come from the labels of the top cell, joined through diffusion, contacts, Metal1, Via1 and Metal2. The distance of a transistor is taken from the farthest point of its whole active area, which for a shared chain is the whole chain, on the 5 nm grid. The check prints what it found ring by ring and well by well, and then a verdict for each file. A missing or unreadable GDS, or one without transistors, fails.
+
 ## Ports and labels
 
 | Name | Metal | Where |
@@ -30,7 +45,7 @@ The search counts wire on the high-impedance nets VR, VF, XR and XF four times o
 | VDDH | Metal1 | the ntap rail at the top |
 | VSS | Metal1 | the bottom side of the guard ring |
 
-Each port has a shape on the pin layer of its metal and a text on the text layer, in the top cell. ENR, ENF, Q, QB, VR and VF are labelled on Metal2 text where their columns cross the top side of the ring.
+Each port has a shape on the pin layer of its metal and a text on the text layer, in the top cell. ENR, ENF, Q, QB, VR and VF in the core, and Q and QB in the rival, are labelled on Metal2 text where their columns cross the top side of the ring.
 
 The LEF has one PIN for each port, holding all the metal that the vias join to its label, and one OBS for the rest of the metal. Its first line names the GDS it came from, and it carries no date, so a rebuild from the same GDS gives the same file.
 
@@ -40,5 +55,7 @@ The LEF has one PIN for each port, holding all the metal that the vias join to i
 |---|---|---|
 | `tests/faults/mn8_open.patch` | Takes MN8, the QB pull-down, out of the device table, the sizes file and the nMOS row, so both views lose it and LVS still matches | `spec:converts_1v2` |
 | `tests/faults/metal_spacing.patch` | Moves the Metal1 over the P5 strip 0.1 um towards the Q strip of MP6 | DRC, rule M1.b |
+| `tests/faults/enr_short.patch` | Joins the ENR strip of MPR to the VDDH strip beside it in Metal1 | `spec:static_current` |
+| `tests/faults/guard_ring_removed.patch` | Leaves out the p+ active, the pSD and the contacts of the guard ring, and keeps its Metal1 | `make layout-check` |
 
 The script redraws the Metal1 of every strip itself, so no net depends on a PCell's own Metal1, and leaving one device out of a row leaves the other nets whole.

@@ -178,4 +178,31 @@ The collapse holds at every corner of the study. Conversion at 0.35 V holds ever
 
 ## Layout
 
-The nMOS devices sit inside a closed p+ guard ring tied to VSS. The VDDH pMOS devices share one N-well tied to VDDH, and MPI has its own N-well tied to VDDL, because its body must be at VDDL. Pins and the inner nets ENR, ENF, Q, QB, VR and VF are labelled on metal in the top cell. The LEF in `lef/` is written from the layout and held equal to the rebuilt one at every sign-off.
+The nMOS devices sit in one row inside a closed p+ guard ring tied to VSS. The VDDH pMOS devices share one N-well tied to VDDH, and MPI has its own N-well tied to VDDL, because its body must be at VDDL. Pins and the inner nets ENR, ENF, Q, QB, VR and VF are labelled on metal in the top cell. The LEF in `lef/` is written from the layout and held equal to the rebuilt one at every sign-off. The floorplan and the router are described in `layout/README.md`.
+
+Extraction gives resistors and capacitors only, so the substrate and the wells are held by our own check, `make layout-check`, which runs before every sign-off. It fails unless every nMOS active area lies inside a closed p+ ring on VSS, every N-well holds a tap on the supply of its pMOS sources, and no transistor lies further than 10 um from a tap that serves it. These are its figures from `.ci/run` on a clean clone of commit 9f29841.
+
+| Cell | Ring or well | Supply | Holds | Farthest point from a tap |
+|---|---|---|---|---|
+| level_shifter | guard ring, 14.68 x 4.30 um | VSS | 8 nMOS areas, 14 transistors | 1.53 um |
+| level_shifter | MPI's well | VDDL | 1 pMOS | 1.19 um |
+| level_shifter | pMOS well | VDDH | 6 pMOS areas, 11 transistors | 0.93 um |
+| cross_coupled | guard ring, 5.55 x 3.50 um | VSS | 3 nMOS areas, 4 transistors | 1.45 um |
+| cross_coupled | MPI's well | VDDL | 1 pMOS | 1.19 um |
+| cross_coupled | pMOS well | VDDH | 2 pMOS areas, 3 transistors | 0.93 um |
+
+Every transistor lies within 1.6 um of its tap, far inside the 10 um. The guard-ring fault (`tests/faults/guard_ring_removed.patch`) leaves out the ring's p+ active, pSD and contacts, and the sign-off's fault run sees the layout check fail on it.
+
+## The rival and the energy saving
+
+The rival `cross_coupled` is laid out by the same script from `design/cross_coupled.sizes.toml`, with the same ring and wells, and is signed off for DRC, LVS and its LEF like the core. It is 8.66 um by 6.37 um, or 55.2 um2, against the core's 107.6 um2. The `rival_transition` bench is the transition bench with the rival in place of the core, and a test holds the two decks equal apart from the cell.
+
+The specification compares the two at tt and VDDL 0.4 V only. These figures come from `signoff sim` of the transition and rival_transition benches at VDDL 0.4 V on commit 9f29841, on the extracted netlists of both cells.
+
+| Corner | Core delay (ns) | Rival delay (ns) | Core energy (fJ) | Rival energy (fJ) |
+|---|---|---|---|---|
+| tt | 29.0 | 21.7 | 62.8 | 98.7 |
+| ss | 142.6 | 1386.2 | 62.7 | 5488.5 |
+| ff | 9.5 | 6.8 | 73.2 | 67.0 |
+
+The goal `energy_saving_pct` is 100 (1 - 62.8 / 98.7), or 36.3 %, which the sign-off of `.ci/run` on commit 9f29841 printed as 36.336 from the same two figures. At tt the rival is faster, since its 1.2/0.5 um pull-downs act on the latch directly, but each edge is a fight that the pull-downs win only 1.2 times over, and the contention current costs energy. At ss the slow nMOS at VDDL barely out-pull the pMOS, so the fight lasts 1.4 us on the falling edge and costs 5.5 pJ, while the core's amplifiers keep that corner under 150 ns and 63 fJ. At ff the rival's fight is short and it draws a little less than the core.

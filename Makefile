@@ -18,7 +18,7 @@ CORNER_CARDS := tt27 ss27 ss-40 ff27 ff85
 CARDS := $(CORNER_CARDS:%=build/devices/%.json)
 
 .PHONY: all check build views draw size signoff test clean characterise currents crossing minimum montecarlo predictions benchmark environment \
-  layout-check
+  layout-check verilog-test
 
 all: signoff
 
@@ -61,7 +61,8 @@ check: | $(ENVIRONMENT)
 
 # generated views, rebuilt under build/ and copied to their committed places by 'make views'
 build: check $(CARDS) build/netlist/$(CELL).spice build/netlist/$(RIVAL).spice $(BENCHES:%=build/benches/%.spice) \
-  build/gds/$(CELL).gds build/lef/$(CELL).lef build/gds/$(RIVAL).gds build/lef/$(RIVAL).lef
+  build/gds/$(CELL).gds build/lef/$(CELL).lef build/gds/$(RIVAL).gds build/lef/$(RIVAL).lef \
+  build/pictures/$(CELL).svg build/pictures/$(RIVAL).svg
 
 # device cards, one per process corner and temperature, from one ngspice process per process corner
 # The fits depend on the versions of numpy and scipy, so a new environment rebuilds the cards.
@@ -99,6 +100,16 @@ build/benches/%.spice: xschem/tb_%.sch draw-$(CELL)
 
 build/benches/rival_transition.spice: draw-$(RIVAL)
 
+# Pictures of the schematics for the design document. xschem's --svg draws on a fixed 1000 x 700 canvas,
+# where the core's long row is too small to read, so each cell is printed at a size of its own.
+PICTURE_SIZE_$(CELL) = 2400 400
+PICTURE_SIZE_$(RIVAL) = 1200 400
+build/pictures/%.svg: draw-%
+	@mkdir -p build/home/.xschem build/xschem build/pictures
+	HOME=$(CURDIR)/build/home xschem -q -x --rcfile $(XSCHEMRC) --tcl "set dark_colorscheme 0" \
+	  --command "xschem zoom_full; xschem print svg $(CURDIR)/build/xschem/$*.svg $(PICTURE_SIZE_$*)" xschem/$*.sch
+	$(PYTHON) -m teal_shift picture build/xschem/$*.svg xschem/$*.sch > $@
+
 # Both cells are drawn by the core's layout script from their sizes files. The kit's PCell library
 # writes a fixed file name in the temporary folder while it loads, so two KLayout runs at once (sign-off
 # builds its faults side by side, make -j the two cells) need temporary folders of their own. The wire
@@ -112,6 +123,12 @@ build/gds/%.gds build/gds/%.wires.json: check layout/$(CELL).py $$(SIZES_OF_$$*)
 build/lef/%.lef: build/gds/%.gds layout/lef.py | $(ENVIRONMENT)
 	@mkdir -p build/lef
 	$(PYTHON) layout/lef.py $< $@
+
+# the behavioural model against the convert and collapse sequences, in Icarus Verilog
+verilog-test:
+	@mkdir -p build/verilog
+	iverilog -g2005 -o build/verilog/tb_level_shifter.vvp verilog/level_shifter.v verilog/tb_level_shifter.v
+	vvp -n build/verilog/tb_level_shifter.vvp
 
 # guard ring, well taps and tap distance of every built layout, which extraction can't see
 layout-check: build/gds/$(CELL).gds build/gds/$(RIVAL).gds layout/check.py | $(ENVIRONMENT)
@@ -127,6 +144,7 @@ views: build
 	cp build/netlist/$(CELL).spice build/netlist/$(RIVAL).spice netlist/
 	cp $(BENCHES:%=build/benches/%.spice) benches/
 	cp build/lef/$(CELL).lef build/lef/$(RIVAL).lef lef/
+	cp build/pictures/$(CELL).svg build/pictures/$(RIVAL).svg doc/schematics/
 
 # The run times go to build/signoff_times.md; reports/signoff_times.md keeps those of one named run.
 define run_signoff
@@ -139,7 +157,7 @@ endef
 signoff: build layout-check
 	$(run_signoff)
 
-test: build layout-check build/extracted/$(CELL).spice
+test: build layout-check verilog-test build/extracted/$(CELL).spice
 	$(PYTHON) -m pytest -q tests
 	$(run_signoff)
 

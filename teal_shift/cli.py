@@ -26,6 +26,10 @@ def main(argv=None):
     netlist.add_argument("schematic")
     netlist.add_argument("--subckt", action="store_true", help="make the top level a subcircuit, for a block")
 
+    picture = commands.add_parser("picture", help="print an SVG picture that xschem drew with a generator note on top")
+    picture.add_argument("raw")
+    picture.add_argument("schematic")
+
     characterise_parser = commands.add_parser("characterise", help="sweep the devices at every process corner and write their cards")
     characterise_parser.add_argument("--out", default="data/devices", help="folder of the cards")
     characterise_parser.add_argument("--folder", default="build/characterise", help="folder of the ngspice runs, one per process corner")
@@ -98,6 +102,8 @@ def main(argv=None):
             print(times.report(arguments.folder, arguments.run, arguments.seconds, arguments.cores, arguments.also), end="")
         elif arguments.command == "netlist":
             print(draw.netlist(arguments.raw, arguments.schematic, arguments.subckt), end="")
+        elif arguments.command == "picture":
+            print(draw.picture(arguments.raw, arguments.schematic), end="")
     except InputError as error:
         print(f"teal-shift: error: {error}", file=sys.stderr)
         return 2

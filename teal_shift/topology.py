@@ -77,3 +77,61 @@ CROSS_COUPLED = [
 ]
 
 CELLS = {"level_shifter": LEVEL_SHIFTER, "cross_coupled": CROSS_COUPLED}
+
+
+@dataclass(frozen=True)
+class Place:
+    """Where teal-shift draw puts a device: its group, the origin of its symbol and whether it is mirrored.
+
+    A mirrored device has its gate on the right and its drain and source on the left.
+    """
+
+    group: str
+    x: int
+    y: int
+    mirror: bool = False
+
+
+# Schematic placement in xschem units, y downwards, with rows 120 apart: pMOS at 0 and 120, nMOS at 120 and 240.
+# A group is kept clear of its neighbours by about 120 units, room for the labels on both edges. Devices in series
+# share the column of their drains and sources, so a mirrored device stands 40 units right of an unmirrored one.
+PLACEMENT = {
+    "level_shifter": {
+        "MPI": Place("input inverter", 0, 120),
+        "MNI": Place("input inverter", 0, 240),
+        "MP1": Place("rise amplifier", 400, 0, mirror=True),
+        "MP2": Place("rise amplifier", 560, 0),
+        "MN2": Place("rise amplifier", 360, 120),
+        "MN1": Place("rise amplifier", 360, 240),
+        "MN3": Place("rise amplifier", 600, 240, mirror=True),
+        "MP3": Place("fall amplifier", 960, 0, mirror=True),
+        "MP4": Place("fall amplifier", 1120, 0),
+        "MN5": Place("fall amplifier", 920, 120),
+        "MN4": Place("fall amplifier", 920, 240),
+        "MN6": Place("fall amplifier", 1160, 240, mirror=True),
+        "MP5": Place("latch", 1580, 0, mirror=True),
+        "MP6": Place("latch", 1540, 120),
+        "MN7": Place("latch", 1540, 240),
+        "MN9": Place("latch", 1780, 240, mirror=True),
+        "MN10": Place("latch", 1900, 240),
+        "MP7": Place("latch", 2100, 0),
+        "MP8": Place("latch", 2140, 120, mirror=True),
+        "MN8": Place("latch", 2140, 240, mirror=True),
+        "MPR": Place("rise enable inverter", 2420, 120),
+        "MNR": Place("rise enable inverter", 2420, 240),
+        "MPF": Place("fall enable inverter", 2740, 120),
+        "MNF": Place("fall enable inverter", 2740, 240),
+        "MPO": Place("output inverter", 3060, 120),
+        "MNO": Place("output inverter", 3060, 240),
+    },
+    "cross_coupled": {
+        "MPI": Place("input inverter", 0, 120),
+        "MNI": Place("input inverter", 0, 240),
+        "MP1": Place("latch", 400, 120, mirror=True),
+        "MN1": Place("latch", 360, 240),
+        "MP2": Place("latch", 600, 120),
+        "MN2": Place("latch", 640, 240, mirror=True),
+        "MPO": Place("output inverter", 880, 120),
+        "MNO": Place("output inverter", 880, 240),
+    },
+}

@@ -7,7 +7,7 @@ import subprocess
 import pytest
 
 from teal_shift import draw, sizes
-from teal_shift.topology import CELLS
+from teal_shift.topology import CELLS, PLACEMENT
 
 from conftest import ROOT
 
@@ -20,17 +20,39 @@ def xschem_netlist(schematic, folder):
     return (folder / "out.spice").read_text()
 
 
+def mismatches(text, cell, sizes_path):
+    """The devices whose lines in an xschem netlist differ from the device table and the sizes, as found and expected."""
+    found = {match[0]: match[1:] for match in re.findall(r"(?m)^X(\w+) (\S+) (\S+) (\S+) (\S+) (\S+) w=(\S+)u l=(\S+)u ng=(\d+)", text)}
+    sized = sizes.load(sizes_path).devices
+    expected = {device.name: (device.drain, device.gate, device.source, device.body, device.model,
+                              f"{sized[device.name].w:g}", f"{sized[device.name].l:g}", str(sized[device.name].ng))
+                for device in CELLS[cell]}
+    return {name: (found.get(name), expected.get(name)) for name in sorted(found.keys() | expected.keys())
+            if found.get(name) != expected.get(name)}
+
+
 @pytest.mark.parametrize("cell", ["level_shifter", "cross_coupled"])
 def test_netlist_follows_topology_and_sizes(tmp_path, cell):
     schematic = draw.draw(ROOT / f"design/{cell}.sizes.toml", tmp_path / "xschem")
     text = xschem_netlist(schematic, tmp_path)
     assert re.search(rf"(?m)^\*\*\.subckt {cell} IN OUT VDDL VDDH VSS$", text)
-    found = {match[0]: match[1:] for match in re.findall(r"(?m)^X(\w+) (\S+) (\S+) (\S+) (\S+) (\S+) w=(\S+)u l=(\S+)u ng=(\d+)", text)}
-    sized = sizes.load(ROOT / f"design/{cell}.sizes.toml").devices
-    expected = {device.name: (device.drain, device.gate, device.source, device.body, device.model,
-                              f"{sized[device.name].w:g}", f"{sized[device.name].l:g}", str(sized[device.name].ng))
-                for device in CELLS[cell]}
-    assert found == expected
+    assert mismatches(text, cell, ROOT / f"design/{cell}.sizes.toml") == {}
+
+
+def test_a_wire_on_the_wrong_net_is_reported(tmp_path):
+    schematic = draw.draw(ROOT / "design/level_shifter.sizes.toml", tmp_path / "xschem")
+    device = next(device for device in CELLS["level_shifter"] if device.name == "MNO")
+    pins = draw.terminal_points(device, PLACEMENT["level_shifter"]["MNO"])
+    gate, source = (f"{x} {y}" for x, y in (pins["gate"], pins["source"]))
+    lines = schematic.read_text().splitlines()
+    # the wire that leaves the gate of MNO is swung from QB onto its own source, at VSS
+    number = next(number for number, line in enumerate(lines) if line.startswith("N ") and gate in line)
+    far = re.sub(gate, "", lines[number][2:lines[number].index("{")]).split()
+    lines[number] = lines[number].replace(" ".join(far), source)
+    schematic.write_text("\n".join(lines) + "\n")
+    found = mismatches(xschem_netlist(schematic, tmp_path), "level_shifter", ROOT / "design/level_shifter.sizes.toml")
+    assert list(found) == ["MNO"]
+    assert found["MNO"][0][1] == "VSS"
 
 
 def test_generated_files_say_so_on_their_first_line(tmp_path):

@@ -17,11 +17,12 @@ Runs on commit 4bcb955 showed this, each on a clean clone with an empty HOME, pi
 | Command | What it does |
 |---|---|
 | `make` | The main job on the default specification `spec/level_shifter.toml`: checks the kit, the tools and the inputs, characterises the devices, draws the schematics of both cells from their sizes files, builds the netlists, the layouts of both cells and their LEF, checks their rings, wells and taps, and signs the block off |
-| `make test` | Builds the same views, runs the layout check, the tests with pytest, and then the sign-off |
+| `make test` | Builds the same views, runs the layout check, the Verilog model's testbench, the tests with pytest, and then the sign-off |
+| `make verilog-test` | Runs the testbench of the behavioural model `verilog/level_shifter.v` in Icarus Verilog |
 | `make layout-check` | Checks the guard ring, the well taps and the tap distance of both layouts (`layout/README.md`), which extraction can't see |
 | `make size` | Runs the sizer on `spec/level_shifter.toml`: sizes the core and the rival `cross_coupled` from the device cards, builds and extracts the core's layout each round, and writes both sizes files, `reports/predictions.csv` and `reports/sizing.md`. `START=design/level_shifter.sizes.toml` starts its search from the committed design rather than the first cut |
 | `make characterise` | Sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice at every process corner and writes the device cards under `build/devices`, which `doc/devices.md` describes |
-| `make views` | Copies the rebuilt device cards, netlists, benches and LEFs over their committed copies after a change of design |
+| `make views` | Copies the rebuilt device cards, netlists, benches, LEFs and schematic pictures over their committed copies after a change of design |
 | `make currents` | Writes `reports/device_currents.md`, the device currents that the first cut was sized from |
 | `make predictions` | Runs the equation tests, which hold each prediction against ngspice, predicts the first cut at every corner, and writes both tables to `reports/predictions.md` |
 | `make benchmark` | Times the equations against ngspice at the same point, and one sizer candidate, on one core, and writes `reports/benchmark.md` |
@@ -40,6 +41,7 @@ Runs on commit 4bcb955 showed this, each on a clean clone with an empty HOME, pi
 | xschem | Schematics and testbenches, netlisted in batch with the kit's xschemrc |
 | KLayout | The layout script, with the kit's SG13_dev PCells |
 | Magic, Netgen | Extraction and LVS, called by `signoff` |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | The behavioural model's testbench |
 | Python 3.11 or later, with its venv module | The `teal_shift` package and its tests, in the environment that make builds |
 | numpy 2.4.6, scipy 1.17.1 | The device card fits and the equations' integration, pinned in `pyproject.toml` so that the cards rebuild byte for byte |
 | pytest 9.2.0, the klayout module 0.30.8 | The tests, the LEF writer and the layout check, also pinned in `pyproject.toml` |

@@ -14,6 +14,10 @@
 
 The device table with nets and roles is `teal_shift/topology.py`, and the sizes are `design/level_shifter.sizes.toml`, which the sizer writes (`make size`). Both the schematic (`teal-shift draw`) and the layout (`layout/level_shifter.py`) are built from these two files.
 
+The schematic also takes the place of each device from the placement table in `teal_shift/topology.py`. The devices are drawn in groups, from the input inverter at the left through the rise and fall amplifiers, the latch and the enable inverters to the output inverter, with pMOS above nMOS. Inside a group the wires are routed from the nets, the supplies run on rails at its top and bottom, and a net that leaves the group is labelled. A new cell is drawn by the same code once its devices have rows in that table. The pictures `doc/schematics/level_shifter.svg` and `doc/schematics/cross_coupled.svg` are xschem's drawings of the two schematics.
+
+![level_shifter schematic](schematics/level_shifter.svg)
+
 ## Operation
 
 An inverter on VDDL (MNI, MPI) makes INB. Two pre-amplifiers turn the weak VDDL edges into full VDDH pulses VR and VF. In the rise amplifier the input device MN1 (gate IN) pulls current through the enable MN2 out of the mirror MP1/MP2, and MP2 charges VR. MN3 (gate INB) resets VR. The fall amplifier is the same with MN4, MN5, MP3/MP4 and MN6, driven from INB.
@@ -175,6 +179,20 @@ The benches integrate with gear at reltol 1e-6 and abstol 1e-15 (`[spice]` in `s
 `make crossing` runs each bench once on the extracted block at the corners that CI leaves out. The collapse bench runs at ff, sf and fs at 85 C and at ss at -40 C, where the sizer's collapse rule falls short of three. The convert bench runs at VDDL 0.35 V at -40 C for ss, sf and fs and at 85 C for ff, sf and fs. The minimum bench runs at ss and -40 C and at ff and 85 C, at 100 kHz and at 1 kHz. The table is `reports/crossing.md`, from `make crossing` on commit 69312b7, the sized block.
 
 The collapse holds at every corner of the study. Conversion at 0.35 V holds everywhere but at ss and -40 C, where three of the four half-periods end on the wrong rail, as the review expected (finding R5). The rated driver, MPI and the input pair are all L 0.13 um devices, whose current at 0.35 V falls about twelve times from 27 C to -40 C at ss (`reports/device_currents.md`). The minimum bench puts the lowest converting VDDL there at 368.9 mV, beside the sizer's 369.6 mV, and at 238.7 mV at 1 kHz. At ff and 85 C it is 126.4 mV at both rates. The cold miss stands in `signoff/pending`.
+
+## Behavioural model
+
+`verilog/level_shifter.v` stands in for the block in a digital simulation. Each supply pin is a logic level that is 1 while the supply is there.
+
+| Condition | OUT |
+|---|---|
+| VDDH and VDDL on | IN, after the rated delay of 500 ns. A pulse on IN shorter than that is lost |
+| VDDH off | unknown at once |
+| VDDL off | holds its state, as in the collapse bench, and an edge still in flight is dropped |
+| VDDH back while VDDL is off | unknown until VDDL is back |
+| IN unknown with VDDL on | unknown after the delay |
+
+The testbench `verilog/tb_level_shifter.v` drives the input sequences of the convert and collapse benches and checks OUT at the same times, 1 ns before the end of each half-period and through the 1 ms without VDDL. It adds checks for VDDH off, a short pulse and an unknown input. `make verilog-test` runs it in Icarus Verilog, and `make test` calls it. Two planted faults, a model that inverts and one that does not hold, each fail it (`tests/test_verilog.py`).
 
 ## Layout
 

@@ -18,7 +18,7 @@ CORNER_CARDS := tt27 ss27 ss-40 ff27 ff85
 CARDS := $(CORNER_CARDS:%=build/devices/%.json)
 
 .PHONY: all check build views draw size signoff test clean characterise currents crossing minimum montecarlo predictions benchmark environment \
-  layout-check verilog-test
+  layout-check verilog-test datasheet datasheet-runs
 
 all: signoff
 
@@ -160,9 +160,32 @@ signoff: build layout-check
 test: build layout-check verilog-test build/extracted/$(CELL).spice
 	$(PYTHON) -m pytest -q tests
 	$(run_signoff)
+	$(PYTHON) -m teal_shift datasheet --signoff build/signoff/$(CELL) --run "the sign-off of this make test" \
+	  --config signoff/$(CELL).toml --reports reports --out build/datasheet
 
 clean:
 	rm -rf build
+
+# CACE has an environment of its own, since its package pins are not ours.
+CACE_VERSION := 2.13.0
+CACE_VENV ?= build/cace
+$(CACE_VENV)/ready:
+	@rm -rf $(CACE_VENV)
+	$(PYTHON_BASE) -m venv $(CACE_VENV)
+	$(CACE_VENV)/bin/python -m pip install -q --no-cache-dir --disable-pip-version-check cace==$(CACE_VERSION) || \
+	  { rm -rf $(CACE_VENV); echo "make: pip could not install cace==$(CACE_VERSION) into $(CACE_VENV)" >&2; exit 1; }
+	@touch $@
+
+# The datasheet's design points through CACE, with batch ngspice where CACE fails, outside CI
+datasheet-runs: build build/extracted/$(CELL).spice $(CACE_VENV)/ready
+	$(PYTHON) -m teal_shift runs --out reports --jobs $(JOBS) --cace $(CACE_VENV)/bin/cace
+
+# The datasheet, doc/datasheet.md with its plots, from the last sign-off run and the committed reports,
+# such as make datasheet RUN=".ci/run on a clean clone of commit abc1234". CI builds it under build/.
+datasheet: | $(ENVIRONMENT)
+	@test -n "$(RUN)" || { echo "make: give RUN=..., the words that name the sign-off run" >&2; exit 1; }
+	$(PYTHON) -m teal_shift datasheet --signoff build/signoff/$(CELL) --run "$(RUN)" --config signoff/$(CELL).toml \
+	  --reports reports --out doc
 
 # drain currents behind the first cut's hand calculation
 CURRENT_CORNERS := tt:27 ss:27 ff:27 ss:-40 ff:85

@@ -14,25 +14,14 @@ from pathlib import Path
 import klayout.db as db
 import numpy
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from teal_shift.kit import LAYERS  # noqa: E402
+
 GROUND = "VSS"
 SUPPLIES = ("VDDH", "VDDL")
 TAP_DISTANCE_UM = 10
 GRID_UM = 0.005
 
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Metal1.pin": (8, 2),
-    "Metal1.text": (8, 25),
-    "Metal2": (10, 0),
-    "Metal2.pin": (10, 2),
-    "Metal2.text": (10, 25),
-    "pSD": (14, 0),
-    "Via1": (19, 0),
-    "NWell": (31, 0),
-}
 # label layers and the metal that each names
 LABELS = [("Metal1.text", "Metal1"), ("Metal1.pin", "Metal1"), ("Metal2.text", "Metal2"), ("Metal2.pin", "Metal2")]
 # grid points times tap boxes in one numpy step, 8 MB an array

@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from teal_shift import sizes as sizes_module  # noqa: E402
 from teal_shift.errors import InputError  # noqa: E402
+from teal_shift.kit import LAYERS  # noqa: E402
 from teal_shift.topology import CELLS, PINS, PROBED  # noqa: E402
 
 # the kit of the SG13_dev PCells
@@ -80,22 +81,6 @@ CROSSING_CHOICES = 8
 CROSSING_STEPS = 20000
 SPARE_TRACKS = 3
 TRACK_STEPS = 5000
-
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Metal1.pin": (8, 2),
-    "Metal1.text": (8, 25),
-    "pSD": (14, 0),
-    "Via1": (19, 0),
-    "Metal2": (10, 0),
-    "Metal2.pin": (10, 2),
-    "Metal2.text": (10, 25),
-    "NWell": (31, 0),
-    "prBoundary": (189, 0),
-}
 
 # rows, left to right
 # A chain names the nets of its strips, with the devices between them.

@@ -4,7 +4,7 @@ import argparse
 import os
 import sys
 
-from . import characterise, crossing, currents, draw, equations, kit, sizer, sizes, times
+from . import characterise, crossing, currents, datasheet, draw, equations, kit, runs, sizer, sizes, times
 from .errors import InputError
 
 
@@ -74,6 +74,21 @@ def main(argv=None):
     times_parser.add_argument("--also", nargs=2, action="append", default=[], metavar=("FOLDER", "RUN"),
                               help="a signoff sim folder of benches timed apart from the sign-off, and words that name its run")
 
+    datasheet_parser = commands.add_parser("datasheet", help="write the datasheet and its plots from a sign-off run and the reports")
+    datasheet_parser.add_argument("--signoff", default="build/signoff/level_shifter", help="signoff's folder of the run")
+    datasheet_parser.add_argument("--run", required=True, help="words that name the sign-off run, for the datasheet")
+    datasheet_parser.add_argument("--config", default="signoff/level_shifter.toml", help="sign-off configuration, for the specification")
+    datasheet_parser.add_argument("--reports", default="reports", help="folder of predictions.csv, datasheet_runs.csv and inverter_transfer.csv")
+    datasheet_parser.add_argument("--out", default="doc", help="folder of datasheet.md, with its plots in datasheet/")
+
+    runs_parser = commands.add_parser("runs", help="run the datasheet's design points through CACE, with batch ngspice where CACE fails")
+    runs_parser.add_argument("--out", default="reports", help="folder of datasheet_runs.csv, inverter_transfer.csv and datasheet_runs.md")
+    runs_parser.add_argument("--jobs", type=int, default=2, help="simulations at once")
+    runs_parser.add_argument("--cace", default=str(runs.CACE), help="the cace command of CACE's own environment")
+    runs_parser.add_argument("--netlist", default="build/extracted/level_shifter.spice", help="signoff's extraction of the block")
+    runs_parser.add_argument("--benches", default="build/benches", help="the built bench decks, for the batch runs")
+    runs_parser.add_argument("--config", default="signoff/level_shifter.toml", help="sign-off configuration, for its simulator options")
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "check":
@@ -100,6 +115,12 @@ def main(argv=None):
                              arguments.rounds, arguments.iterations, start_path=arguments.start), end="")
         elif arguments.command == "times":
             print(times.report(arguments.folder, arguments.run, arguments.seconds, arguments.cores, arguments.also), end="")
+        elif arguments.command == "datasheet":
+            for path in datasheet.build(arguments.signoff, arguments.run, arguments.config, arguments.reports, arguments.out):
+                print(path)
+        elif arguments.command == "runs":
+            for path in runs.run(arguments.out, arguments.jobs, arguments.cace, arguments.netlist, arguments.benches, arguments.config):
+                print(path)
         elif arguments.command == "netlist":
             print(draw.netlist(arguments.raw, arguments.schematic, arguments.subckt), end="")
         elif arguments.command == "picture":

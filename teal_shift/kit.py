@@ -20,6 +20,22 @@ KITS = {
     ],
 }
 TOOLS = ["ngspice", "xschem", "klayout", "signoff"]
+# GDS layers, as (layer, datatype), that the layout scripts draw and the layout check reads
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "NWell": (31, 0),
+    "prBoundary": (189, 0),
+}
 # lines of ngspice output that mean a run gave no valid result
 TROUBLE = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|^\s*(\w+)\s+=\s+failed")
 

@@ -56,6 +56,10 @@ $(VENV)/ready: pyproject.toml
 
 environment: $(ENVIRONMENT)
 
+# CACE, which the datasheet runs use, and its environment
+CACE_VERSION := 2.13.0
+CACE_VENV ?= build/cace
+
 check: | $(ENVIRONMENT)
 	$(PYTHON) -m teal_shift check $(SPEC) $(SIZES)
 
@@ -157,18 +161,16 @@ endef
 signoff: build layout-check
 	$(run_signoff)
 
-test: build layout-check verilog-test build/extracted/$(CELL).spice
+test: build layout-check verilog-test build/extracted/$(CELL).spice $(CACE_VENV)/ready
 	$(PYTHON) -m pytest -q tests
 	$(run_signoff)
 	$(PYTHON) -m teal_shift datasheet --signoff build/signoff/$(CELL) --run "the sign-off of this make test" \
-	  --config signoff/$(CELL).toml --reports reports --out build/datasheet
+	  --config signoff/$(CELL).toml --reports reports --out build/doc
 
 clean:
 	rm -rf build
 
 # CACE has an environment of its own, since its package pins are not ours.
-CACE_VERSION := 2.13.0
-CACE_VENV ?= build/cace
 $(CACE_VENV)/ready:
 	@rm -rf $(CACE_VENV)
 	$(PYTHON_BASE) -m venv $(CACE_VENV)

@@ -37,6 +37,8 @@ TRANSFER_COLUMNS = ["corner", "vddl_v", "vin_v", "vout_v", "source"]
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 SOURCES = ("cace", "ngspice")
 
+# the quantities that a lost edge makes meaningless
+EDGES = ("delay", "energy")
 # (heading, unit, the two columns of which the datasheet prints the larger)
 QUANTITIES = {
     "delay": ("Delay", "ns", ("delay_rise_ns", "delay_fall_ns")),
@@ -350,9 +352,16 @@ def specification_table(rows, values):
     return lines
 
 
-def comparison(predicted, simulated, quantity):
+def lost_edges(simulated, half_period_ns):
+    """The design points where the simulated block loses an edge: an edge's delay passes the half-period,
+    or is negative because OUT was already past mid-swing when IN moved."""
+    return {point for point, figures in simulated.items()
+            if any(not 0 <= figures[column][0] < half_period_ns for column in QUANTITIES["delay"][2])}
+
+
+def comparison(predicted, simulated, quantity, lost=frozenset()):
     """Rows (corner, vddl, predicted, simulated, source) of one quantity at every design point, the larger
-    of its two columns on each side."""
+    of its two columns on each side. A point in `lost` may hold any value, since it gets no ratio."""
     columns = QUANTITIES[quantity][2]
     rows = []
     for corner in ALL_CORNERS:
@@ -361,7 +370,7 @@ def comparison(predicted, simulated, quantity):
             measured = [simulated[corner, vddl][column] for column in columns]
             value = max(value for value, _ in measured)
             source = " and ".join(sorted({source for _, source in measured}))
-            if value <= 0:
+            if value <= 0 and (corner, vddl) not in lost:
                 raise InputError(f"the simulated {quantity} at {name(corner, vddl)} is {value:g}, so no ratio can be taken")
             rows.append((corner, vddl, guess, value, source))
     return rows
@@ -377,11 +386,12 @@ def minimum_rows(predicted, simulated):
     return rows
 
 
-def comparison_table(rows, unit):
+def comparison_table(rows, unit, lost=frozenset()):
     lines = [f"| Corner | VDDL (V) | Predicted ({unit}) | Simulated ({unit}) | Predicted/simulated | Source |",
              "|---|---|---|---|---|---|"]
     for corner, vddl, predicted, simulated, source in rows:
-        lines.append(f"| {corner} | {vddl:g} | {number(predicted)} | {number(simulated)} | {predicted / simulated:.3f} | {source} |")
+        ratio = "edges lost" if (corner, vddl) in lost else f"{predicted / simulated:.3f}"
+        lines.append(f"| {corner} | {vddl:g} | {number(predicted)} | {number(simulated)} | {ratio} | {source} |")
     return lines
 
 
@@ -397,7 +407,9 @@ def document(inputs, run):
     predictions, runs, transfer = inputs["words"]
     paths = inputs["paths"]
     tables = inputs["tables"]
-    ratios = [predicted / simulated for entries in tables.values() for _, _, predicted, simulated, _ in entries]
+    lost = inputs["lost"]
+    ratios = [predicted / simulated for quantity, entries in tables.items()
+              for corner, vddl, predicted, simulated, _ in entries if not (quantity in EDGES and (corner, vddl) in lost)]
     plot_corners = inputs["plot_corners"]
     first = corners[0]
     lines = [
@@ -439,8 +451,13 @@ def document(inputs, run):
         "states. The ratio is predicted over simulated, so a ratio above 1 is a pessimistic prediction. Over "
         f"every table below the ratios run from {min(ratios):.3f} to {max(ratios):.3f}.",
     ]
+    if lost:
+        places = ", ".join(f"{corner} at {vddl:g} V" for corner, vddl in sorted(lost))
+        lines += ["", f"The simulated block loses edges at {places}. There an edge's delay passes the half-period of "
+                  f"{inputs['half_period_ns']:g} ns, or OUT is already past mid-swing when IN moves, so the delay and "
+                  "the energy are those of a block that does not convert, and they get no ratio."]
     for quantity, (heading, unit, _) in QUANTITIES.items():
-        lines += ["", f"### {heading}", "", *comparison_table(tables[quantity], unit)]
+        lines += ["", f"### {heading}", "", *comparison_table(tables[quantity], unit, lost if quantity in EDGES else frozenset())]
     lines += ["", "### Minimum VDDL", "",
               "The minimum VDDL is the lowest supply at which no edge is lost, one figure per corner.", "",
               *minimum_table(tables["minimum"])]
@@ -524,12 +541,13 @@ def against_vddl(rows, corners, ylabel, logarithmic, path):
     save(figure, path)
 
 
-def scatter_plot(predicted, simulated, minimums, path):
+def scatter_plot(predicted, simulated, minimums, lost, path):
     figure = Figure(figsize=(4, 3.4), layout="constrained")
     axis = figure.subplots()
     everything = []
     for index, (quantity, (heading, unit, columns)) in enumerate(QUANTITIES.items()):
-        pairs = [(simulated[point][column][0], predicted[point][column]) for point in predicted for column in columns]
+        pairs = [(simulated[point][column][0], predicted[point][column]) for point in predicted for column in columns
+                 if not (quantity in EDGES and point in lost)]
         everything += pairs
         axis.scatter(*zip(*pairs), s=9, marker="osD"[index], color=f"C{index}", label=f"{heading.lower()} ({unit})")
     pairs = [(minimums[1][corner][0], minimums[0][corner]) for corner in ALL_CORNERS]
@@ -571,13 +589,16 @@ def read(signoff_folder, config, reports):
     predicted_words, predicted, predicted_minimums = read_predictions(paths["predictions"])
     run_words, simulated, simulated_minimums = read_runs(paths["runs"])
     transfer_words, curves = read_transfer(paths["transfer"], plot_corners)
-    tables = {quantity: comparison(predicted, simulated, quantity) for quantity in QUANTITIES}
+    half_period_ns = kit.spice_number(str(corners[0]["params"]["period"])) / 2 * 1e9
+    lost = lost_edges(simulated, half_period_ns)
+    tables = {quantity: comparison(predicted, simulated, quantity, lost if quantity in EDGES else frozenset())
+              for quantity in QUANTITIES}
     tables["minimum"] = minimum_rows(predicted_minimums, simulated_minimums)
     return {
         "corners": corners, "rows": rows, "goals": goals, "values": values, "figures": figures,
         "plot_corners": plot_corners, "paths": paths, "words": (predicted_words, run_words, transfer_words),
         "predicted": predicted, "simulated": simulated, "minimums": (predicted_minimums, simulated_minimums),
-        "curves": curves, "tables": tables,
+        "curves": curves, "tables": tables, "lost": lost, "half_period_ns": half_period_ns,
         "gains": {key: gain(vin, vout) for key, (vin, vout, _) in curves.items()},
     }
 
@@ -596,7 +617,7 @@ def build(signoff_folder, run, config, reports, out):
         gain_plot(inputs["gains"], corners, folder / PLOTS["gain"])
         against_vddl(inputs["tables"]["delay"], corners, "delay (ns)", True, folder / PLOTS["delay"])
         against_vddl(inputs["tables"]["energy"], corners, "energy per transition (fJ)", False, folder / PLOTS["energy"])
-        scatter_plot(inputs["predicted"], inputs["simulated"], inputs["minimums"], folder / PLOTS["scatter"])
+        scatter_plot(inputs["predicted"], inputs["simulated"], inputs["minimums"], inputs["lost"], folder / PLOTS["scatter"])
     written += [folder / file for file in PLOTS.values()]
     written[0].write_text(text)
     return written

@@ -160,11 +160,13 @@ def stage(netlist, kit_folder):
     kit.spiceinit(FOLDER, kit_folder)
 
 
-def run_cace(cace, jobs):
-    """CACE's exit status and its log. Every parameter is queued, and CACE's own verdict is only reported,
-    since each run is judged again from its files."""
+def run_cace(cace, jobs, parameters=()):
+    """CACE's exit status and its log. Every parameter is queued unless some are named, and CACE's own
+    verdict is only reported, since each run is judged again from its files."""
     command = [str(Path(cace).resolve()), str(DATASHEET), "--source", "rcx", "-j", str(jobs), "--parallel-parameters", str(jobs),
                "--run-path", str(FOLDER.resolve() / "runs"), "--no-plot", "--no-progress-bar"]
+    if parameters:
+        command += ["-p", *parameters]
     environment = os.environ | {"PDK": "ihp-sg13g2", "HOME": str((FOLDER / "home").resolve()), "NO_COLOR": "1", "COLUMNS": "200"}
     try:
         done = subprocess.run(command, capture_output=True, text=True, env=environment)

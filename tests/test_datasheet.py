@@ -71,6 +71,8 @@ def misprinted(text, reports):
         shown = printed(text, heading)
         for point in predicted:
             ratio = max(float(predicted[point][c]) for c in columns) / max(simulated[point][c] for c in columns)
+            if point in shown and shown[point][2] == "edges lost" and heading != "Static current":
+                continue
             if point not in shown or shown[point][2] != f"{ratio:.3f}":
                 wrong.append((heading, point))
     return wrong
@@ -157,3 +159,22 @@ def test_whole_build(case):
         svg = (case / "doc/datasheet" / name).read_bytes()
         assert len(svg) < 60_000, name
         assert svg == (case / "again/datasheet" / name).read_bytes(), name
+
+
+@pytest.mark.parametrize("rise, fall, lost", [("26", "5000", True), ("26", "4999.9", False), ("-3", "26", True), ("0", "26", False)])
+def test_lost_edges_get_no_ratio(case, rise, fall, lost):
+    # The rated period is 10 us, so an edge whose delay reaches 5000 ns, or is negative, was lost. The
+    # test case's ss-40 at 0.35 V, taken from the predicted 6562.6 ns, is lost as it stands.
+    def set_delays(lines):
+        delays = {"delay_rise_ns": rise, "delay_fall_ns": fall}
+        for number, line in enumerate(lines[1:], 1):
+            corner, vddl, figure, value, source = line.split(",")
+            if (corner, vddl) == ("ss-40", "0.35") and figure in delays:
+                lines[number] = ",".join((corner, vddl, figure, delays[figure], source))
+        return lines
+    edit(case / "reports" / datasheet.RUNS, set_delays)
+    text = build(case)
+    for heading in ("Delay", "Energy per transition"):
+        assert (printed(text, heading)["ss-40", 0.35][2] == "edges lost") == lost
+    assert printed(text, "Static current")["ss-40", 0.35][2] != "edges lost"
+    assert ("The simulated block loses edges at ss-40 at 0.35 V." in text) == lost

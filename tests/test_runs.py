@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from conftest import ROOT
-from teal_shift import runs
+from conftest import ROOT, built
+from teal_shift import kit, runs
 from teal_shift.errors import InputError
 from teal_shift.sizer import ALL_CORNERS, POINTS
 
@@ -131,3 +131,26 @@ def test_templates_are_generated_from_ours():
     """The committed templates are what the driver writes from xschem/, so that CACE runs our benches."""
     for name, text in runs.templates(ROOT).items():
         assert (ROOT / runs.TEMPLATES / name).read_text() == text, f"{runs.TEMPLATES / name} differs from xschem/; run teal-shift runs"
+
+
+def test_cace_sweeps_the_inverter_as_the_report_has_it(monkeypatch):
+    """CACE itself, from the environment that make test installs, on signoff's extraction. The input
+    inverter's sweeps are the quickest of its parameters, and they must give the committed curves."""
+    cace = built(str(runs.CACE))
+    extracted = built("build/extracted/level_shifter.spice")
+    monkeypatch.chdir(ROOT)
+    runs.write_templates()
+    runs.stage(extracted, kit.kit_path("ihp-sg13g2"))
+    status, log = runs.run_cace(cace, 2, ["inverter_transfer"])
+    assert status == 0, log[-2000:]
+    folders = runs.cace_runs()
+    committed = {}
+    for row in (ROOT / "reports/inverter_transfer.csv").read_text().splitlines()[2:]:
+        corner, vddl, vin, vout, _ = row.split(",")
+        committed.setdefault((corner, float(vddl)), []).append((float(vin), float(vout)))
+    points = [point for point in runs.points() if point.bench == "inverter"]
+    assert len(points) == len(committed) == 15
+    for point in points:
+        outcome = runs.from_cace(point, folders.get(point))
+        assert outcome.source == "cace", f"{point.name}: {outcome.cace_error}"
+        assert np.allclose(outcome.transfer, committed[point.corner, point.vddl], atol=1e-4), point.name

@@ -17,7 +17,7 @@ Runs on commit 4bcb955 showed this, each on a clean clone with an empty HOME, pi
 | Command | What it does |
 |---|---|
 | `make` | The main job on the default specification `spec/level_shifter.toml`: checks the kit, the tools and the inputs, characterises the devices, draws the schematics of both cells from their sizes files, builds the netlists, the layouts of both cells and their LEF, checks their rings, wells and taps, and signs the block off |
-| `make test` | Builds the same views, runs the layout check, the Verilog model's testbench, the tests with pytest, and then the sign-off |
+| `make test` | Builds the same views, runs the layout check, the Verilog model's testbench, the tests with pytest and the sign-off, and then builds the datasheet from that sign-off under `build/doc` |
 | `make verilog-test` | Runs the testbench of the behavioural model `verilog/level_shifter.v` in Icarus Verilog |
 | `make layout-check` | Checks the guard ring, the well taps and the tap distance of both layouts (`layout/README.md`), which extraction can't see |
 | `make size` | Runs the sizer on `spec/level_shifter.toml`: sizes the core and the rival `cross_coupled` from the device cards, builds and extracts the core's layout each round, and writes both sizes files, `reports/predictions.csv` and `reports/sizing.md`. `START=design/level_shifter.sizes.toml` starts its search from the committed design rather than the first cut |
@@ -28,9 +28,11 @@ Runs on commit 4bcb955 showed this, each on a clean clone with an empty HOME, pi
 | `make benchmark` | Times the equations against ngspice at the same point, and one sizer candidate, on one core, and writes `reports/benchmark.md` |
 | `make crossing` | Runs the convert, collapse and minimum benches on the extracted block at the corners that CI leaves out, and writes `reports/crossing.md` |
 | `make minimum` | Finds the lowest VDDL at which the extracted block converts, at tt, ss and ff and at 100 kHz and 1 kHz, with the `minimum` bench. It bisects to 5 mV inside one ngspice run. No row of the specification reads it, so the sign-off leaves it out |
+| `make datasheet-runs` | Runs the sizer's 25 design points (tt, ss and ff at 27 C, ss at -40 C and ff at 85 C, each at five VDDL) and the input inverter's sweeps through CACE on the extracted block, with batch ngspice wherever CACE fails, and writes `reports/datasheet_runs.csv`, `reports/inverter_transfer.csv` and `reports/datasheet_runs.md`, which names each fall-back. It takes about 6 minutes on two cores |
+| `make datasheet RUN="..."` | Writes `doc/datasheet.md` and its plots from the last sign-off run, which RUN names, and the committed reports |
 | `make montecarlo SAMPLES=N SEED=S` | Runs a mismatch draw of N samples with seed S on the extracted block, outside CI, at `CORNERS` (tt,ss,ff unless given) on `JOBS` cores, and fails if a sample misses a row or gives no figure |
 
-`.ci/run` installs the Debian packages that the build uses (make, patch, python3-venv and strace), checks that the tools below are on PATH, and calls `make test`.
+`.ci/run` installs the Debian packages that the build uses (make, patch, python3-venv and strace), checks that the tools below are on PATH, and calls `make test`, which installs the pinned Python packages and CACE 2.13.0 from PyPI.
 
 ## Tools
 
@@ -43,7 +45,8 @@ Runs on commit 4bcb955 showed this, each on a clean clone with an empty HOME, pi
 | Magic, Netgen | Extraction and LVS, called by `signoff` |
 | Icarus Verilog 13 (`iverilog`, `vvp`) | The behavioural model's testbench |
 | Python 3.11 or later, with its venv module | The `teal_shift` package and its tests, in the environment that make builds |
-| numpy 2.4.6, scipy 1.17.1 | The device card fits and the equations' integration, pinned in `pyproject.toml` so that the cards rebuild byte for byte |
+| numpy 2.4.6, scipy 1.17.1, matplotlib 3.11.2 | The device card fits, the equations' integration and the datasheet plots, pinned in `pyproject.toml` so that the cards and plots rebuild byte for byte |
+| CACE 2.13.0 | The datasheet's design points, in an environment of its own (`build/cace`) that make builds from PyPI |
 | pytest 9.2.0, the klayout module 0.30.8 | The tests, the LEF writer and the layout check, also pinned in `pyproject.toml` |
 | strace | The test that counts how often the characterisation reads the kit's models |
 
@@ -69,4 +72,4 @@ The sizer (`make size`) is bounded by a count of 200 candidates over its layout 
 
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. While `signoff/pending` holds rows, the run ends in `SIGNOFF OPEN` at best, and every row there names what is still open and why.
 
-`.ci/run` has 60 minutes on a machine of two cores. On a clean clone of commit 78cb311, pinned to two cores, it took 1576 s, about 26 minutes, of which the tests took 525 s and the sign-off 1001 s. The sign-off's time by bench and check is in `reports/signoff_times.md`.
+`.ci/run` has 60 minutes on a machine of two cores. On a clean clone of commit 4d6830a, pinned to two cores, it took 2539 s, about 42 minutes, of which the tests took 672 s and the sign-off 1789 s. The ripple runs are the largest part of the sign-off, 1630 s of ngspice time. The sign-off's time by bench and check is in `reports/signoff_times.md`.

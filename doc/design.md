@@ -194,6 +194,12 @@ The collapse holds at every corner of the study. Conversion at 0.35 V holds ever
 
 The testbench `verilog/tb_level_shifter.v` drives the input sequences of the convert and collapse benches and checks OUT at the same times, 1 ns before the end of each half-period and through the 1 ms without VDDL. It adds checks for VDDH off, a short pulse and an unknown input. `make verilog-test` runs it in Icarus Verilog, and `make test` calls it. Two planted faults, a model that inverts and one that does not hold, each fail it (`tests/test_verilog.py`).
 
+## Datasheet
+
+`doc/datasheet.md` sets each figure that the sizer predicted beside a simulation of the extracted block at the same design point, at tt, ss and ff at 27 C, ss at -40 C and ff at 85 C, each at VDDL 0.35, 0.4, 0.6, 0.8 and 1.2 V. The simulations are run by CACE from `cace/level_shifter.yaml`, which drives copies of our xschem testbenches with the corner, the temperature and VDDL as CACE's placeholders, on signoff's extraction (`make datasheet-runs`). Where CACE fails on a point, that point is run in batch ngspice and `reports/datasheet_runs.md` names it with its error. In the run on commit 729e430 every point came through CACE. The datasheet also lists every row of the specification with its worst figure from a sign-off run, and plots the input inverter's transfer curves and gain, delay and energy against VDDL, and predicted against simulated.
+
+Delay, energy and the minimum VDDL agree within the 1.33 band at every point where the block converts. The static current does not at VDDL 1.2 V, where the equations predict 1.65 nA at ff and 27 C against 4.09 nA simulated, and 0.012 nA against 0.109 nA at ss and -40 C. The 10 nA row is still met there, and the miss stands in `signoff/pending`. At ss and -40 C with VDDL 0.35 V the block loses edges, as the crossing study found, so that point gets no ratio.
+
 ## Layout
 
 The nMOS devices sit in one row inside a closed p+ guard ring tied to VSS. The VDDH pMOS devices share one N-well tied to VDDH, and MPI has its own N-well tied to VDDL, because its body must be at VDDL. Pins and the inner nets ENR, ENF, Q, QB, VR and VF are labelled on metal in the top cell. The LEF in `lef/` is written from the layout and held equal to the rebuilt one at every sign-off. The floorplan and the router are described in `layout/README.md`.

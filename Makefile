@@ -56,10 +56,6 @@ $(VENV)/ready: pyproject.toml
 
 environment: $(ENVIRONMENT)
 
-# CACE, which the datasheet runs use, and its environment
-CACE_VERSION := 2.13.0
-CACE_VENV ?= build/cace
-
 check: | $(ENVIRONMENT)
 	$(PYTHON) -m teal_shift check $(SPEC) $(SIZES)
 
@@ -161,7 +157,7 @@ endef
 signoff: build layout-check
 	$(run_signoff)
 
-test: build layout-check verilog-test build/extracted/$(CELL).spice $(CACE_VENV)/ready
+test: build layout-check verilog-test build/extracted/$(CELL).spice
 	$(PYTHON) -m pytest -q tests
 	$(run_signoff)
 	$(PYTHON) -m teal_shift datasheet --signoff build/signoff/$(CELL) --run "the sign-off of this make test" \
@@ -170,17 +166,9 @@ test: build layout-check verilog-test build/extracted/$(CELL).spice $(CACE_VENV)
 clean:
 	rm -rf build
 
-# CACE has an environment of its own, since its package pins are not ours.
-$(CACE_VENV)/ready:
-	@rm -rf $(CACE_VENV)
-	$(PYTHON_BASE) -m venv $(CACE_VENV)
-	$(CACE_VENV)/bin/python -m pip install -q --no-cache-dir --disable-pip-version-check cace==$(CACE_VERSION) || \
-	  { rm -rf $(CACE_VENV); echo "make: pip could not install cace==$(CACE_VERSION) into $(CACE_VENV)" >&2; exit 1; }
-	@touch $@
-
 # The datasheet's design points through CACE, with batch ngspice where CACE fails, outside CI
-datasheet-runs: build build/extracted/$(CELL).spice $(CACE_VENV)/ready
-	$(PYTHON) -m teal_shift runs --out reports --jobs $(JOBS) --cace $(CACE_VENV)/bin/cace
+datasheet-runs: build build/extracted/$(CELL).spice
+	$(PYTHON) -m teal_shift runs --out reports --jobs $(JOBS)
 
 # The datasheet, doc/datasheet.md with its plots, from the last sign-off run and the committed reports,
 # such as make datasheet RUN=".ci/run on a clean clone of commit abc1234". CI builds it under build/.

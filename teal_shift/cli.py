@@ -84,7 +84,7 @@ def main(argv=None):
     runs_parser = commands.add_parser("runs", help="run the datasheet's design points through CACE, with batch ngspice where CACE fails")
     runs_parser.add_argument("--out", default="reports", help="folder of datasheet_runs.csv, inverter_transfer.csv and datasheet_runs.md")
     runs_parser.add_argument("--jobs", type=int, default=2, help="simulations at once")
-    runs_parser.add_argument("--cace", default=str(runs.CACE), help="the cace command of CACE's own environment")
+    runs_parser.add_argument("--cace", default=str(runs.CACE), help="the cace command, by default the one beside this interpreter")
     runs_parser.add_argument("--netlist", default="build/extracted/level_shifter.spice", help="signoff's extraction of the block")
     runs_parser.add_argument("--benches", default="build/benches", help="the built bench decks, for the batch runs")
     runs_parser.add_argument("--config", default="signoff/level_shifter.toml", help="sign-off configuration, for its simulator options")

@@ -13,6 +13,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -31,7 +32,8 @@ TEMPLATES = Path("cace/templates")
 INVERTER_DECK = Path("cace/inverter.spice")
 # CACE's paths in the datasheet name this folder, so it is fixed.
 FOLDER = Path("build/datasheet")
-CACE = Path("build/cace/bin/cace")
+# the cace command that pip put beside this interpreter
+CACE = Path(sys.executable).parent / "cace"
 
 TRANSFER_CORNERS = ("tt27", "ss27", "ff27")
 TRANSFER_STEPS = 100

@@ -6,6 +6,7 @@ import shutil
 import subprocess
 import sys
 import time
+import tomllib
 
 from conftest import ROOT
 
@@ -54,7 +55,9 @@ def test_package_that_cannot_be_installed(tmp_path):
     folder = project(tmp_path)
     code, text = make(folder, "environment", f"PYTHON_BASE={interpreter()}", PIP_NO_INDEX="1")
     assert code != 0
-    assert "pip could not install numpy==2.4.6 scipy==1.17.1 pytest==" in text
+    project_table = tomllib.loads((ROOT / "pyproject.toml").read_text())["project"]
+    packages = " ".join(project_table["dependencies"] + project_table["optional-dependencies"]["test"])
+    assert f"pip could not install {packages} into build/venv" in text
     assert "check the network or pip's index" in text
     assert not (folder / "build/venv").exists()
 

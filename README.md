@@ -32,7 +32,7 @@ Runs on commit 4bcb955 showed this, each on a clean clone with an empty HOME, pi
 | `make datasheet RUN="..."` | Writes `doc/datasheet.md` and its plots from the last sign-off run, which RUN names, and the committed reports |
 | `make montecarlo SAMPLES=N SEED=S` | Runs a mismatch draw of N samples with seed S on the extracted block, outside CI, at `CORNERS` (tt,ss,ff unless given) on `JOBS` cores, and fails if a sample misses a row or gives no figure |
 
-`.ci/run` installs the Debian packages that the build uses (make, patch, python3-venv and strace), checks that the tools below are on PATH, and calls `make test`, which installs the pinned Python packages and CACE 2.13.0 from PyPI.
+`.ci/run` installs the Debian packages that the build uses (make, patch, python3-venv and strace), checks that the tools below are on PATH, and calls `make test`, which installs the pinned Python packages, CACE 2.13.0 among them, from PyPI.
 
 ## Tools
 
@@ -46,7 +46,7 @@ Runs on commit 4bcb955 showed this, each on a clean clone with an empty HOME, pi
 | Icarus Verilog 13 (`iverilog`, `vvp`) | The behavioural model's testbench |
 | Python 3.11 or later, with its venv module | The `teal_shift` package and its tests, in the environment that make builds |
 | numpy 2.4.6, scipy 1.17.1, matplotlib 3.11.2 | The device card fits, the equations' integration and the datasheet plots, pinned in `pyproject.toml` so that the cards and plots rebuild byte for byte |
-| CACE 2.13.0 | The datasheet's design points, in an environment of its own (`build/cace`) that make builds from PyPI |
+| CACE 2.13.0 | The datasheet's design points, pinned in `pyproject.toml` with the test packages |
 | pytest 9.2.0, the klayout module 0.30.8 | The tests, the LEF writer and the layout check, also pinned in `pyproject.toml` |
 | strace | The test that counts how often the characterisation reads the kit's models |
 

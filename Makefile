@@ -138,6 +138,9 @@ layout-check: build/gds/$(CELL).gds build/gds/$(RIVAL).gds layout/check.py | $(E
 build/extracted/$(CELL).spice: build/gds/$(CELL).gds build/netlist/$(CELL).spice
 	signoff extract signoff/$(CELL).toml $(CELL)
 
+build/extracted/$(RIVAL).spice: build/gds/$(RIVAL).gds build/netlist/$(RIVAL).spice
+	signoff extract signoff/$(CELL).toml $(RIVAL)
+
 views: build
 	@mkdir -p data/devices
 	cp $(CARDS) data/devices/
@@ -219,9 +222,12 @@ benchmark: build build/extracted/$(CELL).spice
 	$(PYTHON) tests/benchmark.py > build/benchmark.md; status=$$?; cat build/benchmark.md; \
 	if [ $$status -le 1 ]; then cp build/benchmark.md reports/benchmark.md; fi; exit $$status
 
-# crossing study on the extracted block, outside CI
-crossing: build build/extracted/$(CELL).spice
-	$(PYTHON) -m teal_shift crossing build/extracted/$(CELL).spice --jobs $(JOBS) > reports/crossing.md
+# The crossing study on the extracted core and rival, outside CI. The report is written under build/ first,
+# so that a study that fails leaves the committed one as it was.
+crossing: build build/extracted/$(CELL).spice build/extracted/$(RIVAL).spice
+	$(PYTHON) -m teal_shift crossing build/extracted/$(CELL).spice --rival build/extracted/$(RIVAL).spice \
+	  --jobs $(JOBS) > build/crossing.md
+	cp build/crossing.md reports/crossing.md
 	@cat reports/crossing.md
 
 # The lowest VDDL at which the extracted block converts, at tt, ss and ff, at 100 kHz and 1 kHz, outside CI

@@ -41,8 +41,9 @@ def main(argv=None):
     currents_parser.add_argument("folder")
     currents_parser.add_argument("points", nargs="+", help="corner:temperature, such as ss:-40")
 
-    crossing_parser = commands.add_parser("crossing", help="run the crossing study on a netlist and print its table")
+    crossing_parser = commands.add_parser("crossing", help="run the crossing study on the core and the rival and print its report")
     crossing_parser.add_argument("netlist", help="the block's netlist, normally the extracted one")
+    crossing_parser.add_argument("--rival", default="build/extracted/cross_coupled.spice", help="the rival's netlist")
     crossing_parser.add_argument("--benches", default="build/benches")
     crossing_parser.add_argument("--folder", default="build/crossing")
     crossing_parser.add_argument("--jobs", type=int, default=2)
@@ -101,7 +102,9 @@ def main(argv=None):
         elif arguments.command == "currents":
             print(currents.report(arguments.folder, arguments.points), end="")
         elif arguments.command == "crossing":
-            print(crossing.study(arguments.benches, arguments.netlist, arguments.folder, kit.kit_path("ihp-sg13g2"), arguments.config, arguments.jobs), end="")
+            netlists = {crossing.CORE: arguments.netlist, crossing.RIVAL: arguments.rival}
+            print(crossing.study(arguments.benches, netlists, arguments.folder, kit.kit_path("ihp-sg13g2"), arguments.config,
+                                 runs.commit(), arguments.jobs), end="")
         elif arguments.command == "predict":
             spec = kit.read_spec(arguments.spec)
             sizes.load_for(arguments.sizes, spec["kit"], "specification")

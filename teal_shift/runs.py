@@ -283,7 +283,7 @@ def fall_back(outcome, benches, netlist, kit_folder, simulator_options):
     point = outcome.point
     process, temperature = split_corner(point.corner)
     params = {"vddl": point.vddl} if point.vddl is not None else {}
-    step = crossing.Point(point.bench, "", process, temperature, params)
+    step = crossing.Point(point.bench, process, temperature, params)
     deck_path = INVERTER_DECK if point.bench == "inverter" else Path(benches) / f"{point.bench}.spice"
     folder = FOLDER / "ngspice" / point.folder
     start = time.monotonic()

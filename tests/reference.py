@@ -36,7 +36,7 @@ def static(netlist, corner, folder, **params):
 def converts(netlist, corner, vddl, folder):
     """Whether the convert bench passes at one VDDL: no half-period ending on the wrong rail."""
     bench = (ROOT / "build/benches/convert.spice").read_text()
-    point = crossing.Point("convert", "wrong_edges", corner, 27, {"vddl": f"{vddl:.4f}"})
+    point = crossing.Point("convert", corner, 27, {"vddl": f"{vddl:.4f}"})
     return ngspice(crossing.deck(bench, netlist, point, OPTIONS), folder)["wrong_edges"] == 0
 
 

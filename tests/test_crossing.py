@@ -1,20 +1,32 @@
-"""Crossing study: decks at other corners, and runs that fail or print nothing never pass."""
+"""Crossing study: decks at other corners and cells, judged figures, and runs that fail or print nothing never pass."""
 
 import pytest
 
-from teal_shift import crossing, kit
-from teal_shift.crossing import Point
+from teal_shift import crossing, datasheet, kit
+from teal_shift.crossing import RIVAL, Point
 from teal_shift.errors import InputError
 
 from conftest import ROOT, built
 
-POINT = Point("convert", "wrong_edges", "fs", 85, {"vddl": 0.35})
+POINT = Point("convert", "fs", 85, {"vddl": 0.35})
 CONFIG = ROOT / "signoff/level_shifter.toml"
+CORNERS, ROWS, _, _ = datasheet.read_specification(CONFIG)
+RATED = CORNERS[0]["params"]
 
 
-def bench_text():
-    return built("build/benches/convert.spice").read_text()
+def bench_text(bench="convert"):
+    return built(f"build/benches/{bench}.spice").read_text()
 
+
+def report(results):
+    return crossing.table(list(results), results, ROWS, RATED, "abc1234", ["block.spice"])
+
+
+def row(text, name):
+    return next(line for line in text.splitlines() if line.startswith(f"| {name} |"))
+
+
+# decks
 
 def test_deck_takes_the_netlist_corner_and_conditions(tmp_path):
     text = crossing.deck(bench_text(), tmp_path / "block.spice", POINT)
@@ -24,8 +36,15 @@ def test_deck_takes_the_netlist_corner_and_conditions(tmp_path):
     assert lines[-4:] == [".temp 85", f".include {tmp_path / 'block.spice'}", ".param vddl=0.35", ".end"]
 
 
+def test_deck_puts_the_rival_in_place_of_the_core():
+    text = crossing.deck(bench_text(), "rival.spice", Point("convert", "ss", 27, {"vddl": 0.4}, RIVAL))
+    lines = text.splitlines()
+    assert "xdut IN OUT VDDL VDDH 0 cross_coupled" in lines
+    assert not any(line.endswith(" level_shifter") or line.startswith(".subckt") for line in lines)
+
+
 def test_deck_takes_the_sign_off_options():
-    given = crossing.options(ROOT / "signoff/level_shifter.toml")
+    given = crossing.options(CONFIG)
     assert "method=gear" in given
     assert f".option {given}" in crossing.deck(bench_text(), "block.spice", POINT, given).splitlines()
 
@@ -35,32 +54,100 @@ def test_deck_without_a_corner_line():
         crossing.deck(bench_text().replace(".lib cornerMOSlv.lib mos_tt", ""), "block.spice", POINT)
 
 
+def test_passives_scaled():
+    netlist = (".subckt block A B VSS\nX0 A B VSS VSS sg13_lv_nmos w=0.15u l=0.13u\nRw0 A a1 27.1\n"
+               "Cw0 a1 VSS 1.5e-16\nc1 B VSS 2f\n* R and C in a comment\n.ends\n")
+    lines = crossing.scaled(netlist, 1.2).splitlines()
+    assert lines[1] == "X0 A B VSS VSS sg13_lv_nmos w=0.15u l=0.13u"
+    assert lines[2:5] == ["Rw0 A a1 32.52", "Cw0 a1 VSS 1.8e-16", "c1 B VSS 2.4e-15"]
+    assert lines[5:] == ["* R and C in a comment", ".ends"]
+    with pytest.raises(InputError, match="no value"):
+        crossing.scaled("Rw0 A a1 {rwire}\n", 0.8)
+
+
+# figures of a run
+
 @pytest.mark.parametrize("output, message", [
     ("out1 = 1.2\n", "printed no wrong_edges"),
     ("wrong_edges         =   failed\n", "ngspice failed"),
     ("doAnalyses: TRAN:  Timestep too small; time = 1e-06\nwrong_edges = 0\n", "ngspice failed"),
     ("Error: unknown subckt: xdut\nwrong_edges = 0\n", "ngspice failed"),
+    ("wrong_edges = 1.0.0\n", "printed wrong_edges as"),
+    ("wrong_edges = nan\n", "printed wrong_edges as"),
 ])
 def test_run_without_a_figure_fails(output, message):
     with pytest.raises(InputError, match=message):
         crossing.figures(output, POINT)
 
 
-def test_one_past_the_limit_is_not_met():
-    text = crossing.table([(POINT, 0.0), (POINT, 1.0)], "block.spice")
-    rows = [line for line in text.splitlines() if line.startswith("| convert")]
-    assert rows[0].endswith("| 0 | at most 0 | yes |") and rows[1].endswith("| 1 | at most 0 | no |")
+# the table
 
+def test_worst_of_unequal_figures_in_either_order():
+    cold, hot = Point("transition", "ss", -40, {"vddl": 0.4}), Point("transition", "ff", 85, {"vddl": 0.4})
+    figures = {cold: {"delay_ns": 612.0, "energy_fj": 60.0}, hot: {"delay_ns": 9.0, "energy_fj": 80.0}}
+    for order in (figures, dict(reversed(figures.items()))):
+        text = report(order)
+        assert "The worst delay_ns is 612, in transition-ss-40-vddl0.4 (no)." in text
+        assert "The worst energy_fj is 80, in transition-ff85-vddl0.4 (yes)." in text
+
+
+@pytest.mark.parametrize("delay, verdict", [(500.01, "no"), (499.99, "yes")])
+def test_delay_either_side_of_its_limit(delay, verdict):
+    point = Point("transition", "ss", -40, {"vddl": 0.4})
+    assert row(report({point: {"delay_ns": delay, "energy_fj": 60.0}}), point.name).endswith(
+        f"| {delay:.4g} | at most 500 (delay_0v4) | {verdict} | 60 | at most 1000 (energy_0v4) | yes |")
+
+
+def test_limits_only_where_the_specification_sets_them():
+    slow, cold = Point("transition", "ss", -40, {"vddl": 0.35}), Point("static", "ss", -40, {"vddl": 0.4})
+    warm = Point("static", "ss", 27, {"vddl": 0.4, "cwire": "20f"}, scale=1.2)
+    text = report({slow: {"delay_ns": 900.0, "energy_fj": 60.0}, cold: {"current_na": 11.0}, warm: {"current_na": 11.0}})
+    assert row(text, slow.name).endswith("| 900 | at most 500, set at vddl 0.4 | not judged | 60 | at most 1000, set at vddl 0.4 | not judged |")
+    assert row(text, cold.name).endswith("| 11 | at most 10, set at temp 27, vddl [0.35, 0.4, 1.2] | not judged |")
+    assert row(text, warm.name).endswith("| R, C x1.2, wire 20 fF | 11 | at most 10 (static_current) | no |")
+
+
+def test_minimum_against_the_conversion_rows():
+    fast, slow = Point("minimum", "ss", -40, {"period": "10u"}), Point("minimum", "ss", -40, {"period": "1m"})
+    text = report({fast: {"vddl_min_mv": 349.0}, slow: {"vddl_min_mv": 151.0}})
+    assert row(text, fast.name).endswith("| 349 | at most 350 (converts_0v35) | yes |")
+    assert row(text, slow.name).endswith("| 151 | at most 150 (converts_0v15) | no, stretch |")
+
+
+def test_lost_edges_listed_where_no_row_judges():
+    point = Point("convert", "ss", -40, {"vddl": 0.4})
+    text = report({point: {"wrong_edges": 2.0}})
+    assert "not judged" in row(text, point.name) and f"- {point.name}: wrong_edges 2" in text
+
+
+@pytest.mark.parametrize("figures", [None, {}, {"wrong_edges": float("nan")}])
+def test_a_missing_or_garbled_run_fails_the_table(figures):
+    other = Point("convert", "sf", 85, {"vddl": 0.35})
+    results = {other: {"wrong_edges": 0.0}} | ({POINT: figures} if figures is not None else {})
+    with pytest.raises(InputError, match=f"no figure for {POINT.name}"):
+        crossing.table([other, POINT], results, ROWS, RATED, "abc1234", ["block.spice"])
+
+
+def test_rival_saving_per_corner():
+    conditions = ("ss", 27, {"vddl": 0.4})
+    results = {Point("convert", *conditions, RIVAL): {"wrong_edges": 0.0},
+               Point("rival_transition", *conditions, RIVAL): {"delay_ns": 1400.0, "energy_fj": 5000.0},
+               Point("transition", *conditions): {"delay_ns": 140.0, "energy_fj": 60.0}}
+    assert "| ss | 27 | 0.4 | 0 | 1400 | 140 | 5000 | 60 | 98.8 |" in report(results)
+
+
+# runs
 
 def test_missing_netlist(tmp_path):
     with pytest.raises(InputError, match="no netlist"):
-        crossing.study(ROOT / "build/benches", tmp_path / "none.spice", tmp_path, kit.kit_path("ihp-sg13g2"), CONFIG)
+        crossing.study(ROOT / "build/benches", {"level_shifter": tmp_path / "none.spice"}, tmp_path,
+                       kit.kit_path("ihp-sg13g2"), CONFIG, "abc1234")
 
 
 def test_one_point_on_the_schematic(tmp_path):
-    netlist = built("build/netlist/level_shifter.spice")
-    text = crossing.study(ROOT / "build/benches", netlist, tmp_path, kit.kit_path("ihp-sg13g2"), CONFIG, points=[POINT])
-    assert "| convert | fs | 85 | vddl 0.35 | wrong_edges | 0 | at most 0 | yes |" in text
+    netlists = {"level_shifter": built("build/netlist/level_shifter.spice")}
+    text = crossing.study(ROOT / "build/benches", netlists, tmp_path, kit.kit_path("ihp-sg13g2"), CONFIG, "abc1234", points=[POINT])
+    assert row(text, POINT.name).endswith("| 0 | at most 0 (converts_0v35) | yes |")
 
 
 def test_runs_hold_ngspice_to_one_thread(tmp_path):

@@ -53,7 +53,7 @@ def test_missing_node_fails(tmp_path):
 
 # Review finding B2: the bench's 5 ns step against a 0.1 ns one, on the extracted block at ss
 def test_figures_hold_at_a_finer_step(tmp_path):
-    point = Point("ripple", "rail_pct", "ss", 27, {"vddl": 0.35})
+    point = Point("ripple", "ss", 27, {"vddl": 0.35})
     simulator_options = crossing.options(ROOT / "signoff/level_shifter.toml")
     decks = {"bench": extracted_deck("ripple", point, simulator_options),
              "finer": extracted_deck("ripple", point, simulator_options, ".tran 1n 2u 0 0.1n")}

@@ -11,7 +11,7 @@ from teal_shift.crossing import Point
 from benches import extracted_deck
 from conftest import ROOT, ngspice
 
-POINT = Point("transition", "energy_fj", "ss", 27, {"vddl": 0.4})
+POINT = Point("transition", "ss", 27, {"vddl": 0.4})
 REFERENCE = "method=gear maxord=2 reltol=1e-7 abstol=1e-16 trtol=1"
 FINE_STEP = ".tran 0.5n {period/10+2*period} 0 0.5n"
 AGREEMENT = 0.01

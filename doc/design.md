@@ -176,9 +176,35 @@ The benches integrate with gear at reltol 1e-6 and abstol 1e-15 (`[spice]` in `s
 
 ## Crossing study
 
-`make crossing` runs each bench once on the extracted block at the corners that CI leaves out. The collapse bench runs at ff, sf and fs at 85 C and at ss at -40 C, where the sizer's collapse rule falls short of three. The convert bench runs at VDDL 0.35 V at -40 C for ss, sf and fs and at 85 C for ff, sf and fs. The minimum bench runs at ss and -40 C and at ff and 85 C, at 100 kHz and at 1 kHz. The table is `reports/crossing.md`, from `make crossing` on commit 69312b7, the sized block.
+The specification sets its rows at tt, ss and ff at 27 C and leaves the temperature range from -40 C to 85 C, the skewed corners and the spread of the passives to this study. `make crossing` runs each bench once on signoff's extraction at every point below, one ngspice run in a folder of its own under `build/crossing`, `JOBS` runs at a time. Each deck is a built bench with the corner, the temperature and the parameters swapped in and the extracted netlist included in place of the schematic's copy.
 
-The collapse holds at every corner of the study. Conversion at 0.35 V holds everywhere but at ss and -40 C, where three of the four half-periods end on the wrong rail, as the review expected (finding R5). The rated driver, MPI and the input pair are all L 0.13 um devices, whose current at 0.35 V falls about twelve times from 27 C to -40 C at ss (`reports/device_currents.md`). The minimum bench puts the lowest converting VDDL there at 368.9 mV, beside the sizer's 369.6 mV, and at 238.7 mV at 1 kHz. At ff and 85 C it is 126.4 mV at both rates. The cold miss stands in `signoff/pending`.
+| Set | Corners | Benches | Conditions |
+|---|---|---|---|
+| Temperature | ss, sf and fs at -40 C, ff, sf and fs at 85 C | convert, transition, static, ripple, bounce, collapse | VDDL 0.35 V and 0.4 V |
+| Temperature | the same | minimum | 100 kHz and 1 kHz |
+| Passives | ss and ff at 27 C | every bench, as above | the extraction's R and C times 0.8 with 5 fF of wire, and times 1.2 with 20 fF |
+| Rival | tt, ss and ff at 27 C | convert and rival_transition on `cross_coupled`, transition on the core | VDDL 0.35 V and 0.4 V |
+
+For the passive corners the study writes a copy of the extracted netlist for each point with every resistor and capacitor scaled, so each end of R, C and the wire meets both ss and ff. The collapse bench holds VDDL at its parameter for 20 us before it falls, so its two VDDL points start the collapse from different levels, and both are run. The rival is extracted by signoff like the core (`make build/extracted/cross_coupled.spice`).
+
+A figure is judged only where a row of the specification sets its limit, and elsewhere it is printed beside that row's limit as not judged. For example, the static current at -40 C and 85 C stands beside the 10 nA that the specification sets at 27 C only, and the delay at VDDL 0.35 V beside the 500 ns set at 0.4 V. The minimum VDDL is held against converts_0v35 at 100 kHz and the stretch row converts_0v15 at 1 kHz. A lost edge or state is listed wherever it happens, judged or not. A run that fails or prints no figure fails the whole study, so no cell of the table is ever blank.
+
+The table is `reports/crossing.md`, from make crossing on commit 57334ea, whose 158 runs took 11.6 minutes four at a time. Every miss of a binding row is at ss and -40 C.
+
+| Point | Bench | Figure | Limit | Row |
+|---|---|---|---|---|
+| ss, -40 C, VDDL 0.35 V | convert | 3 of 4 half-periods wrong | 0 | converts_0v35 |
+| ss, -40 C, 100 kHz | minimum | 368.9 mV | 350 mV | converts_0v35 |
+| ss, -40 C, VDDL 0.4 V | transition | delay 1078 ns | 500 ns | delay_0v4 |
+| ss, -40 C, VDDL 0.35 V | transition | delay 6557 ns, an edge lost | not judged | |
+| ss, -40 C, VDDL 0.35 V | bounce | spurious 1, OUT 100.2 % off its rail | not judged, set at 0.4 V | bounce_spurious |
+| ss, -40 C, 1 kHz | minimum | 238.7 mV | 150 mV | converts_0v15 (stretch) |
+| sf, -40 C, 1 kHz | minimum | 184.8 mV | 150 mV | converts_0v15 (stretch) |
+| sf, 85 C, 1 kHz | minimum | 162.3 mV | 150 mV | converts_0v15 (stretch) |
+
+At ss and -40 C the block is too slow rather than wrong. The rated driver, MPI and the input pair are all L 0.13 um devices, whose current at 0.35 V falls about twelve times from 27 C to -40 C at ss (`reports/device_currents.md`). So an edge takes longer than the 5 us half-period at 0.35 V, and the bounce bench, which judges OUT from 5 us after its edge, finds it still on the old rail. At 0.4 V every edge arrives, but the slower one takes 1078 ns against 141.1 ns at ss and 27 C. The cold conversion was expected by the review (finding R5), and the sizer found no design that converts there and meets every binding row (see Sized design). Each miss stands in `signoff/pending`.
+
+Everything else holds. The collapse bench keeps both states at every point, although the reset out-leaks the mirrored pair only 2.00 times at ss and -40 C (`reports/sizing.md`). Under ripple the held OUT stays within 0.9 % of its rail, and the energy at VDDL 0.4 V is at most 148.1 fJ, at ff and 85 C. The static current reaches 14.55 nA at ff and 85 C, which is above the 27 C limit but not judged, and 4.07 nA at fs and 85 C. The passive corners move the delay at ss and 0.4 V from 127.9 ns (R and C times 0.8, 5 fF) to 153.8 ns (times 1.2, 20 fF), and the minimum VDDL at ss and 100 kHz from 279.1 mV to 288.1 mV, and no figure misses at either end.
 
 ## Behavioural model
 
@@ -229,4 +255,4 @@ The specification compares the two at tt and VDDL 0.4 V only. These figures come
 | ss | 142.6 | 1386.2 | 62.7 | 5488.5 |
 | ff | 9.5 | 6.8 | 73.2 | 67.0 |
 
-The goal `energy_saving_pct` is 100 (1 - 62.8 / 98.7), or 36.3 %, which the sign-off of `.ci/run` on commit 9f29841 printed as 36.336 from the same two figures. At tt the rival is faster, since its 1.2/0.5 um pull-downs act on the latch directly, but each edge is a fight that the pull-downs win only 1.2 times over, and the contention current costs energy. At ss the slow nMOS at VDDL barely out-pull the pMOS, so the fight lasts 1.4 us on the falling edge and costs 5.5 pJ, while the core's amplifiers keep that corner under 150 ns and 63 fJ. At ff the rival's fight is short and it draws a little less than the core.
+The goal `energy_saving_pct` is 100 (1 - 62.8 / 98.7), or 36.3 %, which the sign-off of `.ci/run` on commit 9f29841 printed as 36.336 from the same two figures. At tt the rival is faster, since its 1.2/0.5 um pull-downs act on the latch directly, but each edge is a fight that the pull-downs win only 1.2 times over, and the contention current costs energy. At ss the slow nMOS at VDDL barely out-pull the pMOS, so the fight lasts 1.4 us on the falling edge and costs 5.5 pJ, while the core's amplifiers keep that corner under 150 ns and 63 fJ. At ff the rival's fight is short and it draws a little less than the core. The crossing study (make crossing on commit 57334ea) compares the two at ss and ff as well, where at VDDL 0.4 V the core saves 98.9 % at ss (62.8 fJ against 5496 fJ) and draws 9.2 % more than the rival at ff (73.5 fJ against 67.3 fJ).

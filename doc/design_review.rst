@@ -36,7 +36,7 @@ The plan of the block went through one review before any design work, which hunt
      - The delay is set by the input edge, INB and the resets, which the sizer does not size, and at ss and -40 C conversion at 0.35 V does not fit in half a period.
      - serious
      - Input edge and reset path become model terms, MNI/MPI and MN3/MN6 sizer variables, VDDL-driven currents carry a mismatch derate, and the crossing study runs ss at -40 C.
-     - The delay comparison in ``tests/test_equations.py`` takes the rated driver, MNI/MPI, both resets and the latch as stages of its own, and the mismatch derate is read from the kit's matching data (``tests/test_mismatch.py``, against a Monte Carlo of single devices). The crossing study (``reports/crossing.md``, ``make crossing`` on commit 57334ea) runs every bench at ss, sf and fs at -40 C and ff, sf and fs at 85 C. The sized block misses at ss and -40 C only, with three of four half-periods wrong at 0.35 V, a lowest converting VDDL of 368.9 mV at 100 kHz and a delay of 1078 ns at 0.4 V, which stand in ``signoff/pending`` for the sizer.
+     - The delay comparison in ``tests/test_equations.py`` takes the rated driver, MNI/MPI, both resets and the latch as stages of its own, and the mismatch derate is read from the kit's matching data (``tests/test_mismatch.py``, against a Monte Carlo of single devices). The crossing study (``reports/crossing.md``, ``make crossing`` on commit b7b5935) runs every bench at ss, sf and fs at -40 C and ff, sf and fs at 85 C. The sized block misses at ss and -40 C only, with three of four half-periods wrong at 0.35 V, a lowest converting VDDL of 368.9 mV at 100 kHz and a delay of 1078 ns at 0.4 V, which stand in ``signoff/pending`` for the sizer.
    * - R6
      - A factor-of-2 patch applied one way need not leave a band of 1.5, and voltage predictions barely move under it.
      - serious
@@ -56,7 +56,7 @@ The plan of the block went through one review before any design work, which hunt
      - Energy is judged at the leakiest corner, while contention makes ss the worst, and the cold crossing can miss 1 pJ.
      - minor at 27 C
      - Energy is evaluated at every corner through the worst-case helpers, and MN3/MN6 are sized for energy as well as delay.
-     - The energy comparison of both edges at ss and VDDL 0.4 V in ``tests/test_equations.py``, with ``energy_doubled`` and ``energy_halved``, and ``teal-shift predict`` at every corner (``reports/predictions.md``). The latch's contention is most of the energy at ss, because the slow amplifier output keeps the pull-up on while the pull-down works. The transition bench measures the larger half-period energy at tt, ss and ff and on 40 mismatch samples in every sign-off, where ff, not ss, gives the most on the sized block (73.2 fJ against 62.7 fJ at ss, in the sign-off of ``.ci/run`` on commit 78cb311). The crossing study runs the transition bench at ss, sf and fs at -40 C, ff, sf and fs at 85 C and both ends of the passives, where the most energy at VDDL 0.4 V is 148.1 fJ at ff and 85 C and 89.0 fJ at ss and -40 C (``reports/crossing.md``, ``make crossing`` on commit 57334ea).
+     - The energy comparison of both edges at ss and VDDL 0.4 V in ``tests/test_equations.py``, with ``energy_doubled`` and ``energy_halved``, and ``teal-shift predict`` at every corner (``reports/predictions.md``). The latch's contention is most of the energy at ss, because the slow amplifier output keeps the pull-up on while the pull-down works. The transition bench measures the larger half-period energy at tt, ss and ff and on 40 mismatch samples in every sign-off, where ff, not ss, gives the most on the sized block (73.2 fJ against 62.7 fJ at ss, in the sign-off of ``.ci/run`` on commit 78cb311). The crossing study runs the transition bench at ss, sf and fs at -40 C, ff, sf and fs at 85 C and both ends of the passives, where the most energy at VDDL 0.4 V is 148.1 fJ at ff and 85 C and 89.0 fJ at ss and -40 C (``reports/crossing.md``, ``make crossing`` on commit b7b5935).
    * - B1
      - Bench review: the ripple window opened 1 us after an input edge, while the specification allows 5 us to convert at 0.35 V, so a block converting legally but slowly read ``spurious`` 1 and ``rail_pct`` about 100 %.
      - serious
@@ -76,7 +76,7 @@ The plan of the block went through one review before any design work, which hunt
      - Second review: the collapse rule can hold on currents at Vds of 1.2 V while MN3, holding VR near 0 V, sinks far less through DIBL, so VR settles high at 85 C.
      - serious
      - The rule compares the reset at Vds of 0.2 V with the mirrored input current at full Vds. The first cut holds it by four times or more at tt, ss and ff from -40 C to 85 C (``reports/device_currents.md``), and the collapse bench was run at ff, sf and fs at 85 C.
-     - The collapse rows at 27 C in CI, and the collapse bench of the crossing study at ss, sf and fs at -40 C, ff, sf and fs at 85 C and at ss and ff with the passives at both ends, from VDDL 0.35 V and 0.4 V, with no spurious output (``reports/crossing.md``, ``make crossing`` on commit 57334ea).
+     - The collapse rows at 27 C in CI, and the collapse bench of the crossing study at ss, sf and fs at -40 C, ff, sf and fs at 85 C and at ss and ff with the passives at both ends, from VDDL 0.35 V and 0.4 V, with no spurious output (``reports/crossing.md``, ``make crossing`` on commit b7b5935).
    * - B7
      - Second review: cards without a width term. At ss and 0.35 V one 1.2/0.13 um finger carries 63.5 nA and eight 0.15/0.13 um fingers 27.2 nA, and at ff and 85 C the eight leak 4.0 nA against 2.2 nA, so a card fitted at 0.6 um misjudges the collapse ratio of a narrow pair by more than two.
      - serious

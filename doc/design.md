@@ -189,7 +189,7 @@ For the passive corners the study writes a copy of the extracted netlist for eac
 
 A figure is judged only where a row of the specification sets its limit, and elsewhere it is printed beside that row's limit as not judged. For example, the static current at -40 C and 85 C stands beside the 10 nA that the specification sets at 27 C only, and the delay at VDDL 0.35 V beside the 500 ns set at 0.4 V. The minimum VDDL is held against converts_0v35 at 100 kHz and the stretch row converts_0v15 at 1 kHz. A lost edge or state is listed wherever it happens, judged or not. A run that fails or prints no figure fails the whole study, so no cell of the table is ever blank.
 
-The table is `reports/crossing.md`, from make crossing on commit 57334ea, whose 158 runs took 11.6 minutes four at a time. Every miss of a binding row is at ss and -40 C.
+The table is `reports/crossing.md`, from make crossing on commit b7b5935, whose 158 runs took 10.6 minutes five at a time. Every miss of a binding row is at ss and -40 C.
 
 | Point | Bench | Figure | Limit | Row |
 |---|---|---|---|---|
@@ -255,4 +255,4 @@ The specification compares the two at tt and VDDL 0.4 V only. These figures come
 | ss | 142.6 | 1386.2 | 62.7 | 5488.5 |
 | ff | 9.5 | 6.8 | 73.2 | 67.0 |
 
-The goal `energy_saving_pct` is 100 (1 - 62.8 / 98.7), or 36.3 %, which the sign-off of `.ci/run` on commit 9f29841 printed as 36.336 from the same two figures. At tt the rival is faster, since its 1.2/0.5 um pull-downs act on the latch directly, but each edge is a fight that the pull-downs win only 1.2 times over, and the contention current costs energy. At ss the slow nMOS at VDDL barely out-pull the pMOS, so the fight lasts 1.4 us on the falling edge and costs 5.5 pJ, while the core's amplifiers keep that corner under 150 ns and 63 fJ. At ff the rival's fight is short and it draws a little less than the core. The crossing study (make crossing on commit 57334ea) compares the two at ss and ff as well, where at VDDL 0.4 V the core saves 98.9 % at ss (62.8 fJ against 5496 fJ) and draws 9.2 % more than the rival at ff (73.5 fJ against 67.3 fJ).
+The goal `energy_saving_pct` is 100 (1 - 62.8 / 98.7), or 36.3 %, which the sign-off of `.ci/run` on commit 9f29841 printed as 36.336 from the same two figures. At tt the rival is faster, since its 1.2/0.5 um pull-downs act on the latch directly, but each edge is a fight that the pull-downs win only 1.2 times over, and the contention current costs energy. At ss the slow nMOS at VDDL barely out-pull the pMOS, so the fight lasts 1.4 us on the falling edge and costs 5.5 pJ, while the core's amplifiers keep that corner under 150 ns and 63 fJ. At ff the rival's fight is short and it draws a little less than the core. The crossing study (make crossing on commit b7b5935) compares the two at ss and ff as well, where at VDDL 0.4 V the core saves 98.9 % at ss (62.8 fJ against 5496 fJ) and draws 9.2 % more than the rival at ff (73.5 fJ against 67.3 fJ).

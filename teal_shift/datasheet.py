@@ -18,7 +18,7 @@ matplotlib.use("Agg")
 import numpy as np
 from matplotlib.figure import Figure
 
-from . import kit, sizes
+from . import kit, runs, sizes
 from .errors import InputError
 from .sizer import ALL_CORNERS, BAND, POINTS
 
@@ -32,7 +32,6 @@ TRANSFER = "inverter_transfer.csv"
 POINT_FIGURES = ("delay_rise_ns", "delay_fall_ns", "energy_rise_fj", "energy_fall_fj", "static_low_na", "static_high_na")
 MINIMUM = "minimum_vddl_mv"
 PREDICTION_COLUMNS = ["corner", "vddl_v", *POINT_FIGURES, MINIMUM]
-RUN_COLUMNS = ["corner", "vddl_v", "figure", "value", "source"]
 TRANSFER_COLUMNS = ["corner", "vddl_v", "vin_v", "vout_v", "source"]
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 SOURCES = ("cace", "ngspice")
@@ -155,33 +154,16 @@ def read_predictions(path):
 
 def read_runs(path):
     """(generator words, {(corner, vddl): {figure: (value, source)}}, {corner: (minimum VDDL in mV, source)}),
-    with every figure of every design point and every corner's minimum."""
-    words, rows = table(path, RUN_COLUMNS, "simulated design points")
+    with every figure of every design point and every corner's minimum, read and checked by the runs
+    driver's own reader."""
+    found = runs.read_runs(path, GENERATOR)
+    words = GENERATOR.fullmatch(Path(path).read_text().splitlines()[0])[1]
     points, minimums = {}, {}
-    for line, row in rows:
-        corner = known(path, line, row["corner"], "corner", ALL_CORNERS)
-        figure = known(path, line, row["figure"], "figure", (*POINT_FIGURES, MINIMUM))
-        value = finite(path, line, row["value"], "value")
-        source = known(path, line, row["source"], "source", SOURCES)
-        if figure == MINIMUM:
-            if row["vddl_v"]:
-                raise InputError(f"{path} line {line}: {MINIMUM} is one figure per corner and takes no vddl_v")
-            if corner in minimums:
-                raise InputError(f"{path} line {line}: {MINIMUM} of {corner} appears twice")
-            minimums[corner] = (value, source)
-            continue
-        vddl = vddl_point(path, line, row["vddl_v"])
-        found = points.setdefault((corner, vddl), {})
-        if figure in found:
-            raise InputError(f"{path} line {line}: {figure} at {name(corner, vddl)} appears twice")
-        found[figure] = (value, source)
-    for corner in ALL_CORNERS:
-        for vddl in POINTS:
-            missing = [figure for figure in POINT_FIGURES if figure not in points.get((corner, vddl), {})]
-            if missing:
-                raise InputError(f"{path} has no simulated {', '.join(missing)} at {name(corner, vddl)}")
-        if corner not in minimums:
-            raise InputError(f"{path} has no simulated {MINIMUM} of {corner}")
+    for (corner, vddl, figure), entry in found.items():
+        if vddl is None:
+            minimums[corner] = entry
+        else:
+            points.setdefault((corner, vddl), {})[figure] = entry
     return words, points, minimums
 
 

@@ -354,15 +354,16 @@ def transfer_csv(outcomes, revision):
     return "\n".join(lines) + "\n"
 
 
-def read_runs(path):
+def read_runs(path, generator=GENERATED):
     """{(corner, vddl or None, figure): (value, source)} of reports/datasheet_runs.csv, with every figure of
-    every design point and each corner's minimum. A line that can't be read stops it, naming the line."""
+    every design point and each corner's minimum. A line that can't be read stops it, naming the line. The
+    first line must match `generator`, by default this driver's own."""
     path = Path(path)
     if not path.is_file():
         raise InputError(f"{path} does not exist; run teal-shift runs")
     lines = path.read_text().splitlines()
-    if not lines or not GENERATED.fullmatch(lines[0]):
-        raise InputError(f"{path} line 1 is not teal-shift runs' generator line")
+    if not lines or not generator.fullmatch(lines[0]):
+        raise InputError(f"{path} line 1 is not the generator line of a run")
     rows = list(csv.reader(lines[1:]))
     if not rows or rows[0] != RUN_COLUMNS:
         raise InputError(f"{path} line 2 is not the header {','.join(RUN_COLUMNS)}")

@@ -18,7 +18,7 @@ CORNER_CARDS := tt27 ss27 ss-40 ff27 ff85
 CARDS := $(CORNER_CARDS:%=build/devices/%.json)
 
 .PHONY: all check build views draw size signoff test clean characterise currents crossing minimum montecarlo predictions benchmark environment \
-  layout-check verilog-test datasheet datasheet-runs
+  layout-check verilog-test datasheet datasheet-runs leakage
 
 all: signoff
 
@@ -43,6 +43,8 @@ $(VENV)/ready: pyproject.toml
 	  { echo "make: $(PYTHON_BASE) is missing or older than Python 3.11, which teal-shift needs; install python3 or give PYTHON_BASE=..." >&2; exit 1; }
 	@$(PYTHON_BASE) -c 'import ensurepip, venv' 2>/dev/null || \
 	  { echo "make: $(PYTHON_BASE) can't make a virtual environment, as its venv or ensurepip module is missing; on Debian, install python3-venv (apt-get install python3-venv)" >&2; exit 1; }
+	@$(PYTHON_BASE) -c 'import tkinter' 2>/dev/null || \
+	  { echo "make: $(PYTHON_BASE) has no tkinter, which CACE imports for its plots as it starts; on Debian, install python3-tk (apt-get install python3-tk)" >&2; exit 1; }
 	@echo "make: making $(VENV) with $$($(PYTHON_BASE) -c 'import sys; print(sys.executable, sys.version.split()[0])')"
 	@$(PYTHON_BASE) -m venv $(VENV) || \
 	  { rm -rf $(VENV); echo "make: $(PYTHON_BASE) -m venv $(VENV) failed; on Debian, install python3-venv (apt-get install python3-venv)" >&2; exit 1; }
@@ -216,6 +218,12 @@ predictions: build build/extracted/$(CELL).spice
 	@cat reports/predictions.md
 
 JOBS ?= 2
+
+# The static current of the extracted block by device and supply, outside CI
+leakage: build build/extracted/$(CELL).spice
+	$(PYTHON) -m teal_shift leakage build/extracted/$(CELL).spice --sizes $(SIZES) --jobs $(JOBS) > build/leakage.md
+	cp build/leakage.md reports/leakage.md
+	@cat reports/leakage.md
 
 # The equations' speed against ngspice and one sizer candidate's time, on one core, outside CI
 benchmark: build build/extracted/$(CELL).spice

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the block went through one review before any design work, which hunted three kinds of failure: ordinary operation, limits and mode changes, and budgets. A second review read the plan and the specification for further cases. This table holds each finding, how the design answers it, and the test or run that covers it. A state of *planned* means that the covering test does not exist yet, and the item stands in ``signoff/pending`` or in a later issue.
+The plan of the block went through one review before any design work, which hunted three kinds of failure: ordinary operation, limits and mode changes, and budgets. A second review read the plan and the specification for further cases. Rows F1 to F3 were found later, on a fresh machine, in the datasheet's design points and by turning the sizer's picks round on a copy. This table holds each finding, how the design answers it, and the test or run that covers it. A state of *planned* means that the covering test does not exist yet, and the item stands in ``signoff/pending`` or in a later issue.
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +126,7 @@ The plan of the block went through one review before any design work, which hunt
      - Speed review: the 2 % rule for new numerics was measured from figures that carry their own step error. The 4 mV step of the old integration moved the narrow pair's rise energy by 2.6 %, so an exact solver could fail a rule that an inexact one passes.
      - serious
      - The reference is the old backward-Euler integration with its step halved until no figure at a comparison point moves by more than 0.1 %, kept in ``reports/converged.md`` with the command and commit that made it. It converged at a step of 0.03125 mV. The new numerics stay within 2 % of it at every comparison point.
-     - ``tests/test_equations.py``: every figure at the three comparison points of delay, energy and static current, the conversion time at the simulated minimum VDDL and the minimum VDDL itself within 2 % of ``reports/converged.md``, with the moves in ``reports/predictions.md``. The planted patches of 2 and 0.5 still fail their comparisons.
+     - ``tests/test_equations.py``: every figure of delay and energy at the three comparison points, the conversion time at the simulated minimum VDDL and the minimum VDDL itself within 2 % of ``reports/converged.md``, with the moves in ``reports/predictions.md``. The static current changed its model after the reference was made (F2), so its figures at the same points are held within 2 % of their own integration at tolerances a hundred times tighter. The planted patches of 2 and 0.5 still fail their comparisons.
    * - B14
      - Speed review: a fit converged to scipy's default tolerances still leaves the fifth written digit of Ispec to the solver's path, and a test that only perturbs the sweeps keeps that path and can't see it.
      - serious
@@ -137,3 +137,18 @@ The plan of the block went through one review before any design work, which hunt
      - serious
      - A term that fits to noise is written as its neutral value. Where the DIBL chord is under 1 mV, the knee is the top of its range, 1000 V, which makes DIBL a straight line, and the growth of DIBL with body bias is 0. A mobility or saturation term that moves ln Id by less than 1e-5 at every fitted point, or fits onto its bound, is 0.
      - ``tests/test_card_fits.py``: a chord just under and just over 1 mV, and mobility and saturation terms at 0.8 and 1.25 times the rule, each neutral under the rule and kept as fitted over it. On the committed cards the 20 entries of the 1 um pMOS carry the neutral knee.
+   * - F1
+     - Fresh machine: ``.ci/run`` on a clean clone of 13688ec with Debian's python3 (3.13.5) failed one test and stopped before the sign-off. CACE imports matplotlib's TkAgg backend as it starts, which needs tkinter, and Debian's python3 has none without python3-tk, so ``make datasheet-runs`` can't run either.
+     - serious
+     - ``.ci/run`` installs python3-tk with the other Debian packages. The Makefile's environment step checks that its interpreter imports tkinter, and where it can't, it stops before making ``build/venv`` with a message that names python3-tk. The README's Tools table names the package and why.
+     - ``tests/test_environment.py``: an interpreter whose tkinter fails to import ends ``make environment`` with the message and no ``build/venv``. ``.ci/run`` on clean clones with an empty HOME under Debian's Python 3.13.5 and pyenv's 3.11.7 (README, Set-up).
+   * - F2
+     - Datasheet: the static-current prediction lay outside the specification's band of 1.5 at many of its 25 design points, at 0.11 to 0.40 of simulated at VDDL 1.2 V at every corner, 0.63 to 0.67 at ss and 27 C and 0.35 at ss, -40 C and 0.35 V, so the sizer's static constraint could not see what the model left out.
+     - serious
+     - The model now carries the gate current of MN3, MN4 and MPI at VDDL with IN low, from a gate current table in every card read from a sweep with source and drain together, the settling of both amplifiers and of P7 after the rising edge, and the charge that the moving nodes return to VDDH or draw from it through their capacitance (``doc/equations.md``, Static current). The sizer judges the static current at both ends of the VDDL range and at the rated 0.4 V. ``make leakage`` gives the static current of the extracted block by device and supply.
+     - ``tests/test_equations.py``: the VDDL pin's current with IN low on the extracted first cut at tt and VDDL 1.2 V within 1.33 of ngspice, with ``gate_current_doubled`` and ``gate_current_halved`` leaving the band, and the static figures within 2 % of a tighter integration. ``tests/test_cards.py`` and ``tests/test_devices.py``: the card's gate current against hand calculation and against ngspice at 0.35 V, 0.8 V and 1.2 V, and a missing or garbled gate current fails. ``tests/test_leakage.py``: the breakdown's pins against the static bench. The datasheet's static table (``doc/datasheet.md``).
+   * - F3
+     - Sizer probe: on a copy of 13688ec, taking the better half of the collapse rule, the lower edge's energy, the lower held state's static current or the faster edge's delay each left every test passing, so a swapped pick would size the block on its best case. A NaN figure passed every constraint as well.
+     - serious
+     - Every pick of a worst is held by a test with unequal values in both orders and by a planted swap, the worst of several figures is NaN where any of them is, and every limit is judged as not within, so that a NaN fails it.
+     - ``tests/test_sizer_picks.py``: every pick of a worst, least or greatest (the halves of the collapse rule, the edges, the held states and VDDL points of the static current, the corners of each constraint, the worst corner of each figure, the binding constraint of the report, the catch, the searches and the rival) with unequal values in both orders, a NaN in each figure, and 22 planted swaps under ``tests/faults/sizer_*.patch``, each applied to a copy and caught.

@@ -19,7 +19,7 @@ from .errors import InputError
 BOLTZMANN_OVER_Q = 8.617333262e-5
 LOG_TWO = math.log(2)
 FIELDS = ("vth", "n", "n_low", "i0", "dibl", "knee", "dibl_body", "body", "surface", "depletion", "ispec", "mobility",
-          "saturation", "floor_low", "floor_high", "tunnelling")
+          "saturation", "floor_low", "floor_high")
 # terms that only make sense above zero: a knee of 0 V divides by zero, and a card without body effect is wrong
 POSITIVE = ("n", "n_low", "i0", "ispec", "knee", "body", "surface", "depletion")
 TABLES = ("gate", "overlap")
@@ -175,6 +175,7 @@ class Card:
     path: str = ""
     vds_middle: tuple = ()
     body_bias: tuple = ()
+    gate_bias: tuple = ()
 
     def entry(self, kind, length, finger):
         if kind not in self.devices:
@@ -202,9 +203,13 @@ class Card:
         return Device(self.entry(kind, length, finger), finger / length * fingers, finger * 1e-6 * fingers,
                       self.temperature, self.vddh, self.vds_low, (self.vds_low, *self.vds_middle, self.vddh), self.body_bias)
 
-    def tunnelling(self, kind, length, finger, fingers=1):
-        """Gate current in A of an on device at |Vgs| of VDDH with source and drain together."""
-        return self.entry(kind, length, finger)["tunnelling"] * finger * length * 1e-12 * fingers
+    def gate_current(self, kind, length, finger, vgs, fingers=1):
+        """Gate current in A of an on device at |Vgs| in V with source and drain together. Between the
+        card's gate biases it is interpolated in log, and below the lowest it falls in proportion to Vgs."""
+        values = self.entry(kind, length, finger)["gate_current"]
+        bias = min(max(vgs, 0.0), self.gate_bias[-1])
+        density = between(self.gate_bias, values, bias) * min(bias / self.gate_bias[0], 1.0)
+        return density * finger * length * 1e-12 * fingers
 
     def gate_capacitance(self, kind, length, finger, vgs, vds, fingers=1):
         """Intrinsic gate capacitance in F at bias, without overlap."""
@@ -273,13 +278,17 @@ def load(path):
         card = Card(corner=corner_name(data["process"], data["temperature"]), process=data["process"], kit=data["kit"],
                     temperature=float(data["temperature"]), vds_low=float(data["vds_low"]), vddh=float(data["vddh"]),
                     devices=data["devices"], path=str(path), vds_middle=tuple(float(value) for value in data["vds_middle"]),
-                    body_bias=tuple(float(value) for value in data["body_bias"]))
+                    body_bias=tuple(float(value) for value in data["body_bias"]),
+                    gate_bias=tuple(float(value) for value in data["gate_bias"]))
         drains = (card.vds_low, *card.vds_middle, card.vddh)
         if any(high <= low for low, high in zip(drains, drains[1:])) or card.vds_low <= 0:
             raise ValueError(f"the drain voltages {drains} of the sweeps do not rise from above 0 V")
         biases = (0.0, *card.body_bias)
         if len(biases) < 2 or any(high <= low for low, high in zip(biases, biases[1:])):
             raise ValueError(f"the body biases {card.body_bias} of the sweeps do not rise from above 0 V")
+        gates = (0.0, *card.gate_bias)
+        if len(gates) < 2 or any(high <= low for low, high in zip(gates, gates[1:])) or gates[-1] != card.vddh:
+            raise ValueError(f"the gate biases {card.gate_bias} of the gate current do not rise from above 0 V to VDDH")
         for kind, device in card.devices.items():
             for pair in ("area", "perimeter"):
                 values = device["junction"][pair]
@@ -301,9 +310,8 @@ def check_entry(entry, name, card):
     for field in POSITIVE:
         if entry[field] <= 0:
             raise ValueError(f"{name}: {field} must be positive")
-    if entry["tunnelling"] < 0:
-        raise ValueError(f"{name}: tunnelling is below 0")
-    lists = {"floor_middle": len(card.vds_middle), "junction_leakage": len(card.vds_middle) + 2 + len(card.body_bias)}
+    lists = {"floor_middle": len(card.vds_middle), "junction_leakage": len(card.vds_middle) + 2 + len(card.body_bias),
+             "gate_current": len(card.gate_bias)}
     for field, count in lists.items():
         values = entry[field]
         if (len(values) != count or

@@ -39,6 +39,10 @@ BODY_BIAS = (0.6, 1.2)
 DIBL_BODY = (VDS_MIDDLE[0], BODY_BIAS[0])
 # every sweep as (Vds, source-to-body voltage); the first two are the chord of DIBL
 SWEEPS = ((VDDH, 0.0), (VDS_LOW, 0.0), *((vds, 0.0) for vds in VDS_MIDDLE), *((VDDH, vsb) for vsb in BODY_BIAS), DIBL_BODY)
+# One more sweep with source and drain together is read for the gate current alone. At the low Vds of
+# 50 mV the drain side of the oxide sees 50 mV less than the source side, and at a gate of 0.35 V, where
+# the current grows about fourfold in 0.1 V, that halves the drain side's share.
+GATE_SWEEP = (0.0, 0.0)
 # The sweep starts below 0 V because a long nMOS at ff and 85 C reaches Vth near 40 mV, and its
 # weak-inversion slope has to be read below that
 START = -0.3
@@ -71,6 +75,10 @@ DIBL_NOISE = 1e-3
 STRONG_NOISE = 1e-5
 # Gate voltages at which the capacitances are kept in the cards
 CAPACITANCE_BIAS = (0.0, 0.2, 0.35, 0.4, 0.6, 0.8, 1.0, 1.2)
+# Gate voltages at which the gate current of an on device is kept. VDDL puts the gates of the devices on IN
+# and INB anywhere from 0.35 V to 1.2 V, and the current grows up to tenfold in 0.1 V, so the card steps by
+# 0.1 V and interpolates in log between the steps.
+GATE_BIAS = tuple(round(0.1 * k, 1) for k in range(1, 13))
 # PSP's own figures saved with each sweep: the channel current alone, which the drain current exceeds by
 # the leakage floor, the drain junction's current and the capacitances
 OPVARS = ("ids", "ijd", "cgg", "cgdol", "cjd", "igs", "igd")
@@ -162,7 +170,7 @@ def deck(process, temperatures, kit_folder):
               "save " + " ".join(vectors(kit_folder))]
     for temperature in temperatures:
         lines.append(f"option temp={temperature}")
-        for vds, vsb in SWEEPS:
+        for vds, vsb in (*SWEEPS, GATE_SWEEP):
             lines += [f"alter vdn dc={vds}", f"alter vdp dc={-vds}", f"alter vbn dc={-vsb}", f"alter vbp dc={vsb}",
                       f"dc vg {START} {VDDH} {STEP}",
                       f"wrdata {sweep_name(temperature, vds, vsb)} " + " ".join(vectors(kit_folder))]
@@ -553,17 +561,19 @@ def fit_junction(fits):
     return area, perimeter
 
 
-def tunnelling(saved, area):
-    """Gate current per drawn area in A/m2 with the channel on: gate to source and drain at Vgs of VDDH and
-    the low Vds. An on device in a held state carries it from the supply that holds its source and drain
-    to the node that drives its gate."""
-    top = step(VDDH)
-    return abs(saved["igs"][top] + saved["igd"][top]) / area
+def gate_current(columns, kind, length, finger):
+    """Gate current per drawn area in A/m2 of an on device with source and drain together, gate to both at
+    each of GATE_BIAS, from the gate sweep. An on device in a held state carries it from the supply that
+    holds its source and drain to the node that drives its gate, or from the supply that holds its gate."""
+    name = label(kind, length, finger)
+    source, drain = (columns[f"@n.x{name}.n{TYPES[kind]}[{var}]"] for var in ("igs", "igd"))
+    return [abs(source[step(bias)] + drain[step(bias)]) / (finger * length * 1e-12) for bias in GATE_BIAS]
 
 
 def fit_corner(folder, process, temperature, kit_folder, start=None):
     """The card of one process corner at one temperature, from the sweeps in its run folder."""
     sweeps = {bias: read_sweep(Path(folder) / sweep_name(temperature, *bias), kit_folder) for bias in SWEEPS}
+    gate_sweep = read_sweep(Path(folder) / sweep_name(temperature, *GATE_SWEEP), kit_folder)
     gate = sweeps[(VDDH, 0.0)]["v-sweep"]
     regular = grid()
     measured = {}
@@ -581,7 +591,7 @@ def fit_corner(folder, process, temperature, kit_folder, start=None):
             entry = fit_current(gate, currents, psp, finger / length, finger * 1e-6, temperature, start)
             entry["gate"] = table(capacitance_high["cgg"], capacitance_low["cgg"], finger * length * 1e-12)
             entry["overlap"] = table(capacitance_high["cgdol"], capacitance_low["cgdol"], finger * 1e-6)
-            entry["tunnelling"] = tunnelling(capacitance_low, finger * length * 1e-12)
+            entry["gate_current"] = gate_current(gate_sweep, kind, length, finger)
             lengths.setdefault(cards.key(length), {})[cards.key(finger)] = entry
             if (kind, length, finger) in regular:
                 junction[VDDH].append((finger, capacitance_high["cjd"][step(0.0)]))
@@ -591,7 +601,8 @@ def fit_corner(folder, process, temperature, kit_folder, start=None):
         measured[kind] = {"model": TYPES[kind], "lengths": lengths,
                           "junction": {"area": [low_area, high_area], "perimeter": [low_perimeter, high_perimeter]}}
     return {"kit": Path(kit_folder).name, "process": process, "temperature": temperature, "vds_low": VDS_LOW, "vddh": VDDH,
-            "vds_middle": list(VDS_MIDDLE), "body_bias": list(BODY_BIAS), "threshold_current": THRESHOLD_CURRENT,
+            "vds_middle": list(VDS_MIDDLE), "body_bias": list(BODY_BIAS), "gate_bias": list(GATE_BIAS),
+            "threshold_current": THRESHOLD_CURRENT,
             "devices": measured}
 
 
@@ -615,7 +626,7 @@ def text(card):
     """The card as JSON whose first line names its generator; one line per device entry, so a diff reads."""
     card = rounded(card)
     out = [f'{{"generator": "{GENERATOR}; do not edit",']
-    for name in ("kit", "process", "temperature", "vds_low", "vddh", "vds_middle", "body_bias", "threshold_current"):
+    for name in ("kit", "process", "temperature", "vds_low", "vddh", "vds_middle", "body_bias", "gate_bias", "threshold_current"):
         out.append(f' "{name}": {json.dumps(card[name])},')
     out.append(' "devices": {')
     kinds = list(card["devices"])

@@ -4,7 +4,7 @@ import argparse
 import os
 import sys
 
-from . import characterise, crossing, currents, datasheet, draw, equations, kit, runs, sizer, sizes, times
+from . import characterise, crossing, currents, datasheet, draw, equations, kit, leakage, runs, sizer, sizes, times
 from .errors import InputError
 
 
@@ -48,6 +48,16 @@ def main(argv=None):
     crossing_parser.add_argument("--folder", default="build/crossing")
     crossing_parser.add_argument("--jobs", type=int, default=2)
     crossing_parser.add_argument("--config", default="signoff/level_shifter.toml", help="sign-off configuration, for its simulator options")
+
+    leakage_parser = commands.add_parser("leakage", help="print the static current of the extracted block by device and supply")
+    leakage_parser.add_argument("netlist", help="the block's extracted netlist")
+    leakage_parser.add_argument("--sizes", default="design/level_shifter.sizes.toml", help="the sizes of the same layout")
+    leakage_parser.add_argument("--bench", default="build/benches/static.spice")
+    leakage_parser.add_argument("--spec", default="spec/level_shifter.toml")
+    leakage_parser.add_argument("--cards", default="data/devices")
+    leakage_parser.add_argument("--folder", default="build/leakage")
+    leakage_parser.add_argument("--jobs", type=int, default=2)
+    leakage_parser.add_argument("--config", default="signoff/level_shifter.toml", help="sign-off configuration, for its simulator options")
 
     predict_parser = commands.add_parser("predict", help="print the predicted figures of a sizing at every corner")
     predict_parser.add_argument("sizes")
@@ -105,6 +115,10 @@ def main(argv=None):
             netlists = {crossing.CORE: arguments.netlist, crossing.RIVAL: arguments.rival}
             print(crossing.study(arguments.benches, netlists, arguments.folder, kit.kit_path("ihp-sg13g2"), arguments.config,
                                  runs.commit(), arguments.jobs), end="")
+        elif arguments.command == "leakage":
+            found = leakage.study(arguments.netlist, arguments.bench, arguments.sizes, arguments.cards, arguments.spec,
+                                  arguments.config, arguments.folder, kit.kit_path("ihp-sg13g2"), arguments.jobs)
+            print(leakage.report(found, runs.commit()), end="")
         elif arguments.command == "predict":
             spec = kit.read_spec(arguments.spec)
             sizes.load_for(arguments.sizes, spec["kit"], "specification")

@@ -86,6 +86,8 @@ ITERATIONS = 200
 ROUNDS = 3
 # candidates that the cold crossing may spend before the cost is minimised
 COLD_SHARE = 40
+# VDDL of the delay and energy budgets, in V
+RATED_VDDL = 0.4
 # VDDL points of reports/predictions.csv, in V
 POINTS = (0.35, 0.4, 0.6, 0.8, 1.2)
 
@@ -216,6 +218,10 @@ class Context:
     def vddl_min(self):
         return float(self.spec["supply"]["vddl_min"])
 
+    @property
+    def vddl_max(self):
+        return float(self.spec["supply"]["vddl_max"])
+
 
 @dataclass
 class Figures:
@@ -257,18 +263,35 @@ def mirror_gain(block, diode, output):
     return block.current(output, 0.2, 0.6) / block.current(diode, 0.2, 0.6)
 
 
+def largest(values):
+    """The largest of the figures, or NaN if any is NaN. max() keeps a NaN only where it comes first, and a
+    garbled figure must never be taken for a good one."""
+    values = list(values)
+    return math.nan if any(math.isnan(value) for value in values) else max(values)
+
+
 def worst_collapse(block):
-    return min(collapse_ratio(block, "MN3", "MN1", "MP1", "MP2"), collapse_ratio(block, "MN6", "MN4", "MP3", "MP4"))
+    ratios = [collapse_ratio(block, "MN3", "MN1", "MP1", "MP2"), collapse_ratio(block, "MN6", "MN4", "MP3", "MP4")]
+    return math.nan if any(math.isnan(ratio) for ratio in ratios) else min(ratios)
+
+
+def static_worst(shifter, context):
+    """The larger held state's static current at the worst of the static row's supplies, the rated VDDL
+    and both ends of the VDDL range. The gate current of the devices on VDDL grows with VDDL, so at the
+    fast corner the top of the range sets the figure."""
+    points = sorted({context.vddl_min, RATED_VDDL, context.vddl_max})
+    return largest(state.total for vddl in points for state in static.static_current(shifter, context.conditions(vddl)))
 
 
 def latest(edges):
-    return max(math.inf if edge.delay is None else edge.delay for edge in edges)
+    return largest(math.inf if edge.delay is None else edge.delay for edge in edges)
 
 
 def evaluate(sized, context, cold="ignore", complete=False):
     """Figures of a design, checking the constraints from the cheapest up and stopping at the first that
     fails unless `complete`. `cold` is "require" where conversion at ss -40 C is a constraint, "measure"
-    where its time is only wanted, and "ignore" otherwise."""
+    where its time is only wanted, and "ignore" otherwise. Each limit is judged as "not within", so that a
+    NaN figure fails it."""
     found = Figures(area=active_area(sized))
     limits = context.budget
     half = context.half_period
@@ -280,35 +303,35 @@ def evaluate(sized, context, cold="ignore", complete=False):
 
     for corner in COLLAPSE_CORNERS:
         found.collapse[corner] = worst_collapse(context.block(sized, corner))
-        if found.collapse[corner] < COLLAPSE_RATIO and fail(f"collapse at {corner}", COLLAPSE_RATIO / found.collapse[corner]):
+        if not found.collapse[corner] >= COLLAPSE_RATIO and fail(f"collapse at {corner}", COLLAPSE_RATIO / found.collapse[corner]):
             return found
     found.cold_collapse = worst_collapse(context.block(sized, COLD))
-    if found.cold_collapse <= COLD_COLLAPSE_RATIO and fail(f"collapse at {COLD}", COLD_COLLAPSE_RATIO / found.cold_collapse):
+    if not found.cold_collapse > COLD_COLLAPSE_RATIO and fail(f"collapse at {COLD}", COLD_COLLAPSE_RATIO / found.cold_collapse):
         return found
-    rated, low = context.conditions(0.4), context.conditions(context.vddl_min)
+    rated, low = context.conditions(RATED_VDDL), context.conditions(context.vddl_min)
     for corner in SPEC_CORNERS:
         found.derated[corner] = latest(delay.delays(context.block(sized, corner, mismatch=True), rated))
         limit = DELAY_SHARE * float(limits["delay_ns"]) * 1e-9
-        if found.derated[corner] > limit and fail(f"delay at {corner}", found.derated[corner] / limit):
+        if not found.derated[corner] <= limit and fail(f"delay at {corner}", found.derated[corner] / limit):
             return found
     for corner in SPEC_CORNERS:
         shifter = context.block(sized, corner)
         edges = delay.delays(shifter, rated)
         found.delay[corner] = latest(edges)
-        found.energy[corner] = max(part.total for part in energy.energies(shifter, rated, edges))
-        found.static[corner] = max(part.total for part in static.static_current(shifter, rated, edges))
+        found.energy[corner] = largest(part.total for part in energy.energies(shifter, rated, edges))
+        found.static[corner] = static_worst(shifter, context)
         found.conversion[corner] = minimum.conversion_time(shifter, low)
         energy_limit, static_limit = float(limits["energy_fj"]) * 1e-15 / BAND, float(limits["static_na"]) * 1e-9 / BAND
-        if found.energy[corner] > energy_limit and fail(f"energy at {corner}", found.energy[corner] / energy_limit):
+        if not found.energy[corner] <= energy_limit and fail(f"energy at {corner}", found.energy[corner] / energy_limit):
             return found
-        if found.static[corner] > static_limit and fail(f"static current at {corner}", found.static[corner] / static_limit):
+        if not found.static[corner] <= static_limit and fail(f"static current at {corner}", found.static[corner] / static_limit):
             return found
-        if (found.conversion[corner] > half / BAND
+        if (not found.conversion[corner] <= half / BAND
                 and fail(f"conversion at {context.vddl_min:g} V at {corner}", found.conversion[corner] * BAND / half)):
             return found
     if cold != "ignore" or complete:
         found.cold = minimum.conversion_time(context.block(sized, COLD), low)
-        if cold == "require" and found.cold > half and fail(f"conversion at {context.vddl_min:g} V at {COLD}", found.cold / half):
+        if cold == "require" and not found.cold <= half and fail(f"conversion at {context.vddl_min:g} V at {COLD}", found.cold / half):
             return found
     found.eighth = minimum.conversion_time(context.block(with_pair(sized, eighth(sized.devices["MN1"])), "ss27"), low)
     return found
@@ -748,14 +771,14 @@ def report_text(spec, sized, result, history, final, minimums, area, rival_sized
             "| Round | Candidates | Layout area (um2) | Derated delay (ns) | Energy (fJ) | W/8 conversion (ns) |",
             "|---|---|---|---|---|---|"]
     for entry in history:
-        out.append(f"| {entry.number} | {entry.spent} | {entry.area:.1f} | {max(entry.figures.derated.values()) * 1e9:.1f} | "
-                   f"{entry.figures.worst_energy * 1e15:.1f} | {entry.figures.eighth * 1e9:.0f} |")
+        worst = entry.figures.summary()
+        out.append(f"| {entry.number} | {entry.spent} | {entry.area:.1f} | {worst['delay'] * 1e9:.1f} | "
+                   f"{worst['energy'] * 1e15:.1f} | {entry.figures.eighth * 1e9:.0f} |")
     last = history[-1].figures
-    moved = [("derated delay", max(last.derated.values()), max(final.derated.values())),
-             ("energy", last.worst_energy, final.worst_energy),
-             ("static current", max(last.static.values()), max(final.static.values())),
-             (f"conversion at {vddl_min:g} V", max(last.conversion.values()), max(final.conversion.values())),
-             ("W/8 conversion", last.eighth, final.eighth)]
+    moved = [(name, last.summary()[key], final.summary()[key]) for name, key in (
+        ("derated delay", "delay"), ("energy", "energy"), ("static current", "static"),
+        (f"conversion at {vddl_min:g} V", "conversion"))]
+    moved.append(("W/8 conversion", last.eighth, final.eighth))
     out += ["", "The last round predicted with the wiring of the layout before it. The extraction of the final layout "
             "moved its worst figures by:", "", "| Figure | Last round | Final layout | Move |", "|---|---|---|---|"]
     for name, before, after in moved:

@@ -19,6 +19,7 @@ def card(corner):
 
 # A knee this far above VDDH makes DIBL a straight line within 1e-5 of the chord.
 STRAIGHT = 1e6
+GATE_BIAS = characterise.GATE_BIAS
 
 
 def made_up(entry_fields, temperature=27.0):
@@ -26,10 +27,11 @@ def made_up(entry_fields, temperature=27.0):
     fields say otherwise, DIBL is a straight line and the slope factor the same at every Vds."""
     entry = {"vth": 0.4, "n": 1.4, "n_low": 1.4, "i0": 1e-7, "dibl": 0.0, "knee": STRAIGHT, "dibl_body": 0.0, "body": 0.2,
              "surface": 0.8, "depletion": 0.1, "ispec": 1e-6, "mobility": 0.0, "saturation": 0.0, "floor_low": 0.0,
-             "floor_middle": [0.0, 0.0], "floor_high": 0.0, "junction_leakage": [0.0] * 6, "tunnelling": 0.0} | entry_fields
+             "floor_middle": [0.0, 0.0], "floor_high": 0.0, "junction_leakage": [0.0] * 6,
+             "gate_current": [0.0] * len(GATE_BIAS)} | entry_fields
     return cards.Card(corner="made-up", process="tt", kit="ihp-sg13g2", temperature=temperature, vds_low=0.05, vddh=1.2,
                       devices={"nmos": {"lengths": {"0.13": {"0.15": entry}}, "junction": {"area": [0, 0], "perimeter": [0, 0]}}},
-                      vds_middle=(0.2, 0.65), body_bias=(0.6, 1.2))
+                      vds_middle=(0.2, 0.65), body_bias=(0.6, 1.2), gate_bias=GATE_BIAS)
 
 
 # inversion charge
@@ -57,7 +59,7 @@ def test_weak_inversion_limit_is_the_thesis_exponential():
     vt = cards.thermal_voltage(27)
     vgs = 0.4 - 10 * 1.4 * vt
     expected = 1e-7 * (0.15 / 0.13) * math.exp(-10)
-    assert model.current("nmos", 0.13, 0.15, vgs, 1.2) == pytest.approx(expected, rel=2e-3)
+    assert model.current("nmos", 0.13, 0.15, vgs, 1.2) == pytest.approx(expected, rel=2e-3, abs=0)
 
 
 def test_dibl_moves_the_exponential_by_its_voltage():
@@ -77,7 +79,7 @@ def test_strong_inversion_is_square_law():
     q = cards.charge(0.6 / (1.4 * vt))
     assert 2 * q + math.log(q) == pytest.approx(0.6 / (1.4 * vt))
     current = model.current("nmos", 0.13, 0.15, 1.0, 1.2)
-    assert current == pytest.approx(1e-6 * (0.15 / 0.13) * (q * q + q), rel=1e-6)
+    assert current == pytest.approx(1e-6 * (0.15 / 0.13) * (q * q + q), rel=1e-6, abs=0)
     square_law = 1e-6 * (0.15 / 0.13) * (0.6 / (2 * 1.4 * vt)) ** 2
     assert 0.8 < current / square_law < 1.0
 
@@ -135,7 +137,7 @@ def test_body_bias_in_weak_inversion():
     biased = 1.4 - 0.1 * (1 / math.sqrt(0.8) - 1 / math.sqrt(1.45))
     vgs = 0.4 + shift - 10 * biased * vt
     expected = 1e-7 * (0.15 / 0.13) * math.exp(-10)
-    assert model.current("nmos", 0.13, 0.15, vgs, 1.2, vsb=0.65) == pytest.approx(expected, rel=3e-3)
+    assert model.current("nmos", 0.13, 0.15, vgs, 1.2, vsb=0.65) == pytest.approx(expected, rel=3e-3, abs=0)
 
 
 def test_body_bias_in_strong_inversion_only_shifts():
@@ -145,7 +147,7 @@ def test_body_bias_in_strong_inversion_only_shifts():
     shift = cards.body_shift(model.entry("nmos", 0.13, 0.15), 0.65)
     for vds in (0.2, 1.2):
         assert (model.current("nmos", 0.13, 0.15, 1.1 + shift, vds, vsb=0.65)
-                == pytest.approx(model.current("nmos", 0.13, 0.15, 1.1, vds), rel=1e-6))
+                == pytest.approx(model.current("nmos", 0.13, 0.15, 1.1, vds), rel=1e-6, abs=0))
 
 
 def test_body_bias_lengthens_the_dibl_chord():
@@ -172,10 +174,34 @@ def test_floor_adds_per_width():
     model = made_up({"floor_low": 1e-6, "floor_middle": [2e-6, 8e-6], "floor_high": 16e-6, "vth": 2.0,
                      "junction_leakage": [1e-7, 2e-7, 4e-7, 1e-6, 3e-6, 5e-6]})
     width = 1.2e-6
-    assert model.current("nmos", 0.13, 0.15, 0.0, 1.2, fingers=8) == pytest.approx(16e-6 * width, rel=1e-3)
-    assert model.current("nmos", 0.13, 0.15, 0.0, 0.425, fingers=8) == pytest.approx(4e-6 * width, rel=1e-3)
-    assert model.current("nmos", 0.13, 0.15, 0.225, 0.65, fingers=8) == pytest.approx(4e-6 * width, rel=1e-3)
-    assert model.current("nmos", 0.13, 0.15, 0.0, 1.2, fingers=8, vsb=0.6) == pytest.approx(18e-6 * width, rel=1e-3)
+    assert model.current("nmos", 0.13, 0.15, 0.0, 1.2, fingers=8) == pytest.approx(16e-6 * width, rel=1e-3, abs=0)
+    assert model.current("nmos", 0.13, 0.15, 0.0, 0.425, fingers=8) == pytest.approx(4e-6 * width, rel=1e-3, abs=0)
+    assert model.current("nmos", 0.13, 0.15, 0.225, 0.65, fingers=8) == pytest.approx(4e-6 * width, rel=1e-3, abs=0)
+    assert model.current("nmos", 0.13, 0.15, 0.0, 1.2, fingers=8, vsb=0.6) == pytest.approx(18e-6 * width, rel=1e-3, abs=0)
+
+
+def test_gate_current_by_hand():
+    """Per drawn gate area, linear in log between the gate biases: at 0.75 V the geometric mean of the
+    figures at 0.7 V and 0.8 V. Below the lowest bias it falls in proportion to Vgs, and at VDDH it is the
+    last figure. Eight 0.15/0.13 um fingers have 0.156 um2 of gate."""
+    table = [10.0 ** (k - 12) for k in range(len(GATE_BIAS))]
+    model = made_up({"gate_current": table})
+    area = 8 * 0.15e-6 * 0.13e-6
+    assert model.gate_current("nmos", 0.13, 0.15, 0.75, fingers=8) == pytest.approx(math.sqrt(1e-6 * 1e-5) * area, rel=1e-12, abs=0)
+    assert model.gate_current("nmos", 0.13, 0.15, 1.2, fingers=8) == pytest.approx(1e-1 * area, rel=1e-12, abs=0)
+    assert model.gate_current("nmos", 0.13, 0.15, 0.05, fingers=8) == pytest.approx(0.5e-12 * area, rel=1e-12, abs=0)
+    assert model.gate_current("nmos", 0.13, 0.15, 0.0) == 0.0
+    assert model.gate_current("nmos", 0.13, 0.15, 1.5) == model.gate_current("nmos", 0.13, 0.15, 1.2)
+
+
+def test_gate_current_of_the_reset_on_its_card():
+    """MN3 of the sized design, one 1.2/1 um finger with INB at VDDL of 0.75 V at tt: the card's figures
+    at 0.7 V and 0.8 V, their geometric mean, times 1.2 um2."""
+    entry = card("tt27").entry("nmos", 1.0, 1.2)
+    table = dict(zip(GATE_BIAS, entry["gate_current"]))
+    expected = math.sqrt(table[0.7] * table[0.8]) * 1.2e-12
+    assert card("tt27").gate_current("nmos", 1.0, 1.2, 0.75) == pytest.approx(expected, rel=1e-12, abs=0)
+    assert 1e-12 < expected < 1e-10
 
 
 # widths and lengths that were not characterised
@@ -255,9 +281,17 @@ def good_text():
     (lambda text: text.replace('"junction_leakage": [', '"junction_leakage": [-1e-9, ', 1), "junction_leakage is not a list of 6"),
     (lambda text: text.replace('"vds_middle": [0.2, 0.65]', '"vds_middle": [0.65, 0.2]', 1), "do not rise"),
     (lambda text: text.replace('"body_bias": [0.6, 1.2],', '', 1), "garbled: 'body_bias'"),
-    (lambda text: text.replace('"tunnelling": ', '"former_tunnelling": ', 1), "garbled: 'tunnelling'"),
-    (lambda text: text.replace('"tunnelling": ', '"tunnelling": "x", "former_tunnelling": ', 1), "tunnelling is not a number"),
-    (lambda text: text.replace('"tunnelling": ', '"tunnelling": -1e-3, "former_tunnelling": ', 1), "tunnelling is below 0"),
+    (lambda text: text.replace('"gate_current": ', '"former_gate_current": ', 1), "garbled: 'gate_current'"),
+    (lambda text: text.replace('"gate_current": [', '"gate_current": ["x", ', 1), "gate_current is not a list of 12"),
+    (lambda text: text.replace('"gate_current": [', '"gate_current": [-1e-3, ', 1), "gate_current is not a list of 12"),
+    (lambda text: text.replace('"gate_current": [', '"gate_current": [1e-3, ', 1), "gate_current is not a list of 12"),
+    (lambda text: text.replace('"gate_current": [', '"gate_current": [NaN, ', 1), "can't be read|gate_current is not a list"),
+    (lambda text: text.replace('"gate_bias": [', '"gate_bias": [0.05, ', 1), "gate_current is not a list of 13"),
+    (lambda text: text.replace('"gate_bias": [0.1, ', '"gate_bias": [', 1), "gate_current is not a list of 11"),
+    (lambda text: text.replace('"gate_bias": [0.1, 0.2, ', '"gate_bias": [0.2, 0.1, ', 1), "gate biases .* do not rise"),
+    (lambda text: text.replace(', 1.1, 1.2],', ', 1.1, 1.3],', 1), "gate biases .* to VDDH"),
+    (lambda text: text.replace('"gate_bias": [0.1, ', '"gate_bias": [-0.1, ', 1), "gate biases .* do not rise"),
+    (lambda text: text.replace('"gate_bias": ', '"former_gate_bias": ', 1), "garbled: 'gate_bias'"),
 ])
 def test_garbled_card_fails(tmp_path, change, message):
     path = tmp_path / "tt27.json"

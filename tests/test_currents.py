@@ -46,4 +46,4 @@ X1 d g 0 0 sg13_lv_nmos w=1u l=0.5u ng=1
 """
     simulated = -ngspice(deck, tmp_path)["current"]
     reported = float(re.search(r"\| tt \| 27 \| 0\.35 \| \S+ \| (\S+) \|", currents.report(FIXTURES, ["tt:27"]))[1]) * 1e-9
-    assert simulated == pytest.approx(reported, rel=0.01)
+    assert simulated == pytest.approx(reported, rel=0.01, abs=0)

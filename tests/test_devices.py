@@ -161,27 +161,31 @@ def test_enable_with_its_source_raised(process, tmp_path):
     assert cards.worst_ratio(pairs)[0] <= cards.AGREEMENT, pairs
 
 
-TUNNELLING = [("nmos", 0.13, 0.15), ("nmos", 0.13, 0.6), ("nmos", 0.5, 0.3), ("pmos", 0.13, 0.3), ("pmos", 0.13, 1.2),
+GATED = [("nmos", 0.13, 0.15), ("nmos", 0.13, 0.6), ("nmos", 0.5, 0.3), ("pmos", 0.13, 0.3), ("pmos", 0.13, 1.2),
               ("pmos", 0.5, 0.6)]
 
 
+@pytest.mark.parametrize("vgs", [0.35, 0.8, 1.2])
 @pytest.mark.parametrize("process", ["tt", "ss"])
-def test_gate_current_of_an_on_device(process, tmp_path):
-    """The current of the gate source into a device with VDDH on its gate and source, drain and body at 0 V,
-    against the card's tunnelling. The card takes it from the sweep at the low Vds, so this holds both the
-    bias and the area scaling."""
-    lines = [f"* gate current, process {process}", f".lib cornerMOSlv.lib mos_{process}", ".option reltol=1e-6 abstol=1e-18"]
-    for index, (kind, length, finger) in enumerate(TUNNELLING):
+def test_gate_current_of_an_on_device(process, vgs, tmp_path):
+    """The current of the gate source into a device with `vgs` on its gate and source, drain and body at
+    0 V, against the card's gate current. VDDH sits across the on devices of the latch, and VDDL across
+    the resets and the input pair while INB is high. The card takes it from its gate sweep at steps of
+    0.1 V, so at 0.35 V this holds the interpolation between two steps as well as the area scaling."""
+    # An abstol of 1e-18 leaves the operating point unsolved at ss and 0.8 V, gmin and source stepping
+    # failing both, so we take 1e-16, a tenth of the least current here.
+    lines = [f"* gate current, process {process}", f".lib cornerMOSlv.lib mos_{process}", ".option reltol=1e-6 abstol=1e-16"]
+    for index, (kind, length, finger) in enumerate(GATED):
         sign = 1 if kind == "nmos" else -1
-        lines += [f"Vg{index} g{index} 0 {sign * 1.2}", f"X{index} 0 g{index} 0 0 {KINDS[kind]} w={finger}u l={length}u ng=1"]
-    lines += [".control", "op"] + [f'echo "gate{index} = $&i(vg{index})"' for index in range(len(TUNNELLING))]
+        lines += [f"Vg{index} g{index} 0 {sign * vgs}", f"X{index} 0 g{index} 0 0 {KINDS[kind]} w={finger}u l={length}u ng=1"]
+    lines += [".control", "op"] + [f'echo "gate{index} = $&i(vg{index})"' for index in range(len(GATED))]
     lines += [".endc", ".end"]
     figures = ngspice("\n".join(lines) + "\n", tmp_path)
     model = card(f"{process}27")
-    pairs = [(model.tunnelling(kind, length, finger), abs(figures[f"gate{index}"]))
-             for index, (kind, length, finger) in enumerate(TUNNELLING)]
-    for (predicted, value), device in zip(pairs, TUNNELLING):
-        print(f"{process} {device}: card {predicted:.4g} A, ngspice {value:.4g} A")
+    pairs = [(model.gate_current(kind, length, finger, vgs), abs(figures[f"gate{index}"]))
+             for index, (kind, length, finger) in enumerate(GATED)]
+    for (predicted, value), device in zip(pairs, GATED):
+        print(f"{process} {device} at {vgs} V: card {predicted:.4g} A, ngspice {value:.4g} A")
     assert cards.worst_ratio(pairs)[0] <= cards.AGREEMENT, pairs
 
 
@@ -504,7 +508,7 @@ echo "junction = $&@n.x1.nsg13_lv_nmos[cjd]"
 """
     simulated = ngspice(deck, tmp_path)["junction"]
     area, perimeter = cards.single_finger_diffusion(0.45)
-    assert card("tt27").junction_capacitance("nmos", area, perimeter, 1.2) == pytest.approx(simulated, rel=0.05)
+    assert card("tt27").junction_capacitance("nmos", area, perimeter, 1.2) == pytest.approx(simulated, rel=0.05, abs=0)
 
 
 # fitting steps on made-up curves

@@ -43,6 +43,19 @@ def test_python_without_venv_support(tmp_path):
     assert not (folder / "build/venv").exists()
 
 
+def test_python_without_tkinter(tmp_path):
+    folder = project(tmp_path)
+    # Debian's python3 without python3-tk, in the same way
+    blocker = tmp_path / "blocker"
+    blocker.mkdir()
+    (blocker / "tkinter.py").write_text("raise ImportError(\"No module named 'tkinter'\")\n")
+    code, text = make(folder, "environment", f"PYTHON_BASE={interpreter()}", PYTHONPATH=str(blocker))
+    assert code != 0
+    assert "has no tkinter, which CACE imports" in text
+    assert "install python3-tk (apt-get install python3-tk)" in text
+    assert not (folder / "build/venv").exists()
+
+
 def test_missing_interpreter(tmp_path):
     folder = project(tmp_path)
     code, text = make(folder, "environment", f"PYTHON_BASE={tmp_path / 'python3'}")

@@ -10,7 +10,7 @@ import converged
 import reference
 from conftest import FIRST_CUT, ROOT, first_cut_built, kit_root, laid_out, run_patched
 from teal_shift import cards, sizes
-from teal_shift.equations import block, delay, energy, load_block, minimum, predict, waves, worst
+from teal_shift.equations import block, delay, energy, load_block, minimum, predict, static, waves, worst
 from teal_shift.errors import InputError
 
 SIZES = FIRST_CUT
@@ -22,6 +22,9 @@ AGREEMENT = cards.AGREEMENT
 # comparison points, where the current's log-slope is straight
 DELAY_POINT = ("ss", 0.4)
 STATIC_POINT = ("tt", 0.4)
+# At the top of the VDDL range the gate current of MPI, MN3 and MN4 is most of the VDDL pin's current
+# with IN held low, so the new term is held there on its own rail.
+GATE_POINT = ("tt", 1.2)
 MINIMUM_CORNER = "ss"
 MINIMUM_BRACKET = (0.2, 0.35)
 MINIMUM_ROUNDS = 4
@@ -58,6 +61,7 @@ def simulated(narrow, tmp_path_factory):
         "first": lambda: reference.transition(netlist, corner, folder / "first", vddl=vddl),
         "narrow": lambda: reference.transition(narrow, corner, folder / "narrow", vddl=vddl),
         "static": lambda: reference.static(netlist, STATIC_POINT[0], folder / "static", vddl=STATIC_POINT[1]),
+        "gate": lambda: reference.static(netlist, GATE_POINT[0], folder / "gate", vddl=GATE_POINT[1]),
     }
     with ThreadPoolExecutor(2) as pool:
         futures = {name: pool.submit(job) for name, job in jobs.items()}
@@ -75,7 +79,8 @@ def predicted(narrow):
     netlist = first_cut_built("build/extracted/level_shifter.spice")
     return {"first": predict(*arguments(SIZES, netlist, *DELAY_POINT)),
             "narrow": predict(*arguments(NARROW, narrow, *DELAY_POINT)),
-            "static": predict(*arguments(SIZES, netlist, *STATIC_POINT))}
+            "static": predict(*arguments(SIZES, netlist, *STATIC_POINT)),
+            "gate": predict(*arguments(SIZES, netlist, *GATE_POINT))}
 
 
 def patched(patch, tmp_path, sizes_path, netlist, corner, vddl):
@@ -113,16 +118,19 @@ FIGURES = {
     "delay": ("first", ("delay_rise", "delay_fall"), 1e9, "ns"),
     "energy": ("first", ("energy_rise", "energy_fall"), 1e15, "fJ"),
     "static": ("static", ("static_low", "static_high"), 1e12, "pA"),
+    "static, VDDL pin": ("gate", ("static_low_vddl",), 1e12, "pA"),
     "narrow delay": ("narrow", ("delay_rise", "delay_fall"), 1e9, "ns"),
 }
 SIMULATED_NAMES = {"delay_rise": "delay_rise", "delay_fall": "delay_fall", "energy_rise": "energy_rise",
-                   "energy_fall": "energy_fall", "static_low": "current_low", "static_high": "current_high"}
+                   "energy_fall": "energy_fall", "static_low": "current_low", "static_high": "current_high",
+                   "static_low_vddl": "vddl_low"}
 POINTS = {"first": "first cut, {0} 27 C, VDDL {1} V", "narrow": "pair 0.15/0.13, {0} 27 C, VDDL {1} V",
-          "static": "first cut, {0} 27 C, VDDL {1} V"}
+          "static": "first cut, {0} 27 C, VDDL {1} V", "gate": "first cut, {0} 27 C, VDDL {1} V"}
+RUN_POINTS = {"first": DELAY_POINT, "narrow": DELAY_POINT, "static": STATIC_POINT, "gate": GATE_POINT}
 
 
 def point_name(run):
-    return POINTS[run].format(*(STATIC_POINT if run == "static" else DELAY_POINT))
+    return POINTS[run].format(*RUN_POINTS[run])
 
 
 @pytest.mark.parametrize("kind", FIGURES)
@@ -165,7 +173,10 @@ MINIMUM_POINT = f"first cut, ss27, bracket 0.15 V to {MINIMUM_BRACKET[1]} V"
 
 
 def test_predictions_hold_the_converged_reference(simulated, predicted, moves):
-    figures = converged.read(CONVERGED)
+    # The reference's static rows hold the static model of commit 47a79a3, which had neither the settling of
+    # both amplifiers and of P7 after the edge nor the gate current at VDDL. They no longer stand for these
+    # equations, so the static figures are held against a tighter integration of their own below.
+    figures = {key: value for key, value in converged.read(CONVERGED).items() if not key[1].startswith("static")}
     least = simulated_minimum(simulated)
     time, predicted_least = minimum_time(least)
     found = {}
@@ -185,6 +196,38 @@ def test_predictions_hold_the_converged_reference(simulated, predicted, moves):
         if moved > converged.LARGEST_MOVE:
             outside[key] = round(moved, 4)
     assert not outside, f"moved by more than {converged.LARGEST_MOVE:.0%} from the converged reference: {outside}"
+
+
+STATIC_POINTS = [(SIZES, "first cut", "tt27"), (SIZES, "first cut", "ss27"), (NARROW, "pair 0.15/0.13", "ss27")]
+
+
+def static_figures(narrow):
+    """Both held states at VDDL 0.4 V at the static points, in A."""
+    found = {}
+    for sizes_path, name, corner in STATIC_POINTS:
+        netlist = narrow if sizes_path == NARROW else first_cut_built("build/extracted/level_shifter.spice")
+        shifter = load_block(sizes_path, cards.load(CARDS / f"{corner}.json"), netlist, kit_root())
+        low, high = static.static_current(shifter, block.Conditions(vddl=0.4))
+        found[(f"{name}, {corner}, VDDL 0.4 V", "static_low")] = low.total
+        found[(f"{name}, {corner}, VDDL 0.4 V", "static_high")] = high.total
+    return found
+
+
+def test_static_holds_a_tighter_integration(narrow, monkeypatch, moves):
+    """The settling after the edge integrated with tolerances a hundred times tighter and samples every
+    0.25 mV in place of 4 mV moves no static figure by more than the 2 % that the converged reference
+    allows the other figures."""
+    usual = static_figures(narrow)
+    monkeypatch.setattr(waves, "RELATIVE", waves.RELATIVE / 100)
+    monkeypatch.setattr(waves, "ABSOLUTE", waves.ABSOLUTE / 100)
+    monkeypatch.setattr(waves, "SAMPLE_VOLTAGE", waves.SAMPLE_VOLTAGE / 16)
+    tight = static_figures(narrow)
+    outside = {}
+    for key, value in tight.items():
+        moves(key[0] + ", tighter integration", key[1], usual[key], value)
+        if converged.move(usual[key], value) > converged.LARGEST_MOVE:
+            outside[key] = round(converged.move(usual[key], value), 4)
+    assert not outside, f"moved by more than {converged.LARGEST_MOVE:.0%} from the tighter integration: {outside}"
 
 
 REPORT = """# Converged reference of the equations
@@ -208,9 +251,9 @@ def test_converged_reference_reads_its_table(tmp_path):
     path = tmp_path / "converged.md"
     path.write_text(REPORT)
     figures = converged.read(path)
-    assert figures[("first cut, ss27, VDDL 0.4 V", "delay_rise")] == pytest.approx(121.5e-9)
-    assert figures[("first cut, ss27, VDDL 0.4 V", "energy_rise")] == pytest.approx(89.9e-15)
-    assert figures[("first cut, tt27, VDDL 0.4 V", "static_low")] == pytest.approx(138.4e-12)
+    assert figures[("first cut, ss27, VDDL 0.4 V", "delay_rise")] == pytest.approx(121.5e-9, rel=1e-9, abs=0)
+    assert figures[("first cut, ss27, VDDL 0.4 V", "energy_rise")] == pytest.approx(89.9e-15, rel=1e-9, abs=0)
+    assert figures[("first cut, tt27, VDDL 0.4 V", "static_low")] == pytest.approx(138.4e-12, rel=1e-9, abs=0)
     assert figures[("first cut, ss27, bracket 0.15 V to 0.35 V", "minimum_vddl")] == pytest.approx(0.2876)
 
 
@@ -253,6 +296,7 @@ PATCHES = [
     ("delay_doubled.patch", "delay"), ("delay_halved.patch", "delay"),
     ("energy_doubled.patch", "energy"), ("energy_halved.patch", "energy"),
     ("static_doubled.patch", "static"), ("static_halved.patch", "static"),
+    ("gate_current_doubled.patch", "static, VDDL pin"), ("gate_current_halved.patch", "static, VDDL pin"),
     ("amplifier_doubled.patch", "narrow delay"), ("amplifier_halved.patch", "narrow delay"),
     ("minimum_doubled.patch", "minimum"), ("minimum_halved.patch", "minimum"),
 ]
@@ -271,7 +315,7 @@ def planted(simulated, narrow, tmp_path_factory):
             return patched_minimum_time(least, patch, place)
         run_name = FIGURES[kind][0]
         sizes_path, netlist = (NARROW, narrow) if run_name == "narrow" else (SIZES, first_cut_built("build/extracted/level_shifter.spice"))
-        return patched(patch, place, sizes_path, netlist, *(STATIC_POINT if run_name == "static" else DELAY_POINT))
+        return patched(patch, place, sizes_path, netlist, *RUN_POINTS[run_name])
 
     with ThreadPoolExecutor(2) as pool:
         futures = {patch: pool.submit(run, patch, kind) for patch, kind in PATCHES}
@@ -338,7 +382,7 @@ def test_conditions_refuse_wrong_supplies():
 def test_conditions_from_the_specification():
     spec = sizes.read_toml(ROOT / "spec/level_shifter.toml", "specification")
     found = block.conditions(spec, 0.4)
-    assert found.period == pytest.approx(10e-6) and found.wire == pytest.approx(10e-15) and found.vddh == 1.2
+    assert found.period == pytest.approx(10e-6, rel=1e-12, abs=0) and found.wire == pytest.approx(10e-15, rel=1e-12, abs=0) and found.vddh == 1.2
 
 
 def test_block_refuses_a_missing_net():
@@ -361,8 +405,8 @@ def test_block_current_swaps_drain_and_source():
     shifter = first_cut()
     device = shifter.devices["MN2"]
     forward = shifter.card.current(device.kind, device.length, device.finger, 0.5, 0.3, device.fingers, 0.1)
-    assert shifter.current("MN2", 0.2, -0.3, 0.4) == pytest.approx(-forward, rel=1e-12)
-    assert shifter.current("MN2", 0.5, 0.3, 0.1) == pytest.approx(forward, rel=1e-12)
+    assert shifter.current("MN2", 0.2, -0.3, 0.4) == pytest.approx(-forward, rel=1e-12, abs=0)
+    assert shifter.current("MN2", 0.5, 0.3, 0.1) == pytest.approx(forward, rel=1e-12, abs=0)
 
 
 def test_minimum_refuses_a_bracket_that_does_not_convert():

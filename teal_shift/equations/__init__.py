@@ -23,13 +23,13 @@ def load_block(sizes_path, card, extracted_path, kit_folder, mismatch=False, len
 
 def figures(block, conditions):
     """Delay in s, energy in J and static current in A of both edges and both held states, with the
-    amplifier's share of each delay, as a flat dictionary."""
+    amplifier's share of each delay and the VDDL pin's share of each static current, as a flat dictionary."""
     rise, fall = delay.delays(block, conditions)
     rise_energy, fall_energy = energy.energies(block, conditions, (rise, fall))
-    low, high = static.static_current(block, conditions, (rise, fall))
+    low, high = static.static_current(block, conditions)
     found = {"delay_rise": rise.delay, "delay_fall": fall.delay, "amplifier_rise": rise.amplifier,
              "amplifier_fall": fall.amplifier, "energy_rise": rise_energy.total, "energy_fall": fall_energy.total,
-             "static_low": low.total, "static_high": high.total}
+             "static_low": low.total, "static_high": high.total, "static_low_vddl": low.low, "static_high_vddl": high.low}
     # an edge that doesn't convert within the period has no time, which is the worst there is
     return {name: math.inf if value is None else value for name, value in found.items()}
 

@@ -1,6 +1,7 @@
 """The block as the equations see it: its devices on one card, the rated driver and load, and the
 capacitance of each net, which is the devices' capacitance from the card plus the net's wiring."""
 
+import math
 from dataclasses import dataclass, field
 
 from .. import cards
@@ -45,6 +46,7 @@ class Transistor:
     length: float
     finger: float
     fingers: int = 1
+    body: str = "VSS"
 
 
 @dataclass
@@ -73,7 +75,7 @@ class Block:
         for device in table:
             size = self.sized.devices[device.name]
             self.devices[device.name] = Transistor(device.name, KINDS[device.kind], device.drain, device.gate,
-                                                   device.source, size.l, round(size.w / size.ng, 6), size.ng)
+                                                   device.source, size.l, round(size.w / size.ng, 6), size.ng, device.body)
         for kind in ("nmos", "pmos"):
             if kind not in self.rated:
                 raise InputError(f"the rated cell has no {kind}")
@@ -107,13 +109,13 @@ class Block:
             self.remembered[("derate", name)] = self.derate_of(device.kind, device.length, device.finger, device.fingers)
         return self.remembered[("derate", name)]
 
-    def tunnelling(self, name):
-        """Gate current in A of a device of the block that is fully on, with source and drain together."""
+    def gate_current(self, name, vgs):
+        """Gate current in A of a device of the block that is on with |Vgs| in V, source and drain together."""
         device = self.devices[name]
-        return self.card.tunnelling(device.kind, device.length, device.finger, device.fingers)
+        return self.card.gate_current(device.kind, device.length, device.finger, vgs, device.fingers)
 
-    def rated_tunnelling(self, kind):
-        return self.card.tunnelling(kind, *self.rated[kind])
+    def rated_gate_current(self, kind, vgs):
+        return self.card.gate_current(kind, *self.rated[kind], vgs)
 
     def rated_derate(self, kind):
         if not self.mismatch:
@@ -171,6 +173,27 @@ class Block:
                         _, overlap = self.gate(device.kind, device.length, device.finger, device.fingers, swing / 2,
                                                self.card.vddh / 2)
                         total += sides * overlap
+        return total
+
+    def held_capacitance(self, net, held, swing):
+        """Capacitance in F between a net and the nets in `held`, which the supplies hold still while the net
+        swings over `swing` V: the intrinsic gate capacitance of each device that the net gates and whose
+        body is held, the junctions of its drains and sources on the net to a held body, the overlaps to
+        held terminals, and the wiring between them. Below threshold the intrinsic gate capacitance ends
+        on the body, and it is taken there at every bias."""
+        middle = swing / 2
+        total = math.fsum(self.couplings.get(frozenset((net, other)), 0.0) for other in held if other != net)
+        for device in self.devices.values():
+            intrinsic, overlap = self.gate(device.kind, device.length, device.finger, device.fingers, middle, self.card.vddh / 2)
+            if device.gate == net:
+                total += intrinsic if device.body in held else 0.0
+                total += overlap * sum(1 for side in (device.drain, device.source) if side in held and side != net)
+            for side in (device.drain, device.source):
+                if side == net:
+                    if device.body in held:
+                        total += self.junction(device.kind, device.finger, device.fingers, middle)
+                    if device.gate in held and device.gate != net:
+                        total += overlap
         return total
 
     def matrix(self, nets, swing, moving=()):

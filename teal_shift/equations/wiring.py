@@ -219,11 +219,11 @@ def ratios(estimation, extraction):
 
 
 def couplings(path, cell=CELL):
-    """Capacitance in F between each pair of signal nets, {frozenset((net, net)): farads}, from the
-    extracted netlist at `path`."""
+    """Capacitance in F between each pair of nets of which one at least is a signal net,
+    {frozenset((net, net)): farads}, from the extracted netlist at `path`."""
     found = {}
     for first, second, farads in capacitors(path, cell):
-        if first != second and first not in SUPPLIES and second not in SUPPLIES:
+        if first != second and (first not in SUPPLIES or second not in SUPPLIES):
             pair = frozenset((first, second))
             found[pair] = found.get(pair, 0.0) + farads
     return found

@@ -17,3 +17,5 @@ Vdrive DRIVE 0 PULSE({vddl} 0 20u 1n 1n 40u 80u)
 .meas tran low_high AVG i(Vlow) FROM=35u TO=40u
 .meas tran current_low PARAM='-(high_low+low_low)'
 .meas tran current_high PARAM='-(high_high+low_high)'
+.meas tran vddl_low PARAM='-low_low'
+.meas tran vddl_high PARAM='-low_high'

@@ -27,12 +27,13 @@ Runs on commit 4bcb955 showed this, each on a clean clone with an empty HOME, pi
 | `make predictions` | Runs the equation tests, which hold each prediction against ngspice, predicts the first cut at every corner, and writes both tables to `reports/predictions.md` |
 | `make benchmark` | Times the equations against ngspice at the same point, and one sizer candidate, on one core, and writes `reports/benchmark.md` |
 | `make crossing` | Runs every bench once on the extracted block at the corners that CI leaves out (ss, sf and fs at -40 C, ff, sf and fs at 85 C), at ss and ff with the extraction's R, C and wire load at both ends, and the rival against the core at tt, ss and ff, `JOBS` runs at a time, and writes `reports/crossing.md`. It takes about 12 minutes with `JOBS=4` |
+| `make leakage` | Runs the static bench on the extracted block with a 0 V source on every transistor terminal at VDDH or VDDL, and writes `reports/leakage.md`, the static current by device and supply beside the equations' figure, at the points that `doc/equations.md` names. It takes about 2 minutes with `JOBS=4` |
 | `make minimum` | Finds the lowest VDDL at which the extracted block converts, at tt, ss and ff and at 100 kHz and 1 kHz, with the `minimum` bench. It bisects to 5 mV inside one ngspice run. No row of the specification reads it, so the sign-off leaves it out |
 | `make datasheet-runs` | Runs the sizer's 25 design points (tt, ss and ff at 27 C, ss at -40 C and ff at 85 C, each at five VDDL) and the input inverter's sweeps through CACE on the extracted block, with batch ngspice wherever CACE fails, and writes `reports/datasheet_runs.csv`, `reports/inverter_transfer.csv` and `reports/datasheet_runs.md`, which names each fall-back. It takes about 6 minutes on two cores |
 | `make datasheet RUN="..."` | Writes `doc/datasheet.md` and its plots from the last sign-off run, which RUN names, and the committed reports |
 | `make montecarlo SAMPLES=N SEED=S` | Runs a mismatch draw of N samples with seed S on the extracted block, outside CI, at `CORNERS` (tt,ss,ff unless given) on `JOBS` cores, and fails if a sample misses a row or gives no figure |
 
-`.ci/run` installs the Debian packages that the build uses (make, patch, python3-venv and strace), checks that the tools below are on PATH, and calls `make test`, which installs the pinned Python packages, CACE 2.13.0 among them, from PyPI.
+`.ci/run` installs the Debian packages that the build uses (make, patch, python3-venv, python3-tk and strace), checks that the tools below are on PATH, and calls `make test`, which installs the pinned Python packages, CACE 2.13.0 among them, from PyPI.
 
 ## Tools
 
@@ -44,9 +45,9 @@ Runs on commit 4bcb955 showed this, each on a clean clone with an empty HOME, pi
 | KLayout | The layout script, with the kit's SG13_dev PCells |
 | Magic, Netgen | Extraction and LVS, called by `signoff` |
 | Icarus Verilog 13 (`iverilog`, `vvp`) | The behavioural model's testbench |
-| Python 3.11 or later, with its venv module | The `teal_shift` package and its tests, in the environment that make builds |
+| Python 3.11 or later, with its venv and tkinter modules | The `teal_shift` package and its tests, in the environment that make builds. On Debian they come from the packages python3-venv and python3-tk |
 | numpy 2.4.6, scipy 1.17.1, matplotlib 3.11.2 | The device card fits, the equations' integration and the datasheet plots, pinned in `pyproject.toml` so that the cards and plots rebuild byte for byte |
-| CACE 2.13.0 | The datasheet's design points, pinned in `pyproject.toml` with the test packages |
+| CACE 2.13.0 | The datasheet's design points, pinned in `pyproject.toml` with the test packages. It imports matplotlib's TkAgg backend as it starts, so it needs tkinter even in the batch runs that make starts |
 | pytest 9.2.0, the klayout module 0.30.8 | The tests, the LEF writer and the layout check, also pinned in `pyproject.toml` |
 | strace | The test that counts how often the characterisation reads the kit's models |
 

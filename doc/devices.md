@@ -4,7 +4,7 @@ Every prediction of teal-shift stands on device cards for sg13_lv_nmos and sg13_
 
 ## How the cards are made
 
-`teal-shift characterise` runs one ngspice process per process corner, three at once. Each runs in its own folder under `build/characterise` with a copy of the kit's `.spiceinit`, `PDK=ihp-sg13g2`, one thread and `rndseed=1`. The deck holds one single-finger device of every type, length and finger width, 32 in all, and the inverter's two devices, with the nMOS devices on a gate sweep and the pMOS devices on its negative. Its control block sweeps Vgs from -0.3 V to 1.2 V in 10 mV steps at each of the biases below, and at each temperature of the corner, by `alter` on the drain and body sources and `option temp`. The kit's corner library is therefore read once per process corner, which a test counts. PSP's own channel current ids, drain junction current ijd and small-signal capacitances (cgg, cgdol and cjd) are saved in the same sweeps.
+`teal-shift characterise` runs one ngspice process per process corner, three at once. Each runs in its own folder under `build/characterise` with a copy of the kit's `.spiceinit`, `PDK=ihp-sg13g2`, one thread and `rndseed=1`. The deck holds one single-finger device of every type, length and finger width, 32 in all, and the inverter's two devices, with the nMOS devices on a gate sweep and the pMOS devices on its negative. Its control block sweeps Vgs from -0.3 V to 1.2 V in 10 mV steps at each of the biases below, and at each temperature of the corner, by `alter` on the drain and body sources and `option temp`. The kit's corner library is therefore read once per process corner, which a test counts. PSP's own channel current ids, drain junction current ijd, gate currents igs and igd and small-signal capacitances (cgg, cgdol and cjd) are saved in the same sweeps.
 
 | Vds (V) | Body bias (V) | Used for |
 |---|---|---|
@@ -13,6 +13,7 @@ Every prediction of teal-shift stands on device cards for sg13_lv_nmos and sg13_
 | 0.2, 0.65 | 0 | the DIBL knee, the floor |
 | 1.2 | 0.6, 1.2 | the body term, the depletion term, junction leakage |
 | 0.2 | 0.6 | the growth of DIBL with body bias |
+| 0 | 0 | the gate current of an on device |
 
 The body bias is the reverse bias of the body against the source, 0.6 V below it for the nMOS and above it for the pMOS. We took the middle drain voltages from the block. The devices on VDDL swing through 0 to 0.4 V, whose middle is 0.2 V, and the input devices MN1 and MN4 sit near 0.65 V while their amplifier runs. The enables MN2 and MN5 have their source at A1 or A2, between 0.65 V and 0.95 V, so the body sweeps reach 1.2 V and every bias of the block lies between fitted points.
 
@@ -59,7 +60,9 @@ Earlier cards took the floor above the card's own channel. That difference holds
 
 ### Gate current of an on device
 
-A device that is fully on carries gate current from its source and drain to its gate, which is not part of its drain current. In each held state of the block six devices sit like this with VDDH across the oxide, and the static current has to count their gate current. The card holds it as `tunnelling`, the sum of PSP's igs and igd at Vgs of VDDH and Vds of 50 mV per drawn gate area, and `card.tunnelling(kind, length, finger, fingers=1)` gives it for a device.
+A device that is on carries gate current between its source and drain and its gate, which is not part of its drain current. In each held state of the block six devices sit like this with VDDH across the oxide. With IN held low, MN3 and MN4 also sit with VDDL across theirs, since MPI holds INB at VDDL, and MPI has VDDL across its own. The static current has to count all of them, and at VDDL 1.2 V the three on VDDL carry most of the block's current.
+
+The card holds it as `gate_current`, the sum of PSP's igs and igd per drawn gate area at each of the gate biases in `gate_bias`, 0.1 V to 1.2 V in steps of 0.1 V. It is read from a sweep of its own with source and drain together at 0 V, since at the 50 mV of the low-Vds sweep the drain side of the oxide sees 50 mV less. At a gate of 0.35 V, where the current grows about fourfold in 0.1 V, that halves the drain side's share. The gate current of that nMOS grows about tenfold from 0.2 V to 0.3 V and by 1.7 times from 1.1 V to 1.2 V, so `card.gate_current(kind, length, finger, vgs, fingers=1)` interpolates it in log between the biases, and below 0.1 V it falls in proportion to Vgs. For example, the 1.2/1 um nMOS at tt carries 507 pA/um2 at 1.2 V, so MN3 of the sized design passes 0.61 nA from INB with IN low at VDDL 1.2 V.
 
 ### Fitting order
 
@@ -208,8 +211,9 @@ The comparisons with ngspice use an operating-point deck of their own, in which 
 | Weak-inversion limit, DIBL, knee, n_low, body effect in weak and strong inversion, growth of DIBL with body bias, strong inversion and the floor against hand calculation | `tests/test_cards.py` | within 0.3 % |
 | A body bias below 0 V or not a number, and a card whose knee, n_low, dibl_body, body, surface, depletion, floor or junction list is missing, not a number, or not positive where it must be | same | fails |
 | The inverter's entries at every corner, each for its own type, with a current per width at Vgs 0.35 V between those of the grid's fingers either side | same | present, and between them at all five corners |
-| Gate current of an on device, Vgs 1.2 V with source, drain and body at 0 V, nMOS 0.15/0.13, 0.6/0.13 and 0.3/0.5, pMOS 0.3/0.13, 1.2/0.13 and 0.6/0.5, tt and ss | `tests/test_devices.py` | within 1.33 |
-| A card whose tunnelling is missing, not a number or below 0 | `tests/test_cards.py` | fails |
+| Gate current of an on device, Vgs 0.35 V, 0.8 V and 1.2 V with source, drain and body at 0 V, nMOS 0.15/0.13, 0.6/0.13 and 0.3/0.5, pMOS 0.3/0.13, 1.2/0.13 and 0.6/0.5, tt and ss | `tests/test_devices.py` | within 1.33 |
+| Gate current between two biases, below the lowest, above VDDH and over eight fingers, against hand calculation, and MN3's at 0.75 V from the tt card's own figures | `tests/test_cards.py` | within 1e-12 |
+| A card whose gate current is missing, not a number, below 0 or one short or long for its biases, or whose gate biases do not rise from above 0 V to VDDH | `tests/test_cards.py` | fails |
 
 Before the knee and the body term, the same comparisons at the middle Vds reached 1.432 (the 1.2/0.13 nMOS at tt, Vgs 0.35 V, Vds 0.65 V), with 8 points outside the band at tt and 6 at ss. With body bias the cards, which had no body term, were up to 31.5 times off, with 356 to 363 points outside per type and corner.
 

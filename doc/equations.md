@@ -49,9 +49,35 @@ At ss the latch term is most of the energy, because the slow amplifier output ke
 
 ## Static current
 
-In a held state one amplifier is disabled and the other has its input device off. The static current sums, per state, the leakage of the enabled amplifier's input device through its diode and the copy of it that the mirror draws into the held output, the disabled amplifier's diode and mirror, the off devices of the latch, the enable inverters and the output inverter at VDDH, and the off device of the input inverter at VDDL. Each device is taken at its own Vds, so DIBL enters through the card.
+The static current is what the block draws from VDDH and VDDL in each held state, as the static bench measures it. The bench holds IN low from the operating point and reads the last 5 us of 20 us, then raises IN once and reads the same window of the high state. The low state has settled, and the high state has not.
 
-The static bench reads the low state from the operating point and the high state 15 us to 20 us after a rising edge. The disabled amplifier is then still settling, so for that state its diode and its floating output are integrated from where the edge left them, and their current is averaged over the bench's window.
+In a settled state one amplifier is disabled and the other has its input device off. The enabled one's diode carries the input device's leakage, which its mirror copies into the output that its reset holds at 0 V. The disabled one's diode carries its enable's leakage, and its mirror's current meets the reset's on the floating output. The latch, the enable inverters and the output inverter each leak through their off device at VDDH, and MP5 and MP6 (MP7 and MP8) leak in series. The input inverter leaks through its off device at VDDL. Each device is taken at its own Vds, so DIBL enters through the card.
+
+Gate current flows wherever a device is on, at the card's gate current for its Vgs (`doc/devices.md`). Six devices of the latch, the enable inverters and the output inverter have VDDH across their oxide in each state, and so does the rated load's nMOS while OUT is high. With IN low, MPI holds INB at VDDL for the gates of MN3 and MN4 and passes its own gate current to IN, and the VDDL pin carries all three. With IN high the gates at VDDL are on IN, and the driver carries their current, not the block. At VDDL 1.2 V these three devices carry most of the block's current. For example, MN3 of the sized design (1.2/1 um) passes 0.61 nA at tt by its card, 507 pA/um2 at 1.2 V, and the VDDL pin of the extracted block draws 0.71 nA with IN low (`reports/leakage.md`).
+
+After the rising edge the high state is still settling 15 us later, and the bench sees it. The model integrates the nodes that move, each from where the edge left it, and averages the VDDH current over the bench's window. There are three groups.
+
+| Group | Nodes | Start | What moves them |
+|---|---|---|---|
+| Newly enabled amplifier | A2, XF | A2 at 0 V, where MN4 held it, and XF at its level while disabled | The enable joins A2 to XF, and MP3 charges both up to the leakage bias while MP4 copies its current into VF |
+| Newly disabled amplifier | XR, VR | Where the edge left them | MP1 climbs back towards VDDH, and MP2 goes on charging the floating VR against MN3 |
+| Pull-up stack of QB | P7 | VDDH, where MP7 held it while Q was low | P7 falls through MP8 into QB as VR decays, against the leakage of MP7 |
+
+A node that moves also draws or returns charge through its capacitance to the nets that VDDH holds still, which are VDDH itself, the N-well under every pMOS, and Q, ENF and OUT through the devices that are on. The model counts that capacitance from the cards (the intrinsic gate capacitance of a pMOS gated by the node, the junctions in the well, the overlaps to held terminals) and from the extracted wiring between the node and each held net. The VDDH current is then the conduction from VDDH less that displacement. It matters in both directions. At ss, -40 C and VDDL 0.6 V, XF and XR are still rising in the window, and charge comes back to VDDH. MPF alone returns 1.4 pA of the pin's 18.9 pA, as XF pulls ENF up through their coupling and MPF passes it back. At tt, P7 and VR fall, and P7's charge is drawn from VDDH through its junctions in the well while MP8 passes it into QB (`reports/leakage.md`).
+
+The rising edge is the delay model's first edge from the settled low state, with the rise amplifier at its leakage bias and VF floating at its settled level. The window is counted from the edge's delay, when the enables switch, which matters at ss and -40 C, where a slow edge at 0.35 V leaves less time to settle.
+
+### How the static model was found
+
+`make leakage` runs the static bench on a copy of the extracted block with a 0 V source on every transistor terminal at VDDH or VDDL, at ss and ff at 27 C with VDDL 0.35 V and 1.2 V, at tt with 0.6 V and 1.2 V, and at ss and -40 C with 0.6 V. It reports what each device draws from each supply in each state, PSP's gate current of every device, and the equations' figure for each supply and state (`reports/leakage.md`). There every figure that counts lies within 1.15 of its pin. The one figure outside is the VDDL pin with IN high at ss and -40 C, under 0.01 pA, which the card's floor of MPI puts 7.7 times high, against a block current of 18.9 pA. The model of commit 13688ec left out three paths, which that breakdown and the datasheet's design points show:
+
+| Path | Where it shows | Before | Now |
+|---|---|---|---|
+| Gate current of MN3, MN4 and MPI at VDDL | VDDL pin, IN low, VDDL 0.8 V and 1.2 V | 0.11 to 0.40 of simulated at 1.2 V | 1.008 to 1.013 |
+| Settling of the newly enabled amplifier, and displacement to VDDH | VDDH pin, IN high, at ss | 0.63 to 0.67 at ss27, 0.35 at ss-40 and 0.35 V | 1.036 to 1.070 at ss27, 0.804 at ss-40 and 0.35 V |
+| P7 falling through MP8 as the floating VR decays | VDDH pin, IN high, at tt | 0.82 to 0.87 of the high state at tt27 | 1.036 to 1.054 |
+
+The figures are predicted over simulated, for the larger held state of the datasheet's static table and for the state named. The simulated side is `reports/datasheet_runs.csv` (`make datasheet-runs` on commit 729e430), whose block is the one the predictions are made for.
 
 ## Minimum VDDL
 
@@ -88,6 +114,7 @@ Each kind of prediction is compared with ngspice at one point where the current'
 | Delay, energy | Extracted first cut, ss, 27 C, VDDL 0.4 V | Transient with the rated driver and load |
 | Delay, second point | The first cut with the input pair at 0.15/0.13, laid out and extracted the same way, ss, 27 C, VDDL 0.4 V | Same |
 | Static current | Extracted first cut, tt, 27 C, VDDL 0.4 V | Held low from the operating point, then high |
+| Static current of the VDDL pin with IN low, most of it gate current | Extracted first cut, tt, 27 C, VDDL 1.2 V | The same bench |
 | Minimum VDDL | Extracted first cut, ss, 27 C | Bisection with the convert bench |
 | Mismatch derate | Single devices at tt and ss | Monte Carlo of the kit's mismatch models |
 | Wiring estimate | First cut | Its extraction |
@@ -95,6 +122,6 @@ Each kind of prediction is compared with ngspice at one point where the current'
 
 The second delay point exists because on the first cut the input pair's term is only about 28 % of the fall at ss and 0.35 V, so a factor of 2 in that term alone would move the prediction by 1.28 and stay inside the band (review finding B9). There the pair sets the delay, and the amplifier term alone gets its own patches.
 
-The predictions are also held against their own equations integrated to convergence (review finding B13). Until commit 47a79a3 the stages were integrated by backward Euler at 4 mV a step. `reports/converged.md` keeps that integration with its step halved until no figure at a comparison point moved by more than 0.1 %, which took a step of 0.03125 mV, with the command and commit that made it. Against it the 4 mV step was off by up to 2.0 %, in the narrow pair's fall energy, and by 1.8 % in the first cut's static current after a rise at ss. The equation tests hold every figure at the comparison points within 2 % of the converged figures, and `make predictions` adds the moves to `reports/predictions.md`.
+The predictions are also held against their own equations integrated to convergence (review finding B13). Until commit 47a79a3 the stages were integrated by backward Euler at 4 mV a step. `reports/converged.md` keeps that integration with its step halved until no figure at a comparison point moved by more than 0.1 %, which took a step of 0.03125 mV, with the command and commit that made it. Against it the 4 mV step was off by up to 2.0 %, in the narrow pair's fall energy, and by 1.8 % in the first cut's static current after a rise at ss. The equation tests hold every figure at the comparison points within 2 % of the converged figures, and `make predictions` adds the moves to `reports/predictions.md`. The reference's static rows are of the static model of commit 47a79a3, before the settling after the edge and the gate current at VDDL, so they no longer stand for these equations. The static figures at the same three points are held instead against their own integration with tolerances a hundred times tighter and samples every 0.25 mV, within the same 2 %.
 
 For each kind, two patches under `tests/faults/` scale the model by 2 and by 0.5. The tests apply each to a copy of the package, and the same comparison must then fail. A comparison that does not reach 1.33 stays in its test as a listed miss with the factor reached, and `reports/predictions.md` shows it.

@@ -111,12 +111,12 @@ The plan of the block went through one review before any design work, which hunt
      - Sizer review: scaling the extracted capacitance of XR, XF, VR and VF by 0.7 lost the W/8 catch, so a wiring loop that ends on a changed size signs off wiring it never read.
      - serious
      - Each layout round builds and extracts the layout of the design found and sizes again with that wiring, within three rounds, and every run ends by predicting every figure and the W/8 verdict from the extraction of its final layout, with the moves of the last round in its report.
-     - ``reports/sizing.md`` (``teal-shift size`` on commit 4580e19): the extraction of the final layout moved the worst derated delay by -0.11 %, the worst energy by +0.18 % and the W/8 conversion time by -0.02 % from the last round's prediction. ``tests/test_sizer.py`` runs a short sizing with its layout round while ngspice only records that it was called.
+     - ``reports/sizing.md`` (``teal-shift size`` on commit 6f83765): the extraction of the final layout moved the worst derated delay by -0.11 %, the worst energy by +0.18 % and the W/8 conversion time by -0.02 % from the last round's prediction. ``tests/test_sizer.py`` runs a short sizing with its layout round while ngspice only records that it was called.
    * - B11
      - Speed review: the sizer's time budget did not follow from the speed targets. At 20 times ngspice, one corner's figures take 0.33 s, the derated delay as much again, and the minimum VDDL 1 to 1.7 s, so a candidate at five corners with the W/8 case takes 8 to 12 s, and 200 iterations take 28 to 41 minutes against 10 minutes for both topologies.
      - serious
      - ``make benchmark`` also times one candidate as the sizer evaluates it, which is the figures, the derated delay and the conversion time at VDDL 0.35 V at five corners, and the W/8 conversion time at ss, against a target of 6 s. The minimum VDDL is found only for the sizer's final design, since the binding row is conversion at 0.35 V, and the sizer's budget is 20 minutes on one core for both topologies.
-     - ``reports/benchmark.md`` (``make benchmark`` on commit 56a6232): one candidate in 1.68 s, the figures 24.6 times and the minimum VDDL 45.3 times faster than ngspice. The sizer's own run, 885 s on one core, 851 s of it in the equations (commit 4580e19),, is in the README.
+     - ``make benchmark`` on commit 56a6232 timed one candidate in 1.68 s, the figures 24.6 times and the minimum VDDL 45.3 times faster than ngspice, on the first cut. On commit 6f83765, on the sized design, it timed one candidate in 3.91 s, the minimum VDDL 28.5 times faster and the figures only 12.7 times, which stands in ``signoff/pending`` (``reports/benchmark.md``). The sizer's own run, 572 s on one core, 540 s of it in the equations (commit 6f83765), is in the README.
    * - B12
      - Speed review: the charge's closed form overflows at a stiff solver's first probe. Left to choose, BDF steps 1 us ahead on a rising IN and asks the card for 47 V at tt and VDDL 0.4 V, and 11 to 16 kV at 1.2 V, where 2 e^x overflows past x = 709.
      - serious
@@ -141,12 +141,12 @@ The plan of the block went through one review before any design work, which hunt
      - Fresh machine: ``.ci/run`` on a clean clone of 13688ec with Debian's python3 (3.13.5) failed one test and stopped before the sign-off. CACE imports matplotlib's TkAgg backend as it starts, which needs tkinter, and Debian's python3 has none without python3-tk, so ``make datasheet-runs`` can't run either.
      - serious
      - ``.ci/run`` installs python3-tk with the other Debian packages. The Makefile's environment step checks that its interpreter imports tkinter, and where it can't, it stops before making ``build/venv`` with a message that names python3-tk. The README's Tools table names the package and why.
-     - ``tests/test_environment.py``: an interpreter whose tkinter fails to import ends ``make environment`` with the message and no ``build/venv``. ``.ci/run`` on clean clones with an empty HOME under Debian's Python 3.13.5 and pyenv's 3.11.7 (README, Set-up).
+     - ``tests/test_environment.py``: an interpreter whose tkinter fails to import ends ``make environment`` with the message and no ``build/venv``. ``.ci/run`` on clean clones of commit 6f83765 with an empty HOME, under Debian's Python 3.13.5, where it installed python3-tk itself, and under pyenv's 3.11.7, each through to its last line with 1020 tests passed (README, Set-up).
    * - F2
      - Datasheet: the static-current prediction lay outside the specification's band of 1.5 at many of its 25 design points, at 0.11 to 0.40 of simulated at VDDL 1.2 V at every corner, 0.63 to 0.67 at ss and 27 C and 0.35 at ss, -40 C and 0.35 V, so the sizer's static constraint could not see what the model left out.
      - serious
      - The model now carries the gate current of MN3, MN4 and MPI at VDDL with IN low, from a gate current table in every card read from a sweep with source and drain together, the settling of both amplifiers and of P7 after the rising edge, and the charge that the moving nodes return to VDDH or draw from it through their capacitance (``doc/equations.md``, Static current). The sizer judges the static current at both ends of the VDDL range and at the rated 0.4 V. ``make leakage`` gives the static current of the extracted block by device and supply.
-     - ``tests/test_equations.py``: the VDDL pin's current with IN low on the extracted first cut at tt and VDDL 1.2 V within 1.33 of ngspice, with ``gate_current_doubled`` and ``gate_current_halved`` leaving the band, and the static figures within 2 % of a tighter integration. ``tests/test_cards.py`` and ``tests/test_devices.py``: the card's gate current against hand calculation and against ngspice at 0.35 V, 0.8 V and 1.2 V, and a missing or garbled gate current fails. ``tests/test_leakage.py``: the breakdown's pins against the static bench. The datasheet's static table (``doc/datasheet.md``).
+     - ``tests/test_equations.py``: the VDDL pin's current with IN low on the extracted first cut at tt and VDDL 1.2 V within 1.33 of ngspice, with ``gate_current_doubled`` and ``gate_current_halved`` leaving the band, and the static figures within 2 % of a tighter integration. ``tests/test_cards.py`` and ``tests/test_devices.py``: the card's gate current against hand calculation and against ngspice at 0.35 V, 0.8 V and 1.2 V, and a missing or garbled gate current fails. ``tests/test_leakage.py``: the breakdown's pins against the static bench. The datasheet's static table from the sign-off of ``.ci/run`` on commit 6f83765, where all 25 points lie between 0.804 and 1.091 of simulated (``doc/datasheet.md``). ``teal-shift size`` on the same commit kept the design as it was, with the static current at 4.14 nA at ff and VDDL 1.2 V against its limit of 7.52 nA (``reports/sizing.md``).
    * - F3
      - Sizer probe: on a copy of 13688ec, taking the better half of the collapse rule, the lower edge's energy, the lower held state's static current or the faster edge's delay each left every test passing, so a swapped pick would size the block on its best case. A NaN figure passed every constraint as well.
      - serious

@@ -2,9 +2,9 @@
 
 A card holds one process corner at one temperature. For each device type, channel length and finger
 width it keeps the weak-inversion pair I0 and Vth, the slope factor n, DIBL with its knee, the body effect,
-the specific current and two strong-inversion terms, an off-state floor, and capacitance tables at bias. The
-current model is the charge-based EKV form, whose weak-inversion limit is Id = I0 W/L exp((Vgs - Vth)/(n VT))
-at Vds = VDDH with the body at the source.
+the specific current and two strong-inversion terms, an off-state floor, the gate current of an on device
+against Vgs, and capacitance tables at bias. The current model is the charge-based EKV form, whose
+weak-inversion limit is Id = I0 W/L exp((Vgs - Vth)/(n VT)) at Vds = VDDH with the body at the source.
 """
 
 import json

@@ -31,25 +31,27 @@ def interpreter():
     return getattr(sys, "_base_executable", sys.executable)
 
 
-def test_python_without_venv_support(tmp_path):
+def make_without(tmp_path, module):
+    """make environment with an interpreter whose `module` fails to import, and the project's folder. A
+    module of that name ahead of the standard library stands in for Debian's python3 without the package
+    that holds it."""
     folder = project(tmp_path)
-    # A module of that name ahead of the standard library stands in for Debian's python3 without python3-venv.
     blocker = tmp_path / "blocker"
     blocker.mkdir()
-    (blocker / "ensurepip.py").write_text("raise ImportError(\"No module named 'ensurepip'\")\n")
+    (blocker / f"{module}.py").write_text(f"raise ImportError(\"No module named '{module}'\")\n")
     code, text = make(folder, "environment", f"PYTHON_BASE={interpreter()}", PYTHONPATH=str(blocker))
+    return code, text, folder
+
+
+def test_python_without_venv_support(tmp_path):
+    code, text, folder = make_without(tmp_path, "ensurepip")
     assert code != 0
     assert "install python3-venv (apt-get install python3-venv)" in text
     assert not (folder / "build/venv").exists()
 
 
 def test_python_without_tkinter(tmp_path):
-    folder = project(tmp_path)
-    # Debian's python3 without python3-tk, in the same way
-    blocker = tmp_path / "blocker"
-    blocker.mkdir()
-    (blocker / "tkinter.py").write_text("raise ImportError(\"No module named 'tkinter'\")\n")
-    code, text = make(folder, "environment", f"PYTHON_BASE={interpreter()}", PYTHONPATH=str(blocker))
+    code, text, folder = make_without(tmp_path, "tkinter")
     assert code != 0
     assert "has no tkinter, which CACE imports" in text
     assert "install python3-tk (apt-get install python3-tk)" in text

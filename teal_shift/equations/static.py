@@ -1,19 +1,11 @@
-"""Static current of level_shifter in each held state: the sum of the off-currents of the devices that
-bridge a supply to ground, each at its own Vds, so DIBL enters through the card, and the gate current of
-every device that is on with a supply across its oxide.
+"""Static current of level_shifter in each held state, as the static bench reads it: the off-currents of the
+devices that bridge a supply to ground, each at its own Vds, and the gate current of every device that is
+on with a supply across its oxide.
 
-In each state the amplifier that made the last edge is disabled and the other has its input device off.
-The enabled one's diode carries the input device's leakage, which its mirror copies into the output that
-its reset device holds at 0 V. The disabled one's diode carries its enable's leakage, and its mirror's
-current meets the reset device's on the floating output. Right after an edge neither amplifier has
-settled. The enabled one's input node starts from 0 V, where its input device held it before the edge, and
-its diode and mirror draw current until that node has charged to its leakage bias. The disabled one's
-diode climbs back towards VDDH from where the edge left it, and its mirror goes on charging the floating
-output. The static bench reads a state 15 us after its edge, so it sees more than the settled state. The
-latch, the enable inverters and the output inverter each leak through their off device at VDDH, and the
-input inverter through its off device at VDDL. Gate current flows wherever a device is on: at VDDH in the
-latch, the enable inverters, the output inverter and the rated load, and at VDDL in MPI and in the devices
-whose gate is INB while IN is low.
+The low state is read from the operating point and has settled. The high state is read 15 us after a
+rising edge, when the newly enabled amplifier, the newly disabled one and the pull-up stack beside the
+floating amplifier output are still moving, so those nodes are integrated from where the edge left them,
+and the charge that they return to VDDH through their capacitance is taken off the conduction.
 """
 
 import math

@@ -10,7 +10,7 @@ On a fresh machine that has the tools of the table under Tools and the kit under
 
 Debian's python3 needs the package python3-venv for this, and make says so where it is missing. A package that can't be installed ends make with its name, and leaves no environment behind. If you bring an environment of your own, `make PYTHON=/path/to/python` runs that interpreter and builds none.
 
-Runs on commit 4bcb955 showed this, each on a clean clone with an empty HOME, pinned to two cores with four runs side by side. `make` ended in SIGNOFF OPEN with Debian's Python 3.13.5, with pyenv's folders taken out of PATH (800 s), and with pyenv's Python 3.11.7 (774 s). `.ci/run` passed both ways, with 655 tests each (1069 s and 1033 s). A second `make` on the Debian clone installed nothing and ended the same way (673 s).
+Runs on commit 4bcb955 showed this, each on a clean clone with an empty HOME, pinned to two cores with four runs side by side. `make` ended in SIGNOFF OPEN with Debian's Python 3.13.5, with pyenv's folders taken out of PATH (800 s), and with pyenv's Python 3.11.7 (774 s). A second `make` on the Debian clone installed nothing and ended the same way (673 s). On commit 6f83765 `.ci/run` passed both ways, each on a clean clone with an empty HOME, pinned to two cores with two runs side by side, with 1020 tests each. The run with Debian's Python installed python3-tk itself and took 1727 s, and the run with pyenv's took 1739 s.
 
 ## Use
 
@@ -57,20 +57,22 @@ The project has been run with Python 3.11.7 and Debian's Python 3.13.5, each thr
 
 ## Speed
 
-The sizer evaluates the equations thousands of times, so they have to cost far less than the simulation they stand in for. `make benchmark` times them on one core in one process against ngspice at the same point, and one sizer candidate as well. This is its run on commit 56a6232 (`reports/benchmark.md`).
+The sizer evaluates the equations thousands of times, so they have to cost far less than the simulation they stand in for. `make benchmark` times them on one core in one process against ngspice at the same point, and one sizer candidate as well. This is its run on commit 6f83765 (`reports/benchmark.md`), on the committed design.
 
 | Work | ngspice | Equations | Ratio | Target |
 |---|---|---|---|---|
-| Figures of the first cut at ss27 and VDDL 0.4 V | 2.92 s | 0.118 s | 24.6 | 20 or more |
-| Minimum VDDL of the first cut at ss27, searched from 0.2 V to 0.35 V | 22.0 s | 0.486 s | 45.3 | 20 or more |
-| One sizer candidate at five corners with the W/8 case | | 1.68 s | | at most 6 s |
+| Figures of the committed design at ss27 and VDDL 0.4 V | 4.22 s | 0.332 s | 12.7 | 20 or more |
+| Minimum VDDL of the committed design at ss27, searched from 0.2 V to 0.35 V | 28.7 s | 1.01 s | 28.5 | 20 or more |
+| One sizer candidate at five corners with the W/8 case | | 3.91 s | | at most 6 s |
 
-On the same commit and one core, `teal-shift predict design/level_shifter.sizes.toml` took 6.2 s for its five corners. It names each corner on standard error as it starts it.
+The figures miss their target, and `signoff/pending` lists the miss. On commit 56a6232, when the committed design was still the first cut, they were 24.6 times faster than ngspice.
 
-The sizer (`make size`) is bounded by a count of 200 candidates over its layout rounds. Its run on commit 4580e19, pinned to one core, took 885 s in all, of which the equations took 851 s and its four layout builds and extractions the rest (`reports/sizing.md`). No circuit is simulated while sizing.
+On commit 56a6232 and one core, `teal-shift predict design/level_shifter.sizes.toml` took 6.2 s for its five corners. It names each corner on standard error as it starts it.
+
+The sizer (`make size`) is bounded by a count of 200 candidates over its layout rounds. Its run on commit 6f83765, pinned to one core, took 572 s in all, of which the equations took 540 s and its four layout builds and extractions the rest (`reports/sizing.md`). No circuit is simulated while sizing.
 
 ## Sign-off
 
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. While `signoff/pending` holds rows, the run ends in `SIGNOFF OPEN` at best, and every row there names what is still open and why.
 
-`.ci/run` has 60 minutes on a machine of two cores. On a clean clone of commit 4d6830a, pinned to two cores, it took 2539 s, about 42 minutes, of which the tests took 672 s and the sign-off 1789 s. The ripple runs are the largest part of the sign-off, 1630 s of ngspice time. The sign-off's time by bench and check is in `reports/signoff_times.md`.
+`.ci/run` has 60 minutes on a machine of two cores. On a clean clone of commit 6f83765, pinned to two cores, it took 1739 s, about 29 minutes, of which the tests took 467 s and the sign-off 1201 s. The ripple runs are the largest part of the sign-off, 1096 s of ngspice time. The sign-off's time by bench and check is in `reports/signoff_times.md`.

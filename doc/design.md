@@ -92,7 +92,7 @@ At ss and 0.35 V, MN1 gives about 0.6 um times 48 nA/um, or 29 nA. VR carries th
 
 ### Static current
 
-In a held state every path from VDDH or VDDL to VSS holds an off device. Summing the off-currents of the first cut at ff and 27 C gives about 1.5 nA, led by MNI at VDDL and the output inverter's off pMOS, against the 10 nA row. The static bench measures it on the extracted block (see Results after extraction).
+In a held state every path from VDDH or VDDL to VSS holds an off device. Summing the off-currents of the first cut at ff and 27 C gives about 1.5 nA, led by MNI at VDDL and the output inverter's off pMOS, against the 10 nA row. Gate current adds to it wherever a device is on. At VDDL 1.2 V with IN low, MN3, MN4 and MPI pass most of the VDDL pin's 3.0 nA at ff through their oxide, since MPI holds INB at VDDL. The static bench measures it on the extracted block (see Results after extraction), and `make leakage` splits it by device and supply (`reports/leakage.md`).
 
 ## Benches
 
@@ -160,13 +160,13 @@ The held OUT stays within half a percent of its rail under the ripple, and bounc
 
 ### Predicted and simulated
 
-The sizer's equations predict each figure from the extraction of the final layout (`reports/predictions.csv`, from `teal-shift size` on commit 4580e19). The delay and the energy are the larger edge at VDDL 0.4 V, and the static current the larger held state. The simulated delay, energy and static current come from the sign-off run above. The minimum VDDL at 100 kHz comes from `make minimum` on commit 8f8aba6.
+The sizer's equations predict each figure from the extraction of the final layout (`reports/predictions.csv`, from `teal-shift size` on commit 6f83765). The delay and the energy are the larger edge at VDDL 0.4 V, and the static current the larger held state. The simulated delay, energy and static current come from the sign-off run above. The minimum VDDL at 100 kHz comes from `make minimum` on commit 8f8aba6.
 
 | Corner | Delay (ns) predicted | simulated | Energy (fJ) predicted | simulated | Static current (nA) predicted | simulated | Minimum VDDL (mV) predicted | simulated |
 |---|---|---|---|---|---|---|---|---|
-| tt | 29.7 | 29.0 | 59.1 | 62.8 | 0.147 | 0.164 | 196.4 | 198.2 |
-| ss | 148.2 | 142.6 | 59.5 | 62.7 | 0.029 | 0.044 | 283.7 | 283.6 |
-| ff | 9.7 | 9.5 | 65.6 | 73.2 | 1.53 | 1.51 | 133.4 | 135.4 |
+| tt | 29.7 | 29.0 | 59.1 | 62.8 | 0.171 | 0.164 | 196.4 | 198.2 |
+| ss | 148.2 | 142.6 | 59.5 | 62.7 | 0.047 | 0.044 | 283.7 | 283.6 |
+| ff | 9.7 | 9.5 | 65.6 | 73.2 | 1.54 | 1.51 | 133.4 | 135.4 |
 
 At 1 kHz the minimum VDDL is 103.9 mV at tt, 135.4 mV at ss and 112.9 mV at ff, from the same run.
 
@@ -222,9 +222,9 @@ The testbench `verilog/tb_level_shifter.v` drives the input sequences of the con
 
 ## Datasheet
 
-`doc/datasheet.md` sets each figure that the sizer predicted beside a simulation of the extracted block at the same design point, at tt, ss and ff at 27 C, ss at -40 C and ff at 85 C, each at VDDL 0.35, 0.4, 0.6, 0.8 and 1.2 V. The simulations are run by CACE from `cace/level_shifter.yaml`, which drives copies of our xschem testbenches with the corner, the temperature and VDDL as CACE's placeholders, on signoff's extraction (`make datasheet-runs`). Where CACE fails on a point, that point is run in batch ngspice and `reports/datasheet_runs.md` names it with its error. In the run on commit 729e430 every point came through CACE. The datasheet also lists every row of the specification with its worst figure from a sign-off run, and plots the input inverter's transfer curves and gain, delay and energy against VDDL, and predicted against simulated.
+`doc/datasheet.md` sets each figure that the sizer predicted beside a simulation of the extracted block at the same design point, at tt, ss and ff at 27 C, ss at -40 C and ff at 85 C, each at VDDL 0.35, 0.4, 0.6, 0.8 and 1.2 V. The simulations are run by CACE from `cace/level_shifter.yaml`, which drives copies of our xschem testbenches with the corner, the temperature and VDDL as CACE's placeholders, on signoff's extraction (`make datasheet-runs`). Where CACE fails on a point, that point is run in batch ngspice and `reports/datasheet_runs.md` names it with its error. In the run on commit 6f83765 every point came through CACE. The datasheet also lists every row of the specification with its worst figure from a sign-off run, and plots the input inverter's transfer curves and gain, delay and energy against VDDL, and predicted against simulated.
 
-Delay, energy and the minimum VDDL agree within the 1.33 band at every point where the block converts. The static current does not at VDDL 1.2 V, where the equations predict 1.65 nA at ff and 27 C against 4.09 nA simulated, and 0.012 nA against 0.109 nA at ss and -40 C. The 10 nA row is still met there, and the miss stands in `signoff/pending`. At ss and -40 C with VDDL 0.35 V the block loses edges, as the crossing study found, so that point gets no ratio.
+Delay, energy, the static current and the minimum VDDL agree within the 1.33 band at every point where the block converts. The static current did not at commit 13688ec, at 0.11 to 0.40 of simulated at VDDL 1.2 V and down to 0.35 at ss, -40 C and 0.35 V. Its model now carries the gate current at VDDL and the settling after the edge (`doc/equations.md`, Static current), and its 25 points lie between 0.804 and 1.091 (datasheet from the sign-off of `.ci/run` on commit 6f83765). At ss and -40 C with VDDL 0.35 V the block loses edges, as the crossing study found, so that point gets no ratio.
 
 ## Layout
 

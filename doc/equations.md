@@ -69,15 +69,16 @@ The rising edge is the delay model's first edge from the settled low state, with
 
 ### How the static model was found
 
-`make leakage` runs the static bench on a copy of the extracted block with a 0 V source on every transistor terminal at VDDH or VDDL, at ss and ff at 27 C with VDDL 0.35 V and 1.2 V, at tt with 0.6 V and 1.2 V, and at ss and -40 C with 0.6 V. It reports what each device draws from each supply in each state, PSP's gate current of every device, and the equations' figure for each supply and state (`reports/leakage.md`). There every figure that counts lies within 1.15 of its pin. The one figure outside is the VDDL pin with IN high at ss and -40 C, under 0.01 pA, which the card's floor of MPI puts 7.7 times high, against a block current of 18.9 pA. The model of commit 13688ec left out three paths, which that breakdown and the datasheet's design points show:
+`make leakage` runs the static bench on a copy of the extracted block with a 0 V source on every transistor terminal at VDDH or VDDL, at ss and ff at 27 C with VDDL 0.35 V and 1.2 V, at tt with 0.6 V and 1.2 V, and at ss and -40 C with 0.6 V. It reports what each device draws from each supply in each state, PSP's gate current of every device, and the equations' figure for each supply and state (`reports/leakage.md`). There every figure lies within 1.21 of its pin but one, the VDDL pin with IN high at ss and -40 C, under 0.01 pA, which the card's floor of MPI puts 7.7 times high, against a block current of 18.9 pA. The model of commit 13688ec left out three paths, which that breakdown and the datasheet's design points show.
 
-| Path | Where it shows | Before | Now |
-|---|---|---|---|
-| Gate current of MN3, MN4 and MPI at VDDL | VDDL pin, IN low, VDDL 0.8 V and 1.2 V | 0.11 to 0.40 of simulated at 1.2 V | 1.008 to 1.013 |
-| Settling of the newly enabled amplifier, and displacement to VDDH | VDDH pin, IN high, at ss | 0.63 to 0.67 at ss27, 0.35 at ss-40 and 0.35 V | 1.036 to 1.070 at ss27, 0.804 at ss-40 and 0.35 V |
-| P7 falling through MP8 as the floating VR decays | VDDH pin, IN high, at tt | 0.82 to 0.87 of the high state at tt27 | 1.036 to 1.054 |
+| Path | Where it shows | Points of the datasheet | Before | Now |
+|---|---|---|---|---|
+| Gate current of MN3, MN4 and MPI at VDDL | VDDL pin, IN low | VDDL 1.2 V, every corner | 0.113 to 0.404 | 1.008 to 1.013 |
+| Settling of the newly enabled amplifier, and displacement to VDDH | VDDH pin, IN high | ss27, 0.35 V to 0.8 V | 0.630 to 0.666 | 1.058 to 1.070 |
+| The same | The same | ss-40, 0.35 V to 0.8 V | 0.352 to 0.693 | 0.804 to 1.091 |
+| P7 falling through MP8 as the floating VR decays, and the gate current at VDDL | VDDH pin, IN high, and VDDL pin, IN low | tt27, 0.35 V to 0.8 V | 0.678 to 0.929 | 1.019 to 1.050 |
 
-The figures are predicted over simulated, for the larger held state of the datasheet's static table and for the state named. The simulated side is `reports/datasheet_runs.csv` (`make datasheet-runs` on commit 729e430), whose block is the one the predictions are made for.
+Each figure is predicted over simulated for the larger held state, as the datasheet's static table gives it. Before is `doc/datasheet.md` of commit 13688ec, and now is the datasheet built from the sign-off of `.ci/run` on a clean clone of commit 6f83765, with the prediction of `teal-shift size` and the simulation of `make datasheet-runs` on the same commit. The block is unchanged, and the simulated figures repeat those of commit 729e430. Over all 25 points the prediction now lies between 0.804 and 1.091 of simulated, inside the band of 1.33.
 
 ## Minimum VDDL
 

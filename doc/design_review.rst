@@ -151,4 +151,4 @@ The plan of the block went through one review before any design work, which hunt
      - Sizer probe: on a copy of 13688ec, taking the better half of the collapse rule, the lower edge's energy, the lower held state's static current or the faster edge's delay each left every test passing, so a swapped pick would size the block on its best case. A NaN figure passed every constraint as well.
      - serious
      - Every pick of a worst is held by a test with unequal values in both orders and by a planted swap, the worst of several figures is NaN where any of them is, and every limit is judged as not within, so that a NaN fails it.
-     - ``tests/test_sizer_picks.py``: every pick of a worst, least or greatest (the halves of the collapse rule, the edges, the held states and VDDL points of the static current, the corners of each constraint, the worst corner of each figure, the binding constraint of the report, the catch, the searches and the rival) with unequal values in both orders, a NaN in each figure, and 22 planted swaps under ``tests/faults/sizer_*.patch``, each applied to a copy and caught.
+     - ``tests/test_sizer_picks.py``: every pick of a worst, least or greatest (the halves of the collapse rule, the edges, the held states and VDDL points of the static current, the corners of each constraint, the worst corner of each figure, the binding constraint of the report, the catch, the searches and the rival) with unequal values in both orders, a NaN in each figure, and 22 planted swaps under ``tests/faults/sizer_*.patch``, each applied to a copy and caught. ``tests/test_equations.py`` holds the later edge of the conversion time that the sizer and the minimum VDDL read, in both orders and with a lost edge.

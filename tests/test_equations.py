@@ -3,6 +3,7 @@
 import math
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
+from types import SimpleNamespace
 
 import pytest
 
@@ -367,6 +368,14 @@ def test_worst_corner_refuses_a_gap():
 
 def first_cut(corner="ss27"):
     return load_block(SIZES, cards.load(CARDS / f"{corner}.json"), first_cut_built("build/extracted/level_shifter.spice"), kit_root())
+
+
+@pytest.mark.parametrize("rise, fall", [(1e-6, 3e-6), (3e-6, 1e-6), (2e-6, math.inf), (math.inf, 2e-6)])
+def test_conversion_time_takes_the_later_edge(monkeypatch, rise, fall):
+    """The sizer's conversion constraint and the minimum VDDL read the slower edge, and a lost one."""
+    edges = tuple(SimpleNamespace(conversion=value) for value in (rise, fall))
+    monkeypatch.setattr(delay, "delays", lambda shifter, conditions: edges)
+    assert minimum.conversion_time(None, None) == max(rise, fall)
 
 
 def test_conditions_refuse_wrong_supplies():

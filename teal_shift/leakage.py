@@ -17,6 +17,7 @@ import numpy as np
 from . import cards, crossing, equations, kit
 from .equations import block as block_module
 from .equations import static
+from .equations.wiring import net_of
 from .errors import InputError
 from .topology import CELLS
 
@@ -47,11 +48,6 @@ class Probe:
     @property
     def source(self):
         return f"v{self.node}"
-
-
-def net_of(node):
-    """The net of an extracted node: Magic names a node after its net, then two underscores and the place."""
-    return node.split("__", 1)[0]
 
 
 def instrument(text, cell="level_shifter"):

@@ -184,6 +184,8 @@ class Block:
         middle = swing / 2
         total = math.fsum(self.couplings.get(frozenset((net, other)), 0.0) for other in held if other != net)
         for device in self.devices.values():
+            if net not in (device.gate, device.drain, device.source):
+                continue
             intrinsic, overlap = self.gate(device.kind, device.length, device.finger, device.fingers, middle, self.card.vddh / 2)
             if device.gate == net:
                 total += intrinsic if device.body in held else 0.0

@@ -66,7 +66,7 @@ def supply_current(block, conditions, nets, waves, flows, settle, window, high):
     return window_average(waves, flows, settle, window) - moved / window
 
 
-def disabled_current(block, conditions, path, diode, output, settle, window):
+def disabled_current(block, conditions, path, diode, output, settle, window, high):
     """Mean current in A from VDDH over the window of the amplifier that the edge has just disabled and of
     the latch's pull-up stack beside its output, from the diode level `diode` and the floating output
     level `output` that the edge left. The diode climbs back towards VDDH, the mirror goes on charging the
@@ -91,10 +91,10 @@ def disabled_current(block, conditions, path, diode, output, settle, window):
 
     waves = integrate(block.matrix(nets, vddh), currents, [diode, output, vddh], settle + window,
                       name=f"{path.diode_net} settling")
-    return supply_current(block, conditions, nets, waves, flows, settle, window, path is RISE)
+    return supply_current(block, conditions, nets, waves, flows, settle, window, high)
 
 
-def enabled_current(block, conditions, path, diode, settle, window):
+def enabled_current(block, conditions, path, diode, settle, window, high):
     """Mean current in A from VDDH over the window of the amplifier that the edge has just enabled. Its
     input node starts at 0 V, where its input device held it before the edge, and its diode at `diode`, the
     level it held while disabled. The enable joins the two, and the diode charges the input node up to its
@@ -114,7 +114,7 @@ def enabled_current(block, conditions, path, diode, settle, window):
                 block.current(path.diode, vddh - level, vddh - level) - enabled]
 
     waves = integrate(block.matrix(nets, vddh), currents, [0.0, diode], settle + window, name=f"{path.diode_net} enabled")
-    return supply_current(block, conditions, nets, waves, flows, settle, window, path is FALL)
+    return supply_current(block, conditions, nets, waves, flows, settle, window, high)
 
 
 def enabled_leak(block, conditions, path):
@@ -125,7 +125,15 @@ def enabled_leak(block, conditions, path):
 
 def settled_disabled(block, conditions, path):
     """Current from VDDH of a disabled amplifier that has settled, and the levels of its diode and of its
-    floating output."""
+    floating output. The static current asks for it several times at the same conditions, so it is solved
+    once."""
+    key = ("settled disabled", path, conditions)
+    if key not in block.remembered:
+        block.remembered[key] = settled_levels(block, conditions, path)
+    return block.remembered[key]
+
+
+def settled_levels(block, conditions, path):
     vddh = conditions.vddh
     diode = rising_root(lambda level: block.current(path.enable, 0.0, level)
                          - block.current(path.diode, vddh - level, vddh - level), 0.0, vddh)
@@ -149,9 +157,9 @@ def held(block, conditions, high, edge=None, settle=SETTLE, window=WINDOW):
         _, before, _ = settled_disabled(block, conditions, enabled)
         after = settle - (edge.delay or 0.0)
         floating = edge.left
-        amplifiers = (enabled_current(block, conditions, enabled, before, after, window)
+        amplifiers = (enabled_current(block, conditions, enabled, before, after, window, high)
                       + disabled_current(block, conditions, disabled, edge.waves[disabled.diode_net].values[-1], floating,
-                                         after, window))
+                                         after, window, high))
     if high:
         # Q high and QB low: MN7 and MN9 off, and after an edge the pull-up stack MP7 and MP8 settles with VR
         latch = block.current("MN7", 0.0, vddh) + block.current("MN9", 0.0, vddh)

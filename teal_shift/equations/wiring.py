@@ -45,6 +45,12 @@ def signals(cell=CELL):
     return [net for net in nets(cell) if net not in SUPPLIES]
 
 
+def net_of(node):
+    """The net of an extracted node. Magic names a node after its net, then two underscores and the place,
+    as in vr__label6xt0."""
+    return node.split("__", 1)[0]
+
+
 def capacitors(path, cell=CELL):
     """The C elements of the cell's subcircuit as (net, net, farads), each node named by its net."""
     path = Path(path)
@@ -81,8 +87,7 @@ def capacitors(path, cell=CELL):
             raise InputError(f"extracted netlist {path}, line {number}: {words[3]!r} is not a capacitance") from None
         ends = []
         for node in words[1:3]:
-            # Magic names a node after its net, then two underscores and the place, as in vr__label6xt0
-            net = known.get(node.split("__", 1)[0].upper())
+            net = known.get(net_of(node).upper())
             if net is None:
                 raise InputError(f"extracted netlist {path}, line {number}: node {node} belongs to no net of {cell}")
             ends.append(net)

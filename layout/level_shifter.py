@@ -2,9 +2,10 @@
 
 The pMOS row sits above the nMOS row and its p+ guard ring, with MPI in a VDDL well of its own, and
 neighbouring devices share diffusion where their contact regions agree. Gates and signal strips reach
-into a channel beside their row, where Metal1 trunks run along the row and Metal2 columns cross it.
-A small search picks where each net crosses the ring and the track of each trunk, so a change of size
-needs no edit here. The sizes file names the cell, and each cell has its own rows below.
+into a channel beside their row, where Metal1 trunks run along the row and Metal2 columns cross it, and
+an nMOS gate on VSS is tied down into the ring below its row instead. A small search picks where each
+net crosses the ring and the track of each trunk, so a change of size needs no edit here. The sizes file
+names the cell, and each cell has its own rows below.
 """
 
 import json
@@ -19,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 from teal_shift import sizes as sizes_module  # noqa: E402
 from teal_shift.errors import InputError  # noqa: E402
 from teal_shift.kit import LAYERS  # noqa: E402
-from teal_shift.topology import CELLS, PINS, PROBED  # noqa: E402
+from teal_shift.topology import PINS, PROBED, present  # noqa: E402
 
 # the kit of the SG13_dev PCells
 KIT = "ihp-sg13g2"
@@ -65,6 +66,7 @@ PSD_NGATE_SPACE = nanometres(0.30)  # pSD.j
 TAP = nanometres(0.30)
 TRUNK = VIA + 2 * METAL1_VIA_ENCLOSURE
 TRACK_PITCH = nanometres(0.40)
+TRUNK_LENGTH = math.ceil(METAL1_AREA * 1e6 / TRUNK / GRID) * GRID  # shortest trunk, for M1.d
 POLY_PAD = CONTACT + 2 * CONTACT_POLY_ENCLOSURE
 VIA_REACH = VIA // 2 + VIA_ENDCAP
 COLUMN_PITCH = METAL2_WIDTH + METAL2_SPACE
@@ -81,6 +83,7 @@ CROSSING_CHOICES = 8
 CROSSING_STEPS = 20000
 SPARE_TRACKS = 3
 TRACK_STEPS = 5000
+SLIDE_STEP = nanometres(0.25)
 
 # rows, left to right
 # A chain names the nets of its strips, with the devices between them.
@@ -94,10 +97,10 @@ PMOS_ROW = [
 ]
 NMOS_ROW = [
     ["INB", "MNI", "VSS", "MNR", "ENR"],
-    ["XR", "MN2", "A1", "MN1", "VSS", "MN3", "VR"],
+    ["XR", "MN2", "A1", "MN1", "VSS", "MN3", "VR", "MN11", "VSS"],
     ["VSS", "MN8", "QB"],
     ["QB", "MN10", "VSS", "MN9", "Q", "MN7", "VSS"],
-    ["VF", "MN6", "VSS", "MN4", "A2", "MN5", "XF"],
+    ["VSS", "MN12", "VF", "MN6", "VSS", "MN4", "A2", "MN5", "XF"],
     ["ENF", "MNF", "VSS", "MNO", "OUT"],
 ]
 # The rival has the core's input and output inverters around a plain cross-coupled latch.
@@ -267,11 +270,12 @@ class Gate:
 
 
 class Row:
-    """Devices side by side on one centre line. Neighbours in a chain share the strip between them."""
+    """Devices side by side on one centre line. Neighbours in a chain share the strip between them.
+    A gate on a supply is kept apart from the routed gates, as a tie."""
 
     def __init__(self, name, side):
         self.name, self.side = name, side
-        self.devices, self.strips, self.gates, self.bridges = [], [], [], []
+        self.devices, self.strips, self.gates, self.ties, self.bridges = [], [], [], [], []
 
     def place(self, chain, devices, start):
         nets, names = chain[0::2], chain[1::2]
@@ -301,7 +305,13 @@ class Row:
                 shift = cursor - device.activ.transformed(orientation).left
             device.trans = pya.Trans(shift, rise) * orientation
             self.devices.append(device)
-            self.gates.append(Gate(device))
+            gate = Gate(device)
+            if gate.net not in SUPPLIES:
+                self.gates.append(gate)
+            elif (self.side, gate.net) == ("n", "VSS"):
+                self.ties.append(gate)
+            else:
+                raise InputError(f"{name} has its gate on {gate.net}; only an nMOS gate on VSS can be tied here")
             for side, strip_index in enumerate(order):
                 net = (left, right)[side]
                 if side == 0 and shared:
@@ -388,7 +398,11 @@ class Net:
             points = [(column.x, VIA_REACH) for column in self.columns if side in column.reach]
             points += [(gate.x, max(POLY_PAD, gate.box.width(), CONTACT + 2 * CONTACT_ENDCAP) // 2)
                        for gate in self.gates[side]]
-            self.trunks[side] = (min(x - reach for x, reach in points), max(x + reach for x, reach in points))
+            low, high = min(x - reach for x, reach in points), max(x + reach for x, reach in points)
+            if high - low < TRUNK_LENGTH:
+                low = min(low, snap_down((low + high) // 2 - TRUNK_LENGTH // 2))
+                high = max(high, low + TRUNK_LENGTH)
+            self.trunks[side] = (low, high)
 
     def cost(self):
         length = sum(high - low + TRACK_PITCH for low, high in self.trunks.values())
@@ -413,7 +427,22 @@ def load_devices(layout):
     if sized.cell not in FLOORPLANS:
         raise InputError(f"{sizes_path} sizes {sized.cell}, which has no floorplan here; "
                          f"the cells are {', '.join(FLOORPLANS)}")
-    return sized.cell, {entry.name: Device(layout, entry, sized.devices[entry.name]) for entry in CELLS[sized.cell]}
+    return sized.cell, {entry.name: Device(layout, entry, sized.devices[entry.name])
+                        for entry in present(sized.cell, sized.devices)}
+
+
+def without_absent(chain, devices):
+    """A chain split where it names a device that the sizes file leaves out, such as the leakers of the first
+    cut, into the chains on either side that still hold a device."""
+    parts, current = [], [chain[0]]
+    for name, net in zip(chain[1::2], chain[2::2]):
+        if name in devices:
+            current += [name, net]
+        else:
+            parts.append(current)
+            current = [net]
+    parts.append(current)
+    return [part for part in parts if len(part) > 1]
 
 
 def place_rows(devices, pmos_row, nmos_row):
@@ -425,10 +454,10 @@ def place_rows(devices, pmos_row, nmos_row):
     vddl.tap = pya.Box(tap_left, activ.bottom, tap_left + TAP, activ.top)
     vddl.well_right = max(activ.right + NWELL_PACTIV_ENCLOSURE, vddl.tap.right + NWELL_TIE_ENCLOSURE)
     cursor = vddl.well_right + NWELL_SPACE_OTHER_NET + NWELL_PACTIV_ENCLOSURE
-    for chain in pmos_row:
+    for chain in (part for whole in pmos_row for part in without_absent(whole, devices)):
         cursor = pmos.place(chain, devices, cursor)
     cursor = 0
-    for chain in nmos_row:
+    for chain in (part for whole in nmos_row for part in without_absent(whole, devices)):
         cursor = nmos.place(chain, devices, cursor)
     placed = [device.name for row in (vddl, pmos, nmos) for device in row.devices]
     if missing := sorted(set(devices) - set(placed)):
@@ -525,7 +554,7 @@ def route(rows, tracks, bounds):
                 if result is not None and result[:2] < best_score[:2]:
                     best, best_score, improved = trial, result, True
     evaluate(best)
-    return nets, best_score[2]
+    return nets, best_score
 
 
 def assign_tracks(nets, side, floors):
@@ -603,15 +632,14 @@ def assign_tracks(nets, side, floors):
     raise InputError(f"no tracks fit the trunks of the {side} channel")
 
 
-def intrusion_floor(devices, edge):
-    """Lowest track a trunk may take where it passes under a device that reaches past the row's edge."""
+def intrusion_floor(boxes, edge):
+    """Lowest track a trunk may take where it passes under a device or a tap that reaches past the row's edge."""
 
     def floor(interval):
         depth = 0
-        for device in devices:
-            activ = device.placed(device.activ)
-            if interval[0] < activ.right + METAL1_SPACE and activ.left - METAL1_SPACE < interval[1]:
-                depth = max(depth, math.ceil((edge - activ.bottom) / TRACK_PITCH))
+        for box in boxes:
+            if interval[0] < box.right + METAL1_SPACE and box.left - METAL1_SPACE < interval[1]:
+                depth = max(depth, math.ceil((edge - box.bottom) / TRACK_PITCH))
         return depth
 
     return floor
@@ -650,30 +678,56 @@ def build():
     vddl, pmos, nmos = place_rows(devices, *FLOORPLANS[cell])
     rows = (vddl, pmos, nmos)
 
-    # right edges flush
-    nmos.move(pmos.extent("activ").right + NWELL_PACTIV_ENCLOSURE
-              - (nmos.extent("activ").right + RING_GAP + TAP + PSD_PTAP_ENCLOSURE), 0)
-
     # crossings and tracks
-    nmos_activ = nmos.extent("activ")
-    ring_left, ring_right = nmos_activ.left - RING_GAP, nmos_activ.right + RING_GAP
-    bounds = {"p": (-sys.maxsize, sys.maxsize), "n": (ring_left + METAL1_SPACE, ring_right - METAL1_SPACE)}
-    floor = intrusion_floor(vddl.devices, pmos.extent("activ").bottom)
+    # The VDDL tap is as tall as MPI, so a trunk that passes under either keeps clear of both.
+    floor = intrusion_floor([device.placed(device.activ) for device in vddl.devices] + [vddl.tap],
+                            pmos.extent("activ").bottom)
 
     def tracks(nets):
         return assign_tracks(nets, "p", floor), assign_tracks(nets, "n", lambda interval: 0)
 
-    nets, (pmos_tracks, nmos_tracks) = route(rows, tracks, bounds)
+    def routed():
+        activ = nmos.extent("activ")
+        bounds = {"p": (-sys.maxsize, sys.maxsize),
+                  "n": (activ.left - RING_GAP + METAL1_SPACE, activ.right + RING_GAP - METAL1_SPACE)}
+        return route(rows, tracks, bounds)
+
+    # Right edges flush. Where the ring is wider than the wells above it, it may slide right as far as the
+    # left edge of the VDDL well at no cost in width, and we keep the offset that routes with the fewest
+    # tracks and the least wire.
+    ring_edge = RING_GAP + TAP + PSD_PTAP_ENCLOSURE
+    nmos.move(pmos.extent("activ").right + NWELL_PACTIV_ENCLOSURE - (nmos.extent("activ").right + ring_edge), 0)
+    slack = max(0, vddl.extent("activ").left - NWELL_PACTIV_ENCLOSURE - (nmos.extent("activ").left - ring_edge))
+    scores, moved, failure = {}, 0, None
+    for offset in sorted(set(range(0, slack, SLIDE_STEP)) | {snap_down(slack)}):
+        nmos.move(offset - moved, 0)
+        moved = offset
+        try:
+            scores[offset] = routed()[1][:2]
+        except InputError as error:
+            failure = error
+    if not scores:
+        raise failure
+    best = min(scores, key=lambda offset: (scores[offset], offset))
+    nmos.move(best - moved, 0)
+    nets, (_, _, (pmos_tracks, nmos_tracks)) = routed()
+    nmos_activ = nmos.extent("activ")
+    ring_left, ring_right = nmos_activ.left - RING_GAP, nmos_activ.right + RING_GAP
+
+    # Ties to VSS below the row. The pad's Metal1 runs down into the ring, so it keeps M1.b from the
+    # drain strip above it as well as Cnt.e from the device's Activ.
+    ties = [(gate, snap_down(gate.device.placed(gate.device.activ).bottom
+                             - max(POLY_CONTACT_ACTIV_SPACE, METAL1_SPACE) - CONTACT // 2)) for gate in nmos.ties]
 
     # heights, nMOS centre line up
     nmos_track = {depth: nmos_activ.top + CHANNEL_MARGIN + depth * TRACK_PITCH for depth in range(nmos_tracks)}
-    ring_inner = pya.Box(
-        ring_left,
-        snap_down(min(min(device.placed(device.channel).bottom - PSD_NGATE_SPACE - PSD_PTAP_ENCLOSURE,
-                          device.placed(device.activ).bottom - RING_GAP,
-                          device.placed(device.poly).bottom - POLY_ACTIV_SPACE) for device in nmos.devices)),
-        ring_right,
-        nmos_track[nmos_tracks - 1] + CHANNEL_MARGIN)
+    ring_bottom = [min(device.placed(device.channel).bottom - PSD_NGATE_SPACE - PSD_PTAP_ENCLOSURE,
+                       device.placed(device.activ).bottom - RING_GAP,
+                       device.placed(device.poly).bottom - POLY_ACTIV_SPACE) for device in nmos.devices]
+    ring_bottom += [y - max(CONTACT // 2 + POLY_CONTACT_ACTIV_SPACE, POLY_PAD // 2 + POLY_ACTIV_SPACE)
+                    for _, y in ties]
+    ring_inner = pya.Box(ring_left, snap_down(min(ring_bottom)), ring_right,
+                         nmos_track[nmos_tracks - 1] + CHANNEL_MARGIN)
     ring_outer = ring_inner.enlarged(TAP, TAP)
     pmos_floor = ring_outer.top + CHANNEL_MARGIN
     pmos_track_offset = {depth: (pmos_tracks - 1 - depth) * TRACK_PITCH for depth in range(pmos_tracks)}
@@ -757,6 +811,24 @@ def build():
         for first, second in row.bridges:
             draw("Metal1", pya.Box(first.box.left, max(first.box.bottom, second.box.bottom),
                                    second.box.right, min(first.box.top, second.box.top)))
+
+    # gate ties
+    for gate, y in ties:
+        poly = gate.box
+        half = max(POLY_PAD, poly.width()) // 2
+        draw("GatPoly", pya.Box(poly.left, y, poly.right, poly.bottom))
+        draw("GatPoly", pya.Box(gate.x - half, y - POLY_PAD // 2, gate.x + half, y + POLY_PAD // 2))
+        draw("Cont", pya.Box(gate.x - CONTACT // 2, y - CONTACT // 2, gate.x + CONTACT // 2, y + CONTACT // 2))
+        pad = pya.Box(gate.x - CONTACT // 2 - CONTACT_ENDCAP, ring_inner.bottom,
+                      gate.x + CONTACT // 2 + CONTACT_ENDCAP, y + CONTACT // 2)
+        draw("Metal1", pad)
+        # A short gate leaves a notch between the pad and the VSS strap beside it, which M1.b counts as
+        # a space, so the two are joined.
+        for strip in nmos.strips:
+            if strip.net == "VSS":
+                left, right = min(pad.right, strip.box.right), max(pad.left, strip.box.left)
+                if 0 < right - left < METAL1_SPACE:
+                    draw("Metal1", pya.Box(left, pad.bottom, right, pad.top))
 
     # strip and bridge wire
     for row in rows:

@@ -2,8 +2,10 @@
 
 Each point runs a built bench deck once, in its own folder beside a copy of the kit's .spiceinit, with the
 deck's corner, temperature, parameters and cell replaced and the extracted netlist included, its resistors
-and capacitors scaled where the point asks. A figure is judged only against a row of the specification
-that sets it at the point's conditions. A run that fails or prints no figure fails the whole study.
+and capacitors scaled where the point asks. The collapse bench is also drawn with mismatch at the
+temperature ends, each sample a run of its own with a fixed seed. A figure is judged only against a row of
+the specification that sets it at the point's conditions. A run that fails or prints no figure fails the
+whole study.
 """
 
 import math
@@ -47,6 +49,7 @@ class Point:
     params: dict = field(default_factory=dict)
     cell: str = CORE
     scale: float = 1.0
+    sample: int = 0
 
     def __hash__(self):
         return hash(self.name)
@@ -56,11 +59,16 @@ class Point:
         extra = "".join(f"-{key}{value}" for key, value in self.params.items())
         passives = f"-rc{self.scale:g}" if self.scale != 1 else ""
         prefix = f"{self.cell}-" if self.cell != CORE else ""
-        return f"{prefix}{self.bench}-{self.process}{self.temp:g}{extra}{passives}"
+        drawn = f"-sample{self.sample}" if self.sample else ""
+        return f"{prefix}{self.bench}-{self.process}{self.temp:g}{extra}{passives}{drawn}"
 
     @property
     def figures(self):
-        return KINDS[self.bench]
+        return SAMPLED_FIGURES if self.sample else KINDS[self.bench]
+
+    @property
+    def seed(self):
+        return SEED_BASE + self.sample if self.sample else None
 
 
 # the points of the study
@@ -71,11 +79,23 @@ TEMPERATURE_CORNERS = (("ss", -40), ("sf", -40), ("fs", -40), ("ff", 85), ("sf",
 # R and C together at one end with the wire at the same end, so that each passive extreme meets ss and ff
 PASSIVE_CORNERS = ((0.8, "5f"), (1.2, "20f"))
 
+# collapse with mismatch
+SAMPLES = 40
+# A sample's seed is this base plus its number. signoff seeds each sample of its own rows with the sample's
+# number alone, so these draws repeat none of a sign-off's.
+SEED_BASE = 9000
+SAMPLED_FIGURES = ("spurious", "low_max", "high_min")
+
 
 def corner(process, temp, scale=1.0, wire=None):
     load = {"cwire": wire} if wire else {}
     return [*(Point(bench, process, temp, {"vddl": vddl, **load}, scale=scale) for bench in SUPPLIED for vddl in VDDLS),
             *(Point("minimum", process, temp, {"period": period, **load}, scale=scale) for period in PERIODS)]
+
+
+def samples(process, temp):
+    """The collapse bench's mismatch samples at the rated VDDL, where signoff runs collapse_spurious_mc."""
+    return [Point("collapse", process, temp, {"vddl": 0.4}, sample=sample) for sample in range(1, SAMPLES + 1)]
 
 
 def rival_points():
@@ -89,7 +109,8 @@ def rival_points():
 
 POINTS = [*(point for process, temp in TEMPERATURE_CORNERS for point in corner(process, temp)),
           *(point for process in ("ss", "ff") for scale, wire in PASSIVE_CORNERS for point in corner(process, 27, scale, wire)),
-          *rival_points()]
+          *rival_points(),
+          *(point for process, temp in TEMPERATURE_CORNERS for point in samples(process, temp))]
 
 
 # decks
@@ -114,15 +135,19 @@ def deck(bench_text, netlist, point, simulator_options=""):
     """The bench deck at the point, with the point's cell taken from the netlist in place of the schematic
     copy that xschem put in."""
     text = without_block(bench_text)
-    text, found = re.subn(r"(?m)^\.lib cornerMOSlv\.lib mos_\w+$", f".lib cornerMOSlv.lib mos_{point.process}", text)
+    section = f"mos_{point.process}_mismatch" if point.sample else f"mos_{point.process}"
+    text, found = re.subn(r"(?m)^\.lib cornerMOSlv\.lib mos_\w+$", f".lib cornerMOSlv.lib {section}", text)
     if found != 1:
         raise InputError(f"bench {point.bench} has no line '.lib cornerMOSlv.lib mos_CORNER' to set the corner in")
     text, found = re.subn(rf"(?m)^(x\w+ .* )(?:{'|'.join(CELLS)})$", rf"\g<1>{point.cell}", text)
     if not found:
         raise InputError(f"bench {point.bench} instantiates none of {', '.join(CELLS)}")
     settings = [f".temp {point.temp:g}", f".include {Path(netlist).resolve()}"]
-    if simulator_options:
-        settings.append(f".option {simulator_options}")
+    # The seed may follow the netlist, as ngspice reads it from the .option lines before it draws; a deck
+    # with it on the second line gives the same sample.
+    choices = ([f"seed={point.seed}"] if point.sample else []) + ([simulator_options] if simulator_options else [])
+    if choices:
+        settings.append(f".option {' '.join(choices)}")
     settings += [f".param {key}={value}" for key, value in point.params.items()]
     return text + "\n".join(settings) + "\n.end\n"
 
@@ -275,6 +300,49 @@ def kind_table(bench, points, results, rows, rated):
     return lines, verdicts
 
 
+def sampled_row(rows, point, rated):
+    """The binding row that every mismatch sample of the point must meet, the locked file's before one of our
+    own at the same limit; an error if the specification has none."""
+    found = [row for row in rows if row["figure"] == f"{point.bench}.spurious" and "max" in row and row.get("samples")
+             and "statistic" not in row and not row.get("stretch") and applies(row, point, rated)]
+    if not found:
+        raise InputError(f"no row of the specification judges every mismatch sample of {point.bench}.spurious")
+    return min(found, key=lambda row: (row["max"], row.get("origin") != "limits"))
+
+
+def sampled_table(points, results, rows, rated):
+    """The collapse bench's samples, one line per corner, and a line for each corner that loses the held state."""
+    corners = {}
+    for point in points:
+        corners.setdefault((point.process, point.temp), []).append(point)
+    seeds = sorted(point.seed for point in points)
+    sections = sorted({f"mos_{point.process}_mismatch" for point in points})
+    lines = ["## collapse with mismatch", "",
+             f"Each corner runs the collapse bench at VDDL {points[0].params['vddl']:g} V with the kit's mismatch sections "
+             f"({', '.join(sections)}), one run per sample. A sample's seed is {SEED_BASE} plus its number, {seeds[0]} to "
+             f"{seeds[-1]} here. signoff seeds the samples of its own rows with their numbers alone, so none of these draws "
+             "repeats one of a sign-off's. A sample loses the held state where its spurious passes the row's limit. The worst "
+             "low_max is the highest OUT of the block held low, and the worst high_min the lowest OUT of the block held high, "
+             "while VDDL is off.", "",
+             "| Process | Temperature (C) | Samples | Samples that lose the state | Worst low_max (V) | In sample | "
+             "Worst high_min (V) | In sample | Limit | Holds |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    misses = []
+    for (process, temp), drawn in corners.items():
+        row = sampled_row(rows, drawn[0], rated)
+        lost = [point for point in drawn if results[point]["spurious"] > row["max"]]
+        high = max(drawn, key=lambda point: results[point]["low_max"])
+        low = min(drawn, key=lambda point: results[point]["high_min"])
+        lines.append(f"| {process} | {temp:g} | {len(drawn)} | {len(lost)} | {results[high]['low_max']:.4g} | {high.sample} | "
+                     f"{results[low]['high_min']:.4g} | {low.sample} | at most {row['max']:g} in every sample ({row['name']}) | "
+                     f"{'no' if lost else 'yes'} |")
+        if lost:
+            numbers = ", ".join(str(point.sample) for point in sorted(lost, key=lambda point: point.sample))
+            misses.append(f"collapse with mismatch at {process} and {temp:g} C: {len(lost)} of {len(drawn)} samples "
+                          f"lose the held state (sample{'s' if len(lost) > 1 else ''} {numbers})")
+    return lines, misses
+
+
 def rival_table(points, results):
     lines = ["## The rival", "",
              "The rival's conversion and transition beside the core's transition at the same point. The saving is "
@@ -296,17 +364,20 @@ def rival_table(points, results):
     return lines
 
 
-def summary(verdicts, results):
+def summary(verdicts, results, sampled_misses=()):
+    def listed(found):
+        return [f"{point.name}: {name} {results[point][name]:.4g}" for point, name in found]
+
     misses = [(point, name) for (point, name), verdict in verdicts.items() if verdict == "no"]
     stretch = [(point, name) for (point, name), verdict in verdicts.items() if verdict == "no, stretch"]
     stopped = [(point, name) for (point, name), verdict in verdicts.items()
                if verdict == "not judged" and name in FUNCTION and results[point][name] > 0]
     lines = ["## Misses", ""]
-    groups = [("Limits missed", misses), ("Stretch rows missed", stretch),
-              ("Lost edges or states where no row judges the figure", stopped)]
+    groups = [("Limits missed", listed(misses) + list(sampled_misses)), ("Stretch rows missed", listed(stretch)),
+              ("Lost edges or states where no row judges the figure", listed(stopped))]
     for title, found in groups:
         if found:
-            lines += [f"{title}:", "", *(f"- {point.name}: {name} {results[point][name]:.4g}" for point, name in found), ""]
+            lines += [f"{title}:", "", *(f"- {entry}" for entry in found), ""]
     if not any(found for _, found in groups):
         lines += ["Every judged figure holds, and no point loses an edge or a state.", ""]
     return lines
@@ -321,16 +392,20 @@ def table(points, results, rows, rated, commit, netlists, seconds=None, jobs=Non
     if seconds is not None:
         lines[-1] += f" The {len(points)} runs, {jobs} at a time, took {seconds / 60:.1f} minutes."
     lines.append("")
-    verdicts = {}
+    verdicts, sampled_misses = {}, []
     for bench in KINDS:
-        found = [point for point in points if point.bench == bench and point.cell == CORE]
+        found = [point for point in points if point.bench == bench and point.cell == CORE and not point.sample]
         if found:
             kind_lines, kind_verdicts = kind_table(bench, found, results, rows, rated)
             lines += kind_lines + [""]
             verdicts |= kind_verdicts
+        if drawn := [point for point in points if point.bench == bench and point.sample]:
+            sampled_lines, misses = sampled_table(drawn, results, rows, rated)
+            lines += sampled_lines + [""]
+            sampled_misses += misses
     if any(point.cell == RIVAL for point in points):
         lines += rival_table(points, results) + [""]
-    return "\n".join(lines + summary(verdicts, results)).rstrip("\n") + "\n"
+    return "\n".join(lines + summary(verdicts, results, sampled_misses)).rstrip("\n") + "\n"
 
 
 def study(benches, netlists, folder, kit_root, config, commit, jobs=2, points=POINTS):

@@ -17,7 +17,7 @@ from scipy.sparse.csgraph import dijkstra
 
 from . import sizes as sizes_module
 from .errors import InputError
-from .topology import CELLS, PINS, PLACEMENT
+from .topology import CELLS, PINS, PLACEMENT, present
 
 XSCHEM_VERSION = "v {xschem version=3.4.7 file_version=1.2"
 # the kit of the sg13g2_pr symbols
@@ -118,10 +118,10 @@ class Group:
 class Drawing:
     """The geometry of one cell: pins and labels by point, and the wires of every net."""
 
-    def __init__(self, cell):
+    def __init__(self, cell, names=None):
         self.cell = cell
         places = PLACEMENT[cell]
-        devices = CELLS[cell]
+        devices = CELLS[cell] if names is None else present(cell, names)
         if missing := [device.name for device in devices if device.name not in places]:
             raise InputError(f"no placement for {', '.join(missing)} of {cell}")
         self.devices = [(device, places[device.name]) for device in devices]
@@ -441,7 +441,7 @@ class Drawing:
 
 
 def schematic(cell, sized, source):
-    drawing = Drawing(cell).draw()
+    drawing = Drawing(cell, sized).draw()
     lines = [header(source), "G {}", "K {}", "V {}", "S {}", "E {}"]
 
     # ports where their nets are first labelled, from the left

@@ -22,9 +22,10 @@ from pathlib import Path
 
 from . import cards, equations, kit, sizes
 from .equations import block as block_module
-from .equations import delay, energy, minimum, rival, static, wiring
+from .equations import delay, energy, hold, minimum, rival, static, wiring
+from .equations.block import Conditions
 from .errors import InputError
-from .topology import CELLS
+from .topology import CELLS, present
 
 ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = "teal-shift size"
@@ -40,6 +41,7 @@ GROUPS = {
     "diode": ("MP1", "MP3"),
     "mirror": ("MP2", "MP4"),
     "reset": ("MN3", "MN6"),
+    "leaker": ("MN11", "MN12"),
     "inverter_n": ("MNI",),
     "inverter_p": ("MPI",),
     "latch_up": ("MP5", "MP7"),
@@ -53,35 +55,33 @@ GROUPS = {
 }
 
 # The first cut of doc/design.md with the input pair at one 1.2 um finger, the only drawable form that the
-# layout script draws, and the resets at 1.2/1 um, the leakiest at zero gate that one finger allows, so
-# that the collapse rule holds from the start. As (finger width, length) per group.
+# layout script draws, the resets and leakers at 1.2/1 um, the leakiest at zero gate that one finger allows,
+# and MP6 and MP8 at 0.15 um, whose gate current into VF and VR is least. As (finger width, length) per group.
 START = {
     "pair": (1.2, 0.13), "enable": (0.3, 0.13), "diode": (0.15, 0.5), "mirror": (0.15, 0.5), "reset": (1.2, 1.0),
-    "inverter_n": (0.15, 0.5), "inverter_p": (1.2, 0.13), "latch_up": (0.3, 0.13), "cut_off": (0.3, 0.13),
+    "leaker": (1.2, 1.0),
+    "inverter_n": (0.15, 0.5), "inverter_p": (1.2, 0.13), "latch_up": (0.3, 0.13), "cut_off": (0.15, 0.13),
     "latch_down": (0.3, 0.13), "keeper": (0.15, 0.13), "enable_n": (0.15, 0.13), "enable_p": (0.15, 0.13),
     "output_n": (0.3, 0.13), "output_p": (0.6, 0.13),
 }
 
 # Every binding row keeps a margin that covers the 1.33 band the predictions are held to, and the delay
-# two thirds of its budget with the mismatch derate. The collapse rule asks the reset for three times the
-# mirrored leakage.
+# two thirds of its budget with the mismatch derate. The held state's outflow must exceed its inflow by the
+# same band with the mismatch derate.
 BAND = 1.33
 DELAY_SHARE = 2 / 3
-COLLAPSE_RATIO = 3.0
-RESET_VDS = 0.2
+HOLD_MARGIN = BAND
 # the W/8 fault is caught where its conversion time exceeds half a period by this factor
 CATCH = 1.3
 # The specification's corners, the slow one first, where a failing design most often shows it, and with
-# them the two of the crossing study that the cold crossing and the collapse rule also need.
+# them the two of the crossing study that the cold crossing and the held state also need.
 SPEC_CORNERS = ("ss27", "tt27", "ff27")
 ALL_CORNERS = ("tt27", "ss27", "ff27", "ss-40", "ff85")
 COLD = "ss-40"
-# The collapse rule holds at the specification's corners and at 85 C. At ss -40 C a 1.2/0.13 um pair
-# leaks 0.18 pA at full Vds, and no reset of one finger reaches three times that (1.2/1 um gives 2.0), so
-# there the reset is only held ahead of the mirrored leakage and the missing margin is a listed miss. A
-# sizing with a 1.2/0.5 um reset, at 0.97 there, lost the held-low state in the collapse bench at ss -40 C.
-COLLAPSE_CORNERS = ("tt27", "ss27", "ff27", "ff85")
-COLD_COLLAPSE_RATIO = 1.0
+# The project's own row converts_0v15_own keeps the met stretch figure, conversion at VDDL 0.15 V and 1 kHz
+# at the specification's corners, and the W/8 fault is held against it at the corners where it was caught.
+STRETCH = Conditions(vddl=0.15, period=1e-3)
+EIGHTH_CORNERS = ("tt27", "ss27")
 ITERATIONS = 200
 ROUNDS = 3
 # candidates that the cold crossing may spend before the cost is minimised
@@ -121,7 +121,7 @@ def design_sizes(design, cell="level_shifter"):
     for group, (finger, length) in design.items():
         for name in GROUPS[group]:
             devices[name] = sizes.Size(finger, length, 1)
-    missing = [device.name for device in CELLS[cell] if device.name not in devices]
+    missing = [device.name for device in present(cell, devices) if device.name not in devices]
     if missing:
         raise InputError(f"the design gives no size for {', '.join(missing)}")
     return sizes.Sizes(cell, kit_name(), devices)
@@ -136,7 +136,10 @@ def groups_of(sized, path):
     for a search that starts from an earlier design."""
     design = {}
     for group, names in GROUPS.items():
-        found = {sized.devices[name] for name in names}
+        if not any(name in sized.devices for name in names):
+            design[group] = START[group]
+            continue
+        found = {sized.devices.get(name) for name in names}
         if len(found) != 1:
             raise InputError(f"sizes file {path}: {', '.join(names)} differ, and the sizer gives them one size")
         size = found.pop()
@@ -228,15 +231,16 @@ class Figures:
     """Predicted figures of one design, filled as far as the evaluation went. Times in s, energy in J,
     current in A, area in um2."""
     area: float = 0.0
-    collapse: dict = field(default_factory=dict)
-    cold_collapse: float = math.nan
+    hold: dict = field(default_factory=dict)
     derated: dict = field(default_factory=dict)
     delay: dict = field(default_factory=dict)
     energy: dict = field(default_factory=dict)
     static: dict = field(default_factory=dict)
     conversion: dict = field(default_factory=dict)
+    stretch: dict = field(default_factory=dict)
     cold: float = math.nan
     eighth: float = math.nan
+    eighth_stretch: dict = field(default_factory=dict)
     failed: str = ""
     excess: float = 0.0
 
@@ -250,19 +254,6 @@ class Figures:
                 "conversion": max(self.conversion.values()), "area": self.area}
 
 
-def collapse_ratio(block, reset, input_device, diode, output):
-    """The reset's off-current at a Vds of RESET_VDS over the input device's off-current at full Vds, as the
-    mirror copies it into the reset's drain."""
-    vddh = block.card.vddh
-    mirrored = block.current(input_device, 0.0, vddh) * mirror_gain(block, diode, output)
-    return block.current(reset, 0.0, RESET_VDS) / mirrored
-
-
-def mirror_gain(block, diode, output):
-    """Output over diode current of a mirror at one weak-inversion bias, which carries its geometry."""
-    return block.current(output, 0.2, 0.6) / block.current(diode, 0.2, 0.6)
-
-
 def largest(values):
     """The largest of the figures, or NaN if any is NaN. max() keeps a NaN only where it comes first, and a
     garbled figure must never be taken for a good one."""
@@ -270,8 +261,10 @@ def largest(values):
     return math.nan if any(math.isnan(value) for value in values) else max(values)
 
 
-def worst_collapse(block):
-    ratios = [collapse_ratio(block, "MN3", "MN1", "MP1", "MP2"), collapse_ratio(block, "MN6", "MN4", "MP3", "MP4")]
+def worst_hold(block):
+    """The least derated ratio of outflow to inflow of the two held states while VDDL is absent, or NaN if
+    either is NaN."""
+    ratios = [hold.held(block, False).derated, hold.held(block, True).derated]
     return math.nan if any(math.isnan(ratio) for ratio in ratios) else min(ratios)
 
 
@@ -301,13 +294,10 @@ def evaluate(sized, context, cold="ignore", complete=False):
             found.failed, found.excess = name, excess
         return not complete
 
-    for corner in COLLAPSE_CORNERS:
-        found.collapse[corner] = worst_collapse(context.block(sized, corner))
-        if not found.collapse[corner] >= COLLAPSE_RATIO and fail(f"collapse at {corner}", COLLAPSE_RATIO / found.collapse[corner]):
+    for corner in ALL_CORNERS:
+        found.hold[corner] = worst_hold(context.block(sized, corner))
+        if not found.hold[corner] >= HOLD_MARGIN and fail(f"hold at {corner}", HOLD_MARGIN / found.hold[corner]):
             return found
-    found.cold_collapse = worst_collapse(context.block(sized, COLD))
-    if not found.cold_collapse > COLD_COLLAPSE_RATIO and fail(f"collapse at {COLD}", COLD_COLLAPSE_RATIO / found.cold_collapse):
-        return found
     rated, low = context.conditions(RATED_VDDL), context.conditions(context.vddl_min)
     for corner in SPEC_CORNERS:
         found.derated[corner] = latest(delay.delays(context.block(sized, corner, mismatch=True), rated))
@@ -329,11 +319,21 @@ def evaluate(sized, context, cold="ignore", complete=False):
         if (not found.conversion[corner] <= half / BAND
                 and fail(f"conversion at {context.vddl_min:g} V at {corner}", found.conversion[corner] * BAND / half)):
             return found
+    stretch = replace(STRETCH, vddh=context.conditions(context.vddl_min).vddh, wire=context.conditions(context.vddl_min).wire)
+    for corner in SPEC_CORNERS:
+        found.stretch[corner] = minimum.conversion_time(context.block(sized, corner), stretch)
+        if (not found.stretch[corner] <= stretch.period / 2 / BAND
+                and fail(f"conversion at {stretch.vddl:g} V at {corner}", found.stretch[corner] * BAND / (stretch.period / 2))):
+            return found
     if cold != "ignore" or complete:
         found.cold = minimum.conversion_time(context.block(sized, COLD), low)
         if cold == "require" and not found.cold <= half and fail(f"conversion at {context.vddl_min:g} V at {COLD}", found.cold / half):
             return found
-    found.eighth = minimum.conversion_time(context.block(with_pair(sized, eighth(sized.devices["MN1"])), "ss27"), low)
+    narrowed = with_pair(sized, eighth(sized.devices["MN1"]))
+    found.eighth = minimum.conversion_time(context.block(narrowed, "ss27"), low)
+    if complete:
+        for corner in EIGHTH_CORNERS:
+            found.eighth_stretch[corner] = minimum.conversion_time(context.block(narrowed, corner), stretch)
     return found
 
 
@@ -393,8 +393,7 @@ def descend(search, design, score, better, feasible_only=True):
 def progress(found):
     """How far a design got through the constraints, and by how much it missed the one that stopped it, as a
     tuple that is smaller the nearer the design is to meeting them all."""
-    reached = (len(found.collapse) + (not math.isnan(found.cold_collapse)) + len(found.derated) + len(found.delay)
-               + len(found.conversion))
+    reached = len(found.hold) + len(found.derated) + len(found.delay) + len(found.conversion) + len(found.stretch)
     return (-reached, found.excess)
 
 
@@ -469,10 +468,8 @@ class Result:
 def describe(found, failed, context):
     """The figure behind a failed constraint, in words."""
     corner = failed.split(" at ")[-1]
-    if failed.startswith("collapse"):
-        if corner == COLD:
-            return f"a ratio of {found.cold_collapse:.2f} against {COLD_COLLAPSE_RATIO:g}"
-        return f"a ratio of {found.collapse[corner]:.2f} against {COLLAPSE_RATIO:g}"
+    if failed.startswith("hold"):
+        return f"a derated ratio of {found.hold[corner]:.2f} against {HOLD_MARGIN:g}"
     if failed.startswith("delay"):
         return (f"{found.derated[corner] * 1e9:.1f} ns with the mismatch derate against "
                 f"{DELAY_SHARE * float(context.budget['delay_ns']):.1f} ns, two thirds of the budget")
@@ -480,6 +477,8 @@ def describe(found, failed, context):
         return f"{found.energy[corner] * 1e15:.1f} fJ against {float(context.budget['energy_fj']) / BAND:.1f} fJ"
     if failed.startswith("static"):
         return f"{found.static[corner] * 1e9:.2f} nA against {float(context.budget['static_na']) / BAND:.2f} nA"
+    if failed.startswith(f"conversion at {STRETCH.vddl:g} V"):
+        return f"{found.stretch[corner] * 1e9:.0f} ns against {STRETCH.period / 2 / BAND * 1e9:.0f} ns"
     if failed.startswith("conversion"):
         time = found.cold if corner == COLD else found.conversion[corner]
         return f"{time * 1e9:.0f} ns against {context.half_period / BAND * 1e9:.0f} ns"
@@ -571,7 +570,7 @@ def text(sized, generator=GENERATOR):
     """A sizes file, generated, with one finger per device unless it says otherwise."""
     lines = [f"# Generated by {generator}; do not edit. Widths and lengths in um.",
              f'cell = "{sized.cell}"', f'kit = "{sized.kit}"', ""]
-    for device in CELLS[sized.cell]:
+    for device in present(sized.cell, sized.devices):
         size = sized.devices[device.name]
         lines += [f"[device.{device.name}]", f"w = {size.w:g}", f"l = {size.l:g}"]
         if size.ng != 1:
@@ -683,10 +682,11 @@ def size(spec_path, cards_folder="data/devices", design_folder="design", report_
         minimums[corner] = minimum.minimum_vddl(shifter, final_context.conditions(final_context.vddl_min), 0.1,
                                                 float(spec["supply"]["vddl_max"])).vddl
     table = predictions(sized, final_context, minimums)
+    holds = {corner: [hold.held(final_context.block(sized, corner), high) for high in (False, True)] for corner in ALL_CORNERS}
     rival_sized, crossing, contention = size_rival(sized, corners[RIVAL_CORNER])
     equations_time += time.perf_counter() - clock
     total = time.perf_counter() - began
-    report = report_text(spec, sized, result, history, final, minimums, area, rival_sized, crossing, contention,
+    report = report_text(spec, sized, result, history, final, minimums, holds, area, rival_sized, crossing, contention,
                          equations_time, total)
     write_together({Path(design_folder) / "level_shifter.sizes.toml": text(sized),
                     Path(design_folder) / "cross_coupled.sizes.toml": text(rival_sized),
@@ -731,8 +731,9 @@ def margins(found, spec, area):
     row("energy per transition (fJ)", float(budget["energy_fj"]) * 1e-15 / BAND, found.energy, unit=1e15)
     row("static current (nA)", float(budget["static_na"]) * 1e-9 / BAND, found.static, unit=1e9)
     row(f"conversion time at {float(spec['supply']['vddl_min']):g} V (ns)", half / BAND, found.conversion, unit=1e9)
-    row("collapse ratio", COLLAPSE_RATIO, found.collapse, larger_is_worse=False)
-    row(f"collapse ratio at {COLD}, reset ahead only", COLD_COLLAPSE_RATIO, {COLD: found.cold_collapse}, larger_is_worse=False)
+    row(f"conversion time at {STRETCH.vddl:g} V and {1e-3 / STRETCH.period:g} kHz (ns)", STRETCH.period / 2 / BAND,
+        found.stretch, unit=1e9)
+    row("held state, derated outflow over inflow", HOLD_MARGIN, found.hold, larger_is_worse=False)
     row("layout area (um2)", float(budget["area_um2"]), {"layout": area})
     return rows
 
@@ -742,7 +743,7 @@ def commit():
     return done.stdout.strip() or "unknown"
 
 
-def report_text(spec, sized, result, history, final, minimums, area, rival_sized, crossing, contention,
+def report_text(spec, sized, result, history, final, minimums, holds, area, rival_sized, crossing, contention,
                 equations_time, total):
     half = 0.5e-3 / float(spec["input"]["toggle_khz"])
     vddl_min = float(spec["supply"]["vddl_min"])
@@ -792,7 +793,24 @@ def report_text(spec, sized, result, history, final, minimums, area, rival_sized
                "The fault is predicted not to be caught, and it stays a listed miss. No design that the search evaluated "
                "was no worse than the optimum in every figure and caught it.")
             + (" The catching design was taken in place of the optimum, being no worse in any figure." if result.swapped else ""),
-            "", "## Minimum VDDL and the cold crossing", "", "| Corner | Minimum VDDL (mV) |", "|---|---|"]
+            "", f"The same fault is held against the project's row converts_0v15_own, conversion at VDDL {STRETCH.vddl:g} V and "
+            f"{1e-3 / STRETCH.period:g} kHz, where the half-period is {STRETCH.period / 2 * 1e6:.0f} us and a catch needs "
+            f"{CATCH * STRETCH.period / 2 * 1e6:.0f} us. With the pair at W/8 the predicted conversion time there is:", "",
+            "| Corner | W/8 conversion (us) | Caught |", "|---|---|---|"]
+    for corner, value in final.eighth_stretch.items():
+        out.append(f"| {corner} | {'lost edge' if math.isinf(value) else f'{value * 1e6:.1f}'} | "
+                   f"{'yes' if caught(value, STRETCH.period / 2) else 'no'} |")
+    out += ["", "## Held state with VDDL absent", "",
+            f"Each held state's outflow and inflow at the output that must stay low, at {hold.LEVEL:g} V, from a DC solve "
+            "of the state with IN and INB at 0 V. The derated ratio has the mirror, the input device, the reset and the "
+            "leaker at the mismatch derate against the hold.", "",
+            "| Corner | Output | Mirrored (fA) | Gate (fA) | Reset (fA) | Leaker (fA) | Ratio | Derated |",
+            "|---|---|---|---|---|---|---|---|"]
+    for corner, found in holds.items():
+        for state in found:
+            out.append(f"| {corner} | {state.output} | {state.mirrored * 1e15:.4g} | {state.gate * 1e15:.4g} | "
+                       f"{state.reset * 1e15:.4g} | {state.leaker * 1e15:.4g} | {state.ratio:.2f} | {state.derated:.2f} |")
+    out += ["", "## Minimum VDDL and the cold crossing", "", "| Corner | Minimum VDDL (mV) |", "|---|---|"]
     for corner, value in minimums.items():
         out.append(f"| {corner} | {value * 1e3:.1f} |")
     out += ["", f"At ss and -40 C the predicted conversion time at {vddl_min:g} V is "
@@ -800,9 +818,6 @@ def report_text(spec, sized, result, history, final, minimums, area, rival_sized
             + f" against a half-period of {half * 1e9:.0f} ns. "
             + ("It was held as a constraint of the search." if result.cold == "require" else
                "The search did not reach conversion there while meeting every binding row, so the case stays pending."),
-            "", f"At ss and -40 C the reset out-leaks the mirrored input device {final.cold_collapse:.2f} times. The rule asks "
-            f"for {COLLAPSE_RATIO:g}, which no reset of one finger reaches there, so the sizer holds it above "
-            f"{COLD_COLLAPSE_RATIO:g} only and the missing margin stays pending.",
             "", "## The rival", "", "| Devices | W (um) | L (um) |", "|---|---|---|"]
     for names in (("MN1", "MN2"), ("MP1", "MP2"), ("MNI",), ("MPI",), ("MNO",), ("MPO",)):
         size = rival_sized.devices[names[0]]

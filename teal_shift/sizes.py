@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .errors import InputError
-from .topology import CELLS
+from .topology import CELLS, present
 
 # smallest drawn sizes of sg13_lv_nmos and sg13_lv_pmos, in um
 MIN_WIDTH = 0.15
@@ -47,8 +47,8 @@ def load(path):
     given = data.get("device")
     if not isinstance(given, dict):
         raise InputError(f"sizes file {path}: no [device.NAME] tables")
-    names = [device.name for device in CELLS[cell]]
-    if unknown := sorted(set(given) - set(names)):
+    names = [device.name for device in present(cell, given)]
+    if unknown := sorted(set(given) - {device.name for device in CELLS[cell]}):
         raise InputError(f"sizes file {path}: {', '.join(unknown)} not in the device table of {cell}")
     if missing := [name for name in names if name not in given]:
         raise InputError(f"sizes file {path}: no size for {', '.join(missing)}")

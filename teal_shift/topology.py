@@ -36,12 +36,14 @@ LEVEL_SHIFTER = [
     Device("MP1", "p", "XR", "XR", "VDDH", "VDDH", "rise mirror, diode side"),
     Device("MP2", "p", "VR", "XR", "VDDH", "VDDH", "rise mirror, output side"),
     Device("MN3", "n", "VR", "INB", "VSS", "VSS", "rise reset"),
+    Device("MN11", "n", "VR", "VSS", "VSS", "VSS", "rise leaker, holds VR low while VDDL is absent"),
     # fall amplifier
     Device("MN4", "n", "A2", "INB", "VSS", "VSS", "fall input device"),
     Device("MN5", "n", "XF", "ENF", "A2", "VSS", "fall enable"),
     Device("MP3", "p", "XF", "XF", "VDDH", "VDDH", "fall mirror, diode side"),
     Device("MP4", "p", "VF", "XF", "VDDH", "VDDH", "fall mirror, output side"),
     Device("MN6", "n", "VF", "IN", "VSS", "VSS", "fall reset"),
+    Device("MN12", "n", "VF", "VSS", "VSS", "VSS", "fall leaker, holds VF low while VDDL is absent"),
     # latch, Q side
     Device("MP5", "p", "P5", "QB", "VDDH", "VDDH", "Q pull-up"),
     Device("MP6", "p", "Q", "VF", "P5", "VDDH", "Q pull-up cut-off"),
@@ -78,6 +80,15 @@ CROSS_COUPLED = [
 
 CELLS = {"level_shifter": LEVEL_SHIFTER, "cross_coupled": CROSS_COUPLED}
 
+# The leakers came after the first cut, whose sizes file has none, so a sizes file may leave them out and
+# the block then has no leaker.
+OPTIONAL = {"MN11", "MN12"}
+
+
+def present(cell, names):
+    """The device table of a cell without the optional devices that `names` leaves out."""
+    return [device for device in CELLS[cell] if device.name in names or device.name not in OPTIONAL]
+
 
 @dataclass(frozen=True)
 class Place:
@@ -103,26 +114,28 @@ PLACEMENT = {
         "MP2": Place("rise amplifier", 560, 0),
         "MN2": Place("rise amplifier", 360, 120),
         "MN1": Place("rise amplifier", 360, 240),
-        "MN3": Place("rise amplifier", 600, 240, mirror=True),
-        "MP3": Place("fall amplifier", 960, 0, mirror=True),
-        "MP4": Place("fall amplifier", 1120, 0),
-        "MN5": Place("fall amplifier", 920, 120),
-        "MN4": Place("fall amplifier", 920, 240),
-        "MN6": Place("fall amplifier", 1160, 240, mirror=True),
-        "MP5": Place("latch", 1580, 0, mirror=True),
-        "MP6": Place("latch", 1540, 120),
-        "MN7": Place("latch", 1540, 240),
-        "MN9": Place("latch", 1780, 240, mirror=True),
-        "MN10": Place("latch", 1900, 240),
-        "MP7": Place("latch", 2100, 0),
-        "MP8": Place("latch", 2140, 120, mirror=True),
-        "MN8": Place("latch", 2140, 240, mirror=True),
-        "MPR": Place("rise enable inverter", 2420, 120),
-        "MNR": Place("rise enable inverter", 2420, 240),
-        "MPF": Place("fall enable inverter", 2740, 120),
-        "MNF": Place("fall enable inverter", 2740, 240),
-        "MPO": Place("output inverter", 3060, 120),
-        "MNO": Place("output inverter", 3060, 240),
+        "MN3": Place("rise amplifier", 800, 240, mirror=True),
+        "MN11": Place("rise amplifier", 560, 240),
+        "MP3": Place("fall amplifier", 1160, 0, mirror=True),
+        "MP4": Place("fall amplifier", 1320, 0),
+        "MN5": Place("fall amplifier", 1120, 120),
+        "MN4": Place("fall amplifier", 1120, 240),
+        "MN6": Place("fall amplifier", 1560, 240, mirror=True),
+        "MN12": Place("fall amplifier", 1320, 240),
+        "MP5": Place("latch", 1980, 0, mirror=True),
+        "MP6": Place("latch", 1940, 120),
+        "MN7": Place("latch", 1940, 240),
+        "MN9": Place("latch", 2180, 240, mirror=True),
+        "MN10": Place("latch", 2300, 240),
+        "MP7": Place("latch", 2500, 0),
+        "MP8": Place("latch", 2540, 120, mirror=True),
+        "MN8": Place("latch", 2540, 240, mirror=True),
+        "MPR": Place("rise enable inverter", 2820, 120),
+        "MNR": Place("rise enable inverter", 2820, 240),
+        "MPF": Place("fall enable inverter", 3140, 120),
+        "MNF": Place("fall enable inverter", 3140, 240),
+        "MPO": Place("output inverter", 3460, 120),
+        "MNO": Place("output inverter", 3460, 240),
     },
     "cross_coupled": {
         "MPI": Place("input inverter", 0, 120),

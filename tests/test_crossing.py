@@ -9,6 +9,7 @@ from teal_shift.errors import InputError
 from conftest import ROOT, built
 
 POINT = Point("convert", "fs", 85, {"vddl": 0.35})
+SAMPLE = Point("collapse", "sf", -40, {"vddl": 0.4}, sample=7)
 CONFIG = ROOT / "signoff/level_shifter.toml"
 CORNERS, ROWS, _, _ = datasheet.read_specification(CONFIG)
 RATED = CORNERS[0]["params"]
@@ -49,6 +50,12 @@ def test_deck_takes_the_sign_off_options():
     assert f".option {given}" in crossing.deck(bench_text(), "block.spice", POINT, given).splitlines()
 
 
+def test_deck_of_a_sample_takes_the_mismatch_section_and_its_seed():
+    text = crossing.deck(bench_text("collapse"), "block.spice", SAMPLE, crossing.options(CONFIG))
+    assert ".lib cornerMOSlv.lib mos_sf_mismatch" in text and "mos_tt" not in text
+    assert f".option seed=9007 {crossing.options(CONFIG)}" in text.splitlines()
+
+
 def test_deck_without_a_corner_line():
     with pytest.raises(InputError, match="no line"):
         crossing.deck(bench_text().replace(".lib cornerMOSlv.lib mos_tt", ""), "block.spice", POINT)
@@ -65,6 +72,27 @@ def test_passives_scaled():
         crossing.scaled("Rw0 A a1 {rwire}\n", 0.8)
 
 
+# points
+
+def test_collapse_drawn_at_the_temperature_ends():
+    drawn = [point for point in crossing.POINTS if point.sample]
+    corners = {("ss", -40), ("sf", -40), ("fs", -40), ("ff", 85), ("sf", 85), ("fs", 85)}
+    assert {(point.process, point.temp) for point in drawn} == corners
+    for process, temp in corners:
+        numbers = sorted(point.sample for point in drawn if (point.process, point.temp) == (process, temp))
+        assert numbers == list(range(1, 41))
+    assert all(point.bench == "collapse" and point.cell == crossing.CORE and point.scale == 1 and point.params == {"vddl": 0.4}
+               for point in drawn)
+    assert len({point.name for point in drawn}) == len(drawn) == 240
+
+
+def test_seeds_fixed_and_apart_from_signoff():
+    seeds = {point.seed for point in crossing.POINTS if point.sample}
+    assert seeds == set(range(9001, 9041))
+    assert not seeds & set(range(1, 121))
+    assert all(point.seed is None for point in crossing.POINTS if not point.sample)
+
+
 # figures of a run
 
 @pytest.mark.parametrize("output, message", [
@@ -78,6 +106,28 @@ def test_passives_scaled():
 def test_run_without_a_figure_fails(output, message):
     with pytest.raises(InputError, match=message):
         crossing.figures(output, POINT)
+
+
+@pytest.mark.parametrize("output, message", [
+    ("spurious = 0\nhigh_min = 1.2\n", "printed no low_max"),
+    ("spurious = 0\nlow_max = 1.0.0\nhigh_min = 1.2\n", "printed low_max as"),
+    ("spurious = 0\nlow_max = 0.01\nhigh_min = inf\n", "printed high_min as"),
+])
+def test_sample_without_a_figure_fails(output, message):
+    with pytest.raises(InputError, match=message):
+        crossing.figures(output, SAMPLE)
+
+
+def test_garbled_sample_fails_the_study(tmp_path, monkeypatch):
+    outputs = {1: "spurious = 0\nlow_max = 0.01\nhigh_min = 1.2\n", 2: "spurious = 0\nlow_max = 0.0.1\nhigh_min = 1.2\n",
+               3: "spurious = 0\nhigh_min = 1.2\n"}
+    monkeypatch.setattr(crossing.kit, "simulate", lambda folder, deck, kit_root, name: outputs[int(name.rsplit("sample", 1)[1])])
+    points = [Point("collapse", "ss", -40, {"vddl": 0.4}, sample=sample) for sample in outputs]
+    benches, netlists = built("build/benches/collapse.spice").parent, {"level_shifter": built("build/netlist/level_shifter.spice")}
+    with pytest.raises(InputError, match="2 of 3 crossing runs failed") as failed:
+        crossing.study(benches, netlists, tmp_path, tmp_path, CONFIG, "abc1234", points=points)
+    assert "sample2: the run printed low_max as '0.0.1'" in str(failed.value)
+    assert "sample3: the run printed no low_max" in str(failed.value)
 
 
 # the table
@@ -111,7 +161,8 @@ def test_minimum_against_the_conversion_rows():
     fast, slow = Point("minimum", "ss", -40, {"period": "10u"}), Point("minimum", "ss", -40, {"period": "1m"})
     text = report({fast: {"vddl_min_mv": 349.0}, slow: {"vddl_min_mv": 151.0}})
     assert row(text, fast.name).endswith("| 349 | at most 350 (converts_0v35) | yes |")
-    assert row(text, slow.name).endswith("| 151 | at most 150 (converts_0v15) | no, stretch |")
+    # the project's own row keeps the stretch figure binding, and is taken ahead of the stretch row
+    assert row(text, slow.name).endswith("| 151 | at most 150 (converts_0v15_own) | no |")
 
 
 def test_lost_edges_listed_where_no_row_judges():
@@ -126,6 +177,53 @@ def test_a_missing_or_garbled_run_fails_the_table(figures):
     results = {other: {"wrong_edges": 0.0}} | ({POINT: figures} if figures is not None else {})
     with pytest.raises(InputError, match=f"no figure for {POINT.name}"):
         crossing.table([other, POINT], results, ROWS, RATED, "abc1234", ["block.spice"])
+
+
+def drawn(process, temp, figures):
+    return {Point("collapse", process, temp, {"vddl": 0.4}, sample=sample): dict(zip(crossing.SAMPLED_FIGURES, values))
+            for sample, values in enumerate(figures, 1)}
+
+
+def test_lost_samples_and_worst_in_either_order():
+    cold = drawn("ss", -40, [(0.0, 0.1, 1.2), (1.0, 0.9, 1.1), (1.0, 0.2, 0.4)])
+    hot = drawn("ff", 85, [(0.0, 0.01, 1.19), (0.0, 0.02, 1.18)])
+    for order in (cold | hot, dict(reversed((cold | hot).items()))):
+        text = report(order)
+        assert "| ss | -40 | 3 | 2 | 0.9 | 2 | 0.4 | 3 | at most 0 in every sample (collapse_spurious_mc) | no |" in text
+        assert "| ff | 85 | 2 | 0 | 0.02 | 2 | 1.18 | 2 | at most 0 in every sample (collapse_spurious_mc) | yes |" in text
+        assert "- collapse with mismatch at ss and -40 C: 2 of 3 samples lose the held state (samples 2, 3)" in text
+
+
+@pytest.mark.parametrize("spurious, verdict", [(1.0, "no"), (0.0, "yes")])
+def test_one_lost_sample_is_a_miss(spurious, verdict):
+    results = drawn("fs", 85, [(0.0, 0.01, 1.2)] * 39 + [(spurious, 0.7, 1.2)])
+    text = report(results)
+    assert f"| fs | 85 | 40 | {spurious:g} | 0.7 | 40 | 1.2 | 1 | at most 0 in every sample (collapse_spurious_mc) | {verdict} |" in text
+    missed = "- collapse with mismatch at fs and 85 C: 1 of 40 samples lose the held state (sample 40)"
+    assert (missed in text) == (verdict == "no")
+    assert ("Every judged figure holds" in text) == (verdict == "yes")
+
+
+def test_a_missing_sample_figure_fails_the_table():
+    results = drawn("sf", 85, [(0.0, 0.01, 1.2), (0.0, 0.01, 1.2)])
+    missing = next(iter(results))
+    del results[missing]["high_min"]
+    with pytest.raises(InputError, match=f"no figure for {missing.name} \\(high_min\\)"):
+        report(results)
+
+
+def test_samples_judged_by_the_locked_row_beside_one_of_our_own():
+    own = {"name": "collapse_cold_mc", "figure": "collapse.spurious", "max": 0, "at": {"temp": -40}, "corners": ["ss"],
+           "samples": 40, "origin": "project"}
+    results = drawn("ss", -40, [(0.0, 0.01, 1.2)])
+    assert "at most 0 in every sample (collapse_spurious_mc) | yes |" in crossing.table(
+        list(results), results, [own, *ROWS], RATED, "abc1234", ["block.spice"])
+
+
+def test_samples_without_their_row_fail():
+    rows = [row for row in ROWS if not (row["figure"] == "collapse.spurious" and row.get("samples"))]
+    with pytest.raises(InputError, match="no row of the specification judges every mismatch sample"):
+        crossing.table([SAMPLE], {SAMPLE: {"spurious": 0.0, "low_max": 0.01, "high_min": 1.2}}, rows, RATED, "abc1234", ["block.spice"])
 
 
 def test_rival_saving_per_corner():
@@ -148,6 +246,13 @@ def test_one_point_on_the_schematic(tmp_path):
     netlists = {"level_shifter": built("build/netlist/level_shifter.spice")}
     text = crossing.study(ROOT / "build/benches", netlists, tmp_path, kit.kit_path("ihp-sg13g2"), CONFIG, "abc1234", points=[POINT])
     assert row(text, POINT.name).endswith("| 0 | at most 0 (converts_0v35) | yes |")
+
+
+def test_one_sample_on_the_schematic(tmp_path):
+    netlists = {"level_shifter": built("build/netlist/level_shifter.spice")}
+    text = crossing.study(ROOT / "build/benches", netlists, tmp_path, kit.kit_path("ihp-sg13g2"), CONFIG, "abc1234", points=[SAMPLE])
+    assert "| sf | -40 | 1 | 0 |" in text
+    assert ".option seed=9007 " in (tmp_path / SAMPLE.name / "deck.spice").read_text()
 
 
 def test_runs_hold_ngspice_to_one_thread(tmp_path):

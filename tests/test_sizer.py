@@ -1,7 +1,9 @@
-"""The sizer: its rules on the pair, the collapse and the W/8 catch, its search, its refusals and its output."""
+"""The sizer: its rules on the pair, the held state, the conversion at 0.15 V and the W/8 catch, its search, its
+refusals and its output."""
 
 import math
 import os
+from dataclasses import replace
 
 import pytest
 
@@ -10,7 +12,7 @@ from conftest import ROOT, built, kit_root, laid_out, run_teal_shift
 from teal_shift import cards, sizes, sizer
 from teal_shift.cards import AGREEMENT
 from teal_shift.equations import block as block_module
-from teal_shift.equations import delay, wiring
+from teal_shift.equations import delay, hold, minimum, wiring
 from teal_shift.errors import InputError
 
 CARDS = ROOT / "data/devices"
@@ -53,53 +55,73 @@ def test_eighth_of_the_sized_pair_is_a_drawn_finger():
     assert round(shrunk.w / shrunk.ng, 6) in sizer.FINGERS
 
 
-# the collapse rule
+# the held state
 
-def test_collapse_ratio_by_hand():
-    """The reset at Vds 0.2 V over the input device at full Vds, with a unit mirror."""
-    found = context()
-    shifter = found.block(sizes.load(ROOT / "design/level_shifter.sizes.toml"), "tt27")
-    card = found.corners["tt27"]
-    reset, pair = shifter.devices["MN3"], shifter.devices["MN1"]
-    by_hand = (card.current("nmos", reset.length, reset.finger, 0.0, 0.2, reset.fingers)
-               / card.current("nmos", pair.length, pair.finger, 0.0, 1.2, pair.fingers))
-    assert sizer.collapse_ratio(shifter, "MN3", "MN1", "MP1", "MP2") == pytest.approx(by_hand, rel=1e-9)
-    # the reset at full Vds would read several times higher, so the two drain voltages can't be swapped unseen
-    swapped = (card.current("nmos", reset.length, reset.finger, 0.0, 1.2, reset.fingers)
-               / card.current("nmos", pair.length, pair.finger, 0.0, 0.2, pair.fingers))
-    assert swapped > 1.5 * by_hand
+def widened(leaker):
+    """The committed design with `leaker` at two fingers, so that the held state it serves holds the better."""
+    committed = sizes.load(ROOT / "design/level_shifter.sizes.toml")
+    size = committed.devices[leaker]
+    return replace(committed, devices=committed.devices | {leaker: sizes.Size(2 * size.w, size.l, 2 * size.ng)})
 
 
-def test_mirror_gain_follows_the_output_side():
-    found = context()
-    design = dict(sizer.START)
-    design["mirror"] = (0.3, design["diode"][1])
-    shifter = found.block(sizer.design_sizes(design), "tt27")
-    assert 1.6 < sizer.mirror_gain(shifter, "MP1", "MP2") < 2.4
+@pytest.mark.parametrize("leaker, lesser", [("MN11", True), ("MN12", False)])
+def test_worst_hold_takes_the_lesser_state(leaker, lesser):
+    """MN11 holds VR in the state with OUT low and MN12 holds VF with OUT high, so widening one leaves the
+    other state the lesser."""
+    shifter = context().block(widened(leaker), "ss-40")
+    states = {high: hold.held(shifter, high).derated for high in (False, True)}
+    assert states[not lesser] > 1.2 * states[lesser]
+    assert sizer.worst_hold(shifter) == states[lesser]
 
 
-@pytest.mark.parametrize("ratio, fails", [(2.99, True), (3.01, False)])
-def test_collapse_rule_on_each_side_of_three(monkeypatch, ratio, fails):
-    monkeypatch.setattr(sizer, "worst_collapse", lambda block: ratio)
+HOLD_CASES = [(corner, share) for corner in sizer.ALL_CORNERS for share in (0.99, 1.01)]
+
+
+@pytest.mark.parametrize("corner, share", HOLD_CASES)
+def test_hold_on_each_side_of_its_margin(monkeypatch, corner, share):
+    ratios = dict.fromkeys(sizer.ALL_CORNERS, 2 * sizer.HOLD_MARGIN) | {corner: share * sizer.HOLD_MARGIN}
+    monkeypatch.setattr(sizer, "worst_hold", lambda block: ratios[block.card.corner])
     monkeypatch.setattr(sizer, "DELAY_SHARE", 1e-6)
     found = sizer.evaluate(sizer.design_sizes(sizer.START), context())
-    assert found.failed == ("collapse at tt27" if fails else "delay at ss27")
+    if share < 1:
+        assert found.failed == f"hold at {corner}"
+        assert found.excess == pytest.approx(1 / share, rel=1e-9)
+    else:
+        assert found.failed == "delay at ss27"
+        assert found.hold == ratios
 
 
-@pytest.mark.parametrize("cold, fails", [(0.99, True), (1.01, False)])
-def test_reset_kept_ahead_at_the_cold_corner(monkeypatch, cold, fails):
-    ratios = {"tt27": 5.0, "ss27": 5.0, "ff27": 5.0, "ff85": 5.0, "ss-40": cold}
-    monkeypatch.setattr(sizer, "worst_collapse", lambda block: ratios[block.card.corner])
-    monkeypatch.setattr(sizer, "DELAY_SHARE", 1e-6)
-    found = sizer.evaluate(sizer.design_sizes(sizer.START), context())
-    assert found.failed == ("collapse at ss-40" if fails else "delay at ss27")
+# conversion at VDDL 0.15 V
+
+STRETCH_CASES = [(corner, share) for corner in sizer.SPEC_CORNERS for share in (0.99, 1.01)]
 
 
-def test_collapse_rule_judges_every_corner_up_to_85_c(monkeypatch):
-    ratios = {"tt27": 5.0, "ss27": 5.0, "ff27": 5.0, "ff85": 2.9}
-    monkeypatch.setattr(sizer, "worst_collapse", lambda block: ratios[block.card.corner])
-    found = sizer.evaluate(sizer.design_sizes(sizer.START), context())
-    assert found.failed == "collapse at ff85"
+@pytest.mark.parametrize("corner, share", STRETCH_CASES)
+def test_stretch_on_each_side_of_its_limit(monkeypatch, corner, share):
+    """The committed design with its conversion time at VDDL 0.15 V set as a share of the limit at each corner,
+    and every other conversion time from the equations."""
+    limit = sizer.STRETCH.period / 2 / sizer.BAND
+    shares = dict.fromkeys(sizer.SPEC_CORNERS, 0.5) | {corner: share}
+    seen = []
+    conversion_time = minimum.conversion_time
+
+    def stretched(block, conditions):
+        if conditions.vddl != sizer.STRETCH.vddl:
+            return conversion_time(block, conditions)
+        seen.append(conditions)
+        return shares[block.card.corner] * limit
+
+    monkeypatch.setattr(minimum, "conversion_time", stretched)
+    found = sizer.evaluate(sizes.load(ROOT / "design/level_shifter.sizes.toml"), context())
+    if share > 1:
+        assert found.failed == f"conversion at 0.15 V at {corner}"
+        assert found.excess == pytest.approx(share, rel=1e-9)
+    else:
+        assert not found.failed, found.failed
+        assert found.stretch == pytest.approx({name: value * limit for name, value in shares.items()}, rel=1e-9)
+    # a 1 kHz toggle at the specification's VDDH and wire
+    assert seen and all((conditions.period, conditions.vddh, conditions.wire)
+                        == pytest.approx((1e-3, 1.2, 10e-15), rel=1e-9, abs=0) for conditions in seen)
 
 
 # the W/8 catch

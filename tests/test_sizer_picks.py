@@ -22,9 +22,10 @@ VDDL_POINTS = (0.35, 0.4, 1.2)
 
 
 def limits(module):
-    """The limit of each row in s, J or A, as evaluate sets it from SPEC."""
+    """The limit of each row in s, J or A, as evaluate sets it from SPEC, and the held state's least ratio."""
     return {"delay": module.DELAY_SHARE * 500e-9, "energy": 1000e-15 / module.BAND, "static": 10e-9 / module.BAND,
-            "conversion": HALF / module.BAND}
+            "conversion": HALF / module.BAND, "stretch": module.STRETCH.period / 2 / module.BAND,
+            "hold": module.HOLD_MARGIN}
 
 
 def near(expected):
@@ -48,21 +49,23 @@ def rotated(values, corners, turn):
 class Bench:
     """Stand-ins for the equations that evaluate calls. Each figure is set per corner as a share of its limit,
     the edges as (rise, fall) and the held states as (IN low, IN high) at each VDDL point, and all start
-    well within their limits. The collapse ratios are set as they are."""
+    well within their limits. The worst held state with VDDL absent is set as a share of HOLD_MARGIN."""
 
     def __init__(self, module, monkeypatch):
         self.module, self.limit = module, limits(module)
         corners = module.SPEC_CORNERS
-        self.collapse = dict.fromkeys(module.COLLAPSE_CORNERS, 5.0) | {module.COLD: 2.0}
+        self.hold = dict.fromkeys(module.ALL_CORNERS, 2.0)
         self.derated = dict.fromkeys(corners, (0.5, 0.6))
         self.delay = dict.fromkeys(corners, (0.3, 0.4))
         self.energy = dict.fromkeys(corners, (0.5, 0.6))
         self.static = {corner: {} for corner in corners}
         self.conversion = dict.fromkeys(corners, 0.5)
-        # shares of the half-period
+        self.stretch = dict.fromkeys(corners, 0.5)
+        # shares of the half-period, at 0.35 V and at 0.15 V
         self.cold, self.eighth = 0.5, 0.7
+        self.eighth_stretch = dict.fromkeys(corners, 0.8) | {"ss27": 1.4}
         self.calls = []
-        monkeypatch.setattr(module, "worst_collapse", lambda block: self.collapse[block.corner])
+        monkeypatch.setattr(module, "worst_hold", lambda block: self.hold[block.corner] * module.HOLD_MARGIN)
         monkeypatch.setattr(module.delay, "delays", self.delays)
         monkeypatch.setattr(module.energy, "energies", self.energies)
         monkeypatch.setattr(module.static, "static_current", self.static_current)
@@ -85,6 +88,11 @@ class Bench:
         return tuple(SimpleNamespace(total=share * self.limit["static"]) for share in shares)
 
     def conversion_time(self, block, conditions):
+        stretched = conditions.vddl == self.module.STRETCH.vddl
+        if stretched and block.eighth:
+            return self.eighth_stretch[block.corner] * conditions.period / 2
+        if stretched:
+            return self.stretch[block.corner] * self.limit["stretch"]
         if block.eighth:
             return self.eighth * HALF
         if block.corner == self.module.COLD:
@@ -94,15 +102,14 @@ class Bench:
     def place(self, figure, corner, past):
         """Put `figure` at `corner` a hair past its limit, or a hair within it."""
         module = self.module
-        if figure == "collapse":
-            rule = module.COLD_COLLAPSE_RATIO if corner == module.COLD else module.COLLAPSE_RATIO
-            self.collapse[corner] = rule * (0.99 if past else 1.01)
+        if figure == "hold":
+            self.hold[corner] = 0.99 if past else 1.01
             return
         share = 1.01 if past else 0.99
         if figure == "conversion" and corner == module.COLD:
             self.cold = share
-        elif figure == "conversion":
-            self.conversion[corner] = share
+        elif figure in ("conversion", "stretch"):
+            getattr(self, figure)[corner] = share
         elif figure == "static":
             self.static[corner] = {module.RATED_VDDL: (0.5, 0.6), self.context.vddl_max: (0.5, share)}
         else:
@@ -112,32 +119,31 @@ class Bench:
         return self.module.evaluate(self.module.design_sizes(self.module.START), self.context, cold, complete)
 
 
-# the collapse rule's two halves
+# the two held states with VDDL absent
 
-class Leaks:
-    """A block whose devices each draw one set current at any bias. With the mirror's four devices equal, each
-    half's collapse ratio is its reset's current over its input device's."""
-    card = SimpleNamespace(vddh=1.2)
-
-    def __init__(self, currents):
-        self.currents = currents
-
-    def current(self, name, vgs, vds):
-        return self.currents[name]
+HOLD_STATES = [(1.5, 2.5), (2.5, 1.5)]
 
 
-COLLAPSE_HALVES = [(4.0, 6.0), (6.0, 4.0)]
+def check_hold_takes_the_lesser_state(module, monkeypatch, low, high):
+    """The derated ratios of the states with OUT low and OUT high, the lesser first or last."""
+    monkeypatch.setattr(module.hold, "held", lambda block, state: SimpleNamespace(derated=high if state else low))
+    assert module.worst_hold(None) == near(1.5)
 
 
-def check_collapse_takes_the_worse_half(module, monkeypatch, rise, fall):
-    leaks = Leaks({"MN1": 1e-12, "MN4": 1e-12, "MN3": rise * 1e-12, "MN6": fall * 1e-12}
-                  | dict.fromkeys(("MP1", "MP2", "MP3", "MP4"), 1e-9))
-    assert module.worst_collapse(leaks) == near(4.0)
+@pytest.mark.parametrize("low, high", HOLD_STATES)
+def test_hold_takes_the_lesser_state(monkeypatch, low, high):
+    check_hold_takes_the_lesser_state(sizer, monkeypatch, low, high)
 
 
-@pytest.mark.parametrize("rise, fall", COLLAPSE_HALVES)
-def test_collapse_takes_the_worse_half(monkeypatch, rise, fall):
-    check_collapse_takes_the_worse_half(sizer, monkeypatch, rise, fall)
+@pytest.mark.parametrize("low, high", [(math.nan, 2.0), (2.0, math.nan)])
+def test_garbled_state_fails_the_hold(monkeypatch, low, high):
+    """The stand-in of worst_hold is set aside, so that evaluate reads the two states through the real one."""
+    worst_hold = sizer.worst_hold
+    bench = Bench(sizer, monkeypatch)
+    monkeypatch.setattr(sizer, "worst_hold", worst_hold)
+    monkeypatch.setattr(sizer.hold, "held", lambda block, state: SimpleNamespace(derated=high if state else low))
+    assert math.isnan(sizer.worst_hold(None))
+    assert bench.evaluate().failed == "hold at tt27"
 
 
 # the edges of the delay and the energy
@@ -201,25 +207,25 @@ def test_static_takes_the_larger_state_at_the_worst_point(monkeypatch, point, or
 
 # the corners of each constraint in evaluate
 
-FAILURES = {"collapse": "collapse at {}", "delay": "delay at {}", "energy": "energy at {}",
-            "static": "static current at {}", "conversion": "conversion at 0.35 V at {}"}
+FAILURES = {"hold": "hold at {}", "delay": "delay at {}", "energy": "energy at {}", "static": "static current at {}",
+            "conversion": "conversion at 0.35 V at {}", "stretch": "conversion at 0.15 V at {}"}
 CORNER_CASES = [(figure, corner, past)
-                for figure, corners in (("collapse", sizer.COLLAPSE_CORNERS + (sizer.COLD,)), ("delay", sizer.SPEC_CORNERS),
+                for figure, corners in (("hold", sizer.ALL_CORNERS), ("delay", sizer.SPEC_CORNERS),
                                         ("energy", sizer.SPEC_CORNERS), ("static", sizer.SPEC_CORNERS),
-                                        ("conversion", sizer.SPEC_CORNERS + (sizer.COLD,)))
+                                        ("conversion", sizer.SPEC_CORNERS + (sizer.COLD,)), ("stretch", sizer.SPEC_CORNERS))
                 for corner in corners for past in (True, False)]
 
 
 def check_each_corner_is_judged(module, monkeypatch, figure, corner, past):
     """One corner a hair past the limit, or a hair within it, and the figure a hair within at the others."""
     bench = Bench(module, monkeypatch)
-    for other in (module.COLLAPSE_CORNERS if figure == "collapse" else module.SPEC_CORNERS):
+    for other in (module.ALL_CORNERS if figure == "hold" else module.SPEC_CORNERS):
         bench.place(figure, other, False)
     bench.place(figure, corner, past)
-    found = bench.evaluate("require" if corner == module.COLD else "ignore")
+    found = bench.evaluate("require" if figure == "conversion" and corner == module.COLD else "ignore")
     assert found.failed == (FAILURES[figure].format(corner) if past else "")
     if past:
-        assert found.excess == near(1 / 0.99 if figure == "collapse" else 1.01)
+        assert found.excess == near(1 / 0.99 if figure == "hold" else 1.01)
 
 
 @pytest.mark.parametrize("figure, corner, past", CORNER_CASES)
@@ -235,12 +241,22 @@ def test_cold_conversion_is_measured_but_not_judged_unless_required(monkeypatch)
     assert not found.failed and found.cold == near(1.01 * HALF)
 
 
+def test_eighth_is_held_at_0v15_in_a_complete_evaluation(monkeypatch):
+    bench = Bench(sizer, monkeypatch)
+    assert bench.evaluate().eighth_stretch == {}
+    found = bench.evaluate(complete=True)
+    assert sorted(found.eighth_stretch) == ["ss27", "tt27"]
+    assert found.eighth_stretch == near({corner: bench.eighth_stretch[corner] * 0.5e-3 for corner in ("tt27", "ss27")})
+    assert found.eighth == near(0.7 * HALF)
+
+
 # the first failure of a complete evaluation
 
 FIRST_FAILURES = [(("energy", "ss27"), ("static", "ff27"), "energy at ss27"),
                   (("static", "ss27"), ("energy", "ff27"), "static current at ss27"),
-                  (("delay", "ff27"), ("collapse", "ff85"), "collapse at ff85"),
-                  (("collapse", "tt27"), ("delay", "ss27"), "collapse at tt27")]
+                  (("delay", "ff27"), ("hold", "ff85"), "hold at ff85"),
+                  (("hold", "tt27"), ("delay", "ss27"), "hold at tt27"),
+                  (("stretch", "ss27"), ("conversion", "ff27"), "conversion at 0.35 V at ff27")]
 
 
 def check_first_failure_is_kept(module, monkeypatch, first, second, expected):
@@ -255,6 +271,24 @@ def check_first_failure_is_kept(module, monkeypatch, first, second, expected):
 @pytest.mark.parametrize("first, second, expected", FIRST_FAILURES)
 def test_first_failure_is_kept(monkeypatch, first, second, expected):
     check_first_failure_is_kept(sizer, monkeypatch, first, second, expected)
+
+
+# how far a failed design got
+
+STOPS = [("hold", "tt27"), ("hold", "ss-40"), ("hold", "ff85"), ("delay", "ff27"), ("conversion", "ff27"),
+         ("stretch", "ss27"), ("stretch", "ff27")]
+
+
+def test_progress_counts_every_constraint_reached(monkeypatch):
+    """Each design of STOPS is stopped later in evaluate than the one before, so it must count as nearer."""
+    reached = []
+    for figure, corner in STOPS:
+        bench = Bench(sizer, monkeypatch)
+        bench.place(figure, corner, True)
+        found = bench.evaluate()
+        assert found.failed == FAILURES[figure].format(corner)
+        reached.append(sizer.progress(found)[0])
+    assert all(later < earlier for earlier, later in zip(reached, reached[1:])), reached
 
 
 # missing and garbled figures
@@ -281,8 +315,8 @@ def test_picks_of_nothing_are_refused(monkeypatch):
 
 # A NaN figure at tt27, as (figure, edge or held state that holds it), must fail its constraint rather
 # than meet every limit as a comparison that NaN never passes would let it.
-GARBLED = [("collapse", None), ("delay", 0), ("delay", 1), ("energy", 0), ("energy", 1), ("static", 0), ("static", 1),
-           ("conversion", None)]
+GARBLED = [("hold", None), ("delay", 0), ("delay", 1), ("energy", 0), ("energy", 1), ("static", 0), ("static", 1),
+           ("conversion", None), ("stretch", None)]
 
 
 @pytest.mark.parametrize("figure, place", GARBLED)
@@ -291,10 +325,8 @@ def test_garbled_figure_fails_its_constraint(monkeypatch, figure, place):
     garbled = [0.5, 0.5]
     if place is not None:
         garbled[place] = math.nan
-    if figure == "collapse":
-        bench.collapse["tt27"] = math.nan
-    elif figure == "conversion":
-        bench.conversion["tt27"] = math.nan
+    if figure in ("hold", "conversion", "stretch"):
+        getattr(bench, figure)["tt27"] = math.nan
     elif figure == "static":
         bench.static["tt27"] = dict.fromkeys(VDDL_POINTS, tuple(garbled))
     else:
@@ -326,22 +358,25 @@ def test_summary_takes_the_worst_corner(monkeypatch, figure, turn):
 
 # the rows of the report
 
-MARGIN_CASES = [(turn, share) for turn in range(4) for share in (0.9, 1.05)]
+MARGIN_CASES = [(turn, share) for turn in range(5) for share in (0.9, 1.05)]
+# the rows of margins() whose larger figure is worse, as (field of Figures, key of limits)
+TIMED_ROWS = (("derated", "delay"), ("energy", "energy"), ("static", "static"), ("conversion", "conversion"),
+              ("stretch", "stretch"))
 
 
 def check_margins_take_the_worst_corner(module, monkeypatch, turn, share):
-    """The worst at `share` of each limit, on a different corner each turn; past the limit for a share above 1."""
+    """The worst at `share` of each limit, on a different corner each turn; past the limit for a share above 1.
+    The held state is worst at its least ratio, (2 - share) times its margin."""
     limit = limits(module)
     corners = module.SPEC_CORNERS
+    hold = [ratio * limit["hold"] for ratio in (2.0, 2 - share, 1.6, 1.8, 2.2)]
     found = module.Figures(**{name: rotated((0.2 * limit[key], share * limit[key], 0.5 * limit[key]), corners, turn)
-                              for name, key in (("derated", "delay"), ("energy", "energy"), ("static", "static"),
-                                                ("conversion", "conversion"))},
-                           collapse=rotated((6.0, 3.0 * (2 - share), 4.5, 5.0), module.COLLAPSE_CORNERS, turn),
-                           cold_collapse=2 - share)
+                              for name, key in TIMED_ROWS},
+                           hold=rotated(hold, module.ALL_CORNERS, turn))
     rows = module.margins(found, SPEC, 250 * share)
     # rotated puts the worst, each spread's second value, on corner (1 - turn) mod n
-    expected = ([corners[(1 - turn) % len(corners)]] * 4
-                + [module.COLLAPSE_CORNERS[(1 - turn) % len(module.COLLAPSE_CORNERS)], module.COLD, "layout"])
+    expected = ([corners[(1 - turn) % len(corners)]] * len(TIMED_ROWS)
+                + [module.ALL_CORNERS[(1 - turn) % len(module.ALL_CORNERS)], "layout"])
     assert [row[3] for row in rows] == expected
     assert [row[4] for row in rows] == near([1 - share] * 7)
 
@@ -352,28 +387,32 @@ def test_margins_take_the_worst_corner(monkeypatch, turn, share):
 
 
 def margined(module, margins):
-    """Final figures whose seven rows of margins() have the given margins, each worst at tt27 but the cold
-    collapse and the area."""
+    """Final figures whose seven rows of margins() have the given margins, each worst at tt27 but the area."""
     limit = limits(module)
 
     def spread(worst):
         return {"ss27": 0.5 * worst, "tt27": worst, "ff27": 0.7 * worst}
 
-    figures = {name: spread((1 - margin) * limit[key])
-               for (name, key), margin in zip((("derated", "delay"), ("energy", "energy"), ("static", "static"),
-                                               ("conversion", "conversion")), margins)}
-    ratio = module.COLLAPSE_RATIO * (1 + margins[4])
-    return module.Figures(area=10.0, collapse={"tt27": ratio, "ss27": 2 * ratio, "ff27": 1.5 * ratio, "ff85": 1.2 * ratio},
-                          cold_collapse=module.COLD_COLLAPSE_RATIO * (1 + margins[5]), delay=figures["derated"],
-                          cold=0.5 * HALF, eighth=0.7 * HALF, **figures)
+    figures = {name: spread((1 - margin) * limit[key]) for (name, key), margin in zip(TIMED_ROWS, margins)}
+    ratio = limit["hold"] * (1 + margins[5])
+    return module.Figures(area=10.0, hold={"tt27": ratio, "ss27": 2 * ratio, "ff27": 1.5 * ratio, "ss-40": 1.1 * ratio,
+                                           "ff85": 1.2 * ratio},
+                          delay=figures["derated"], cold=0.5 * HALF, eighth=0.7 * HALF,
+                          eighth_stretch={"tt27": 0.8 * 0.5e-3, "ss27": 1.4 * 0.5e-3}, **figures)
+
+
+def holds(module):
+    """Both held states at every corner, each current in A."""
+    return {corner: [module.hold.Hold(output, mirrored=1e-15, gate=2e-15, reset=3e-15, leaker=4e-15, spread=0.2)
+                     for output in ("VR", "VF")] for corner in module.ALL_CORNERS}
 
 
 def report(module, final, last, area):
     sized = module.design_sizes(module.START)
     result = module.Result(design=dict(module.START), figures=last, swapped=False, spent=5, refused={}, cold="ignore")
     history = [module.Round(1, dict(module.START), 100.0, last, 5)]
-    return module.report_text(SPEC, sized, result, history, final, dict.fromkeys(module.ALL_CORNERS, 0.3), area, sized,
-                              0.35, 1.2, 1.0, 2.0)
+    return module.report_text(SPEC, sized, result, history, final, dict.fromkeys(module.ALL_CORNERS, 0.3), holds(module),
+                              area, sized, 0.35, 1.2, 1.0, 2.0)
 
 
 BINDING_CASES = [(row,) for row in range(7)]
@@ -385,7 +424,7 @@ def check_report_binds_the_least_margin(module, monkeypatch, binding):
     final = margined(module, margins)
     area = 250 * (1 - margins[6])
     name = module.margins(final, SPEC, area)[binding][0].split(" (")[0]
-    corner = {5: module.COLD, 6: "layout"}.get(binding, "tt27")
+    corner = {6: "layout"}.get(binding, "tt27")
     text = report(module, final, final, area)
     assert f"The binding constraint is the {name}, with 10.0 % left at {corner}." in text
 
@@ -411,17 +450,28 @@ def test_report_tables_take_the_worst_corner(monkeypatch):
     check_report_tables_take_the_worst_corner(sizer, monkeypatch)
 
 
+def test_report_tables_of_the_eighth_at_0v15_and_the_held_states():
+    """A W/8 conversion time of 1.4 half-periods at 0.15 V is a catch and one of 0.8 is not, and each corner
+    lists both held states, whose outflow of 7 fA over an inflow of 3 fA is a ratio of 2.33."""
+    lines = report(sizer, margined(sizer, [0.5] * 7), margined(sizer, [0.5] * 7), 100.0).splitlines()
+    assert "| tt27 | 400.0 | no |" in lines and "| ss27 | 700.0 | yes |" in lines
+    for corner in sizer.ALL_CORNERS:
+        for output in ("VR", "VF"):
+            assert any(line.startswith(f"| {corner} | {output} | 1 | 2 | 3 | 4 | 2.33 |") for line in lines), (corner, output)
+
+
 # the failed corner in words
 
 @pytest.mark.parametrize("failed, expected", [
     ("delay at ss27", "400.0 ns with the mismatch derate"), ("delay at tt27", "350.0 ns with the mismatch derate"),
     ("conversion at 0.35 V at ss27", "4000 ns against 3759 ns"), ("conversion at 0.35 V at tt27", "2000 ns against 3759 ns"),
     ("conversion at 0.35 V at ss-40", "6000 ns against 3759 ns"),
-    ("collapse at tt27", "a ratio of 2.50 against 3"), ("collapse at ss-40", "a ratio of 0.90 against 1"),
+    ("conversion at 0.15 V at ss27", "400000 ns against 375940 ns"), ("conversion at 0.15 V at tt27", "200000 ns against"),
+    ("hold at tt27", "a derated ratio of 1.20 against 1.33"), ("hold at ss-40", "a derated ratio of 0.90 against 1.33"),
 ])
 def test_failure_is_described_at_its_own_corner(failed, expected):
     found = sizer.Figures(derated={"ss27": 400e-9, "tt27": 350e-9}, conversion={"ss27": 4e-6, "tt27": 2e-6}, cold=6e-6,
-                          collapse={"ss27": 4.0, "tt27": 2.5}, cold_collapse=0.9)
+                          stretch={"ss27": 400e-6, "tt27": 200e-6}, hold={"ss27": 4.0, "tt27": 1.2, "ss-40": 0.9})
     assert sizer.describe(found, failed, context(sizer)).startswith(expected)
 
 
@@ -492,10 +542,11 @@ def landscape(module, monkeypatch, cold=None, failing=None):
     def evaluate(sized, found_context, cold_use="ignore", complete=False):
         design = {group: (sized.devices[names[0]].w, sized.devices[names[0]].l) for group, names in module.GROUPS.items()}
         corners = module.SPEC_CORNERS
-        found = module.Figures(area=module.active_area(sized), collapse=dict.fromkeys(module.COLLAPSE_CORNERS, 5.0),
-                               cold_collapse=2.0, derated=dict.fromkeys(corners, 100e-9), delay=dict.fromkeys(corners, 80e-9),
+        found = module.Figures(area=module.active_area(sized), hold=dict.fromkeys(module.ALL_CORNERS, 2.0),
+                               derated=dict.fromkeys(corners, 100e-9), delay=dict.fromkeys(corners, 80e-9),
                                energy=dict.fromkeys(corners, 60e-15), static=dict.fromkeys(corners, 1e-9),
-                               conversion=dict.fromkeys(corners, 1e-6), cold=cold(design) if cold else 1e-6, eighth=1e-6)
+                               conversion=dict.fromkeys(corners, 1e-6), stretch=dict.fromkeys(corners, 100e-6),
+                               cold=cold(design) if cold else 1e-6, eighth=1e-6)
         found.failed, found.excess = failing(design) if failing else ("", 0.0)
         if not found.failed and cold_use == "require" and found.cold > HALF:
             found.failed, found.excess = "conversion at 0.35 V at ss-40", found.cold / HALF
@@ -610,21 +661,22 @@ def test_limits_share_the_candidates(monkeypatch, count, rounds, expected):
 
 # patch under tests/faults: (the check that must fail on it, that check's cases)
 PLANTED = {
-    "sizer_collapse_better_half.patch": (check_collapse_takes_the_worse_half, COLLAPSE_HALVES),
+    "sizer_hold_better_state.patch": (check_hold_takes_the_lesser_state, HOLD_STATES),
     "sizer_delay_faster_edge.patch": (check_latest_takes_the_slower_edge, EDGES),
     "sizer_energy_lower_edge.patch": (check_evaluate_takes_the_worse_edge_and_state, ORDERS),
     "sizer_static_lower_state.patch": (check_static_takes_the_larger_state_at_the_worst_point, STATIC_CASES),
     "sizer_static_best_point.patch": (check_static_takes_the_larger_state_at_the_worst_point, STATIC_CASES),
-    "sizer_collapse_last_corner.patch": (check_each_corner_is_judged, CORNER_CASES),
+    "sizer_hold_last_corner.patch": (check_each_corner_is_judged, CORNER_CASES),
     "sizer_delay_last_corner.patch": (check_each_corner_is_judged, CORNER_CASES),
     "sizer_figures_last_corner.patch": (check_each_corner_is_judged, CORNER_CASES),
+    "sizer_stretch_last_corner.patch": (check_each_corner_is_judged, CORNER_CASES),
     "sizer_failure_last.patch": (check_first_failure_is_kept, FIRST_FAILURES),
     "sizer_summary_delay_best.patch": (check_summary_takes_the_worst_corner, SUMMARY_CASES),
     "sizer_worst_energy_best.patch": (check_summary_takes_the_worst_corner, SUMMARY_CASES),
     "sizer_summary_static_best.patch": (check_summary_takes_the_worst_corner, SUMMARY_CASES),
     "sizer_summary_conversion_best.patch": (check_summary_takes_the_worst_corner, SUMMARY_CASES),
     "sizer_margin_best_corner.patch": (check_margins_take_the_worst_corner, MARGIN_CASES),
-    "sizer_margin_collapse_best_corner.patch": (check_margins_take_the_worst_corner, MARGIN_CASES),
+    "sizer_margin_hold_best_corner.patch": (check_margins_take_the_worst_corner, MARGIN_CASES),
     "sizer_binding_most_margin.patch": (check_report_binds_the_least_margin, BINDING_CASES),
     "sizer_catch_no_better.patch": (check_catch_taken_when_better, CATCH_BETTER),
     "sizer_search_climbs.patch": (check_search_keeps_the_least_cost, [()]),

@@ -49,6 +49,11 @@ value="* defaults for a standalone run; signoff sets its own after these
 * The blocks settle in their held states for 20 us before VDDL falls.
 .param vdd=1.2 vddl=0.4 cwire=10f
 .tran 1u 1.021m
+* At ss and -40 C the default gmin of 1 pS drew about 1.7 pA out of A1 and 8 pA out of XR in this deck, currents
+* that no device terminal carried and that fell with gmin. That is a hundred times the diode's own leakage,
+* and the mirror copied it into VR. A gmin far below the fA that this bench resolves keeps the held state the
+* block's own.
+.option gmin=1e-15
 * OUT over the millisecond with VDDL off
 .meas tran low_max MAX v(OUT_LOW) FROM=21u TO=1.021m
 .meas tran high_min MIN v(OUT_HIGH) FROM=21u TO=1.021m

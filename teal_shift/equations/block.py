@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 from .. import cards
 from ..errors import InputError
-from ..topology import CELLS
+from ..topology import CELLS, present
 from . import mismatch
 
 KINDS = {"n": "nmos", "p": "pmos"}
@@ -68,11 +68,10 @@ class Block:
     remembered: dict = field(init=False, default_factory=dict, repr=False, compare=False)
 
     def __post_init__(self):
-        table = CELLS.get(self.sized.cell)
-        if table is None:
+        if self.sized.cell not in CELLS:
             raise InputError(f"no device table for cell {self.sized.cell}")
         self.devices = {}
-        for device in table:
+        for device in present(self.sized.cell, self.sized.devices):
             size = self.sized.devices[device.name]
             self.devices[device.name] = Transistor(device.name, KINDS[device.kind], device.drain, device.gate,
                                                    device.source, size.l, round(size.w / size.ng, 6), size.ng, device.body)
@@ -95,6 +94,11 @@ class Block:
             return -self.models[name].current(max(vgs - vds, -0.3), -vds, max(vsb + vds, 0.0))
         return self.models[name].current(max(vgs, -0.3), vds, max(vsb, 0.0))
 
+    def leak(self, name, vds):
+        """Drain current in A of a device with its gate on its source, or 0 where the block has no such
+        device, as a design without leakers."""
+        return self.current(name, 0.0, vds) if name in self.devices else 0.0
+
     def rated_current(self, kind, vgs, vds):
         if vds < 0:
             return -self.rated_models[kind].current(max(vgs - vds, -0.3), -vds)
@@ -108,6 +112,17 @@ class Block:
             device = self.devices[name]
             self.remembered[("derate", name)] = self.derate_of(device.kind, device.length, device.finger, device.fingers)
         return self.remembered[("derate", name)]
+
+    def spread(self, name):
+        """Standard deviation over mismatch of the logarithm of a device's weak-inversion current, carried
+        whether or not the block carries the derate."""
+        if ("spread", name) not in self.remembered:
+            device = self.devices[name]
+            sigma = mismatch.sigma_vth(device.kind, device.finger * device.fingers, device.length, device.fingers,
+                                       self.kit_folder)
+            slope = self.card.entry(device.kind, device.length, device.finger)["n"]
+            self.remembered[("spread", name)] = sigma / (slope * cards.thermal_voltage(self.temperature))
+        return self.remembered[("spread", name)]
 
     def gate_current(self, name, vgs):
         """Gate current in A of a device of the block that is on with |Vgs| in V, source and drain together."""

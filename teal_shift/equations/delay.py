@@ -24,7 +24,8 @@ SETTLED = 0.002
 @dataclass(frozen=True)
 class Path:
     """The devices and nets of one edge's amplifier, and the other amplifier's output `other`, which
-    `other_reset` discharges with its gate on `other_gate`."""
+    `other_reset` discharges with its gate on `other_gate`. Each output also has a leaker, whose gate is
+    on VSS."""
     input: str
     enable: str
     diode: str
@@ -36,10 +37,12 @@ class Path:
     other: str
     other_reset: str
     other_gate: str
+    leaker: str
+    other_leaker: str
 
 
-RISE = Path("MN1", "MN2", "MP1", "MP2", "MN3", "VR", "A1", "XR", "VF", "MN6", "IN")
-FALL = Path("MN4", "MN5", "MP3", "MP4", "MN6", "VF", "A2", "XF", "VR", "MN3", "INB")
+RISE = Path("MN1", "MN2", "MP1", "MP2", "MN3", "VR", "A1", "XR", "VF", "MN6", "IN", "MN11", "MN12")
+FALL = Path("MN4", "MN5", "MP3", "MP4", "MN6", "VF", "A2", "XF", "VR", "MN3", "INB", "MN12", "MN11")
 
 
 @dataclass
@@ -178,7 +181,7 @@ def amplifier_and_latch(block, conditions, path, gate_wave, reset_gate_wave, oth
         pulled = block.derate(path.input) * block.current(path.input, gate_wave.at(time), tail_level)
         enabled = block.current(path.enable, vddh - tail_level, diode_level - tail_level, tail_level)
         mirrored = block.current(path.mirror, vddh - diode_level, vddh - output)
-        reset = block.current(path.reset, reset_gate_wave.at(time), output)
+        reset = block.current(path.reset, reset_gate_wave.at(time), output) + block.leak(path.leaker, output)
         q_up = series(block.current("MP5", vddh - qb, vddh - q), block.current("MP6", vddh - vf, vddh - q))
         qb_up = series(block.current("MP7", vddh - q, vddh - qb), block.current("MP8", vddh - vr, vddh - qb))
         return [enabled - pulled, block.current(path.diode, vddh - diode_level, vddh - diode_level) - enabled,
@@ -192,12 +195,13 @@ def amplifier_and_latch(block, conditions, path, gate_wave, reset_gate_wave, oth
 
 
 def reset_wave(block, conditions, path, gate_wave, start):
-    """The other amplifier's output, discharged from its held level by its reset device."""
+    """The other amplifier's output, discharged from its held level by its reset device and its leaker."""
     vddh = conditions.vddh
     capacitance = block.capacitance(path.other, vddh, {path.other_gate})
 
     def current(time, values):
-        return [-block.derate(path.other_reset) * block.current(path.other_reset, gate_wave.at(time), values[0])]
+        return [-block.derate(path.other_reset) * block.current(path.other_reset, gate_wave.at(time), values[0])
+                - block.leak(path.other_leaker, values[0])]
 
     return integrate([capacitance], current, [start], conditions.period, [reaching(0, 0.1 * vddh, False)],
                      name=f"{path.other} reset")[0]

@@ -70,8 +70,8 @@ def disabled_current(block, conditions, path, diode, output, settle, window, hig
     """Mean current in A from VDDH over the window of the amplifier that the edge has just disabled and of
     the latch's pull-up stack beside its output, from the diode level `diode` and the floating output
     level `output` that the edge left. The diode climbs back towards VDDH, the mirror goes on charging the
-    floating output against its reset device, and the output is the gate of the cut-off device, MP8 after
-    a rise. The node between the cut-off device and its pull-up, P7 after a rise, starts at VDDH, where the
+    floating output against its reset device and leaker, and the output is the gate of the cut-off device,
+    MP8 after a rise. The node between the cut-off device and its pull-up, P7 after a rise, starts at VDDH, where the
     pull-up held it before the edge, and falls through the cut-off device into the low latch node as the
     floating output decays."""
     vddh = conditions.vddh
@@ -86,7 +86,8 @@ def disabled_current(block, conditions, path, diode, output, settle, window, hig
     def currents(time, values):
         level, floating, node = values
         return [block.current(path.diode, vddh - level, vddh - level) - block.current(path.enable, 0.0, level),
-                block.current(path.mirror, vddh - level, vddh - floating) - block.current(path.reset, 0.0, floating),
+                block.current(path.mirror, vddh - level, vddh - floating) - block.current(path.reset, 0.0, floating)
+                - block.leak(path.leaker, floating),
                 block.current(up, 0.0, vddh - node) - block.current(cut, node - floating, node, vddh - node)]
 
     waves = integrate(block.matrix(nets, vddh), currents, [diode, output, vddh], settle + window,
@@ -137,9 +138,10 @@ def settled_levels(block, conditions, path):
     vddh = conditions.vddh
     diode = rising_root(lambda level: block.current(path.enable, 0.0, level)
                          - block.current(path.diode, vddh - level, vddh - level), 0.0, vddh)
-    floating = rising_root(lambda level: block.current(path.reset, 0.0, level)
+    floating = rising_root(lambda level: block.current(path.reset, 0.0, level) + block.leak(path.leaker, level)
                             - block.current(path.mirror, vddh - diode, vddh - level), 0.0, vddh)
-    return block.current(path.enable, 0.0, diode) + block.current(path.reset, 0.0, floating), diode, floating
+    drained = block.current(path.reset, 0.0, floating) + block.leak(path.leaker, floating)
+    return block.current(path.enable, 0.0, diode) + drained, diode, floating
 
 
 def held(block, conditions, high, edge=None, settle=SETTLE, window=WINDOW):

@@ -26,7 +26,7 @@ Runs on commit 4bcb955 showed this, each on a clean clone with an empty HOME, pi
 | `make currents` | Writes `reports/device_currents.md`, the device currents that the first cut was sized from |
 | `make predictions` | Runs the equation tests, which hold each prediction against ngspice, predicts the first cut at every corner, and writes both tables to `reports/predictions.md` |
 | `make benchmark` | Times the equations against ngspice at the same point, and one sizer candidate, on one core, and writes `reports/benchmark.md` |
-| `make crossing` | Runs every bench once on the extracted block at the corners that CI leaves out (ss, sf and fs at -40 C, ff, sf and fs at 85 C), at ss and ff with the extraction's R, C and wire load at both ends, and the rival against the core at tt, ss and ff, `JOBS` runs at a time, and writes `reports/crossing.md`. It takes about 12 minutes with `JOBS=4` |
+| `make crossing` | Runs every bench once on the extracted block at the corners that CI leaves out (ss, sf and fs at -40 C, ff, sf and fs at 85 C), at ss and ff with the extraction's R, C and wire load at both ends, and the rival against the core at tt, ss and ff, and the collapse bench with 40 mismatch samples at each temperature corner, `JOBS` runs at a time, and writes `reports/crossing.md`. It takes about 12 minutes with `JOBS=4` |
 | `make leakage` | Runs the static bench on the extracted block with a 0 V source on every transistor terminal at VDDH or VDDL, and writes `reports/leakage.md`, the static current by device and supply beside the equations' figure, at the points that `doc/equations.md` names. It takes about 2 minutes with `JOBS=4` |
 | `make minimum` | Finds the lowest VDDL at which the extracted block converts, at tt, ss and ff and at 100 kHz and 1 kHz, with the `minimum` bench. It bisects to 5 mV inside one ngspice run. No row of the specification reads it, so the sign-off leaves it out |
 | `make datasheet-runs` | Runs the sizer's 25 design points (tt, ss and ff at 27 C, ss at -40 C and ff at 85 C, each at five VDDL) and the input inverter's sweeps through CACE on the extracted block, with batch ngspice wherever CACE fails, and writes `reports/datasheet_runs.csv`, `reports/inverter_transfer.csv` and `reports/datasheet_runs.md`, which names each fall-back. It takes about 6 minutes on two cores |

@@ -26,26 +26,42 @@ On a rising edge VR turns on MN8 and turns off MP8, so QB falls without a fight.
 
 ## Sized design
 
-`teal-shift size` picks a finger width and a length for each group of devices that the rise and fall halves share, from the finger widths and lengths that the device cards cover. It starts from the first cut below, with the input pair at one 1.2 um finger and the resets at 1.2/1 um, and moves one group one step at a time. A move is kept where it lowers the worst energy per transition plus the drawn active area and still meets every constraint at every corner. The constraints carry the margin that the predictions need: the delay at VDDL 0.4 V with the mismatch derate within two thirds of the 500 ns budget, energy, static current and the conversion time at 0.35 V within the budget over 1.33, and the collapse rule. Each of three layout rounds builds and extracts the layout of the design found and sizes again with that wiring. The whole report, with every margin and the moves of the last round, is `reports/sizing.md`, and every figure at every corner and VDDL point is `reports/predictions.csv`. This section quotes the run on commit 4580e19.
+`teal-shift size` picks a finger width and a length for each group of devices that the rise and fall halves share, from the finger widths and lengths that the device cards cover. It starts from the first cut below, with the input pair at one 1.2 um finger and the resets at 1.2/1 um, and moves one group one step at a time. A move is kept where it lowers the worst energy per transition plus the drawn active area and still meets every constraint at every corner. The constraints carry the margin that the predictions need. The delay at VDDL 0.4 V with the mismatch derate must lie within two thirds of the 500 ns budget, and energy, static current and the conversion times at 0.35 V and 100 kHz and at 0.15 V and 1 kHz within the budget over 1.33. The held state with VDDL absent must hold with the same margin at every corner, -40 C and 85 C included (see below). Each of three layout rounds builds and extracts the layout of the design found and sizes again with that wiring. The whole report, with every margin and the moves of the last round, is `reports/sizing.md`, and every figure at every corner and VDDL point is `reports/predictions.csv`. This section quotes the run on commit COMMIT_A, which started from the design before it (`make size START=design/level_shifter.sizes.toml`).
 
 | Devices | W/L (um) | Role |
 |---|---|---|
 | MN1, MN4 | 1.2/0.13 | input pair, one finger so that its eighth is drawn |
 | MN2, MN5 | 0.15/0.13 | enables |
 | MP1 to MP4 | 0.15/0.5 | mirrors, ratio 1 |
-| MN3, MN6 | 1.2/1 | resets, the leakiest one finger at zero gate voltage, for the collapse rule |
-| MNI | 0.15/0.5 | input inverter pull-down |
+| MN3, MN6 | 0.6/1 | resets |
+| MN11, MN12 | 1.2/1 | leakers, gate on VSS, which hold VR and VF low while VDDL is absent |
+| MNI | 0.15/0.3 | input inverter pull-down |
 | MPI | 1.2/0.3 | input inverter pull-up at VDDL |
 | MP5 to MP8, MN7, MN8 | 0.15/0.13 | latch |
 | MN9, MN10 | 0.15/0.13 | keepers |
 | MNR, MPR, MNF, MPF | 0.15/0.13 | enable inverters |
-| MNO/MPO | 0.3/0.13 and 0.6/0.13 | output inverter |
+| MNO, MPO | 0.15/0.13 | output inverter |
 
-The delay with the mismatch derate at ss binds, at 309.6 ns against 333 ns. Most of it is the fall, where INB rises through MPI at VDDL drive into the gates of MN4 and MN3 and then the reset MN3 discharges VR. The sizer shrank the latch, the keepers and the enable inverters to the narrowest finger, and moved MPI to 1.2/0.3 um, since a longer device is much stronger at low VDDL.
+The delay with the mismatch derate at ss binds, at 311.9 ns against 333 ns. Most of it is the fall, where INB rises through MPI at VDDL drive into the gates of MN4 and MN3 and then the reset MN3 discharges VR. The sizer shrank the latch, the keepers, the enable inverters and the output inverter to the narrowest finger, and moved MPI to 1.2/0.3 um, since a longer device is much stronger at low VDDL. The held state at ss and -40 C is the next constraint, with a derated ratio of 1.50 against 1.33.
 
-The input pair is one 1.2/0.13 um finger. The collapse rule keeps it at L 0.13 um, because a longer nMOS leaks several times more at zero gate voltage, and the reset of one finger can't keep up with that. With the pair at W/8, the block is predicted to convert at ss and 0.35 V in 1998 ns, well inside the 5 us half-period, so the W/8 fault is not caught. The other paths (the input edge, INB and the resets) still take most of the delay, and no design that the sizer evaluated caught the fault without a worse figure. The fault stays a listed miss in `signoff/pending`, with its predicted and simulated times.
+The input pair is one 1.2/0.13 um finger. With the pair at W/8, the block is predicted to convert at ss and 0.35 V in 2256 ns, well inside the 5 us half-period, so the W/8 fault is not caught on `converts_0v35`. The other paths (the input edge, INB and the resets) still take most of the delay, and no design that the sizer evaluated caught the fault without a worse figure. That entry stays a listed miss in `signoff/pending`. At VDDL 0.15 V and 1 kHz the pair's current against the leakage sets the lowest VDDL, and there the W/8 pair is predicted to lose its edges at tt and ss, while the sized block converts in 199 us at ss against the 500 us half-period. The project's own row `converts_0v15_own` keeps that figure binding, and the second W/8 entry is held against it.
 
-At ss and -40 C the sized block is predicted to take 9990 ns to convert at 0.35 V, against 5 us. The search did not find a design that converts there and meets every binding row, so the cold crossing stays pending. The collapse rule also falls short there: the reset out-leaks the mirrored pair 2.00 times, where the rule asks for three.
+At ss and -40 C the sized block is predicted to take 9957 ns to convert at 0.35 V, against 5 us. The search did not find a design that converts there and meets every binding row, so the cold crossing stays pending.
+
+### Held state and the leakers
+
+When VDDL collapses with OUT held low, IN and INB fall to 0 V and the rise amplifier stays enabled. Its mirror copies the leakage of MN1 into VR, and MP8, which is on, leaks its gate current into VR as well. Only the off-currents of the devices on VR carry it away. The equations solve that state at DC with VR at 0.2 V (`doc/equations.md`, Held state without VDDL). At ss and -40 C, where every nMOS leaks least, the sized block has these currents into and out of VR (`reports/sizing.md`).
+
+| Current | Device | fA |
+|---|---|---|
+| Mirrored leakage of MN1 | MP2 | 72.1 |
+| Gate current | MP8 | 92.7 |
+| Reset | MN3, 0.6/1 um | 133.1 |
+| Leaker | MN11, 1.2/1 um | 362.4 |
+
+The old collapse rule compared the reset with the mirrored pair alone, and so missed the gate current of MP8, which is the larger inflow at -40 C. Without a leaker, a reset of one 1.2/1 um finger, the leakiest single finger at zero gate voltage, reaches a ratio of 2.20 there, and 1.06 with the mismatch derate of the mirror, the pair and the reset. A wider reset or one of several fingers would load INB, whose edge sets much of the fall delay (the next issue budgets the capacitance on IN and INB). The leaker has its gate on VSS, so it loads neither input, and it takes the hold. The reset is then sized for speed, and the sizer shrank it to 0.6/1 um. With both, the ratio at ss and -40 C is 3.01, and 1.50 derated. At 27 C the leaker costs little. It adds its drain junction to VR and steals a few tens of pA from the mirror during a rise that carries tens of nA at ss and 0.35 V.
+
+The collapse bench is the judge, with the project's rows `collapse_cold` and `collapse_cold_mc` at ss and -40 C beside the specification's rows at 27 C. Its deck sets gmin to 1e-15 S. With the default of 1 pS, the collapse bench at ss and -40 C drew about 1.7 pA out of A1 and 8 pA out of XR, currents that no device terminal carried and that fell with gmin. The mirror copied that into VR, a hundred times the diode's own leakage, and 19 of 40 samples of the previous design flipped. With gmin cut, the same design held in all 40 samples (`signoff sim signoff/level_shifter.toml collapse --corner ss --at temp=-40 --samples 40` on the working tree of commit 540fa8f with the bench changed), and the equations' currents agree with a DC run of ngspice within 1.33 (`tests/test_hold.py`).
 
 The rival `cross_coupled` is sized from the same cards for the lowest VDDL at which its pull-downs win at tt. That is pull-downs of 1.2/0.5 um against cross-coupled pull-ups of 0.15/1 um, which crosses at 383.6 mV. Its input and output inverters are the core's.
 
@@ -69,6 +85,8 @@ The first cut was sized with hand calculation from the drain currents in `report
 MPI and MPO were first drawn 1.0 and 0.45 um wide. They were moved to 1.2 and 0.6 um, finger widths that the device cards cover, so that the equations can evaluate every device of the block as drawn.
 
 ### The collapse rule decides the input pair and the resets
+
+This rule sized the first cut. The sizer has since replaced it by the held state of the sized design above, which counts every current into VR and VF.
 
 When VDDL collapses with OUT held low, ENR stays high and the off-current of MN1 is mirrored into VR. MN3, whose gate INB has fallen to 0 V, must sink more than that, or VR charges up and MN8 flips QB. MN3 holds VR near 0 V, so its current is taken at a Vds of 0.2 V, against MN1 at the full 1.2 V. We want a ratio of three or more at every corner and up to 85 C.
 

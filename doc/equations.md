@@ -80,6 +80,23 @@ The rising edge is the delay model's first edge from the settled low state, with
 
 Each figure is predicted over simulated for the larger held state, as the datasheet's static table gives it. Before is `doc/datasheet.md` of commit 13688ec, and now is the datasheet built from the sign-off of `.ci/run` on a clean clone of commit 6f83765, with the prediction of `teal-shift size` and the simulation of `make datasheet-runs` on the same commit. The block is unchanged, and the simulated figures repeat those of commit 729e430. Over all 25 points the prediction now lies between 0.804 and 1.091 of simulated, inside the band of 1.33.
 
+## Held state without VDDL
+
+When VDDL collapses, IN and INB fall to 0 V and both resets lose their drive. One amplifier is still enabled, the rise amplifier while OUT is held low and the fall amplifier while it is held high, and its output must stay low, or it turns on MN8 (MN7) and flips the latch. The model solves that state at DC with IN and INB at 0 V and the output held at 0.2 V (`teal_shift/equations/hold.py`), and weighs what flows into the output against what flows out. Take OUT held low.
+
+| Current | Direction | Device and bias |
+|---|---|---|
+| Mirrored | into VR | MP2 at the diode level of the rise amplifier's leakage bias, where MN1 at zero gate voltage, MN2 and MP1 carry one current, and at Vds of VDDH less 0.2 V |
+| Gate | into VR | MP8, on with P7 and QB at VDDH, at the card's gate current for VDDH less 0.2 V |
+| Reset | out of VR | MN3 at zero gate voltage and Vds 0.2 V |
+| Leaker | out of VR | MN11, gate on VSS, at Vds 0.2 V |
+
+With OUT held high the same holds for VF, with MP4, MP6, MN6 and MN12. The ratio of outflow to inflow is derated for mismatch. Each device's weak-inversion current spreads as exp(dVth / (n VT)), with the kit's threshold spread for its area and the card's slope factor. The mirrored current carries the spread of MP1, MP2 and the input device, the outflow that of the reset and the leaker, each weighted by its share, and the two are added in quadrature. The derated ratio is the ratio times exp(-2.5 sigma), the 2.5 standard deviations of the delay derate.
+
+Two currents are left out. MN8 (MN7) leaks from its drain at VDDH into its gate on the output. The cards give no such term, and in ngspice it is 11 fA of the 185 fA into VR at ss and -40 C. INB is taken at 0 V, but with nothing driving it, it settles near 40 mV at ss and -40 C with OUT high, from the drain leakage of MN4 into its gate, and the fall amplifier's mirrored current then runs about 1.36 times higher. The margin of 1.33 that the sizer keeps on the derated ratio has to cover both (`doc/design.md`).
+
+`tests/test_hold.py` holds every current against a DC run of ngspice at ss and -40 C and at ff and 85 C within 1.33, on the committed netlist.
+
 ## Minimum VDDL
 
 The minimum VDDL is the lowest VDDL at which both edges convert within half a period, from the drive edge until OUT is within a tenth of VDDH of its new rail, as the convert bench judges them, and the input inverter's gain (equation 4.5 with DIBL) stays above one. It is found by regula falsi on the log of the conversion time, which falls almost linearly with VDDL in weak inversion, with a fixed number of steps.

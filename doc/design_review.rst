@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the block went through one review before any design work, which hunted three kinds of failure: ordinary operation, limits and mode changes, and budgets. A second review read the plan and the specification for further cases. Rows F1 to F3 were found later, on a fresh machine, in the datasheet's design points and by turning the sizer's picks round on a copy. This table holds each finding, how the design answers it, and the test or run that covers it. A state of *planned* means that the covering test does not exist yet, and the item stands in ``signoff/pending`` or in a later issue.
+The plan of the block went through one review before any design work, which hunted three kinds of failure: ordinary operation, limits and mode changes, and budgets. A second review read the plan and the specification for further cases. Rows B16, B17 and B20 come from the review of the temperature range after the first sized design. Rows F1 to F3 were found later, on a fresh machine, in the datasheet's design points and by turning the sizer's picks round on a copy. This table holds each finding, how the design answers it, and the test or run that covers it. A state of *planned* means that the covering test does not exist yet, and the item stands in ``signoff/pending`` or in a later issue.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan of the block went through one review before any design work, which hunt
      - Shrinking the input pair to W/8 slows only the amplifier part, so conversion at 0.35 V still fits in half a period and the fault is caught only by chance.
      - serious
      - The sizer keeps the pair in a form whose eighth can be drawn, holds the derated delay at ss and VDDL 0.4 V to two thirds of the budget, and predicts the W/8 conversion time of every candidate. Among the designs no worse than its optimum in any figure it prefers one that catches W/8 by 1.3 half-periods (B6). The fault targets the three-run row ``converts_0v35``.
-     - ``tests/test_sizer.py``: the catch just either side of 1.3 half-periods, a catching design refused when any one figure is worse and taken when none is, in both orders, and the W/8 pair of the sized block laid out, extracted and held against ngspice at ss and 0.35 V. The ``[[fault]]`` ``input_pair_w8`` runs in every sign-off. The sized block is not caught (a conversion time of 1998 ns predicted against 6500 ns, with delays of 1837 and 1735 ns predicted and 1758 and 1816 ns simulated), which stands in ``signoff/pending`` as a listed miss.
+     - ``tests/test_sizer.py``: the catch just either side of 1.3 half-periods, a catching design refused when any one figure is worse and taken when none is, in both orders, and the W/8 pair of the sized block laid out, extracted and held against ngspice at ss and 0.35 V. The ``[[fault]]`` ``input_pair_w8`` runs in every sign-off. The sized block is not caught (a conversion time of 2333 ns predicted against 6500 ns, with delays of 2022 and 1856 ns predicted and 2008 and 2038 ns simulated, ``reports/sizing.md`` and ``tests/test_sizer.py`` on commit f4c0b70), which stands in ``signoff/pending`` as a listed miss. The same fault is caught at 0.15 V and 1 kHz (B20).
    * - R2
      - With VDDL collapsed and the output held low, the mirrored leakage of MN1 charges VR past the threshold of MN8 and flips the output.
      - serious
-     - The reset devices out-leak the mirrored input devices three times at every corner of the specification and at ff and 85 C (MN3 against MN1, MN6 against MN4), on currents from the cards, with the reset at a Vds of 0.2 V and the input device at full Vds. At ss and -40 C no reset of one finger reaches three times a 1.2/0.13 um pair, so there the sizer only keeps the reset ahead. A collapse bench with binding rows at every corner and 40 samples.
-     - The rows ``collapse_spurious`` and ``collapse_spurious_mc`` of every sign-off run. ``tests/test_sizer.py``: the ratio against a hand calculation from the card, with the two drain voltages swapped reading apart, ratios of 2.99 and 3.01, and a miss at ff and 85 C alone. The sized block holds 3.27 at its worst corner, ff and 85 C, and 2.00 at ss and -40 C (``reports/sizing.md``). A first sizing, held at 0.97 there, lost the held-low state in a run of the collapse bench at ss and -40 C. The missing margin at -40 C is listed in ``signoff/pending``.
+     - The reset and a leaker with its gate on VSS (MN11 on VR, MN12 on VF) must carry away every current into the held output with VDDL absent, the mirrored leakage and the gate current of MP8 (MP6), by 1.33 with the mismatch derate, at every corner of the sizer from ss and -40 C to ff and 85 C (B17). The collapse bench judges it in rows at 27 C and at ss and -40 C, each nominal and with 40 samples.
+     - The rows ``collapse_spurious``, ``collapse_spurious_mc``, ``collapse_cold`` and ``collapse_cold_mc`` of every sign-off run, and the rows of B17.
    * - R3
      - Device cards without gate capacitance, and a delay model without the large-signal start of XR and A1, make the amplifier look 1.5 to 5.6 times faster than it is.
      - serious
@@ -137,6 +137,21 @@ The plan of the block went through one review before any design work, which hunt
      - serious
      - A term that fits to noise is written as its neutral value. Where the DIBL chord is under 1 mV, the knee is the top of its range, 1000 V, which makes DIBL a straight line, and the growth of DIBL with body bias is 0. A mobility or saturation term that moves ln Id by less than 1e-5 at every fitted point, or fits onto its bound, is 0.
      - ``tests/test_card_fits.py``: a chord just under and just over 1 mV, and mobility and saturation terms at 0.8 and 1.25 times the rule, each neutral under the rule and kept as fitted over it. On the committed cards the 20 entries of the 1 um pMOS carry the neutral knee.
+   * - B16
+     - Review of the temperature range: narrow reset fingers leak less than one wide finger at ss and -40 C (0.08 times for two 0.15/1 um fingers against one 1.2/1 um), so a reset of narrow fingers breaks the hold there.
+     - serious
+     - The hold is sized from currents, not widths, and a leaker with its gate on VSS takes it where the reset can't (B17). The sizer keeps every group at one finger, and fingers come with the next issue.
+     - ``tests/test_hold.py``: the reset's and the leaker's currents against a DC run of ngspice at ss and -40 C and at ff and 85 C within 1.33. The sized reset is 0.6/1 um and the leaker 1.2/1 um, one finger each (``reports/sizing.md``, ``make size`` on commit 7bccb04).
+   * - B17
+     - Review of the temperature range: the collapse rule compared the reset with the mirrored pair only. At ss and -40 C, 19 of 40 samples of the collapse bench flipped the held-low OUT on the extracted block of 13688ec, and the schematic flipped even with MN1 and MN4 removed.
+     - serious
+     - The equations solve each held state at DC with IN and INB at 0 V and the output at 0.2 V, with the mirrored leakage, the gate current of the cut-off device, the reset and the leaker, and derate the ratio for the mismatch of the mirror, the pair, the reset and the leaker (``doc/equations.md``, Held state without VDDL). The sizer holds the derated ratio at 1.33 at every corner. The leakers MN11 and MN12 are drawn, laid out and compared in LVS. Most of the flips came from the bench, whose default gmin of 1 pS drew about 8 pA out of XR at ss and -40 C, a hundred times the diode's own leakage, which the mirror copied into VR. The collapse deck now sets gmin to 1e-15 S (``doc/design.md``, Held state and the leakers).
+     - ``tests/test_hold.py``: every current against ngspice at ss and -40 C and at ff and 85 C within 1.33, with ``hold_mirror_doubled`` and ``hold_mirror_halved`` leaving the band at 85 C, where the mirrored leakage is the largest inflow, the derate by hand, and the worse state picked from unequal values in both orders. ``tests/test_sizer.py`` and ``tests/test_sizer_picks.py``: the hold at 0.99 and 1.01 of its limit at each corner, with planted swaps. The rows ``collapse_cold`` and ``collapse_cold_mc`` held in every sample in ``make signoff`` on commit f4c0b70, and so did a draw of 100 samples at ss and -40 C with seeds 20270001 to 20270100 (``signoff sim signoff/level_shifter.toml collapse --corner ss --at temp=-40 --samples 100 --seed 2027``, same commit). ``make crossing`` on commit f4c0b70 ran 40 samples at sf and fs at -40 C and at ff, sf and fs at 85 C, every one holding, and at ss and -40 C 39 held while ngspice found no operating point for sample 19, which stopped the study (``doc/design.md``, Crossing study, and ``signoff/pending``).
+   * - B20
+     - Review of the temperature range: the W/8 verdict at 0.15 V and 1 kHz moves with the design, and signoff's fault check judges nothing on a stretch row.
+     - serious
+     - The project's own row ``converts_0v15_own`` keeps the met stretch figure binding at tt, ss and ff, the sizer holds it with the 1.33 margin, and a second W/8 entry, ``input_pair_w8_0v15``, is held against it. The sizer predicts the W/8 conversion at 0.15 V at tt and ss from its final extraction and reports it. The entry on ``converts_0v35`` stays a listed miss.
+     - ``make signoff`` on commit f4c0b70: ``input_pair_w8_0v15`` caught, with 2 of the 3 runs of ``converts_0v15_own`` failing. The sizer predicts lost edges at tt and ss for the W/8 pair and 207 us at ss for the sized block against the 500 us half-period (``reports/sizing.md``). ``tests/test_convert_bench.py``: the row just either side of its limit on the stand-in at 0.15 V and 1 kHz. ``tests/test_sizer.py``: the 0.15 V constraint at 0.99 and 1.01 of its limit at each corner.
    * - F1
      - Fresh machine: ``.ci/run`` on a clean clone of 13688ec with Debian's python3 (3.13.5) failed one test and stopped before the sign-off. CACE imports matplotlib's TkAgg backend as it starts, which needs tkinter, and Debian's python3 has none without python3-tk, so ``make datasheet-runs`` can't run either.
      - serious

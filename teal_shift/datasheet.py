@@ -114,6 +114,17 @@ def finite(path, line, text, column):
     return value
 
 
+def delay_or_lost(path, line, text, column):
+    """A predicted delay in ns, or infinity where the equations lose the edge, as at ss, -40 C and 0.35 V."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise InputError(f"{path} line {line}: {column} {text!r} is not a number") from None
+    if value == math.inf:
+        return value
+    return finite(path, line, text, column)
+
+
 def vddl_point(path, line, text):
     value = finite(path, line, text, "vddl_v")
     for point in POINTS:
@@ -141,7 +152,8 @@ def read_predictions(path):
         vddl = vddl_point(path, line, row["vddl_v"])
         if (corner, vddl) in points:
             raise InputError(f"{path} line {line}: {name(corner, vddl)} appears twice")
-        points[corner, vddl] = {figure: finite(path, line, row[figure], figure) for figure in POINT_FIGURES}
+        points[corner, vddl] = {figure: (delay_or_lost if figure.startswith("delay") else finite)(path, line, row[figure], figure)
+                                for figure in POINT_FIGURES}
         minimum = finite(path, line, row[MINIMUM], MINIMUM)
         if minimums.setdefault(corner, minimum) != minimum:
             raise InputError(f"{path} line {line}: {MINIMUM} of {corner} is {minimum:g} here and {minimums[corner]:g} above")
@@ -372,7 +384,12 @@ def comparison_table(rows, unit, lost=frozenset()):
     lines = [f"| Corner | VDDL (V) | Predicted ({unit}) | Simulated ({unit}) | Predicted/simulated | Source |",
              "|---|---|---|---|---|---|"]
     for corner, vddl, predicted, simulated, source in rows:
-        ratio = "edges lost" if (corner, vddl) in lost else f"{predicted / simulated:.3f}"
+        if (corner, vddl) in lost:
+            ratio = "edges lost"
+        elif math.isinf(predicted):
+            ratio = "edge lost in the prediction only"
+        else:
+            ratio = f"{predicted / simulated:.3f}"
         lines.append(f"| {corner} | {vddl:g} | {number(predicted)} | {number(simulated)} | {ratio} | {source} |")
     return lines
 
@@ -529,7 +546,7 @@ def scatter_plot(predicted, simulated, minimums, lost, path):
     everything = []
     for index, (quantity, (heading, unit, columns)) in enumerate(QUANTITIES.items()):
         pairs = [(simulated[point][column][0], predicted[point][column]) for point in predicted for column in columns
-                 if not (quantity in EDGES and point in lost)]
+                 if not (quantity in EDGES and point in lost) and math.isfinite(predicted[point][column])]
         everything += pairs
         axis.scatter(*zip(*pairs), s=9, marker="osD"[index], color=f"C{index}", label=f"{heading.lower()} ({unit})")
     pairs = [(minimums[1][corner][0], minimums[0][corner]) for corner in ALL_CORNERS]

@@ -23,8 +23,9 @@ COLUMNS = {"Delay": ("delay_rise_ns", "delay_fall_ns"), "Energy per transition":
 
 @pytest.fixture
 def case(tmp_path):
-    """The project's predictions and specification, the sign-off values and figures of a CI run of .ci/run
-    (values.csv as it was, report.json cut to its figures), and test cases for the two reports not built yet."""
+    """The project's predictions and specification, the sign-off values and figures of make signoff on commit
+    f4c0b70 (values.csv as it was, report.json cut to its name, verdict and figures), and test cases for the
+    two reports not built yet."""
     reports = tmp_path / "reports"
     reports.mkdir()
     for path in (ROOT / "reports/predictions.csv", CASE / datasheet.RUNS, CASE / datasheet.TRANSFER):
@@ -122,9 +123,9 @@ def test_worst_in_either_order(limit, expected, backwards):
 
 
 def test_ratio_by_hand(case):
-    # tt27 at VDDL 0.4 V: predicted max(14.336, 29.679) = 29.679 ns from reports/predictions.csv, simulated
-    # max(14.779, 26.499) = 26.499 ns from the test case, and 29.679 / 26.499 = 1.12000, printed 1.120
-    assert printed(build(case), "Delay")["tt27", 0.4] == ("29.679", "26.499", "1.120")
+    # tt27 at VDDL 0.4 V: predicted max(14.768, 30.181) = 30.181 ns from reports/predictions.csv, simulated
+    # max(14.779, 26.499) = 26.499 ns from the test case, and 30.181 / 26.499 = 1.13895, printed 1.139
+    assert printed(build(case), "Delay")["tt27", 0.4] == ("30.181", "26.499", "1.139")
 
 
 def test_ratios_follow_sources(case):
@@ -151,7 +152,8 @@ def test_whole_build(case):
     assert listed == names
     for heading in COLUMNS:
         assert len(printed(text, heading)) == 25
-    assert "The goal `energy_saving_pct` is 36.336" in text
+    # from the figures of the sign-off case, 100 * (1 - 71.8819 / 86.3633)
+    assert "The goal `energy_saving_pct` is 16.768" in text
     assert not [line for line in text.splitlines() if line.startswith("|") and "|  |" in line]
     again = build(case, "again")
     assert again == text
@@ -178,3 +180,22 @@ def test_lost_edges_get_no_ratio(case, rise, fall, lost):
         assert (printed(text, heading)["ss-40", 0.35][2] == "edges lost") == lost
     assert printed(text, "Static current")["ss-40", 0.35][2] != "edges lost"
     assert ("The simulated block loses edges at ss-40 at 0.35 V." in text) == lost
+
+
+# The equations lose the falling edge at ss, -40 C and 0.35 V, and write its delay as inf.
+def test_predicted_lost_edge(case):
+    lines = (case / "reports/predictions.csv").read_text().splitlines()
+    assert any(line.startswith("ss-40,0.35,") and ",inf," in line for line in lines)
+    assert printed(build(case), "Delay")["ss-40", 0.35][0] == "inf"
+
+
+@pytest.mark.parametrize("text", ["-inf", "nan"])
+def test_delay_below_or_without_a_value_fails(case, text):
+    def garble(lines):
+        fields = lines[2].split(",")
+        fields[3] = text
+        lines[2] = ",".join(fields)
+        return lines
+    edit(case / "reports/predictions.csv", garble)
+    with pytest.raises(InputError, match="delay_fall_ns is .*not a finite number"):
+        build(case)

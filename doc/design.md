@@ -26,7 +26,7 @@ On a rising edge VR turns on MN8 and turns off MP8, so QB falls without a fight.
 
 ## Sized design
 
-`teal-shift size` picks a finger width and a length for each group of devices that the rise and fall halves share, from the finger widths and lengths that the device cards cover. It starts from the first cut below, with the input pair at one 1.2 um finger and the resets at 1.2/1 um, and moves one group one step at a time. A move is kept where it lowers the worst energy per transition plus the drawn active area and still meets every constraint at every corner. The constraints carry the margin that the predictions need. The delay at VDDL 0.4 V with the mismatch derate must lie within two thirds of the 500 ns budget, and energy, static current and the conversion times at 0.35 V and 100 kHz and at 0.15 V and 1 kHz within the budget over 1.33. The held state with VDDL absent must hold with the same margin at every corner, -40 C and 85 C included (see below). Each of three layout rounds builds and extracts the layout of the design found and sizes again with that wiring. The whole report, with every margin and the moves of the last round, is `reports/sizing.md`, and every figure at every corner and VDDL point is `reports/predictions.csv`. This section quotes the run on commit COMMIT_A, which started from the design before it (`make size START=design/level_shifter.sizes.toml`).
+`teal-shift size` picks a finger width and a length for each group of devices that the rise and fall halves share, from the finger widths and lengths that the device cards cover. It starts from the first cut below, with the input pair at one 1.2 um finger and the resets at 1.2/1 um, and moves one group one step at a time. A move is kept where it lowers the worst energy per transition plus the drawn active area and still meets every constraint at every corner. The constraints carry the margin that the predictions need. The delay at VDDL 0.4 V with the mismatch derate must lie within two thirds of the 500 ns budget, and energy, static current and the conversion times at 0.35 V and 100 kHz and at 0.15 V and 1 kHz within the budget over 1.33. The held state with VDDL absent must hold with the same margin at every corner, -40 C and 85 C included (see below). Each of three layout rounds builds and extracts the layout of the design found and sizes again with that wiring. The whole report, with every margin and the moves of the last round, is `reports/sizing.md`, and every figure at every corner and VDDL point is `reports/predictions.csv`. This section quotes the run on commit 7bccb04, which started from the design before it (`make size START=design/level_shifter.sizes.toml`). On one core it evaluated 105 candidates in two layout rounds and took 257 s, and it kept the design that the run on the working tree before that commit had found.
 
 | Devices | W/L (um) | Role |
 |---|---|---|
@@ -42,11 +42,11 @@ On a rising edge VR turns on MN8 and turns off MP8, so QB falls without a fight.
 | MNR, MPR, MNF, MPF | 0.15/0.13 | enable inverters |
 | MNO, MPO | 0.15/0.13 | output inverter |
 
-The delay with the mismatch derate at ss binds, at 311.9 ns against 333 ns. Most of it is the fall, where INB rises through MPI at VDDL drive into the gates of MN4 and MN3 and then the reset MN3 discharges VR. The sizer shrank the latch, the keepers, the enable inverters and the output inverter to the narrowest finger, and moved MPI to 1.2/0.3 um, since a longer device is much stronger at low VDDL. The held state at ss and -40 C is the next constraint, with a derated ratio of 1.50 against 1.33.
+The delay with the mismatch derate at ss binds, at 321.5 ns against 333 ns. Most of it is the fall, where INB rises through MPI at VDDL drive into the gates of MN4 and MN3 and then the reset MN3 discharges VR. The sizer shrank the latch, the keepers, the enable inverters and the output inverter to the narrowest finger, and moved MPI to 1.2/0.3 um, since a longer device is much stronger at low VDDL. The held state at ss and -40 C is the next constraint, with a derated ratio of 1.50 against 1.33.
 
-The input pair is one 1.2/0.13 um finger. With the pair at W/8, the block is predicted to convert at ss and 0.35 V in 2256 ns, well inside the 5 us half-period, so the W/8 fault is not caught on `converts_0v35`. The other paths (the input edge, INB and the resets) still take most of the delay, and no design that the sizer evaluated caught the fault without a worse figure. That entry stays a listed miss in `signoff/pending`. At VDDL 0.15 V and 1 kHz the pair's current against the leakage sets the lowest VDDL, and there the W/8 pair is predicted to lose its edges at tt and ss, while the sized block converts in 199 us at ss against the 500 us half-period. The project's own row `converts_0v15_own` keeps that figure binding, and the second W/8 entry is held against it.
+The input pair is one 1.2/0.13 um finger. With the pair at W/8, the block is predicted to convert at ss and 0.35 V in 2333 ns, well inside the 5 us half-period, so the W/8 fault is not caught on `converts_0v35`. The other paths (the input edge, INB and the resets) still take most of the delay, and no design that the sizer evaluated caught the fault without a worse figure. That entry stays a listed miss in `signoff/pending`. At VDDL 0.15 V and 1 kHz the pair's current against the leakage sets the lowest VDDL, and there the W/8 pair is predicted to lose its edges at tt and ss, while the sized block converts in 207 us at ss against the 500 us half-period. The project's own row `converts_0v15_own` keeps that figure binding, and the second W/8 entry is held against it.
 
-At ss and -40 C the sized block is predicted to take 9957 ns to convert at 0.35 V, against 5 us. The search did not find a design that converts there and meets every binding row, so the cold crossing stays pending.
+At ss and -40 C the sized block is predicted to lose its falling edge at 0.35 V, against the 5 us half-period. The search did not find a design that converts there and meets every binding row, so the cold crossing stays pending.
 
 ### Held state and the leakers
 
@@ -135,62 +135,46 @@ The ripple bench has no input edge at all, because the specification lets an edg
 
 ## Results after extraction
 
-These figures come from the sign-off run of `.ci/run` on a clean clone of commit 78cb311, the sized design, on the extracted netlist with its resistors and capacitors. The extraction holds 26.8 fF of wiring.
+These figures come from `make signoff` on commit f4c0b70, the sized design with its leakers, on the extracted netlist with its resistors and capacitors. The extraction holds 33.3 fF of wiring. `doc/datasheet.md` lists every row with the run where its worst value occurred.
 
 | Row | Runs | Result | Specification |
 |---|---|---|---|
 | converts_0v35 | tt, ss, ff at VDDL 0.35 V | no wrong edge | 0 wrong edges |
 | converts_0v35_mc | 40 mismatch samples at each of tt, ss, ff | no wrong edge | 0 wrong edges |
 | converts_1v2 | tt, ss, ff at VDDL 1.2 V | no wrong edge | 0 wrong edges |
-| delay_0v4 | tt, ss, ff at VDDL 0.4 V | 142.6 ns at ss | at most 500 ns |
-| delay_0v4_mc | 40 mismatch samples at tt | 45.6 ns | at most 500 ns |
-| energy_0v4 | tt, ss, ff at VDDL 0.4 V | 73.2 fJ at ff | at most 1000 fJ |
-| energy_0v4_mc | 40 mismatch samples at tt | 67.2 fJ | at most 1000 fJ |
-| static_current | tt, ss, ff at VDDL 0.35, 0.4 and 1.2 V | 4.09 nA at ff and 1.2 V | at most 10 nA |
-| static_current_mc | 40 mismatch samples at tt, VDDL 0.4 V | 0.245 nA | at most 10 nA |
-| collapse_spurious | tt, ss, ff | no spurious output | 0 |
-| collapse_spurious_mc | 40 mismatch samples at tt | no spurious output | 0 |
-| area | bounding box | 107.6 um2 | at most 250 um2 |
-| converts_0v15 (stretch) | tt, ss, ff at VDDL 0.15 V, 1 kHz | no wrong edge | 0 wrong edges |
-| energy_0v4_300fj (stretch) | tt, ss, ff at VDDL 0.4 V | 73.2 fJ at ff | at most 300 fJ |
-| delay_0v3 (stretch) | tt, ss, ff at VDDL 0.3 V | 2002.8 ns at ss, missed | at most 100 ns |
-| core_energy_0v4_tt (stretch) | tt at VDDL 0.4 V | 62.8 fJ | printed only |
-
-The static current is highest at ff with VDDL at 1.2 V and the input low, where the block's VDDL pin alone draws 3.0 nA. The 0.3 V stretch delay is missed at ss and tt (268.7 ns). The sizer aims at the binding 500 ns at 0.4 V, and at 0.3 V the slow corner is near its minimum VDDL of 283.6 mV. The miss stands in `signoff/pending`.
-
-The enable-short fault (`tests/faults/enr_short.patch`) joins ENR to VDDH in Metal1 across MPR. The enable MN2 then stays on, and with the input high MNR pulls against VDDH. The sign-off catches it on `static_current`, at 113 uA at ff and VDDL 1.2 V.
-
-### Ripple, bounce and power-up
-
-These benches came after the sign-off run above, and their figures come from `signoff sim` of the three benches on commit c43658c, on the same extraction.
-
-| Row | Runs | Result | Specification |
-|---|---|---|---|
+| delay_0v4 | tt, ss, ff at VDDL 0.4 V | 183.6 ns at ss | at most 500 ns |
+| delay_0v4_mc | 40 mismatch samples at tt | 47.8 ns | at most 500 ns |
+| energy_0v4 | tt, ss, ff at VDDL 0.4 V | 81.5 fJ at ff | at most 1000 fJ |
+| energy_0v4_mc | 40 mismatch samples at tt | 80.7 fJ | at most 1000 fJ |
+| static_current | tt, ss, ff at VDDL 0.35, 0.4 and 1.2 V | 2.54 nA at ff and 1.2 V | at most 10 nA |
+| static_current_mc | 40 mismatch samples at tt, VDDL 0.4 V | 0.231 nA | at most 10 nA |
 | ripple_spurious | tt, ss, ff at VDDL 0.35 V | no spurious output | 0 |
 | ripple_spurious_mc | 40 mismatch samples at tt | no spurious output | 0 |
-| ripple_rail_pct | tt, ss, ff at VDDL 0.35 V | 0.495 % at ss | at most 10 % |
-| ripple_rail_pct_mc | 40 mismatch samples at tt | 0.442 % | at most 10 % |
+| ripple_rail_pct | tt, ss, ff at VDDL 0.35 V | 1.32 % at ss | at most 10 % |
+| ripple_rail_pct_mc | 40 mismatch samples at tt | 1.21 % | at most 10 % |
 | bounce_spurious | tt, ss, ff at VDDL 0.4 V | no spurious output | 0 |
 | bounce_rail_pct | tt, ss, ff at VDDL 0.4 V | 0.0001 % at ff | at most 10 % |
+| collapse_spurious | tt, ss, ff | no spurious output | 0 |
+| collapse_spurious_mc | 40 mismatch samples at tt | no spurious output | 0 |
+| area | bounding box | 134.7 um2 | at most 250 um2 |
+| collapse_cold (project) | ss at -40 C | no spurious output | 0 |
+| collapse_cold_mc (project) | 40 mismatch samples at ss and -40 C | no spurious output | 0 |
+| converts_0v15_own (project) | tt, ss, ff at VDDL 0.15 V, 1 kHz | no wrong edge | 0 wrong edges |
 | powerup_settle (project) | tt, ss, ff at VDDL 0.35 and 1.2 V | 0 ns, on the rails at the first sample | at most 2000 ns |
+| converts_0v15 (stretch) | tt, ss, ff at VDDL 0.15 V, 1 kHz | no wrong edge | 0 wrong edges |
+| energy_0v4_300fj (stretch) | tt, ss, ff at VDDL 0.4 V | 81.5 fJ at ff | at most 300 fJ |
+| delay_0v3 (stretch) | tt, ss, ff at VDDL 0.3 V | 2610.6 ns at ss, missed | at most 100 ns |
+| core_energy_0v4_tt (stretch) | tt at VDDL 0.4 V | 71.9 fJ | printed only |
 
-The held OUT stays within half a percent of its rail under the ripple, and bounce on VDDL moves it by well under a millivolt. At power-up both blocks are already on their rails at the first sample, when VDDH reaches 1.2 V.
+The static current is highest at ff with VDDL at 1.2 V and the input low, where the gate current of MPI, MN3 and MN4 at VDDL adds to the leakage. The 0.3 V stretch delay is missed at ss and tt (331.1 ns). The sizer aims at the binding 500 ns at 0.4 V, and at 0.3 V the slow corner is near its minimum VDDL. The miss stands in `signoff/pending`. The held OUT stays within 1.4 % of its rail under the ripple, and bounce on VDDL moves it by well under a millivolt. At power-up both blocks are already on their rails at the first sample, when VDDH reaches 1.2 V.
+
+The enable-short fault (`tests/faults/enr_short.patch`) joins ENR to VDDH in Metal1 across MPR. The enable MN2 then stays on, and with the input high MNR pulls against VDDH. The sign-off catches it on `static_current`, at 113 uA at ff and VDDL 1.2 V. The W/8 fault builds and signs off the block with the pair at one 0.15 um finger. `converts_0v35` still passes on it, so that entry is not caught, and `converts_0v15_own` fails at tt and ss, which catches the second entry (see Sized design).
 
 ### Predicted and simulated
 
-The sizer's equations predict each figure from the extraction of the final layout (`reports/predictions.csv`, from `teal-shift size` on commit 6f83765). The delay and the energy are the larger edge at VDDL 0.4 V, and the static current the larger held state. The simulated delay, energy and static current come from the sign-off run above. The minimum VDDL at 100 kHz comes from `make minimum` on commit 8f8aba6.
+`doc/datasheet.md` sets the predictions of `reports/predictions.csv` (`teal-shift size` on commit 7bccb04) beside the design points that `make datasheet-runs` simulated on commit f4c0b70, at every corner and at VDDL 0.35 V to 1.2 V. Over all its tables the ratio of predicted to simulated runs from 0.774 to 1.087. At VDDL 0.4 V the delay is now predicted at 0.84 to 0.91 of simulated and the energy at 0.86 to 0.88, where the design before the leakers read 1.02 to 1.05 and 0.89 to 0.95 (the datasheet of commit 6f83765 in the history of `doc/datasheet.md`). The shift is still inside the 1.33 band, and its cause was not found in this change. The static current stays within 1.033. The minimum VDDL at 100 kHz is predicted within 0.967 to 1.019 of simulated, 292.6 mV simulated at ss.
 
-| Corner | Delay (ns) predicted | simulated | Energy (fJ) predicted | simulated | Static current (nA) predicted | simulated | Minimum VDDL (mV) predicted | simulated |
-|---|---|---|---|---|---|---|---|---|
-| tt | 29.7 | 29.0 | 59.1 | 62.8 | 0.171 | 0.164 | 196.4 | 198.2 |
-| ss | 148.2 | 142.6 | 59.5 | 62.7 | 0.047 | 0.044 | 283.7 | 283.6 |
-| ff | 9.7 | 9.5 | 65.6 | 73.2 | 1.54 | 1.51 | 133.4 | 135.4 |
-
-At 1 kHz the minimum VDDL is 103.9 mV at tt, 135.4 mV at ss and 112.9 mV at ff, from the same run.
-
-The W/8 fault builds and signs off the block with the pair at one 0.15 um finger, and `converts_0v35` still passes on it, so the fault is not caught (see Sized design).
-
-The benches integrate with gear at reltol 1e-6 and abstol 1e-15 (`[spice]` in `signoff/level_shifter.toml`). With ngspice's defaults a few mismatch runs in every hundred stopped on a step too small at INB or VR, and at reltol 1e-5 and abstol 1e-14 about 4 in 1000 still did, at VR as the latch flips on a falling edge. Draws of 1000 samples at tt, ss and ff ran every sample at the tighter tolerances, which `reports/mismatch_draws.md` records with the options that only moved the abort to other samples.
+The benches integrate with gear at reltol 1e-6 and abstol 1e-15 (`[spice]` in `signoff/level_shifter.toml`). With ngspice's defaults a few mismatch runs in every hundred stopped on a step too small at INB or VR, and at reltol 1e-5 and abstol 1e-14 about 4 in 1000 still did, at VR as the latch flips on a falling edge. Draws of 1000 samples at tt, ss and ff ran every sample at the tighter tolerances, which `reports/mismatch_draws.md` records with the options that only moved the abort to other samples. The collapse bench alone sets gmin to 1e-15 S (see Held state and the leakers).
 
 ## Crossing study
 
@@ -222,7 +206,24 @@ The table is `reports/crossing.md`, from make crossing on commit b7b5935, whose 
 
 At ss and -40 C the block is too slow rather than wrong. The rated driver, MPI and the input pair are all L 0.13 um devices, whose current at 0.35 V falls about twelve times from 27 C to -40 C at ss (`reports/device_currents.md`). So an edge takes longer than the 5 us half-period at 0.35 V, and the bounce bench, which judges OUT from 5 us after its edge, finds it still on the old rail. At 0.4 V every edge arrives, but the slower one takes 1078 ns against 141.1 ns at ss and 27 C. The cold conversion was expected by the review (finding R5), and the sizer found no design that converts there and meets every binding row (see Sized design). Each miss stands in `signoff/pending`.
 
-Everything else holds. The collapse bench keeps both states at every point, although the reset out-leaks the mirrored pair only 2.00 times at ss and -40 C (`reports/sizing.md`). Under ripple the held OUT stays within 0.9 % of its rail, and the energy at VDDL 0.4 V is at most 148.1 fJ, at ff and 85 C. The static current reaches 14.55 nA at ff and 85 C, which is above the 27 C limit but not judged, and 4.07 nA at fs and 85 C. The passive corners move the delay at ss and 0.4 V from 127.9 ns (R and C times 0.8, 5 fF) to 153.8 ns (times 1.2, 20 fF), and the minimum VDDL at ss and 100 kHz from 279.1 mV to 288.1 mV, and no figure misses at either end.
+Everything else holds. The collapse bench keeps both states at every point. Under ripple the held OUT stays within 0.9 % of its rail, and the energy at VDDL 0.4 V is at most 148.1 fJ, at ff and 85 C. The static current reaches 14.55 nA at ff and 85 C, which is above the 27 C limit but not judged, and 4.07 nA at fs and 85 C. The passive corners move the delay at ss and 0.4 V from 127.9 ns (R and C times 0.8, 5 fF) to 153.8 ns (times 1.2, 20 fF), and the minimum VDDL at ss and 100 kHz from 279.1 mV to 288.1 mV, and no figure misses at either end.
+
+### The design with the leakers
+
+The study also runs the collapse bench with 40 mismatch samples at each temperature corner, at VDDL 0.4 V with seeds 9001 to 9040, which no sign-off row uses. On commit f4c0b70 it stopped, since ngspice found no operating point for sample 19 at ss and -40 C. Every node read NaN there, with the bench's gmin and with the default alike, so `reports/crossing.md` is still the study of commit b7b5935. The other 397 runs finished, and their figures, read from their run folders, are these.
+
+| Point | Bench | Figure | Limit | Row |
+|---|---|---|---|---|
+| ss, -40 C, VDDL 0.35 V | convert | 2 of 4 half-periods wrong | 0 | converts_0v35 |
+| ss, -40 C, 100 kHz | minimum | 377.9 mV | 350 mV | converts_0v35 |
+| ss, -40 C, VDDL 0.4 V | transition | delay 1480 ns | 500 ns | delay_0v4 |
+| ss, -40 C, 1 kHz | minimum | 243.2 mV | 150 mV | converts_0v15_own |
+| sf, -40 C, 1 kHz | minimum | 189.3 mV | 150 mV | converts_0v15_own |
+| sf, 85 C, 1 kHz | minimum | 157.8 mV | 150 mV | converts_0v15_own |
+| ss, -40 C, 40 samples | collapse | 39 hold, sample 19 does not run | every sample holds | collapse_spurious_mc |
+| sf and fs at -40 C, ff, sf and fs at 85 C, 40 samples each | collapse | every sample holds | every sample holds | collapse_spurious_mc |
+
+The cold rows are left to the next issue, which budgets the input edge and widens the search to several fingers. Each miss stands in `signoff/pending`.
 
 ## Behavioural model
 

@@ -21,9 +21,9 @@ Between the pMOS row and the ring, and between the ring and the nMOS row, lie tw
 
 The search counts wire on the high-impedance nets VR, VF, XR and XF four times over, since it adds to the delay of the amplifiers, so these nets stay next to the devices they join.
 
-The rows start with their right edges flush. Where the nMOS row is the longer one, as it is in the core, the ring reaches further left than the VDDL well, and it can slide right by that much without widening the block. The script tries offsets 0.25 um apart over that range and keeps the one that routes with the fewest tracks and then the least wire. On the present sizes this takes the core from 135 um2 to 128 um2, and the trunk and column wire of VR from 16.8 um to 13.7 um.
+The rows start with their right edges flush. Where the nMOS row is the longer one, as it is in the core, the ring reaches further left than the VDDL well, and it can slide right by that much without widening the block. The script tries offsets 0.25 um apart over that range and keeps the one that routes with the fewest tracks and then the least wire. The sized core of commit 7bccb04 comes out at 134.7 um2.
 
-The leakers MN11 and MN12 share the drain strip of the reset on their output (MN3 on VR, MN6 on VF) and a VSS strip with their other neighbour, so they add junction but no wire to VR and VF. Their gates are on VSS and get no trunk. Each gate runs down in poly below the row to a contact, whose Metal1 drops into the bottom side of the ring, and the ring is lowered where the pad needs room for Cnt.e to both Activ edges and for M1.b to the drain strip above it. With a short gate the pad comes closer than M1.b to the VSS strap beside it, and the gap is filled. Only an nMOS gate on VSS can be tied this way, and the script refuses a gate on any other supply.
+The leakers MN11 and MN12 share the drain strip of the reset on their output (MN3 on VR, MN6 on VF) and a VSS strip with their other neighbour, so they add junction but no wire to VR and VF. Each stands at the outer end of its amplifier's chain, so that a sizes file without leakers, such as the first cut that the equations are held against, draws exactly the rows it drew before. With MN12 between MN6 and MN4 instead, the IN wire of the sized core was about 1.4 um shorter, but the first cut's layout moved. Their gates are on VSS and get no trunk. Each gate runs down in poly below the row to a contact, whose Metal1 drops into the bottom side of the ring, and the ring is lowered where the pad needs room for Cnt.e to both Activ edges and for M1.b to the drain strip above it. With a short gate the pad comes closer than M1.b to the VSS strap beside it, and the gap is filled. Only an nMOS gate on VSS can be tied this way, and the script refuses a gate on any other supply.
 
 The rival has the same floorplan. Its pMOS row holds the cross-coupled pair MP1 and MP2 on one shared VDDH strip and then MPO, and its nMOS row holds MNI, the pull-downs MN1 and MN2 on one shared VSS strip, and MNO.
 

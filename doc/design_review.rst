@@ -146,7 +146,7 @@ The plan of the block went through one review before any design work, which hunt
      - Review of the temperature range: the collapse rule compared the reset with the mirrored pair only. At ss and -40 C, 19 of 40 samples of the collapse bench flipped the held-low OUT on the extracted block of 13688ec, and the schematic flipped even with MN1 and MN4 removed.
      - serious
      - The equations solve each held state at DC with IN and INB at 0 V and the output at 0.2 V, with the mirrored leakage, the gate current of the cut-off device, the reset and the leaker, and derate the ratio for the mismatch of the mirror, the pair, the reset and the leaker (``doc/equations.md``, Held state without VDDL). The sizer holds the derated ratio at 1.33 at every corner. The leakers MN11 and MN12 are drawn, laid out and compared in LVS. Most of the flips came from the bench, whose default gmin of 1 pS drew about 8 pA out of XR at ss and -40 C, a hundred times the diode's own leakage, which the mirror copied into VR. The collapse deck now sets gmin to 1e-15 S (``doc/design.md``, Held state and the leakers).
-     - ``tests/test_hold.py``: every current against ngspice at ss and -40 C and at ff and 85 C within 1.33, with ``hold_mirror_doubled`` and ``hold_mirror_halved`` leaving the band at 85 C, where the mirrored leakage is the largest inflow, the derate by hand, and the worse state picked from unequal values in both orders. ``tests/test_sizer.py`` and ``tests/test_sizer_picks.py``: the hold at 0.99 and 1.01 of its limit at each corner, with planted swaps. The rows ``collapse_cold`` and ``collapse_cold_mc`` held in every sample in ``make signoff`` on commit f4c0b70, and so did a draw of 100 samples at ss and -40 C with seeds 20270001 to 20270100 (``signoff sim signoff/level_shifter.toml collapse --corner ss --at temp=-40 --samples 100 --seed 2027``, same commit). ``make crossing`` on commit f4c0b70 ran 40 samples at sf and fs at -40 C and at ff, sf and fs at 85 C, every one holding, and at ss and -40 C 39 held while ngspice found no operating point for sample 19, which stopped the study (``doc/design.md``, Crossing study, and ``signoff/pending``).
+     - ``tests/test_hold.py``: every current against ngspice at ss and -40 C and at ff and 85 C within 1.33, with ``hold_mirror_doubled`` and ``hold_mirror_halved`` leaving the band at 85 C, where the mirrored leakage is the largest inflow, and the derate by hand. ``tests/test_sizer.py`` and ``tests/test_sizer_picks.py``: the worse state picked from unequal values in both orders, a NaN state failing, and the hold at 0.99 and 1.01 of its limit at each corner, with planted swaps. The rows ``collapse_cold`` and ``collapse_cold_mc`` held in every sample in ``make signoff`` on commit f4c0b70, and so did a draw of 100 samples at ss and -40 C with seeds 20270001 to 20270100 (``signoff sim signoff/level_shifter.toml collapse --corner ss --at temp=-40 --samples 100 --seed 2027``, same commit). ``make crossing`` on commit f4c0b70 ran 40 samples at sf and fs at -40 C and at ff, sf and fs at 85 C, every one holding, and at ss and -40 C 39 held while ngspice found no operating point for sample 19, which stopped the study (``doc/design.md``, Crossing study, and ``signoff/pending``).
    * - B20
      - Review of the temperature range: the W/8 verdict at 0.15 V and 1 kHz moves with the design, and signoff's fault check judges nothing on a stretch row.
      - serious

@@ -105,20 +105,7 @@ def test_without_leakers_the_reset_holds_alone():
     assert without.ratio < with_leaker.ratio
 
 
-def state(output, derated):
-    return hold.Hold(output, mirrored=1e-13, gate=0.0, reset=derated * 1e-13, leaker=0.0, spread=0.0)
-
-
-@pytest.mark.parametrize("low, high", [(1.5, 3.0), (3.0, 1.5)])
-def test_worst_takes_the_lesser_state(monkeypatch, low, high):
-    monkeypatch.setattr(hold, "held", lambda block, is_high: state("VF" if is_high else "VR", high if is_high else low))
-    assert hold.worst(None)[0].derated == pytest.approx(min(low, high), rel=1e-12)
-    assert hold.worst(None)[0].output == ("VR" if low < high else "VF")
-
-
-def test_a_nan_state_counts_as_the_worst(monkeypatch):
-    monkeypatch.setattr(hold, "held", lambda block, is_high: state("VF", math.nan) if is_high else state("VR", 0.5))
-    assert hold.worst(None)[0].output == "VF"
+# The sizer's worst_hold picks the worse state, tested in both orders in tests/test_sizer.py.
 
 
 def test_a_leaker_off_the_cards_fails():

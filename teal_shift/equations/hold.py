@@ -69,9 +69,3 @@ def held(block, high):
                          found.leaker * (block.spread(path.leaker) if found.leaker else 0.0)) / found.outflow
     return Hold(**{**found.__dict__, "spread": math.hypot(inflow, outflow)})
 
-
-def worst(block):
-    """The hold of both states, the one with the least derated ratio first. A NaN ratio counts as the
-    least."""
-    holds = [held(block, False), held(block, True)]
-    return sorted(holds, key=lambda hold: -math.inf if math.isnan(hold.derated) else hold.derated)

@@ -11,14 +11,14 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 # xschem needs a writable ~/.xschem, which an empty HOME lacks
 XSCHEM = HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem"
-BENCHES := convert collapse transition static minimum ripple bounce powerup rival_transition
+BENCHES := convert collapse transition static minimum ripple bounce powerup rival_transition pulse
 # the benches that rows with mismatch samples read
 SAMPLED := convert collapse transition static
 CORNER_CARDS := tt27 ss27 ss-40 ff27 ff85
 CARDS := $(CORNER_CARDS:%=build/devices/%.json)
 
 .PHONY: all check build views draw size signoff test clean characterise currents crossing minimum montecarlo predictions benchmark environment \
-  layout-check verilog-test datasheet datasheet-runs leakage
+  layout-check verilog-test datasheet datasheet-runs leakage model-timing
 
 all: signoff
 
@@ -243,6 +243,26 @@ minimum: build
 	@mkdir -p build/minimum
 	@signoff sim signoff/$(CELL).toml minimum --corner tt,ss,ff --at period=10u,1m -j $(JOBS) --out build/minimum \
 	  > build/minimum.txt; status=$$?; cat build/minimum.txt; exit $$status
+
+# The behavioural model's edge window, outside CI: every edge of the extracted block over the VDDL range at
+# tt, ss and ff with mismatch, and pulses on IN over a sweep of widths. The tables go to tests/cases, where
+# the model's tests read them. signoff sim judges the delay rows at VDDL points that they do not set, so its
+# exit status is not the verdict, and teal-shift fails instead on any run that is missing or gave no figure.
+MODEL_CORNERS := tt,ss,ff
+MODEL_VDDLS := 0.35,0.4,0.6,0.8,1.2
+MODEL_WIDTHS := 2n,5n,10n,20n,50n,100n,200n,500n,1u
+MODEL_SAMPLES := 40
+MODEL_SEED := 45
+model-timing: build
+	@rm -rf build/model-timing; mkdir -p build/model-timing
+	-signoff sim signoff/$(CELL).toml transition --corner $(MODEL_CORNERS) --at vddl=$(MODEL_VDDLS) --samples $(MODEL_SAMPLES) \
+	  --seed $(MODEL_SEED) -j $(JOBS) --out build/model-timing/edges > build/model-timing/edges.txt
+	-signoff sim signoff/$(CELL).toml pulse --corner $(MODEL_CORNERS) --at vddl=$(MODEL_VDDLS) --at width=$(MODEL_WIDTHS) \
+	  -j $(JOBS) --out build/model-timing/pulses > build/model-timing/pulses.txt
+	$(PYTHON) -m teal_shift model-timing build/model-timing --corners $(MODEL_CORNERS) --vddls $(MODEL_VDDLS) \
+	  --samples $(MODEL_SAMPLES) --widths $(MODEL_WIDTHS) > build/model_timing.md
+	cp build/model_timing.md reports/model_timing.md
+	@cat reports/model_timing.md
 
 # A mismatch draw of the sampled rows on the extracted block, outside CI, such as
 # make montecarlo SAMPLES=1000 SEED=424242 CORNERS=ss. signoff sim prints each row's verdict and names

@@ -4,7 +4,7 @@ import argparse
 import os
 import sys
 
-from . import characterise, crossing, currents, datasheet, draw, equations, kit, leakage, runs, sizer, sizes, times
+from . import characterise, crossing, currents, datasheet, draw, equations, kit, leakage, model_timing, runs, sizer, sizes, times
 from .errors import InputError
 
 
@@ -100,6 +100,16 @@ def main(argv=None):
     runs_parser.add_argument("--benches", default="build/benches", help="the built bench decks, for the batch runs")
     runs_parser.add_argument("--config", default="signoff/level_shifter.toml", help="sign-off configuration, for its simulator options")
 
+    timing_parser = commands.add_parser("model-timing", help="write the behavioural model's edge and pulse tables from the runs of "
+                                        "make model-timing and print its report")
+    timing_parser.add_argument("folder", help="folder of the runs, with edges/ and pulses/ from signoff sim")
+    timing_parser.add_argument("--corners", default="tt,ss,ff")
+    timing_parser.add_argument("--vddls", default="0.35,0.4,0.6,0.8,1.2", help="VDDL of the runs in V")
+    timing_parser.add_argument("--samples", type=int, default=40, help="mismatch samples of each transition point")
+    timing_parser.add_argument("--widths", default="2n,5n,10n,20n,50n,100n,200n,500n,1u", help="pulse widths at the driver's input")
+    timing_parser.add_argument("--edges", default="tests/cases/model_edges.csv", help="table of every edge")
+    timing_parser.add_argument("--pulses", default="tests/cases/model_pulses.csv", help="table of every pulse")
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "check":
@@ -138,6 +148,11 @@ def main(argv=None):
         elif arguments.command == "runs":
             for path in runs.run(arguments.out, arguments.jobs, arguments.cace, arguments.netlist, arguments.benches, arguments.config):
                 print(path)
+        elif arguments.command == "model-timing":
+            widths = [kit.spice_number(width) * 1e9 for width in arguments.widths.split(",")]
+            vddls = [float(vddl) for vddl in arguments.vddls.split(",")]
+            print(model_timing.write(arguments.folder, arguments.corners.split(","), vddls, arguments.samples, widths,
+                                     arguments.edges, arguments.pulses, runs.commit()), end="")
         elif arguments.command == "netlist":
             print(draw.netlist(arguments.raw, arguments.schematic, arguments.subckt), end="")
         elif arguments.command == "picture":

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the block went through one review before any design work, which hunted three kinds of failure: ordinary operation, limits and mode changes, and budgets. A second review read the plan and the specification for further cases. Rows B16, B17 and B20 come from the review of the temperature range after the first sized design. Rows F1 to F3 were found later, on a fresh machine, in the datasheet's design points and by turning the sizer's picks round on a copy. This table holds each finding, how the design answers it, and the test or run that covers it. A state of *planned* means that the covering test does not exist yet, and the item stands in ``signoff/pending`` or in a later issue.
+The plan of the block went through one review before any design work, which hunted three kinds of failure: ordinary operation, limits and mode changes, and budgets. A second review read the plan and the specification for further cases. Rows B16, B17 and B20 come from the review of the temperature range after the first sized design. Rows F1 to F4 were found later, on a fresh machine, in the datasheet's design points, by turning the sizer's picks round on a copy and in the behavioural model. This table holds each finding, how the design answers it, and the test or run that covers it. A state of *planned* means that the covering test does not exist yet, and the item stands in ``signoff/pending`` or in a later issue.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,8 @@ The plan of the block went through one review before any design work, which hunt
      - serious
      - Every pick of a worst is held by a test with unequal values in both orders and by a planted swap, the worst of several figures is NaN where any of them is, and every limit is judged as not within, so that a NaN fails it.
      - ``tests/test_sizer_picks.py``: every pick of a worst, least or greatest (the halves of the collapse rule, the edges, the held states and VDDL points of the static current, the corners of each constraint, the worst corner of each figure, the binding constraint of the report, the catch, the searches and the rival) with unequal values in both orders, a NaN in each figure, and 22 planted swaps under ``tests/faults/sizer_*.patch``, each applied to a copy and caught. ``tests/test_equations.py`` holds the later edge of the conversion time that the sizer and the minimum VDDL read, in both orders and with a lost edge.
+   * - F4
+     - Behavioural model: one inertial 500 ns delay settled OUT before the slowest edge and lost pulses that the block passes.
+     - minor
+     - OUT is unknown from the fastest edge to the slowest, with 3 sigma mismatch.
+     - ``tests/test_verilog.py`` against ``make model-timing``.

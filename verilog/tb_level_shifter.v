@@ -61,18 +61,24 @@ module tb_level_shifter;
                 #1000;
                 for (half = 1; half <= 4; half = half + 1) begin
                     convert_in = half % 2;
-                    #4999 check(convert_out === convert_in, "convert: OUT on the rail that IN asks for");
+                    if (half == 1) begin
+                        #100 check(convert_out === 1'bx, "convert: OUT unknown while the edge is in flight");
+                        #4899;
+                    end else
+                        #4999;
+                    check(convert_out === convert_in, "convert: OUT on the rail that IN asks for");
                     #1;
                 end
                 convert_vddh = 1'b0;
                 #500 check(convert_out === 1'bx, "VDDH off: OUT unknown");
+                // OUT is read at the powerup_settle limit of 2 us after VDDH is back.
                 #500 convert_vddh = 1'b1;
-                #1000 check(convert_out === 1'b0, "VDDH back: OUT low as IN asks");
+                #2000 check(convert_out === 1'b0, "VDDH back: OUT low as IN asks");
                 convert_in = 1'b1;
                 #100 convert_in = 1'b0;
-                // A pulse that went through would hold OUT high from 500 ns to 600 ns after it began.
-                #450 check(convert_out === 1'b0, "100 ns pulse on IN: lost");
-                #450 convert_in = 1'bx;
+                #450 check(convert_out === 1'bx, "100 ns pulse on IN: OUT unknown, not lost");
+                #2000 check(convert_out === 1'b0, "after the pulse: OUT low again");
+                convert_in = 1'bx;
                 #600 check(convert_out === 1'bx, "IN unknown: OUT unknown");
             end
 
@@ -89,7 +95,7 @@ module tb_level_shifter;
                 #1000 collapse_vddh = 1'b1;
                 #1000 check(high_out === 1'bx, "VDDH back with VDDL off: OUT unknown");
                 collapse_vddl = 1'b1;
-                #1000 check(low_out === 1'b0 && high_out === 1'b1, "VDDL back: both blocks follow IN");
+                #2000 check(low_out === 1'b0 && high_out === 1'b1, "VDDL back: both blocks follow IN");
             end
         join
 

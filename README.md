@@ -31,6 +31,7 @@ Runs on commit 4bcb955 showed this, each on a clean clone with an empty HOME, pi
 | `make minimum` | Finds the lowest VDDL at which the extracted block converts, at tt, ss and ff and at 100 kHz and 1 kHz, with the `minimum` bench. It bisects to 5 mV inside one ngspice run. No row of the specification reads it, so the sign-off leaves it out |
 | `make datasheet-runs` | Runs the sizer's 25 design points (tt, ss and ff at 27 C, ss at -40 C and ff at 85 C, each at five VDDL) and the input inverter's sweeps through CACE on the extracted block, with batch ngspice wherever CACE fails, and writes `reports/datasheet_runs.csv`, `reports/inverter_transfer.csv` and `reports/datasheet_runs.md`, which names each fall-back. It takes about 6 minutes on two cores |
 | `make datasheet RUN="..."` | Writes `doc/datasheet.md` and its plots from the last sign-off run, which RUN names, and the committed reports |
+| `make model-timing` | Runs the transition bench on the extracted block at tt, ss and ff over VDDL 0.35 V to 1.2 V with 40 mismatch samples, and the pulse bench over pulse widths of 2 ns to 1 us, and writes the behavioural model's edge window to `reports/model_timing.md` and every edge and pulse to `tests/cases`, where the model's tests read them |
 | `make montecarlo SAMPLES=N SEED=S` | Runs a mismatch draw of N samples with seed S on the extracted block, outside CI, at `CORNERS` (tt,ss,ff unless given) on `JOBS` cores, and fails if a sample misses a row or gives no figure |
 
 `.ci/run` installs the Debian packages that the build uses (make, patch, python3-venv, python3-tk and strace), checks that the tools below are on PATH, and calls `make test`, which installs the pinned Python packages, CACE 2.13.0 among them, from PyPI.

@@ -126,12 +126,15 @@ Each bench is an xschem testbench in `xschem/`, netlisted by `make build` into `
 | ripple | a 120 mV p-p square wave at 50 MHz on VDDH, one block held low and one high, no input edge | `spurious`, and `rail_pct`, the largest distance of a held OUT from its own rail in percent of 1.2 V |
 | bounce | a 100 mV p-p square wave at 1 MHz on VDDL, input high for 15 us, then low for 15 us | `spurious` and `rail_pct` over the last 10 us of each state |
 | powerup | VDDH ramped from 0 V in 1 us, one block held low and one high | `settle_ns`, from VDDH at 1.2 V until both OUTs are on their rails |
+| pulse | a high pulse on IN at 5 us, then IN high and a low pulse at 15 us, each watched for 5 us | `high_passed` and `low_passed`, 1 where OUT crossed VDDH/2, with each pulse's width at IN and OUT's time past VDDH/2 |
 
 In the transition bench, the driver has a VDDL source of its own, so VDDH and VDDL carry only the block and its load inverter. The delay runs from IN at VDDL/2 to OUT at VDDH/2. We take it from the integrals of two smooth mid-swing indicators over the half-period, which needs no crossing to trigger. An edge that OUT has not followed by the end of its half-period reads half a period more, so a lost edge shows as a delay of about 10 us rather than a missing figure. The energy is the charge drawn from VDDH and VDDL over each half-period times the supply.
 
 The static bench feeds the driver and the load inverter from supplies of their own, and averages the block's VDDH and VDDL pin currents over the last 5 us of each state. The minimum bench bisects VDDL from 1.2 V down to 50 mV with `alterparam` and `reset`, to 5 mV, at the period that it is given. A block that does not convert even at 1.2 V reads 1205 mV. `make minimum` runs it at tt, ss and ff at 100 kHz and 1 kHz, since no row of the specification reads it.
 
 The ripple bench has no input edge at all, because the specification lets an edge take 5 us to convert at 0.35 V, and a window that opened sooner would fail a good block (review finding B1). Both blocks hold their states from the operating point, and `spurious` also counts a block that starts on the wrong rail. The high block's distance is taken against the moving VDDH, through a controlled source that follows VDDH minus OUT. The tail from 0.5 us to 2 us is judged. The run is kept to 2 us because the ripple rows take 43 runs in each sign-off. At ss and VDDL 0.35 V a 0.1 ns step gives the same figures as the bench's 5 ns (`tests/test_ripple_bench.py`). The bounce bench judges each state from 5 us after the input edge. The power-up bench samples both OUTs with FIND ... AT at 0, 10, 20, 50, 100, 200, 500, 1000, 2000 and 5000 ns after VDDH is up, and `settle_ns` is the grid point after the last wrong sample, or 10 us where the last is still wrong. Its row, `powerup_settle`, is the project's own, at most 2000 ns at every corner with VDDL at 0.35 V and 1.2 V.
+
+The pulse bench sets each pulse by its width at the driver's input, between the mid-swing points of 1 ns edges, and reads back its width at IN, since at low VDDL the rated driver stretches a high pulse. `high_returned` and `low_returned` are 1 where OUT is back on its rail 5 us after the pulse. No row reads the bench. `make model-timing` runs it for the behavioural model (see Behavioural model).
 
 ## Results after extraction
 
@@ -227,17 +230,24 @@ The cold rows are left to the next issue, which budgets the input edge and widen
 
 ## Behavioural model
 
-`verilog/level_shifter.v` stands in for the block in a digital simulation. Each supply pin is a logic level that is 1 while the supply is there.
+`verilog/level_shifter.v` stands in for the block in a digital simulation. Each supply pin is a logic level that is 1 while the supply is there. After an edge on IN, OUT is unknown for as long as the block may still be moving, so a digital simulation can neither read the new level too early nor miss a pulse that the block passes.
 
 | Condition | OUT |
 |---|---|
-| VDDH and VDDL on | IN, after the rated delay of 500 ns. A pulse on IN shorter than that is lost |
+| VDDH and VDDL on, IN moves | unknown from 1 ns after the edge, and IN from 1600 ns after the last edge. A pulse on IN shows as unknown, or as the pulse where it is longer than 1600 ns |
 | VDDH off | unknown at once |
+| VDDH back with VDDL on | IN after 1600 ns, inside the 2 us of `powerup_settle` |
 | VDDL off | holds its state, as in the collapse bench, and an edge still in flight is dropped |
-| VDDH back while VDDL is off | unknown until VDDL is back |
-| IN unknown with VDDL on | unknown after the delay |
+| VDDH back while VDDL is off | unknown until VDDL is back, then IN after 1600 ns |
+| IN unknown with VDDL on | unknown from 1 ns |
 
-The testbench `verilog/tb_level_shifter.v` drives the input sequences of the convert and collapse benches and checks OUT at the same times, 1 ns before the end of each half-period and through the 1 ms without VDDL. It adds checks for VDDH off, a short pulse and an unknown input. `make verilog-test` runs it in Icarus Verilog, and `make test` calls it. Two planted faults, a model that inverts and one that does not hold, each fail it (`tests/test_verilog.py`).
+The two ends of the window, the parameters `FASTEST` and `SLOWEST`, come from `make model-timing` on commit b66e31b (`reports/model_timing.md`). It ran the transition bench on the extracted block at tt, ss and ff at 27 C with VDDL at 0.35, 0.4, 0.6, 0.8 and 1.2 V, each point nominal and with 40 mismatch samples. The fastest edge was a rise at ff and 1.2 V, 1.054 ns, and the slowest a fall at ss and 0.35 V, 1217 ns. Forty samples reach only about 2.2 sigma, so each end is taken out to the 3 sigma point of a log-normal fit to the samples of each edge, 1.044 ns and 1515 ns, and rounded outwards. A design that keeps VDDL in a narrower range can set a narrower window from the report's table. At VDDL 0.6 V and up, for example, every run and every 3 sigma point lies between 1.04 ns and 6.52 ns.
+
+The window does not cover the cold corner. At ss and -40 C the block takes 1480 ns at 0.4 V and loses edges at 0.35 V, and both stand in `signoff/pending`.
+
+The testbench `verilog/tb_level_shifter.v` drives the input sequences of the convert and collapse benches and checks OUT at the same times, 1 ns before the end of each half-period and through the 1 ms without VDDL. It adds checks for an edge in flight, VDDH off, a 100 ns pulse and an unknown input. `make verilog-test` runs it in Icarus Verilog, and `make test` calls it. Three planted faults fail it, a model that inverts, one that does not hold and one whose OUT stays on the old level until the window closes.
+
+`tests/test_verilog.py` also holds the model against every run of `make model-timing`, whose edges and pulses it keeps in `tests/cases`. The model must move OUT by the fastest edge, settle no sooner than the slowest, and show every pulse that the extracted block passed. The block passed pulses of 2 ns at IN at every corner from VDDL 0.8 V up, and a high pulse of 29 ns at tt and 0.4 V. The model as it was before the window, one inertial delay of 500 ns, fails both checks (`tests/faults/verilog_rated_delay.patch`).
 
 ## Datasheet
 

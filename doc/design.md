@@ -274,9 +274,9 @@ Every transistor lies within 1.6 um of its tap, far inside the 10 um. The guard-
 
 ## The rival and the energy saving
 
-The rival `cross_coupled` is laid out by the same script from `design/cross_coupled.sizes.toml`, with the same ring and wells, and is signed off for DRC, LVS and its LEF like the core. It is 8.66 um by 6.37 um, or 55.2 um2, against the core's 107.6 um2. The `rival_transition` bench is the transition bench with the rival in place of the core, and a test holds the two decks equal apart from the cell.
+The rival `cross_coupled` is laid out by the same script from `design/cross_coupled.sizes.toml`, with the same ring and wells, and is signed off for DRC, LVS and its LEF like the core. It is 8.72 um by 6.40 um, or 55.8 um2, against the core's 134.7 um2. The `rival_transition` bench is the transition bench with the rival in place of the core, and a test holds the two decks equal apart from the cell.
 
-The specification compares the two at tt and VDDL 0.4 V only. These figures come from `signoff sim` of the transition and rival_transition benches at VDDL 0.4 V on commit 9f29841, on the extracted netlists of both cells.
+The specification compares the two at tt and VDDL 0.4 V only. These figures are of the design before the leakers. They come from `signoff sim` of the transition and rival_transition benches at VDDL 0.4 V on commit 9f29841, on the extracted netlists of both cells.
 
 | Corner | Core delay (ns) | Rival delay (ns) | Core energy (fJ) | Rival energy (fJ) |
 |---|---|---|---|---|
@@ -284,4 +284,4 @@ The specification compares the two at tt and VDDL 0.4 V only. These figures come
 | ss | 142.6 | 1386.2 | 62.7 | 5488.5 |
 | ff | 9.5 | 6.8 | 73.2 | 67.0 |
 
-The goal `energy_saving_pct` is 100 (1 - 62.8 / 98.7), or 36.3 %, which the sign-off of `.ci/run` on commit 9f29841 printed as 36.336 from the same two figures. At tt the rival is faster, since its 1.2/0.5 um pull-downs act on the latch directly, but each edge is a fight that the pull-downs win only 1.2 times over, and the contention current costs energy. At ss the slow nMOS at VDDL barely out-pull the pMOS, so the fight lasts 1.4 us on the falling edge and costs 5.5 pJ, while the core's amplifiers keep that corner under 150 ns and 63 fJ. At ff the rival's fight is short and it draws a little less than the core. The crossing study (make crossing on commit b7b5935) compares the two at ss and ff as well, where at VDDL 0.4 V the core saves 98.9 % at ss (62.8 fJ against 5496 fJ) and draws 9.2 % more than the rival at ff (73.5 fJ against 67.3 fJ).
+The goal `energy_saving_pct` is 16.8 %, from 71.9 fJ for the core against 86.4 fJ for the rival at tt and VDDL 0.4 V (the datasheet's sign-off, `make signoff` on commit f4c0b70). At tt the rival is faster, since its 1.2/0.5 um pull-downs act on the latch directly, but each edge is a fight that the pull-downs win only 1.2 times over, and the contention current costs energy. At ss the slow nMOS at VDDL barely out-pull the pMOS, so in the table the fight lasts 1.4 us on the falling edge and costs 5.5 pJ, while the core's amplifiers keep that corner at 182.7 ns and 72.0 fJ. At ff the rival's fight is short and it draws a little less than the core. The crossing study of the design before the leakers (make crossing on commit b7b5935) compares the two at ss and ff as well, where at VDDL 0.4 V the core saves 98.9 % at ss (62.8 fJ against 5496 fJ) and draws 9.2 % more than the rival at ff (73.5 fJ against 67.3 fJ).

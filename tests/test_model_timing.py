@@ -192,6 +192,7 @@ def test_tables_read_back(tmp_path):
 
 @pytest.mark.parametrize("change", [
     lambda text: text.replace("# Generated", "# Written", 1),
+    lambda text: text.replace("make model-timing", "teal-shift runs", 1),
     lambda text: text.replace("rise_ns", "rise", 1),
     lambda text: text.replace("101.5", "fast", 1),
     lambda text: text.replace("101.5", "inf", 1),

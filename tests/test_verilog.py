@@ -176,7 +176,7 @@ def lost_pulses(bench, pulses):
     """Each simulated pulse that reached OUT on the block but does not show on the model's OUT."""
     lost = []
     for pulse in pulses:
-        if pulse.passed and pulse.in_ns > 0:
+        if pulse.passed:
             response = respond(bench, 0 if pulse.sense == "high" else 1, pulse.in_ns)
             if not response.shown or response.end != response.start:
                 lost.append(f"{pulse.sense} pulse of {pulse.in_ns:.4g} ns at {pulse.corner} {pulse.vddl:g} V")

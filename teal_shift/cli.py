@@ -103,10 +103,10 @@ def main(argv=None):
     timing_parser = commands.add_parser("model-timing", help="write the behavioural model's edge and pulse tables from the runs of "
                                         "make model-timing and print its report")
     timing_parser.add_argument("folder", help="folder of the runs, with edges/ and pulses/ from signoff sim")
-    timing_parser.add_argument("--corners", default="tt,ss,ff")
-    timing_parser.add_argument("--vddls", default="0.35,0.4,0.6,0.8,1.2", help="VDDL of the runs in V")
-    timing_parser.add_argument("--samples", type=int, default=40, help="mismatch samples of each transition point")
-    timing_parser.add_argument("--widths", default="2n,5n,10n,20n,50n,100n,200n,500n,1u", help="pulse widths at the driver's input")
+    timing_parser.add_argument("--corners", required=True, help="corners of the runs, such as tt,ss,ff")
+    timing_parser.add_argument("--vddls", required=True, help="VDDL of the runs in V, such as 0.35,1.2")
+    timing_parser.add_argument("--samples", type=int, required=True, help="mismatch samples of each transition point")
+    timing_parser.add_argument("--widths", required=True, help="pulse widths at the driver's input, such as 2n,1u")
     timing_parser.add_argument("--edges", default="tests/cases/model_edges.csv", help="table of every edge")
     timing_parser.add_argument("--pulses", default="tests/cases/model_pulses.csv", help="table of every pulse")
 

@@ -115,24 +115,18 @@ def test_missing_pulse_width_fails(tmp_path):
 
 # picks, with unequal values in both orders and on either edge
 
-@pytest.mark.parametrize("edges, delay, edge_name", [
-    ([Edge("ss", 0.35, 0, 700, 900), Edge("ss", 0.35, 1, 800, 600)], 900, "fall"),
-    ([Edge("ss", 0.35, 1, 800, 600), Edge("ss", 0.35, 0, 700, 900)], 900, "fall"),
-    ([Edge("ss", 0.35, 0, 950, 900), Edge("ss", 0.35, 1, 800, 600)], 950, "rise"),
-    ([Edge("ss", 0.35, 1, 800, 600), Edge("ss", 0.35, 0, 950, 900)], 950, "rise"),
+@pytest.mark.parametrize("pick, edges, delay, edge_name", [
+    (model_timing.slowest, [Edge("ss", 0.35, 0, 700, 900), Edge("ss", 0.35, 1, 800, 600)], 900, "fall"),
+    (model_timing.slowest, [Edge("ss", 0.35, 1, 800, 600), Edge("ss", 0.35, 0, 700, 900)], 900, "fall"),
+    (model_timing.slowest, [Edge("ss", 0.35, 0, 950, 900), Edge("ss", 0.35, 1, 800, 600)], 950, "rise"),
+    (model_timing.slowest, [Edge("ss", 0.35, 1, 800, 600), Edge("ss", 0.35, 0, 950, 900)], 950, "rise"),
+    (model_timing.fastest, [Edge("ff", 1.2, 0, 1.3, 1.1), Edge("ff", 1.2, 1, 1.2, 1.4)], 1.1, "fall"),
+    (model_timing.fastest, [Edge("ff", 1.2, 1, 1.2, 1.4), Edge("ff", 1.2, 0, 1.3, 1.1)], 1.1, "fall"),
+    (model_timing.fastest, [Edge("ff", 1.2, 0, 1.05, 1.1), Edge("ff", 1.2, 1, 1.2, 1.4)], 1.05, "rise"),
+    (model_timing.fastest, [Edge("ff", 1.2, 1, 1.2, 1.4), Edge("ff", 1.2, 0, 1.05, 1.1)], 1.05, "rise"),
 ])
-def test_slowest_edge(edges, delay, edge_name):
-    assert model_timing.slowest(edges)[:2] == (delay, edge_name)
-
-
-@pytest.mark.parametrize("edges, delay, edge_name", [
-    ([Edge("ff", 1.2, 0, 1.3, 1.1), Edge("ff", 1.2, 1, 1.2, 1.4)], 1.1, "fall"),
-    ([Edge("ff", 1.2, 1, 1.2, 1.4), Edge("ff", 1.2, 0, 1.3, 1.1)], 1.1, "fall"),
-    ([Edge("ff", 1.2, 0, 1.05, 1.1), Edge("ff", 1.2, 1, 1.2, 1.4)], 1.05, "rise"),
-    ([Edge("ff", 1.2, 1, 1.2, 1.4), Edge("ff", 1.2, 0, 1.05, 1.1)], 1.05, "rise"),
-])
-def test_fastest_edge(edges, delay, edge_name):
-    assert model_timing.fastest(edges)[:2] == (delay, edge_name)
+def test_picks(pick, edges, delay, edge_name):
+    assert pick(edges)[:2] == (delay, edge_name)
 
 
 # Two samples of 100 and 200 ns have logs 4.6052 and 5.2983, a mean of 4.9518 and a deviation of 0.4901, so
@@ -218,6 +212,7 @@ def test_garbled_pulse_table_fails(tmp_path, change):
         model_timing.read_pulses_csv(tmp_path / "pulses.csv")
 
 
-def test_missing_table_fails(tmp_path):
+@pytest.mark.parametrize("read", [model_timing.read_edges_csv, model_timing.read_pulses_csv])
+def test_missing_table_fails(tmp_path, read):
     with pytest.raises(InputError, match="does not exist"):
-        model_timing.read_edges_csv(tmp_path / "edges.csv")
+        read(tmp_path / "table.csv")

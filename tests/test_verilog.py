@@ -9,7 +9,6 @@ import subprocess
 import pytest
 
 from teal_shift import model_timing
-from teal_shift.errors import InputError
 
 from conftest import ROOT
 
@@ -237,9 +236,3 @@ def test_planted_timing_fault(tmp_path, patch, kinds):
         found.add("pulse")
     assert kinds <= found
 
-
-def test_missing_tables_fail(tmp_path):
-    with pytest.raises(InputError):
-        model_timing.read_edges_csv(tmp_path / "model_edges.csv")
-    with pytest.raises(InputError):
-        model_timing.read_pulses_csv(tmp_path / "model_pulses.csv")
